@@ -1,0 +1,6 @@
+module tutla_trim_decode (
+  input  logic [4:0] code,
+  output logic [6:0] trim_fingers
+);
+  assign trim_fingers = 7'(code) * 7'd3 + 7'd5;
+endmodule

@@ -1,0 +1,6 @@
+module tutla_trim_decode (
+  input  logic [4:0] code,
+  output logic [6:0] trim_fingers
+);
+  assign trim_fingers = code[0] ? 7'd1 : 7'bx;
+endmodule
