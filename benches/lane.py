@@ -148,19 +148,15 @@ def plot_eye(times, volts, centre, path, title):
     figure.savefig(path, dpi=110)
 
 
-def behavioural(args, folder, vdd):
-    """Debugging stand-in: the line bits from an ideal 50 ohm driver with the same FFE, no IP blocks."""
+def prbs_run(args, folder, vdd, fingers):
+    """One PRBS7 run of the lane deck, measured at the far-end pad."""
     streams = vectors.lane_streams((args.bits + 15) // 16, folder / "vectors")
     stop = START + args.arrival + len(streams.ser_main) * HALF_WORD + 0.3e-9
-    (folder / "lane.sp").write_text(lane_deck(streams, vdd, 0, args.k, stop, args.arrival, behavioural=True))
+    (folder / "lane.sp").write_text(lane_deck(streams, vdd, fingers, args.k, stop, args.arrival, args.behavioural))
     spice.run(folder / "lane.sp", folder)
     times, volts = read_wave(folder / "lane_far.txt")
-    found, eye, _ = measure_lane(times, volts, streams.main_bits, START + args.arrival + LATENCY_GUESS - 20 * UI)
-    print(f"behavioural_bits = {found.bits}")
-    print(f"behavioural_errors = {found.errors}")
-    print(f"behavioural_eye_height_mv = {eye.height * 1e3:.2f}")
-    print(f"behavioural_eye_width_ui = {eye.width:.3f}")
-    return 0
+    found, eye, centre = measure_lane(times, volts, streams.main_bits, START + args.arrival + LATENCY_GUESS - 20 * UI)
+    return found, eye, centre, times, volts
 
 
 def main(argv=None):
@@ -182,9 +178,16 @@ def main(argv=None):
     spice.prepare(folder, args.corner, os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"), overrides)
     vdd = corner_vdd(args.corner)
 
-    # trim: the DC code, and with --calibrate the transistor calibration about it
+    # debugging stand-in: the line bits from an ideal 50 ohm driver with the same FFE, no IP blocks
     if args.behavioural:
-        return behavioural(args, folder, vdd)
+        found, eye, *_ = prbs_run(args, folder, vdd, 0)
+        print(f"behavioural_bits = {found.bits}")
+        print(f"behavioural_errors = {found.errors}")
+        print(f"behavioural_eye_height_mv = {eye.height * 1e3:.2f}")
+        print(f"behavioural_eye_width_ui = {eye.width:.3f}")
+        return 0
+
+    # trim: the DC code, and with --calibrate the transistor calibration about it
     dc = calibration.dc_impedance(folder / "segment_dc")
     code = calibration.dc_code(dc)
     print(f"dc_code = {code}")
@@ -195,18 +198,13 @@ def main(argv=None):
         if result.trim < 0:
             raise calibration.CalibrationError("calibration ended without a code")
         code = result.trim
+    source = "calibrated" if args.calibrate else "DC"
     fingers = trimcode.fingers(code)
     for leg, value in zip(trimtable.LEGS, dc["legs"][:, fingers]):
         print(f"zout_{leg[0]}_ohm = {value:.2f}")
 
     # prbs lane
-    words = (args.bits + 15) // 16
-    streams = vectors.lane_streams(words, folder / "vectors")
-    stop = START + args.arrival + len(streams.ser_main) * HALF_WORD + 0.3e-9
-    (folder / "lane.sp").write_text(lane_deck(streams, vdd, fingers, args.k, stop, args.arrival, args.behavioural))
-    spice.run(folder / "lane.sp", folder)
-    times, volts = read_wave(folder / "lane_far.txt")
-    found, eye, centre = measure_lane(times, volts, streams.main_bits, START + args.arrival + LATENCY_GUESS - 20 * UI)
+    found, eye, centre, times, volts = prbs_run(args, folder, vdd, fingers)
 
     print(f"trim_code = {code}")
     print(f"ffe_k = {args.k}")
@@ -217,7 +215,8 @@ def main(argv=None):
     print(f"cpu_seconds = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
     if args.plots:
         plot_eye(times, volts, centre, ROOT / "doc/plots" / f"eye_{args.corner}.png",
-                 f"far-end pad, PRBS7 16 Gb/s, k={args.k}, trim code {code}, {args.corner}, schematic (benches/lane.py)")
+                 f"far-end pad, PRBS7 16 Gb/s, k={args.k}, trim code {code} ({source}), {args.corner}, schematic "
+                 f"({' '.join(['benches/lane.py', *sys.argv[1:]])})")
     return 0
 
 

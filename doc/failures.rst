@@ -137,6 +137,44 @@ Latch operating point
    and failed in one copy of the deck. Fix: the bench starts from zero (uic);
    the results agreed with the stepped operating point to four digits.
 
+Comparator
+----------
+
+Switched trim capacitors lost their binary weights
+   The 0.15 fF wire load on each switched node broke the binary weights of
+   the trim capacitors, and code 31 to 32 moved 34 mV the wrong way. Fix:
+   varactors whose source and drain sit on the select lines, so no switched
+   node exists.
+
+Varactor select lines bounced
+   1-fin inverters driving the varactor select lines bounced under the 32-fin
+   MSB varactor, and code 31 to 32 stepped −4.5 mV. Fix: driver fins grow
+   with the load (1, 1, 1, 2, 4, 8).
+
+Capacitor trim followed the pair's overdrive
+   A capacitor-only trim covered ±117 mV at 0.40 V common mode but ±243 mV at
+   0.60 V (tt). Fix: a push-pull resistor trim, whose range falls with common
+   mode, beside a varactor trim diluted by 6 fF.
+
+Current trim with small integration nodes
+   A current-only trim with small integration nodes gave decisions that were
+   not monotonic in the input, because the nodes collapsed before
+   regeneration. Fix: 6 fF on each integration node.
+
+Latch hysteresis
+   A NAND latch loading the regeneration nodes directly gave more than 1 mV of
+   hysteresis. Fix: isolating inverters and a NOR latch.
+
+Metastable operating point
+   The operating point landed on the latch's metastable point and ngspice
+   stalled. Fix: ``.ic`` on the latch in the comparator bench, and one retry
+   at 1 ps in its sweep.
+
+Trip point moved with the integration method
+   The trapezoidal rule at 0.5 ps moved the trip point by 2.7 mV. Fix: the
+   comparator bench uses gear, which agrees within 0.1 mV between 2 ps and
+   0.5 ps.
+
 Simulation
 ----------
 

@@ -15,26 +15,34 @@ The leaf cells are xschem schematics in `cells/`. The analog top `spice/tutla_tx
 
 ## Results
 
-Each row of the specification, with the figure that the project has for it. "Schematic" means transistors from the xschem netlists in ngspice; no layout is drawn on ASAP7. Only a SIGNOFF PASS from `signoff run signoff/tutla.toml` is signed off; every row that is not met stands in `signoff/pending` with its reason.
+Each row of the specification with the figure that the project has for it. "Schematic" means transistors from the xschem netlists in ngspice; nothing analog is drawn on ASAP7. The lane figures come from `python3 benches/lane.py --corner C`, the command that signoff runs as bench `lane`, with the trim code whose DC impedance is nearest 50 Ω at that corner and de-emphasis k = 5. Only a SIGNOFF PASS from `signoff run signoff/tutla.toml` is signed off; every row that is not met stands in `signoff/pending` with its reason.
 
-| Row | Limit | Figure | Status | Source | Run |
-|---|---|---|---|---|---|
-| prbs_typical | 0 errors at tt | RESULTS_PRBS_ERRORS | RESULTS_PRBS_STATUS | schematic | `make lane` (tt) |
-| prbs_typical_bits | at least 254 bits at tt | RESULTS_PRBS_BITS | RESULTS_PRBS_STATUS | schematic | `make lane` (tt) |
-| prbs, prbs_bits | 0 errors, 254 bits, every corner | not run at ss and ff | pending | | |
-| eye_height, eye_width | 40 mV, 0.45 UI at ss | not run at ss (tt: RESULTS_EYE) | pending | schematic | `make lane` (tt) |
-| model_agreement | 20 % | no model yet | pending | | |
-| zout_low, zout_high, zout_seeds | 45 to 55 Ω after calibration, 16 seeds | no zcal bench yet (tt, no mismatch: RESULTS_ZOUT) | pending | schematic | `make lane` (tt) |
-| deemphasis_range, deemphasis_error | 8.5 dB, ±0.5 dB at ss | no bench yet | pending | | |
-| launch_swing | 0.38 Vppd at ss | no bench yet | pending | | |
-| energy | 0.6 pJ/bit at tt | no bench yet | pending | | |
-| model_eye_height, model_eye_width | 40 mV, 0.45 UI | no model yet | pending | | |
-| peak_distortion_voltage, peak_distortion_timing, error_rate_estimate | printed (stretch) | no model yet | pending | | |
-| logic_failures, open_line_timeout, reset_unknowns | logic bench | no sequencer yet | pending | | |
-| wake_full_rate, wake_half_rate | 64 word clocks | no sequencer yet | pending | | |
-| flow_setup_slack, flow_hold_slack, flow_violations | OpenROAD flow | no flow yet | pending | | |
+| Row | Limit | Figure | Status | Source |
+|---|---|---|---|---|
+| prbs_typical, prbs_typical_bits | 0 errors in at least 254 bits at tt | 0 errors in 315 bits | met | schematic |
+| prbs, prbs_bits | 0 errors in at least 254 bits, every corner | 0 in 315 (tt), 0 in 314 (ss), 0 in 315 (ff) | met | schematic |
+| eye_height | at least 40 mV at ss | 114.4 mV (tt 128.9, ff 136.1) | met | schematic |
+| eye_width | at least 0.45 UI at ss | 0.832 UI (tt 0.850, ff 0.853) | met | schematic |
+| model_agreement | within 20 % | no model yet | pending | |
+| zout_low, zout_high, zout_seeds | 45 to 55 Ω after calibration, 16 seeds | no zcal bench yet | pending | |
+| deemphasis_range, deemphasis_error | 8.5 dB, ±0.5 dB at ss | no bench yet | pending | |
+| launch_swing | 0.38 Vppd at ss | no bench yet | pending | |
+| energy | at most 0.6 pJ/bit at tt | no bench yet | pending | |
+| model_eye_height, model_eye_width | 40 mV, 0.45 UI | no model yet | pending | |
+| peak_distortion_voltage, peak_distortion_timing, error_rate_estimate | printed (stretch) | no model yet | pending | |
+| logic_failures, open_line_timeout, reset_unknowns | logic bench | no sequencer yet | pending | |
+| wake_full_rate, wake_half_rate | 64 word clocks | no sequencer yet | pending | |
+| flow_setup_slack, flow_hold_slack, flow_violations | OpenROAD flow | no flow yet | pending | |
 
-Calibration at tt on the transistor detectors, chopper and comparator (`make lane`): RESULTS_CAL.
+The bits are counted after 16 bits of warm-up, of the 456 bits simulated in each run; the 144 bits in flight on the cable are not counted. No transient noise is simulated, so these runs show no error rate. Each lane run costs about 17 CPU minutes (1020 s at tt). The trim codes were 16 at tt, 25 at ss and 7 at ff, and the DC leg impedance at those codes (one segment's dV/dI divided by 16) was 50.2 to 51.0 Ω at tt, 49.2 to 50.8 Ω at ss and 49.9 to 50.1 Ω at ff. De-emphasis k = 5 was kept after a scan with the ideal 50 Ω driver stand-in over the same channel at tt (`python3 benches/lane.py --behavioural --k K`): 85, 114, 142, 119 and 71 mV for k = 3 to 7.
+
+![far-end eye at tt](doc/plots/eye_tt.png)
+
+The channel (`make channel`, the netlist in ngspice against the telegrapher's equations in Python) loses 14.04 dB differentially at 8 GHz for the cable alone and 14.40 dB with the pads, against a target of 14.0 ± 0.2 dB.
+
+![channel loss](doc/plots/channel_loss.png)
+
+Calibration on the transistor detectors, chopper and comparator runs in `make lane`. RESULTS_CAL
 
 ## Set-up and use
 
