@@ -77,19 +77,25 @@ def parts_text(extra=()):
     return "\n".join(lines) + "\n"
 
 
+def copy(source, target):
+    """signoff may hand over a file that already sits in the run folder."""
+    if not (Path(target).exists() and Path(source).resolve() == Path(target).resolve()):
+        shutil.copyfile(source, target)
+
+
 def prepare(folder, corner=None, header_file=None, netlist_file=None, overrides=None):
     """Fill a run folder. Files given by signoff are copied as they are."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if header_file:
-        shutil.copyfile(header_file, folder / "header.spice")
+        copy(header_file, folder / "header.spice")
         if overrides:
             with open(folder / "header.spice", "a") as out:
                 out.write("".join(f".param {key}={value}\n" for key, value in overrides.items()))
     else:
         (folder / "header.spice").write_text(header(corner, overrides))
     if netlist_file:
-        shutil.copyfile(netlist_file, folder / "cells.spice")
+        copy(netlist_file, folder / "cells.spice")
     else:
         (folder / "cells.spice").write_text(leaf_netlist())
     (folder / "parts.spice").write_text(parts_text())
