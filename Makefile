@@ -3,7 +3,7 @@ CORNER ?= tt
 CELLS := mux2 mux4 clkbuf segment refdiv chopper ppdet strongarm
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist lane channel rtl-test unit signoff test calibration-checks trim-table clean
+.PHONY: all netlist lane calibration channel rtl-test unit signoff test calibration-checks trim-table clean
 
 all: netlist
 
@@ -16,7 +16,10 @@ build/netlist/kitcells.spice: tutla/netlist.py
 	$(PYTHON) -m tutla.netlist --kit-only
 
 lane: netlist
-	$(PYTHON) benches/lane.py --corner $(CORNER) --calibrate --plots
+	$(PYTHON) benches/lane.py --corner $(CORNER) --plots
+
+calibration: netlist
+	$(PYTHON) benches/calibration.py --corner $(CORNER)
 
 channel:
 	$(PYTHON) channel/bench.py --plots
@@ -30,7 +33,7 @@ trim-table: netlist
 	$(PYTHON) -m tutla.trimtable
 
 calibration-checks: netlist
-	$(PYTHON) benches/calibration.py --corner $(CORNER) --checks
+	$(PYTHON) benches/calibration.py --corner $(CORNER) --front-end --open-line
 
 bench-%: netlist
 	$(PYTHON) -m tutla.spice benches/$*_tb.sp --corner $(CORNER)

@@ -105,17 +105,19 @@ def front_end(folder, vdd):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--checks", action="store_true", help="open far end and front-end resolution")
+    parser.add_argument("--front-end", action="store_true", help="front-end resolution: 5 mV of pad-side swing in both phases")
+    parser.add_argument("--open-line", action="store_true", help="an open far end never ends a phase")
     parser.add_argument("--jobs", type=int, default=6, help="calibration runs side by side")
     args = parser.parse_args(argv)
     folder = ROOT / "build/runs" / f"calibration_{args.corner}"
     spice.prepare(folder, args.corner)
     vdd = float(spice.corners()[args.corner]["vdd"])
     figures = {}
-    if args.checks:
+    if args.front_end:
         figures |= front_end(folder, vdd)
+    if args.open_line:
         figures |= open_line(folder, args.corner, vdd)
-    else:
+    if not (args.front_end or args.open_line):
         dc = calibration.dc_impedance(folder / "segment_dc")
         code = calibration.dc_code(dc)
         result = calibration.calibrate(folder / "calibration", args.corner, vdd, code, jobs=args.jobs)

@@ -24,9 +24,10 @@ exercises the case yet.
      - blocking
      - Each ppdet samples vmax − vmin on a switched capacitor referred to vcm,
        and the StrongARM compares the two swings on one input pair.
-     - ``make calibration-checks``: ±5 mV of pad-side swing about the
-       reference flips cmp_out in both chopper phases (tt). ss, ff and the
-       zcal rows are not yet covered.
+     - ``python3 benches/calibration.py --front-end``: ±5 mV of pad-side swing
+       about the reference through the replica, refdiv, chopper, both ppdet
+       and the StrongARM, in both chopper phases (tt). FRONT_END_COVER ss, ff
+       and zcal are not yet covered.
    * - DR2
      - On the lossy cable the near-end level creeps up for a round trip and
        settles on the skin tail, so the peaks of a 64-word-clock half period
@@ -36,23 +37,25 @@ exercises the case yet.
      - Track only in the last eighth of each half period, with a 256-word-clock
        half period, on a channel whose loss is spread over its sections.
      - Channel bench: near-end step against the telegrapher's equations over
-       512 ns. Lane calibration at tt on the transistor detectors. The zcal
-       check against the DC 50 Ω code is not yet covered.
+       512 ns (0.58 % worst error; the level at 224 to 256 ns sits 1.0 %
+       above its final value). The calibration of the whole slice and the
+       zcal check against the DC 50 Ω code are not yet covered.
    * - DR3
      - About 40 mV σ of detector and comparator offset put the two chopper
        phases 10 to 14 Ω apart, so one phase clipped at a code end.
      - blocking
      - Offset null first in the zero state with a 6-bit StrongARM trim, then
        chopping. Three spare codes at each end of the trim range.
-     - Lane calibration at tt prints cmp_trim and both phase codes. Seeds,
-       corners and the ±130 mV logic case are not yet covered.
+     - Not yet covered: the calibration of the whole slice has not finished
+       (see the failures), and seeds, corners and the ±130 mV logic case
+       wait for zcal and the logic bench.
    * - DR4
      - A plain binary trim stepped 2 Ω or more near its weak end at ff.
      - serious
      - A fixed decode table from the 5-bit code to seven binary fingers,
        derived from a DC sweep of one segment at tt, ss and ff.
-     - ``make trim-table`` prints the largest step per corner. The zout rows
-       are not yet covered.
+     - ``make trim-table`` prints the largest step per corner (see DR12). The
+       zout rows are not yet covered.
    * - DR5
      - The cable's resistance and skin tail raise the impedance that the loop
        matches by 2.6 to 5.4 % at a short half period.
@@ -81,15 +84,18 @@ exercises the case yet.
      - serious
      - refdiv ties ref to the replica through R and to each rail through 2R, so
        ref = (rep + VDD/2)/2 by ratio with no mid-rail.
-     - refdiv bench at ss and ff with half periods of 64 and 256 word clocks.
+     - ``benches/refdiv_tb.sp`` at ss and ff with half periods of 64 and 256
+       ns: ref swing 99.64 % and 99.99 % of VDD/2 (first segment, replica at
+       code 16).
    * - DR9
      - A phase that decided at its first code was accepted, so a shorted line
        or a 25 Ω termination reported cal_done at code 31.
      - serious
      - The first decision of a phase, at code 31, must be "above", or cal_range
        is raised and the previous trim kept.
-     - ``make calibration-checks``: an open far end reads "above" at code 0 in
-       both phases, so no phase ends. The logic cases are not yet covered.
+     - Not yet covered: the open-line run (``benches/calibration.py
+       --open-line``) is a run of the whole slice and has not finished, and
+       the logic cases wait for the logic bench.
    * - DR10
      - No row joined the routed 16:8 stage to the transistor mux2. The lane
        drove ser_main and ser_post at a time of its own choosing and the flow

@@ -200,3 +200,20 @@ Time step collapses on a kicked node
    time steps above about 3 ps ("Timestep too small"). Fix: the lane runs with
    a 2 ps maximum step, and the calibration runs, which need large steps where
    nothing moves, hold the step to 2 ps with a guide source only near edges.
+
+Transistor calibration of the whole slice is too slow
+   Each calibration decision simulates one warm-up half period and one whole
+   period of the 256 ns square wave (about 0.8 µs) through tutla_tx and the
+   channel, with the serialiser clocks running only in a burst at each edge.
+   Three attempts are recorded. With a 4 ns maximum step the run stalled at
+   the first kicked node. With damping (xmu 0.3) and a tighter charge
+   tolerance it ran more than 11 CPU minutes without finishing one decision.
+   With a guide source that holds the step to 2 ps only near edges, one
+   decision ran more than 25 CPU minutes (about 6,000 guided points at about
+   80 ms each for some 1,600 BSIM-CMG devices), and the offset null, whose 64
+   strobes each need a guided window, did not finish either. Cause: the cost
+   of a time point of the whole slice. Not fixed: the lane in signoff loads
+   the code whose DC impedance is nearest 50 Ω, and the calibration stays
+   open. Next to try: one long run that keeps the line in steady state and
+   takes every decision in ngspice's control loop, and fewer guided windows.
+

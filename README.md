@@ -42,18 +42,18 @@ The channel (`make channel`, the netlist in ngspice against the telegrapher's eq
 
 ![channel loss](doc/plots/channel_loss.png)
 
-Calibration on the transistor detectors, chopper and comparator runs in `make lane`. RESULTS_CAL
+The impedance calibration on the transistor detectors, chopper and comparator inside the lane (`make calibration`: offset null, then both chopped phases about the DC code, one run of the whole slice a decision) has not finished yet. One decision of the whole slice ran for more than 25 CPU minutes; `doc/failures.rst` records the attempts. Until it runs, the lane loads the code whose DC impedance is nearest 50 Ω at its corner. FRONT_END_RESULT
 
 ## Set-up and use
 
 The project needs Python 3.11 with the packages in `requirements.txt`, ngspice 45 with OSDI, xschem, Icarus Verilog, Yosys, the ASAP7 kit under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off tool. On a fresh machine two commands do everything:
 
 ```
-make lane    # netlists the schematics, calibrates and runs the typical-corner lane, writes doc/plots/eye_tt.png
+make lane    # netlists the schematics and runs the typical-corner lane, writes doc/plots/eye_tt.png
 make test    # unit tests, the RTL bit-order test, and signoff run signoff/tutla.toml, whole
 ```
 
-`.ci/run` installs the Python packages, checks that every tool is present and runs `make test`. Other targets: `make netlist`, `make channel` (channel bench and doc/plots/channel_loss.png), `make trim-table` (segment DC sweep at tt, ss and ff and the generated decode), `make calibration-checks` (open far end and front-end resolution), `make bench-NAME CORNER=ss` for a deck in `benches/`.
+`.ci/run` installs the Python packages, checks that every tool is present and runs `make test`. Other targets: `make netlist`, `make channel` (channel bench and doc/plots/channel_loss.png), `make trim-table` (segment DC sweep at tt, ss and ff and the generated decode), `make calibration` (the transistor calibration of the whole slice), `make calibration-checks` (front-end resolution, and an open far end on the whole slice), `make bench-NAME CORNER=ss` for a deck in `benches/`.
 
 ## Documents
 
