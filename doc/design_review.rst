@@ -24,10 +24,11 @@ exercises the case yet.
      - blocking
      - Each ppdet samples vmax − vmin on a switched capacitor referred to vcm,
        and the StrongARM compares the two swings on one input pair.
-     - ``python3 benches/calibration.py --front-end``: ±5 mV of pad-side swing
-       about the reference through the replica, refdiv, chopper, both ppdet
-       and the StrongARM, in both chopper phases (tt). FRONT_END_COVER ss, ff
-       and zcal are not yet covered.
+     - Not yet covered. The run that joins them,
+       ``python3 benches/calibration.py --front-end`` (±5 mV of pad-side swing
+       about the reference in both chopper phases), has not finished. On its own
+       the StrongARM resolves ±1 mV at every corner
+       (``python3 -m tutla.strongarm_sweep``).
    * - DR2
      - On the lossy cable the near-end level creeps up for a round trip and
        settles on the skin tail, so the peaks of a 64-word-clock half period
@@ -85,8 +86,9 @@ exercises the case yet.
      - refdiv ties ref to the replica through R and to each rail through 2R, so
        ref = (rep + VDD/2)/2 by ratio with no mid-rail.
      - ``benches/refdiv_tb.sp`` at ss and ff with half periods of 64 and 256
-       ns: ref swing 99.64 % and 99.99 % of VDD/2 (first segment, replica at
-       code 16).
+       ns: ref swing 99.64 % and 99.99 % of VDD/2, with the first
+       (100-device) segment as replica at code 16; not rerun with the
+       current segment.
    * - DR9
      - A phase that decided at its first code was accepted, so a shorted line
        or a 25 Ω termination reported cal_done at code 31.

@@ -29,7 +29,7 @@ Each row of the specification with the figure that the project has for it. "Sche
 | launch_swing | 0.38 Vppd at ss | no bench yet | pending | |
 | energy | at most 0.6 pJ/bit at tt | no bench yet | pending | |
 | model_eye_height, model_eye_width | 40 mV, 0.45 UI | no model yet | pending | |
-| peak_distortion_voltage, peak_distortion_timing, error_rate_estimate | printed (stretch) | no model yet | pending | |
+| peak_distortion_voltage, peak_distortion_timing, error_rate_estimate | printed (stretch, gates nothing) | no model yet | not built | |
 | logic_failures, open_line_timeout, reset_unknowns | logic bench | no sequencer yet | pending | |
 | wake_full_rate, wake_half_rate | 64 word clocks | no sequencer yet | pending | |
 | flow_setup_slack, flow_hold_slack, flow_violations | OpenROAD flow | no flow yet | pending | |
@@ -42,7 +42,9 @@ The channel (`make channel`, the netlist in ngspice against the telegrapher's eq
 
 ![channel loss](doc/plots/channel_loss.png)
 
-The impedance calibration on the transistor detectors, chopper and comparator inside the lane (`make calibration`: offset null, then both chopped phases about the DC code, one run of the whole slice a decision) has not finished yet. One decision of the whole slice ran for more than 25 CPU minutes; `doc/failures.rst` records the attempts. Until it runs, the lane loads the code whose DC impedance is nearest 50 Ω at its corner. FRONT_END_RESULT
+The impedance calibration on the transistor detectors, chopper and comparator inside the lane (`make calibration`: offset null, then both chopped phases about the DC code, one run of the whole slice a decision) has not finished yet. One decision of the whole slice ran for more than 25 CPU minutes; `doc/failures.rst` records the attempts. Until it runs, the lane loads the code whose DC impedance is nearest 50 Ω at its corner.
+
+The front-end check of DR1 (`python3 benches/calibration.py --front-end`: replica, refdiv, chopper, both ppdet and the StrongARM, with pad P from a stepped source 5 mV of swing above and below the reference in both chopper phases) is not finished either; its offset null alone, 64 strobes in one run, ran more than 38 CPU minutes without finishing. The StrongARM on its own (`python3 -m tutla.strongarm_sweep --corner C --vcm 0.5`, schematic) resolves ±1 mV at tt, ss and ff, with an offset trim of 5.6 to 7.1 mV a step over at least ±184 mV.
 
 ## Set-up and use
 
