@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""PRBS7 through the transistor lane and the channel, after calibrating on the same channel."""
+"""PRBS7 through the transistor lane and the channel, at the trim code whose DC impedance is nearest 50 ohm, or with --calibrate after calibrating on the same channel."""
 
 import argparse
 import os
