@@ -123,8 +123,7 @@ def main(argv=None):
         result = calibration.calibrate(folder / "calibration", args.corner, vdd, code, jobs=args.jobs)
         figures |= {"dc_code": code} | result.figures()
         if result.trim >= 0:
-            fingers = trimcode.fingers(result.trim)
-            figures |= {f"zout_{leg[0]}_ohm": float(value) for leg, value in zip(trimtable.LEGS, dc["legs"][:, fingers])}
+            figures |= calibration.leg_impedance(dc, result.trim)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -200,8 +200,8 @@ def main(argv=None):
         code = result.trim
     source = "calibrated" if args.calibrate else "DC"
     fingers = trimcode.fingers(code)
-    for leg, value in zip(trimtable.LEGS, dc["legs"][:, fingers]):
-        print(f"zout_{leg[0]}_ohm = {value:.2f}")
+    for name, value in calibration.leg_impedance(dc, code).items():
+        print(f"{name} = {value:.2f}")
 
     # prbs lane
     found, eye, centre, times, volts = prbs_run(args, folder, vdd, fingers)

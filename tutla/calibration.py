@@ -41,12 +41,11 @@ class Result:
     timeout: bool = False
     range_flag: bool = False
     runs: int = 0
-    impedance: dict = dataclasses.field(default_factory=dict)
 
     def figures(self):
         found = {"cmp_trim": self.cmp_trim, "code0": self.code0, "code1": self.code1, "trim_loaded": self.trim,
                  "cal_timeout": int(self.timeout), "cal_range": int(self.range_flag), "cal_runs": self.runs}
-        return found | {f"zout_{name}_ohm": round(value, 2) for name, value in self.impedance.items()}
+        return found
 
 
 def square_wave(half_periods, half=HALF_PERIOD):
@@ -112,6 +111,12 @@ def dc_impedance(folder):
         (folder / part).write_bytes((folder.parent / part).read_bytes())
     spice.run(trimtable.BENCH, folder)
     return trimtable.corner_impedance(trimtable.read_sweep(folder / "segment_dc.txt"))
+
+
+def leg_impedance(impedance, code):
+    """zout of each pad leg and state at one trim code, from the DC sweep."""
+    fingers = trimcode.fingers(code)
+    return {f"zout_{leg}_ohm": round(float(value), 2) for (leg, _, _), value in zip(trimtable.LEGS, impedance["legs"][:, fingers])}
 
 
 def dc_code(impedance):

@@ -38,6 +38,8 @@ The bits are counted after 16 bits of warm-up, of the 456 bits simulated in each
 
 ![far-end eye at tt](doc/plots/eye_tt.png)
 
+![far-end eye at ss](doc/plots/eye_ss.png)
+
 The channel (`make channel`, the netlist in ngspice against the telegrapher's equations in Python) loses 14.04 dB differentially at 8 GHz for the cable alone and 14.40 dB with the pads, against a target of 14.0 ± 0.2 dB.
 
 ![channel loss](doc/plots/channel_loss.png)
