@@ -1,14 +1,8 @@
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from test_measure import UI, line, prbs7
-from tutla import measure
-
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import lane  # noqa: E402
+from tutla import lane, measure
 
 GUESS = 10e-9
 

@@ -8,9 +8,10 @@ DRIVER = "INVx2_ASAP7_75t_R"
 TIE_OHM = 2000
 GUIDE_STEP = 2e-12
 
+CONTROLS = ["cal_en", "chop0", "chop1", "det_track", "det_reset", "det_sample", "cmp_clk"]
 TX_PORTS = ([f"ser_main{i}" for i in range(8)] + [f"ser_post{i}" for i in range(8)] + ["ck2", "ck2b"]
             + [f"ck4_{j}" for j in range(4)] + [f"post_sel{s}" for s in range(16)] + [f"trim{i}" for i in range(7)]
-            + ["cal_en", "chop0", "chop1", "det_track", "det_reset", "det_sample", "cmp_clk"]
+            + CONTROLS
             + [f"cmp_trim{i}" for i in range(6)] + ["padp", "padn", "cmp_out", "vdd", "vss"])
 
 
