@@ -1,5 +1,11 @@
 #!/usr/bin/env python3
-"""PRBS7 through the transistor lane and the channel, at the trim code whose DC impedance is nearest 50 ohm, or with --calibrate after calibrating on the same channel."""
+"""The model and lane command benches.
+
+`model` runs the block benches at the corner and prints the model's eye at its best de-emphasis code and at the code
+its own reading of the calibration loads. `lane` does the same, has the sequencer RTL calibrate against the model's
+comparator on a matched line, runs PRBS7 through the transistor lane at the code the logic loaded and the model's
+best k, and prints the model's disagreement with the transistor eye. The two share nothing.
+"""
 
 import argparse
 import os
@@ -7,71 +13,151 @@ import resource
 import sys
 from pathlib import Path
 
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tutla import calibration, measure, spice, trimcode, trimtable, vectors  # noqa: E402
+import tutla_model  # noqa: E402
+from tutla import logicsim, measure, spice, trimcode, vectors  # noqa: E402
 from tutla.lane import corner_vdd, plot_eye, prbs_run  # noqa: E402
+from tutla_model import driver  # noqa: E402
+
+
+class BenchError(Exception):
+    pass
+
+
+def front_figures(params):
+    """What the model says of the calibration front end, which needs no launch bench."""
+    calibration = params.notes["calibration"]
+    figures = {
+        "model_trim_code": calibration["trim"],
+        "model_code0": calibration["code0"],
+        "model_code1": calibration["code1"],
+        "model_cmp_trim": calibration["cmp_trim"],
+        "crossing_code": tutla_model.crossing_code(params, tutla_model.Line.matched()),
+        "detector_gain": params.detector_gain[0],
+        "detector_common_mode": params.detector_common_mode,
+        "cmp_trim_step_mv": (params.trip[0] - params.trip[-1]) / 63 * 1e3,
+    }
+    return figures | {name: value for name, value in params.notes["check"].items()}
+
+
+def eye_figures(params):
+    """The model's eye and error rate at its best k and the code of its own calibration, and the launch timing."""
+    k = tutla_model.best_k(params)
+    eye = tutla_model.eye(params, k)
+    shifts = params.edge_shifts
+    return k, {
+        "eye_height_mv": eye.height_v * 1e3,
+        "eye_width_ui": eye.width_ui,
+        "pd_eye_height_mv": eye.pd_height_v * 1e3,
+        "pd_eye_width_ui": eye.pd_width_ui,
+        "ber_log10": eye.ber_log10,
+        "best_k": k,
+        "latency_ns": params.latency_s * 1e9,
+        "post_skew_ps": (shifts[1].mean() - shifts[0].mean()) * 1e12,
+        "rise_minus_fall_ps": (shifts[0, 1].mean() - shifts[0, 0].mean()) * 1e12,
+        "single_bit_shift_ps": (shifts[:, :, 1].mean() - shifts[:, :, 0].mean()) * 1e12,
+        "window_spread_ps": (params.window_offsets.max() - params.window_offsets.min()) * 1e12,
+    }
+
+
+def model_figures(params):
+    k, figures = eye_figures(params)
+    return k, figures | front_figures(params)
+
+
+def leg_impedance(params, fingers):
+    """Slope dV/dI of the pulling-up leg at 3/4 vdd and the pulling-down leg at 1/4 vdd, as the segment dc bench
+    takes them; pad P's curves pull up and pad N's pull down."""
+    return {"zout_padp_high_ohm": driver.slope_ohm(params, fingers, 0.75 * params.vdd, True),
+            "zout_padn_low_ohm": driver.slope_ohm(params, fingers, 0.25 * params.vdd, False)}
+
+
+def show(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
+    parser.add_argument("command", nargs="?", default="lane", choices=["model", "lane"])
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--bits", type=int, default=456)
-    parser.add_argument("--k", type=int, default=5)
-    parser.add_argument("--calibrate", action="store_true", help="calibrate on transistors before the PRBS run")
-    parser.add_argument("--jobs", type=int, default=8, help="calibration runs side by side")
+    parser.add_argument("--bits", type=int, default=320)
+    parser.add_argument("--jobs", type=int, default=2, help="block benches side by side (1 or 2)")
     parser.add_argument("--arrival", type=float, default=250e-12, help="ser_* change after the ck2 source edge")
     parser.add_argument("--behavioural", action="store_true", help="ideal 50 ohm driver in place of the IP (debugging)")
+    parser.add_argument("--k", type=int, help="with --behavioural, the FFE code")
     parser.add_argument("--plots", action="store_true")
     parser.add_argument("--set", action="append", default=[], help="name=value corner parameter override")
     args = parser.parse_args(argv)
 
-    name = f"lane_{args.corner}" + "_behavioural" * args.behavioural
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/runs" / name)
+    name = f"{args.command}_{args.corner}" + "_behavioural" * args.behavioural
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/runs" / f"model_{name}")
     overrides = dict(item.split("=", 1) for item in args.set)
-    spice.prepare(folder, args.corner, os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"), overrides)
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    spice.prepare(folder, args.corner, header, netlist, overrides)
     vdd = corner_vdd(args.corner)
 
     # debugging stand-in: the line bits from an ideal 50 ohm driver with the same FFE, no IP blocks
     if args.behavioural:
-        found, eye, *_ = prbs_run(folder, vdd, 0, args.k, args.bits, args.arrival, behavioural=True)
+        found, eye, *_ = prbs_run(folder, vdd, 0, 5 if args.k is None else args.k, args.bits, args.arrival,
+                                  behavioural=True)
         print(f"behavioural_bits = {found.bits}")
         print(f"behavioural_errors = {found.errors}")
         print(f"behavioural_eye_height_mv = {eye.height * 1e3:.2f}")
         print(f"behavioural_eye_width_ui = {eye.width:.3f}")
         return 0
 
-    # trim: the DC code, and with --calibrate the transistor calibration about it
-    dc = calibration.dc_impedance(folder / "segment_dc")
-    code = calibration.dc_code(dc)
-    print(f"dc_code = {code}")
-    if args.calibrate:
-        result = calibration.calibrate(folder / "calibration", args.corner, vdd, code, jobs=args.jobs)
-        for name, value in result.figures().items():
-            print(f"{name} = {value}")
-        if result.trim < 0:
-            raise calibration.CalibrationError("calibration ended without a code")
-        code = result.trim
-    source = "calibrated" if args.calibrate else "DC"
+    # block benches and the model, in a folder of their own (the corner file carries any override)
+    blocks = folder / "blocks"
+    params = tutla_model.measure_blocks(blocks, header=str(folder / "header.spice"),
+                                        netlist=str(folder / "cells.spice"), corner=args.corner, jobs=args.jobs)
+    params.save(folder / "model_parameters.json")
+    if args.command == "model":
+        show(front_figures(params))
+        show(eye_figures(params)[1])
+        print(f"cpu_seconds = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
+        return 0
+    k, figures = model_figures(params)
+
+    # the sequencer RTL calibrates against the model's comparator on a matched line
+    table = tutla_model.decision_table(params, tutla_model.Line.matched())
+    result = logicsim.calibrate(folder / "logic", table)
+    if not result.cal_done or result.cal_timeout or result.cal_range:
+        raise BenchError(f"the logic's calibration on the model ended without a code: done {result.cal_done}, "
+                         f"timeout {result.cal_timeout}, range {result.cal_range}")
+    code = result.trim
     fingers = trimcode.fingers(code)
-    for name, value in calibration.leg_impedance(dc, code).items():
-        print(f"{name} = {value:.2f}")
+    if result.fingers != fingers:
+        raise BenchError(f"the logic drives finger code {result.fingers} at trim code {code}, "
+                         f"the decode gives {fingers}")
+    model_eye = tutla_model.eye(params, k, fingers)
+    show({f"model_{name}": value for name, value in figures.items() if not name.startswith("model_")})
+    print(f"model_eye_height_at_code_mv = {model_eye.height_v * 1e3:.3f}")
 
-    # prbs lane
-    found, eye, centre, times, volts = prbs_run(folder, vdd, fingers, args.k, args.bits, args.arrival)
-
-    print(f"trim_code = {code}")
-    print(f"ffe_k = {args.k}")
+    # the transistor lane at that code and the model's best k, its driver as two m-scaled segment instances
+    found, eye, centre, times, volts = prbs_run(folder, vdd, fingers, k, args.bits, args.arrival, paired=True)
+    if eye.height <= 0:
+        raise BenchError(f"the transistor eye is closed ({eye.height * 1e3:.2f} mV), so no disagreement is defined")
     print(f"bits = {found.bits}")
     print(f"errors = {found.errors}")
     print(f"eye_height_mv = {eye.height * 1e3:.2f}")
     print(f"eye_width_ui = {eye.width:.3f}")
+    print(f"model_eye_error_pct = {abs(model_eye.height_v - eye.height) / eye.height * 100:.2f}")
+    print(f"model_minus_lane_eye_mv = {(model_eye.height_v - eye.height) * 1e3:.2f}")
+    if getattr(found, "latency_s", None) is not None:
+        print(f"latency_ns = {found.latency_s * 1e9:.4f}")
+    print(f"code0 = {result.code0}")
+    print(f"code1 = {result.code1}")
+    print(f"cmp_trim = {result.cmp_trim}")
+    print(f"trim_code = {code}")
+    print(f"ffe_k = {k}")
+    show({name: round(value, 2) for name, value in leg_impedance(params, fingers).items()})
     print(f"cpu_seconds = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
     if args.plots:
         plot_eye(times, volts, centre, ROOT / "doc/plots" / f"eye_{args.corner}.png",
-                 f"far-end pad, PRBS7 16 Gb/s, k={args.k}, trim code {code} ({source}), {args.corner}, schematic "
+                 f"far-end pad, PRBS7 16 Gb/s, k={k}, trim code {code} (logic on the model), {args.corner}, schematic "
                  f"({' '.join(['benches/lane.py', *sys.argv[1:]])})")
     return 0
 
@@ -79,6 +165,7 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SpiceError, measure.MeasureError, vectors.VectorError, calibration.CalibrationError, trimcode.TrimCodeError, trimtable.TrimError) as error:
+    except (spice.SpiceError, measure.MeasureError, vectors.VectorError, trimcode.TrimCodeError,
+            tutla_model.ModelError, logicsim.LogicSimError, BenchError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

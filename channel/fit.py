@@ -11,13 +11,29 @@ from tutla import channel  # noqa: E402
 NETLIST = ROOT / "channel/channel.sp"
 
 
+def terminated():
+    """The channel with its far-end legs to the centre tap through rterm, for the calibration's other lines.
+
+    ngspice takes no zero resistance, so a short is written as rterm=1m.
+    """
+    number = channel.number
+    return "\n".join([
+        "* the same channel with rterm a leg at the far end (rterm=1m for a short), for the calibration's line cases",
+        ".subckt channel_term np nn fp fn rterm=50",
+        f"cnp np 0 {number(channel.PAD_FARAD)}", f"cnn nn 0 {number(channel.PAD_FARAD)}",
+        "xcable np nn fp fn channel_cable",
+        f"cfp fp 0 {number(channel.PAD_FARAD)}", f"cfn fn 0 {number(channel.PAD_FARAD)}",
+        "rfp fp tap {rterm}", "rfn fn tap {rterm}",
+        f"ctap tap 0 {number(channel.TAP_FARAD)}", ".ends", ""])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="fit the cable ladder to the target line and write its netlist")
     parser.add_argument("--out", type=Path, default=NETLIST)
     args = parser.parse_args(argv)
 
     line, ladder = channel.design()
-    args.out.write_text(channel.netlist(line, ladder))
+    args.out.write_text(channel.netlist(line, ladder) + "\n" + terminated())
 
     s = 2j * math.pi * channel.LOSS_HZ
     print(f"skin_ohm_per_root_hz = {line.skin:.6g}")

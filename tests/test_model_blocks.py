@@ -1,0 +1,296 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+from test_model import VDD, synthetic
+
+from tutla_model import ModelError, blocks, netlist
+
+CASES = Path(__file__).resolve().parent / "cases"
+UI = blocks.UI
+
+
+# netlists
+
+CELL = """* a cell
+.subckt cell a b vdd vss
+Nup b a vdd vdd pmos_lvt l=20n nfin=2
+Ndown b a vss vss nmos_lvt l=20n nfin=1
++ asej=1e-15
+Rseries a x {420 *rscale}
+Cwire_x x 0 {cwire*cscale}
+.ends
+.subckt other a
+R1 a 0 1k
+.ends
+"""
+
+
+def test_scaled_cell_carries_m_and_scaled_passives():
+    text = netlist.scaled(CELL, "cell", 16, "cell_x16")
+    lines = text.splitlines()
+    assert lines[0] == ".subckt cell_x16 a b vdd vss"
+    assert lines[1].endswith("nfin=2 m=16")
+    assert lines[2] == "Ndown b a vss vss nmos_lvt l=20n nfin=1 asej=1e-15 m=16"
+    assert lines[3] == "Rseries a x {(420 *rscale)/16}"
+    assert lines[4] == "Cwire_x x 0 {(cwire*cscale)*16}"
+    assert netlist.scaled("* c\n.subckt one a\nR1 a 0 1k tc1=0\n.ends\n", "one", 4, "four").splitlines()[1] == \
+        "R1 a 0 {(1k)/4} tc1=0"
+    assert lines[-1] == ".ends"
+
+
+def test_scaling_refuses_what_it_cannot_copy():
+    with pytest.raises(ModelError):
+        netlist.scaled(CELL.replace("Rseries", "Xsub a x other\nRseries"), "cell", 2, "two")
+    with pytest.raises(ModelError):
+        netlist.scaled(CELL, "missing", 2, "two")
+    with pytest.raises(ModelError):
+        netlist.scaled(CELL.replace("nfin=2", "nfin=2 m=2"), "cell", 2, "two")
+
+
+def test_data_path_takes_clock_buffers_muxes_and_their_wire():
+    top = """.subckt tutla_tx a
++ b
+xck2 ck2 ck2_buf vdd vss clkbuf
+xmux4_main q0 q1 q2 q3 ck0 ck1 ck2_buf ck3 main vdd vss mux4
+xseg0 main post sel vdd padp padn vdd vss segment
+cwire_ck2 ck2_buf 0 {cwire*cscale}
+cwire_main main 0 {96*cwire*cscale}
+cwire_rep rep 0 {cwire*cscale}
+.ends tutla_tx
+"""
+    lines = netlist.data_path(top)
+    assert lines == ["xpath_ck2 ck2 ck2_buf vdd vss clkbuf",
+                     "xpath_mux4_main q0 q1 q2 q3 ck0 ck1 ck2_buf ck3 main vdd vss mux4",
+                     "cpath_wire_ck2 ck2_buf 0 {cwire*cscale}", "cpath_wire_main main 0 {96*cwire*cscale}"]
+
+
+def test_ppdet_ports_are_checked():
+    good = ".subckt ppdet in reset track high sample vcm en out vdd vss\n.ends\n"
+    blocks.check_ppdet(good)
+    with pytest.raises(ModelError):
+        blocks.check_ppdet(".subckt ppdet in reset sample vcm en out vdd vss\n.ends\n")
+
+
+# bench files
+
+def write_dc(path, rows=None):
+    fractions = np.linspace(0, 1, blocks.SWEEP_POINTS)
+    lines = [" v-sweep code padp_high padn_low supply"]
+    for code in range(128 if rows is None else rows):
+        for fraction in fractions:
+            volts = VDD * fraction
+            up, down = (VDD - volts) / (1000 - code), -(VDD - volts) / (900 - code)
+            lines.append(f"{fraction:.6e} {code} {up:.6e} {down:.6e} {VDD}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_dc_sweep_reads_both_legs_on_a_rising_grid(tmp_path):
+    write_dc(tmp_path / "model_dc.txt")
+    vdd, volts, up, down = blocks.read_dc(tmp_path)
+    assert vdd == pytest.approx(VDD) and volts[0] == 0 and volts[-1] == pytest.approx(VDD)
+    # pad N ran from vdd down: its pull-down current is -V / R on the rising grid
+    assert up[10] == pytest.approx((VDD - volts) / 990, rel=1e-5)
+    assert down[10] == pytest.approx(-volts / 890, rel=1e-5)
+
+
+@pytest.mark.parametrize("case, reader", [("model_dc_short.txt", "dc"), ("model_refdiv_garbled.txt", "refdiv")])
+def test_short_or_garbled_bench_files_fail(tmp_path, case, reader):
+    name = {"dc": "model_dc.txt", "refdiv": "model_refdiv.txt"}[reader]
+    (tmp_path / name).write_text((CASES / case).read_text())
+    with pytest.raises(ModelError):
+        getattr(blocks, f"read_{reader}")(tmp_path)
+
+
+def test_missing_bench_files_fail(tmp_path):
+    for reader in (blocks.read_dc, blocks.read_refdiv):
+        with pytest.raises(ModelError):
+            reader(tmp_path)
+    with pytest.raises(ModelError):
+        blocks.read_near(tmp_path, 256e-9)
+
+
+def test_near_end_of_known_resistances(tmp_path):
+    half = 256e-9
+    frequencies = (2 * np.arange(256) + 1) / (2 * half)
+    columns = {"short": 1e-3, "25": 26.0, "50": 52.0, "open": math.inf}
+    header = ["frequency"] + [f"v(n{name}_p)" for name in columns for _ in range(2)]
+    rows = [frequencies]
+    for ohm in columns.values():
+        ratio = 1.0 if math.isinf(ohm) else ohm / (ohm + 50)
+        rows += [np.full(256, ratio / 2), np.zeros(256)]
+    np.savetxt(tmp_path / "model_channel_near.txt", np.array(rows).T, header=" ".join(header), comments="")
+    terminations, window = blocks.read_near(tmp_path, half)
+    assert list(terminations) == [1e-3, 25.0, 50.0, math.inf]
+    assert window == pytest.approx([1e-3, 26.0, 52.0, math.inf])
+
+
+def test_near_end_column_without_a_termination_fails(tmp_path):
+    (tmp_path / "model_channel_near.txt").write_text((CASES / "model_near_unnamed.txt").read_text())
+    with pytest.raises(ModelError):
+        blocks.read_near(tmp_path, 256e-9)
+
+
+# launch
+
+def pad_wave(bits, origin, offsets, rise, times, level=0.35, shifts=np.zeros((2, 2))):
+    """Differential pad voltage of a bit stream with tanh edges about each bit's nominal time, shifted by
+    shifts[new bit][after a single bit]."""
+    wave = np.full_like(times, -level if bits[0] == 0 else level)
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            single = int(index >= 2 and bits[index - 1] != bits[index - 2])
+            centre = origin + index * UI + offsets[index % 4] + shifts[bits[index], single]
+            sign = 1 if bits[index] else -1
+            wave += sign * level * (1 + np.tanh((times - centre) / rise))
+    return wave
+
+
+def test_launch_recovers_offsets_classes_delay_and_edge(tmp_path):
+    _, _, main_bits, post_bits = blocks.launch_streams()
+    offsets = np.array([2e-12, -1e-12, 3e-12, -4e-12])
+    main_shifts = np.array([[-1e-12, -12e-12], [1e-12, -5e-12]])
+    post_shifts = np.array([[-2e-12, -5e-12], [-4e-12, -7e-12]])
+    origin = blocks.START + 0.85e-9
+    times = np.arange(0, origin + len(main_bits) * UI + 1e-9, 0.5e-12)
+    main = pad_wave(main_bits, origin, offsets, 8e-12, times, shifts=main_shifts)
+    # the post pads carry the inverted post stream; its classes go by the post stream's own bits
+    inverted = [1 - bit for bit in post_bits]
+    post = pad_wave(inverted, origin, offsets, 8e-12, times, shifts=post_shifts[::-1])
+    np.savetxt(tmp_path / "model_launch.txt", np.column_stack([times, main, post]))
+    found = blocks.read_launch(tmp_path, 5e-12)
+    assert found["window_offsets"] == pytest.approx(offsets - offsets.mean(), abs=0.05e-12)
+    assert found["edge_shifts"][0] == pytest.approx(main_shifts, abs=0.05e-12)
+    assert found["edge_shifts"][1] == pytest.approx(post_shifts, abs=0.05e-12)
+    assert found["launch_delay"] == pytest.approx(0.85e-9 + offsets.mean(), abs=0.05e-12)
+    edge = np.interp([-20e-12, 0.0, 20e-12], found["edge_times"], found["edge"])
+    assert edge == pytest.approx([(1 + np.tanh(-2.5)) / 2, 0.5, (1 + np.tanh(2.5)) / 2], abs=2e-3)
+    assert found["pad_time_constant"] == 5e-12
+
+
+def test_launch_that_misses_a_bit_fails(tmp_path):
+    _, _, main_bits, post_bits = blocks.launch_streams()
+    wrong = list(main_bits)
+    wrong[44] = 1 - wrong[44]
+    origin = blocks.START + 0.85e-9
+    times = np.arange(0, origin + len(main_bits) * UI + 1e-9, 0.5e-12)
+    main = pad_wave(wrong, origin, np.zeros(4), 8e-12, times)
+    post = pad_wave([1 - bit for bit in post_bits], origin, np.zeros(4), 8e-12, times)
+    np.savetxt(tmp_path / "model_launch.txt", np.column_stack([times, main, post]))
+    with pytest.raises(ModelError):
+        blocks.read_launch(tmp_path, 5e-12)
+
+
+# detector pair and comparator
+
+def test_detector_figures_from_the_log():
+    """Pad and reference levels of each front end, and outputs built from known gain, sensitivity and offsets."""
+    gain, common, offsets = 0.98, 0.02, (0.0003, -0.0002, 0.0001)
+    ref = (0.524, 0.176)
+    pads = {"zero": (0.524, 0.176), "plus0": (0.529, 0.171), "minus0": (0.519, 0.181), "shift0": (0.534, 0.186),
+            "plus1": (0.529, 0.171)}
+    lines = ["vcm_level = 0.175"] + [f"{case}_out = 0.7" for case in pads]
+    for case, (high, low) in pads.items():
+        swing = (high - low) - (ref[0] - ref[1])
+        shift = (high + low - ref[0] - ref[1]) / 2
+        if case == "zero":
+            difference = offsets[2]
+        elif case.endswith("0"):
+            difference = gain * swing + common * shift + offsets[0]
+        else:
+            difference = -gain * swing - common * shift + offsets[1]
+        lines += [f"{case}_a = {0.5 + difference:.12f}", f"{case}_b = 0.5", f"{case}_pad_high = {high}",
+                  f"{case}_pad_low = {low}", f"{case}_ref_high = {ref[0]}", f"{case}_ref_low = {ref[1]}"]
+    log = "\n".join(lines) + "\n"
+    found = blocks.read_detector(log)
+    assert found["detector_gain"] == pytest.approx([gain, gain])
+    assert found["detector_common_mode"] == pytest.approx(common)
+    assert found["detector_offset"] == pytest.approx(offsets, abs=1e-9)
+    assert found["window_ref"] == ref
+    with pytest.raises(ModelError):
+        blocks.read_detector(log.replace("plus1_a", "plus1_x"))
+
+
+def test_front_end_strobes_against_the_trip():
+    strobes = {"plus": (0.010, 0.7), "minus": (-0.010, 0.0), "close": (-0.0031, 0.0)}
+    assert blocks.check_strobes(strobes, -0.003, VDD) == 2
+    with pytest.raises(ModelError):
+        blocks.check_strobes({"plus": (0.010, 0.0)}, -0.003, VDD)
+    with pytest.raises(ModelError):
+        blocks.check_strobes({"minus": (-0.010, 0.7)}, -0.003, VDD)
+    with pytest.raises(ModelError):
+        blocks.check_strobes({"plus": (0.010, 0.35)}, -0.003, VDD)
+
+
+def fake_comparator(trips, vdd=VDD):
+    def run(folder, deck, text=None):
+        params = (Path(folder) / "model_comparator_params.spice").read_text().split()
+        diffs = {word.split("=")[0]: float(word.split("=")[1]) for word in params if "=" in word}
+        return "\n".join(f"decision{index} = {vdd if diffs[f'diff{index}'] > trip else 0.0}"
+                         for index, trip in enumerate(trips))
+    return run
+
+
+def test_comparator_trips_by_bisection(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "run", fake_comparator([0.191, -0.0021, -0.187]))
+    trips = blocks.comparator_trips(tmp_path, 0.5, VDD)
+    resolution = 0.32 / 2 ** blocks.COMPARATOR_RUNS
+    assert trips[0] == pytest.approx(0.191, abs=resolution)
+    assert trips[32] == pytest.approx(-0.0021, abs=0.08 / 2 ** blocks.COMPARATOR_RUNS)
+    assert trips[63] == pytest.approx(-0.187, abs=resolution)
+    assert trips[16] == pytest.approx((trips[0] + trips[32]) / 2)
+    assert np.all(np.diff(trips) < 0)
+
+
+def test_comparator_trip_outside_its_search_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "run", fake_comparator([0.5, 0.0, -0.2]))
+    with pytest.raises(ModelError):
+        blocks.comparator_trips(tmp_path, 0.5, VDD)
+
+
+# the direct check of the driver
+
+def test_driver_check_passes_within_a_millivolt_and_fails_beyond(tmp_path, monkeypatch):
+    params = synthetic()
+    fight = VDD / 2 * (16 - 2 * blocks.CHECK_K) / 16
+    low_p, low_n = VDD / 4, 3 * VDD / 4
+    cells = CELL.replace("cell", "segment")
+    for error, fails in ((0.0004, False), (-0.0004, False), (0.002, True), (-0.002, True)):
+        log = f"fight = {fight + error}\nlow_padp = {low_p}\nlow_padn = {low_n}\n"
+        monkeypatch.setattr(blocks, "run", lambda folder, deck, text=None, log=log: log)
+        if fails:
+            with pytest.raises(ModelError):
+                blocks.check_driver(tmp_path, cells, params, 64)
+        else:
+            found = blocks.check_driver(tmp_path, cells, params, 64)
+            assert found["check_deemphasis_error_mv"] == pytest.approx(-error * 1e3, abs=1e-3)
+
+
+# the command bench
+
+def load_bench():
+    import importlib.util
+    path = Path(__file__).resolve().parent.parent / "benches/lane.py"
+    spec = importlib.util.spec_from_file_location("lane_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_bench_prints_the_model_rows_and_the_leg_impedance():
+    bench = load_bench()
+    params = synthetic()
+    params.latency_s = 2.6e-9
+    params.notes.update(calibration={"cmp_trim": 32, "code0": 15, "code1": 16, "trim": 15},
+                        check={"check_deemphasis_error_mv": 0.02})
+    k, figures = bench.model_figures(params)
+    assert k == 0
+    for name in ("eye_height_mv", "eye_width_ui", "pd_eye_height_mv", "pd_eye_width_ui", "ber_log10", "best_k"):
+        assert name in figures
+    assert figures["eye_height_mv"] == pytest.approx(VDD * 1e3, rel=0.02)
+    assert figures["cmp_trim_step_mv"] == pytest.approx(400 / 63)
+    assert figures["post_skew_ps"] == 0.0
+    impedance = bench.leg_impedance(params, 64)
+    assert impedance == {"zout_padp_high_ohm": pytest.approx(50.0), "zout_padn_low_ohm": pytest.approx(50.0)}
+    assert bench.leg_impedance(params, 0)["zout_padp_high_ohm"] == pytest.approx(62.5)

@@ -1,0 +1,482 @@
+"""Block benches at one corner and the parameters read from them.
+
+Every deck runs in one folder with header.spice (models, corner, vdd), cells.spice (the leaf netlists) and
+parts.spice, taken from $SIGNOFF_HEADER and $SIGNOFF_NETLIST when given. Nothing is reused from an earlier run.
+"""
+
+import math
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from tutla import spice, stimulus, trimcode
+
+from . import driver, frontend, line, link
+from . import netlist as netlists
+from .parameters import FINGER_CODES, ModelError, Parameters
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+TOP = ROOT / "spice/tutla_tx.sp"
+
+SWEEP_POINTS = 41
+START = 200e-12
+ARRIVAL = 250e-12
+UI = stimulus.UI
+HALF_WORD = stimulus.CK2_PERIOD
+# the last word only holds the line low after the last transition; its bits need not reach the pads
+LAUNCH_WORDS = [0x00, 0xF0, 0x0F, 0x00, 0xAA, 0x55, 0x00]
+LAUNCH_TAIL = 1.0e-9
+# the rising and the falling step, each after a run long enough to settle the pad
+STEP_BITS = (12, 20)
+LAUNCH_STEP = 2e-12
+LEG_OHM = 50.0
+PAD_FARAD = 200e-15
+# segments on post in the launch bench, as the lane holds them at the usual best k; each group drives its own pads
+# into the share of 50 ohm and 200 fF a leg that its count of the 16 segments carries
+LAUNCH_POST = 5
+EDGE_SPAN = (-150e-12, 400e-12)
+EDGE_GRID = 0.25e-12
+CHECK_K = 5
+CHECK_LIMIT_V = 1e-3
+DETECTOR_DELTA = 10e-3
+DETECTOR_SHIFT = 10e-3
+STROBE_MARGIN_V = 2e-3
+COMPARATOR_CODES = (0, 32, 63)
+COMPARATOR_BRACKETS = ((0.06, 0.38), (-0.04, 0.04), (-0.38, -0.06))
+COMPARATOR_RUNS = 7
+NEAR_NAME = re.compile(r"^v\(n(short|open|\d+(?:\.\d+)?)_p\)$")
+PPDET_PORTS = ["in", "reset", "track", "high", "sample", "vcm", "en", "out", "vdd", "vss"]
+
+
+def run(folder, deck, text=None):
+    """Run a deck of benches/ (or the given text) in the folder; its log."""
+    folder = Path(folder)
+    if text is None:
+        source = BENCHES / f"{deck}.sp"
+        if not source.exists():
+            raise ModelError(f"{source} is missing")
+        text = source.read_text()
+    # wrdata appends under appendwrite, so a file left by an earlier run must go first
+    for name in re.findall(r"^\s*wrdata\s+(\S+)", text, re.M):
+        (folder / name).unlink(missing_ok=True)
+    (folder / f"{deck}.sp").write_text(text)
+    return spice.run(folder / f"{deck}.sp", folder)
+
+
+def logged(log, names):
+    found = spice.values(log)
+    if missing := [name for name in names if name not in found]:
+        raise ModelError(f"{', '.join(missing)} missing from the ngspice log")
+    return {name: found[name] for name in names}
+
+
+def read_rows(path, names):
+    """A wrdata file with a header of vector names and rows of numbers."""
+    path = Path(path)
+    if not path.exists():
+        raise ModelError(f"{path} was not written")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != names:
+        raise ModelError(f"{path} has columns {lines[0] if lines else None}, expected {names}")
+    try:
+        rows = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError:
+        raise ModelError(f"{path} is garbled") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names) or not np.all(np.isfinite(rows)):
+        raise ModelError(f"{path} is garbled")
+    return rows
+
+
+# driver and refdiv
+
+def read_dc(folder):
+    rows = read_rows(Path(folder) / "model_dc.txt", ["v-sweep", "code", "padp_high", "padn_low", "supply"])
+    if rows.shape[0] != FINGER_CODES * SWEEP_POINTS:
+        raise ModelError(f"model_dc.txt holds {rows.shape[0]} rows, expected {FINGER_CODES * SWEEP_POINTS}")
+    table = rows.reshape(FINGER_CODES, SWEEP_POINTS, -1)
+    fractions = table[0, :, 0]
+    if not np.allclose(table[:, :, 0], fractions) or not np.allclose(fractions, np.linspace(0, 1, SWEEP_POINTS)):
+        raise ModelError("model_dc.txt does not sweep pad P from 0 to vdd")
+    if not np.array_equal(table[:, :, 1], np.repeat(np.arange(FINGER_CODES), SWEEP_POINTS).reshape(FINGER_CODES, -1)):
+        raise ModelError("model_dc.txt does not hold finger codes 0 to 127 in order")
+    vdd = float(np.mean(table[:, :, 4]))
+    # pad N ran from vdd down to 0, so its curve is reversed onto the rising grid
+    return vdd, vdd * fractions, table[:, :, 2], table[:, ::-1, 3]
+
+
+def read_refdiv(folder):
+    rows = read_rows(Path(folder) / "model_refdiv.txt", ["v-sweep", "v(rep)", "rep_current", "v(ref)", "v(vcm)"])
+    if rows.shape[0] != SWEEP_POINTS:
+        raise ModelError(f"model_refdiv.txt holds {rows.shape[0]} rows, expected {SWEEP_POINTS}")
+    return rows[:, 1], rows[:, 2], rows[:, 3], float(np.mean(rows[:, 4]))
+
+
+# channel
+
+def read_far(folder, log):
+    rows = spice.read_table(Path(folder) / "model_channel_far.txt")
+    rows = np.array(rows)
+    if rows.shape[1] != 5:
+        raise ModelError("model_channel_far.txt is garbled")
+    values = logged(log, ["far_dc"])
+    return rows[:, 0], rows[:, 1] + 1j * rows[:, 2], values["far_dc"]
+
+
+def read_near(folder, half_period):
+    """Window resistance a leg of each simulated termination, from pad P over the source (0.5 V a leg)."""
+    path = Path(folder) / "model_channel_near.txt"
+    if not path.exists():
+        raise ModelError(f"{path} was not written")
+    header = path.read_text().splitlines()[0].split()
+    names = header[1::2]
+    if header[0] != "frequency" or header[1::2] != header[2::2] or not names:
+        raise ModelError(f"{path} has an unexpected header")
+    rows = read_rows(path, header)
+    terminations, windows = [], []
+    for index, name in enumerate(names):
+        match = NEAR_NAME.match(name)
+        if not match:
+            raise ModelError(f"{path}: column {name} names no termination")
+        label = match[1]
+        ohm = math.inf if label == "open" else line.SHORT_OHM if label == "short" else float(label)
+        ratio = line.square_wave_window(rows[:, 0], 2 * (rows[:, 1 + 2 * index] + 1j * rows[:, 2 + 2 * index]),
+                                        half_period)
+        terminations.append(ohm)
+        windows.append(line.window_ohm(ratio))
+    order = np.argsort(terminations)
+    return np.array(terminations)[order], np.array(windows)[order]
+
+
+# launch
+
+def segment_text(cells, copies):
+    return "".join(netlists.scaled(cells, "segment", count, name) for name, count in copies.items())
+
+
+def launch_streams(words=LAUNCH_WORDS):
+    """Half words on main and post; the post line is the main line one bit later."""
+    main_bits = [(word >> bit) & 1 for word in words for bit in range(8)]
+    post_bits = [0] + main_bits[:-1]
+    post = [sum(post_bits[8 * index + bit] << bit for bit in range(8)) for index in range(len(words))]
+    return list(words), post, main_bits, post_bits
+
+
+def launch_deck(vdd, fingers, top_text):
+    main, post, _, _ = launch_streams()
+    stop = START + ARRIVAL + (len(main) - 1) * HALF_WORD + LAUNCH_TAIL
+    lines = ["* model launch: serialiser and driver, the segments on main and those on post each into their own pads",
+             ".include header.spice", ".include cells.spice", ".include parts.spice", ".include model_segments.spice",
+             *stimulus.supplies()]
+    for index in range(8):
+        lines += stimulus.driven(f"ser_main{index}", [(START + ARRIVAL + cycle * HALF_WORD, (value >> index) & 1)
+                                                     for cycle, value in enumerate(main)], vdd)
+        lines += stimulus.driven(f"ser_post{index}", [(START + ARRIVAL + cycle * HALF_WORD, (value >> index) & 1)
+                                                     for cycle, value in enumerate(post)], vdd)
+    lines += stimulus.clocks(vdd, stop, start=START)
+    lines += netlists.data_path(top_text)
+    lines += stimulus.bus("trim", 7, fingers, vdd)
+    lines += stimulus.static("sel_main", 0, vdd) + stimulus.static("sel_post", 1, vdd)
+    lines += stimulus.static("cal_en", 0, vdd)
+    trims = " ".join(f"trim{bit}" for bit in range(7))
+    lines += [f"xdrive_main main post sel_main vdd {trims} main_p main_n vdd vss segment_main",
+              f"xdrive_post main post sel_post vdd {trims} post_p post_n vdd vss segment_post",
+              f"xreplica main vss vss cal_en {trims} rep rep_n vdd vss segment",
+              "xrefdiv rep cal_en ref vcm vdd vss refdiv",
+              "vmid mid 0 {vdd/2}"]
+    for pad, count in (("main_p", 16 - LAUNCH_POST), ("main_n", 16 - LAUNCH_POST), ("post_p", LAUNCH_POST),
+                       ("post_n", LAUNCH_POST)):
+        lines += [f"rload_{pad} {pad} mid {LEG_OHM * 16 / count:.6g}",
+                  f"cload_{pad} {pad} 0 {PAD_FARAD * count / 16:.6g}"]
+    lines += [f".tran 0.5p {stop:.6e} 0 {LAUNCH_STEP:.3e} uic", ".control", "run", "set wr_singlescale",
+              "let pad_main = v(main_p) - v(main_n)", "let pad_post = v(post_p) - v(post_n)",
+              "wrdata model_launch.txt pad_main pad_post", "rusage", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def crossings(times, values):
+    """Zero crossings, linearly interpolated, with their direction (+1 rising)."""
+    sign = values >= 0
+    index = np.nonzero(sign[1:] != sign[:-1])[0]
+    fraction = values[index] / (values[index] - values[index + 1])
+    return times[index] + fraction * (times[index + 1] - times[index]), np.where(sign[index + 1], 1, -1)
+
+
+def match_transitions(times, values, bits, first):
+    """Crossing time of each transition of bits from index first on, found as the one run of crossings whose
+    directions and spacing follow the bits."""
+    wanted = [index for index in range(max(first, 1), len(bits)) if bits[index] != bits[index - 1]]
+    directions = [1 if bits[index] else -1 for index in wanted]
+    found, signs = crossings(times, values)
+    for start in range(len(found) - len(wanted) + 1):
+        chosen = found[start:start + len(wanted)]
+        if list(signs[start:start + len(wanted)]) != directions:
+            continue
+        spacing = np.diff(chosen) - np.diff(wanted) * UI
+        last = start + len(wanted) == len(found) or found[start + len(wanted)] - chosen[-1] > UI
+        if np.all(np.abs(spacing) < UI / 3) and last:
+            return np.array(wanted), chosen
+    raise ModelError(f"the launched pad waveform does not follow the sent bits: {len(wanted)} transitions sent from "
+                     f"bit {first}, {len(found)} crossings at the pads, none in the sent order and spacing")
+
+
+def after_single(bits, indices):
+    """Whether the run of bits before each transition index is a single bit."""
+    return np.array([index >= 2 and bits[index - 1] != bits[index - 2] for index in indices])
+
+
+def class_means(values, windows, bits_after, single):
+    """Mean of values for each (new bit, single) class; a class without a transition fails."""
+    found = np.zeros((2, 2))
+    for bit in (0, 1):
+        for run in (0, 1):
+            chosen = (bits_after == bit) & (single == run)
+            if not np.any(chosen):
+                raise ModelError(f"the launch bench holds no transition to {bit} after a "
+                                 f"{'single bit' if run else 'longer run'}")
+            found[bit, run] = values[chosen].mean()
+    return found
+
+
+def read_launch(folder, pad_time_constant):
+    """Edge, window offsets, transition timing classes and delay from the launch bench's pads.
+
+    Transitions after a single bit reach every mux4 window in both directions and give the windows' offsets. The
+    launch time is the mean of the rising and falling transitions after longer runs; each path's transitions are
+    then grouped by direction and by whether a single bit came before, and each group's mean is its shift.
+    """
+    rows = np.array(spice.read_table(Path(folder) / "model_launch.txt"))
+    if rows.shape[1] != 3:
+        raise ModelError("model_launch.txt is garbled")
+    keep = np.concatenate([[True], np.diff(rows[:, 0]) > 0])
+    times, main, post = rows[keep, 0], rows[keep, 1], rows[keep, 2]
+    _, _, main_bits, post_bits = launch_streams()
+    first = STEP_BITS[0]
+    indices, main_times = match_transitions(times, main, main_bits, first)
+    single = after_single(main_bits, indices)
+    relative = main_times - indices * UI
+
+    means = []
+    for window in range(4):
+        chosen = single & (indices % 4 == window)
+        if not np.any(chosen):
+            raise ModelError(f"the launch bench holds no transition after a single bit in mux4 window {window}")
+        means.append(relative[chosen].mean())
+    offsets = np.array(means) - np.mean(means)
+    bits_after = np.array(main_bits)[indices]
+    main_classes = class_means(relative - offsets[indices % 4], indices, bits_after, single)
+    origin = float(main_classes[:, 0].mean())
+
+    # the post segments drive the inverted post stream, which is the main stream one bit later
+    inverted = [1 - bit for bit in post_bits]
+    post_indices, post_times = match_transitions(times, post, inverted, first + 1)
+    post_classes = class_means(post_times - post_indices * UI - offsets[post_indices % 4], post_indices,
+                               np.array(post_bits)[post_indices], after_single(post_bits, post_indices))
+    shifts = np.array([main_classes, post_classes]) - origin
+
+    # the edge, normalised and averaged over the steps after the long runs, each about its own class's time
+    grid = np.arange(EDGE_SPAN[0], EDGE_SPAN[1] + EDGE_GRID / 2, EDGE_GRID)
+    shapes = []
+    for bit in STEP_BITS:
+        position = np.nonzero(indices == bit)[0]
+        if not len(position):
+            raise ModelError(f"no transition at launch bit {bit}")
+        centre = origin + bit * UI + offsets[bit % 4] + shifts[0, main_bits[bit], 0]
+        before = np.mean(np.interp(centre + np.linspace(-250e-12, EDGE_SPAN[0], 21), times, main))
+        after = np.mean(np.interp(centre + np.linspace(EDGE_SPAN[1], EDGE_SPAN[1] + 80e-12, 21), times, main))
+        shapes.append((np.interp(centre + grid, times, main) - before) / (after - before))
+    edge = np.mean(shapes, axis=0)
+    edge[0], edge[-1] = 0.0, 1.0
+    if np.any(edge < -0.1) or np.any(edge > 1.1):
+        raise ModelError("the launch edge over- or undershoots by more than 10 %")
+    return dict(edge_times=grid, edge=edge, window_offsets=offsets, edge_shifts=shifts, launch_delay=origin - START,
+                pad_time_constant=pad_time_constant)
+
+
+# detector pair and comparator
+
+def check_ppdet(cells):
+    lines = netlists.subcircuit(cells, "ppdet")
+    ports = lines[0].split()[2:]
+    if [port.lower() for port in ports] != PPDET_PORTS:
+        raise ModelError(f"ppdet has ports {ports}, the detector bench needs {PPDET_PORTS}")
+
+
+def read_detector(log):
+    """Gain, common-mode sensitivity and offsets of out_A - out_B against the pad and reference levels that the
+    front ends held at the ends of their track windows, and the reference's high and low level in phase 0.
+
+    Phase 0 gives three equations in gain, common-mode sensitivity and offset; phase 1 is taken at one swing with
+    phase 0's gain and sensitivity, since the chopper only swaps which detector reads the pad.
+    """
+    cases = ("zero", "plus0", "minus0", "shift0", "plus1")
+    names = [f"{case}_{item}" for case in cases for item in ("a", "b", "pad_high", "pad_low", "ref_high", "ref_low")]
+    values = logged(log, names + ["vcm_level"])
+    difference, swing, common = {}, {}, {}
+    for case in cases:
+        difference[case] = values[f"{case}_a"] - values[f"{case}_b"]
+        swing[case] = (values[f"{case}_pad_high"] - values[f"{case}_pad_low"]
+                       - values[f"{case}_ref_high"] + values[f"{case}_ref_low"])
+        common[case] = (values[f"{case}_pad_high"] + values[f"{case}_pad_low"]
+                        - values[f"{case}_ref_high"] - values[f"{case}_ref_low"]) / 2
+    phase0 = ("plus0", "minus0", "shift0")
+    system = np.array([[swing[case], common[case], 1.0] for case in phase0])
+    if abs(np.linalg.det(system)) < 1e-12:
+        raise ModelError("the phase 0 front ends do not separate gain, common mode and offset")
+    gain, sensitivity, offset0 = np.linalg.solve(system, [difference[case] for case in phase0])
+    offset1 = difference["plus1"] + gain * swing["plus1"] + sensitivity * common["plus1"]
+    level = float(np.mean([values[f"{case}_{side}"] for case in cases for side in "ab"]))
+    decisions = logged(log, [f"{case}_out" for case in cases])
+    return dict(detector_gain=np.array([gain, gain]), detector_offset=np.array([offset0, offset1, difference["zero"]]),
+                detector_common_mode=float(sensitivity), detector_level=level,
+                window_ref=(values["plus0_ref_high"], values["plus0_ref_low"]),
+                strobes={case: (difference[case], decisions[f"{case}_out"]) for case in cases})
+
+
+def check_strobes(strobes, trip, vdd, margin=STROBE_MARGIN_V):
+    """The front ends' own strobes at cmp_trim 32 against the comparator's trip there, wherever the input clears it
+    by the margin; the number of strobes checked."""
+    checked = 0
+    for case, (difference, out) in strobes.items():
+        if vdd * 0.2 < out < vdd * 0.8:
+            raise ModelError(f"the {case} front end's comparator output sits between the rails ({out:.3f} V)")
+        if abs(difference - trip) < margin:
+            continue
+        if (difference > trip) != (out > vdd / 2):
+            raise ModelError(f"the {case} front end decided {int(out > vdd / 2)} with {difference * 1e3:.2f} mV "
+                             f"against a trip point of {trip * 1e3:.2f} mV")
+        checked += 1
+    return checked
+
+
+def comparator_trips(folder, level, vdd):
+    """Trip point (inp - inn at which the decision turns 1) at the bench's trim codes, by bisection run by run."""
+    brackets = [list(bracket) for bracket in COMPARATOR_BRACKETS]
+    for _ in range(COMPARATOR_RUNS):
+        middles = [(low + high) / 2 for low, high in brackets]
+        (Path(folder) / "model_comparator_params.spice").write_text(
+            f".param level={level:.6f} "
+            + " ".join(f"diff{index}={value:.6e}" for index, value in enumerate(middles)) + "\n")
+        found = logged(run(folder, "model_comparator"), [f"decision{index}" for index in range(len(middles))])
+        for index, middle in enumerate(middles):
+            if found[f"decision{index}"] > vdd / 2:
+                brackets[index][1] = middle
+            else:
+                brackets[index][0] = middle
+    trips = [(low + high) / 2 for low, high in brackets]
+    for (low, high), (first, last) in zip(brackets, COMPARATOR_BRACKETS):
+        if min(low - first, last - high) <= 0:
+            raise ModelError(f"a comparator trip point lies outside its search from {first} to {last} V")
+    return np.interp(np.arange(64), COMPARATOR_CODES, trips)
+
+
+# the check of a de-emphasised state and of the other data state
+
+def check_driver(folder, cells, params, fingers, k=CHECK_K):
+    (Path(folder) / "model_check_segments.spice").write_text(
+        segment_text(cells, {"segment_main": 16 - k, "segment_post": k, "segment_all": 16}))
+    (Path(folder) / "model_check_params.spice").write_text(
+        ".param " + " ".join(f"f{bit}={(fingers >> bit) & 1}" for bit in range(7)) + "\n")
+    text = (BENCHES / "model_check.sp").read_text().replace(".include model_segments.spice",
+                                                            ".include model_check_segments.spice")
+    found = logged(run(folder, "model_check", text), ["fight", "low_padp", "low_padn"])
+    fight = driver.level(params, fingers, 1, 1, k)
+    low_p, low_n = driver.loop(params, fingers, 0, driver.SEGMENTS, driver.LEVEL_OHM)
+    errors = {"check_deemphasis_error_mv": (fight - found["fight"]) * 1e3,
+              "check_low_padp_error_mv": (low_p - found["low_padp"]) * 1e3,
+              "check_low_padn_error_mv": (low_n - found["low_padn"]) * 1e3}
+    if worst := [name for name, value in errors.items() if abs(value) > CHECK_LIMIT_V * 1e3]:
+        raise ModelError(f"the driver levels from the V-I miss the direct run: {', '.join(worst)} "
+                         f"({', '.join(f'{errors[name]:.3f} mV' for name in worst)})")
+    return errors
+
+
+# all blocks
+
+def measure_blocks(folder, header=None, netlist=None, corner=None, jobs=1):
+    """Run the block benches in folder, at most `jobs` (1 or 2) ngspice runs at once, and read the parameters of one
+    corner. header and netlist are files ($SIGNOFF_HEADER, $SIGNOFF_NETLIST); without them the corner's header and
+    the leaf netlists of build/netlist are used."""
+    folder = Path(folder)
+    if header is None and corner is None:
+        raise ModelError("neither a corner header nor a corner name")
+    spice.prepare(folder, corner, header, netlist)
+    cells = (folder / "cells.spice").read_text()
+    check_ppdet(cells)
+    top_text = TOP.read_text()
+    table = np.array(trimcode.table())
+    half_period = 256e-9
+    jobs = max(1, min(int(jobs), 2))
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        dc_job = pool.submit(run, folder, "model_dc")
+        far_job = pool.submit(run, folder, "model_channel_far")
+        near_job = pool.submit(run, folder, "model_channel_near")
+        dc_job.result()
+        vdd, pad_volts, pull_up, pull_down = read_dc(folder)
+        rep_volts, rep_current, ref_volts, vcm = read_refdiv(folder)
+        far_frequencies, far_transfer, far_dc = read_far(folder, far_job.result())
+        near_job.result()
+        terminations, window_ohm = read_near(folder, half_period)
+
+        # a first set with stand-ins for what the later benches bring, to place the launch and detector runs
+        base = dict(corner=corner or "signoff", vdd=vdd, pad_volts=pad_volts, pull_up=pull_up, pull_down=pull_down,
+                    rep_volts=rep_volts, rep_current=rep_current, ref_volts=ref_volts, vcm=vcm,
+                    edge_times=np.array([0.0, 1e-12]), edge=np.array([0.0, 1.0]), pad_time_constant=0.0,
+                    window_offsets=np.zeros(4), edge_shifts=np.zeros((2, 2, 2)), launch_delay=0.0, launch_fingers=0,
+                    far_frequencies=far_frequencies, far_transfer=far_transfer, far_dc=far_dc,
+                    terminations=terminations, window_ohm=window_ohm, half_period=half_period,
+                    detector_gain=np.ones(2), detector_common_mode=0.0, detector_offset=np.zeros(3),
+                    detector_level=vcm, trip=np.zeros(64), trim_table=table)
+        rough = Parameters(**base)
+        crossing = frontend.crossing_code(rough, line.Line.matched())
+        fingers = int(table[min(max(int(math.floor(crossing + 0.5)), 0), len(table) - 1)])
+        rep_high, rep_low, ref_high, ref_low = driver.replica(rough, fingers)
+
+        (folder / "model_segments.spice").write_text(
+            segment_text(cells, {"segment_main": 16 - LAUNCH_POST, "segment_post": LAUNCH_POST}))
+        launch_job = pool.submit(run, folder, "model_launch", launch_deck(vdd, fingers, top_text))
+        (folder / "model_detector_params.spice").write_text(
+            f".param rep_hi={rep_high:.6f} rep_lo={rep_low:.6f} ref_hi={ref_high:.6f} ref_lo={ref_low:.6f} "
+            f"delta={DETECTOR_DELTA:g} shift={DETECTOR_SHIFT:g}\n")
+        detector = read_detector(pool.submit(run, folder, "model_detector").result())
+        window_high, window_low = detector.pop("window_ref")
+        strobes = detector.pop("strobes")
+        detector["reference_shift"] = np.array([window_high - ref_high, window_low - ref_low])
+        trip = pool.submit(comparator_trips, folder, detector["detector_level"], vdd).result()
+        launch_job.result()
+
+    # the pads' pole: 200 fF across a leg and its 50 ohm load, whatever share of the segments drives them
+    leg = (driver.slope_ohm(rough, fingers, 0.75 * vdd, True) + driver.slope_ohm(rough, fingers, 0.25 * vdd, False)) / 2
+    # a data path that does not follow the bits leaves the front end's parameters good; the eye refuses to run
+    try:
+        launch, failure = read_launch(folder, PAD_FARAD * leg * LEG_OHM / (leg + LEG_OHM)), None
+    except ModelError as error:
+        launch, failure = {}, str(error)
+    params = Parameters(**(base | launch | detector | dict(trip=trip, launch_fingers=fingers)))
+    if failure:
+        params.notes["launch_failure"] = failure
+    params.notes["check"] = check_driver(folder, cells, params, fingers)
+    params.notes["check"]["check_strobes"] = check_strobes(strobes, trip[32], vdd)
+    params.notes["launch_crossing"] = crossing
+    return finish(params)
+
+
+def finish(params):
+    """The model's own calibration on a matched line, its best k and the eye centre behind the latency."""
+    result = frontend.calibrate(params, line.Line.matched())
+    if not result.done:
+        raise ModelError(f"the model's own calibration on a matched line ends without a code: {result}")
+    params.data_fingers = int(params.trim_table[result.trim])
+    params.notes["calibration"] = dict(cmp_trim=result.cmp_trim, code0=result.code0, code1=result.code1,
+                                       trim=result.trim)
+    if "launch_failure" in params.notes:
+        return params
+    best = link.best_k(params)
+    _, centre = link.eye_and_centre(params, best)
+    params.centre_s = float(centre)
+    params.latency_s = float(params.launch_delay + centre)
+    params.notes["best_k"] = best
+    return params

@@ -1,0 +1,79 @@
+# tutla_model
+
+The model of the transmit slice takes every parameter from short block benches run at one corner on the leaf
+netlists, and from the channel netlist of the lane. `tutla_model.measure_blocks` runs the benches and returns the
+parameters; every other function is a pure computation on them.
+
+## Data path
+
+A bit's differential level at the pad comes from the driver's V-I. One segment is swept over the whole pad range at
+each of the 128 finger codes, and a leg of 16 segments with n of them pulling up carries
+n up(V) + (16 - n) down(V). Pad P pulling up and pad N pulling down are swept; the P and N legs of a segment are
+mirror images, which the check bench confirms. The level of main bit m and post bit p with k segments on the
+inverted post stream is the loop of both legs into 50 Ω a leg, so the tap levels of every k, including their
+departure from (16 - 2k)/16, come from the curves themselves.
+
+The far-end voltage is the superposition v(t) = Σ (D_i − D_i−1) y(t − τ_i). τ_i is bit i's launch time: its
+nominal slot, plus the offset of its mux4 window, plus a shift that depends on the path (the main segments move the
+level first, the post segments next), the direction of that path's bit, and whether the run before it is a single
+bit. The serialiser and pre-drivers make those shifts: at tt a falling main transition after a single one comes
+12 ps early, and without the shifts the model's eye lay far above the transistor lane's (doc/failures.rst).
+y is the far-end response to a unit level step: the channel's transfer G(f) from a source behind 50 Ω a leg,
+simulated in ngspice as an ac analysis of `channel/channel.sp`, times the driver's edge w(t). The edge is the
+launch step u(t) measured into 200 fF and 50 Ω a leg, with the pad pole taken out, w = u + τ_pad du/dt, since the
+channel carries its own pads. A level into 50 Ω stands for half the open-circuit step, which holds to 0.1 % for a
+leg within 45 to 55 Ω.
+
+PRBS7 is repeated over four periods so that each bit meets each mux4 window, and the waveform of that 508-bit period
+is computed exactly on the lines of its period. The eye is folded on a uniform bit clock, as the lane measures it.
+
+| Figure | Definition |
+|---|---|
+| height_v, width_ui | lowest one less highest zero at the best phase, and the span of positive opening about it (1/64 UI grid) |
+| pd_height_v, pd_width_ui | the same for the worst pattern of all, found exactly by dynamic programming over the three latest bits, worst of the four cursor windows |
+| ber_log10 | estimate: mean over the 508 bits of Q(margin / σ), σ² = (1 mV)² + (slope × 1 ps)², at the best phase |
+
+A boundary's level change and timing depend on the four main bits up to it, so the far-end sample is a sum of terms
+in consecutive bits, and the peak-distortion search carries the lowest one and the highest zero through the 8
+states of three bits. best_k is the FFE code with the highest superposition eye. far_end_samples gives the far-end
+voltage at each line bit's eye centre for any sequence of normalised leg levels; transitions older than 127 ns count
+at their dc response.
+
+## Calibration front end
+
+In the track window the line behaves as a resistance a leg, taken from the periodic steady state of the square wave
+(half period 256 ns) at the near end: the mean over the last eighth of the high half less that of the low half,
+from the line's near-end response at the odd harmonics. The simulated terminations run from a short (1 mΩ) through
+25 to 200 Ω to an open line, and others are interpolated between them. Pad P's high and low levels are the loop of
+the two legs through that resistance, so the pad swing is read in the same window as the detectors read it.
+
+The replica is a segment whose pad P drives refdiv, taken from the same V-I and refdiv's own sweep. The reference in
+the window sits a fraction of a millivolt below its dc level because the chopper and detectors load it; the
+detector bench measures that shift.
+
+| Chopper state | out_A − out_B |
+|---|---|
+| phase 0 | g (x_pad − x_ref) + c (cm_pad − cm_ref) + offset_0 |
+| phase 1 | −g (x_pad − x_ref) − c (cm_pad − cm_ref) + offset_1 |
+| zero | offset_zero |
+
+cmp_out is 1 when out_A − out_B plus any extra offset lies above the comparator's trip point at cmp_trim. The trip
+point is measured at cmp_trim 0, 32 and 63 and taken on straight lines between them.
+
+## Block benches
+
+| Deck | Circuit | Parameters |
+|---|---|---|
+| benches/model_dc.sp | one segment, pads swept 0 to vdd at each finger code; refdiv against its input | V-I of both directions, reference against replica level, vcm |
+| benches/model_channel_far.sp | channel behind 50 Ω a leg, ac to 32 GHz on the lines of a 127 ns period | G(f), dc gain |
+| benches/model_channel_near.sp | channel with 12 far-end terminations, ac at the square wave's odd harmonics | line resistance in the track window |
+| launch, generated | the serialiser's clock buffers, 2:1 and 4:1 of both paths from the analog top, 11 segments on main and 5 on post as in the lane at k = 5, each group into its share of 50 Ω and 200 fF a leg | edge, window offsets, the shift of each transition class, delay from the ck2 edge |
+| benches/model_detector.sp | five front ends (refdiv, chopper, two ppdet, StrongARM) through one compressed calibration step | g, c, offsets, reference shift; strobes checked against the trip |
+| benches/model_comparator.sp | StrongARM at three trim codes, seven bisection runs | trip point against cmp_trim |
+| benches/model_check.sp | 16 − k and k segments fighting, and all 16 pulling pad P down, into 50 Ω a leg | the model's levels within 1 mV, or the run fails |
+
+The benches took 232 CPU s at tt and 293 CPU s at ff (`python3 benches/lane.py model --corner C --jobs 1`); the
+launch bench is the largest part. When the launched pads do not follow the sent bits (at ss the main net does not
+swing rail to rail for alternating bits), the front end's parameters are still returned and every eye function
+refuses to run. The latency from the ck2 edge that launches a half word to the far-end eye centre of its first bit
+is the launch delay plus the eye centre.
