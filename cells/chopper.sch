@@ -14,10 +14,10 @@ C {opin.sym} -400 40 0 0 {name=p7 lab=a}
 C {opin.sym} -400 80 0 0 {name=p8 lab=b}
 C {iopin.sym} -400 120 0 1 {name=p9 lab=vdd}
 C {iopin.sym} -400 160 0 1 {name=p10 lab=vss}
-C {tutla/res.sym} 0 0 0 0 {name=Rpad value=30k}
+C {tutla/res.sym} 0 0 0 0 {name=Rpad value=12.5k}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=padp}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=pad_side}
-T {30k near the Thevenin resistance of ref, so both switch sides see the same source} 40 45 0 0 0.2 0.2 {}
+T {the Thevenin resistance of ref (replica branch beside two rail branches, 12.5 kohm), so both switch sides see the same source} 40 45 0 0 0.2 0.2 {}
 C {tutla/cap.sym} 320 0 0 0 {name=Cpad value=20f}
 C {lab_pin.sym} 320 -30 0 1 {name=l3 lab=pad_side}
 C {lab_pin.sym} 320 30 0 1 {name=l4 lab=vss}
@@ -29,7 +29,7 @@ T {same as Cpad} 680 45 0 0 0.2 0.2 {}
 C {tutla/cap.sym} 960 0 0 0 {name=Ca value=40f}
 C {lab_pin.sym} 960 -30 0 1 {name=l7 lab=a}
 C {lab_pin.sym} 960 30 0 1 {name=l8 lab=vss}
-T {holds the tracked level; 2 ns settling through 40k} 1000 45 0 0 0.2 0.2 {}
+T {with the detector, about 1 ns settling through 12.5k} 1000 45 0 0 0.2 0.2 {}
 C {tutla/cap.sym} 1280 0 0 0 {name=Cb value=40f}
 C {lab_pin.sym} 1280 -30 0 1 {name=l9 lab=b}
 C {lab_pin.sym} 1280 30 0 1 {name=l10 lab=vss}

@@ -7,7 +7,7 @@
 + post_sel0 post_sel1 post_sel2 post_sel3 post_sel4 post_sel5 post_sel6 post_sel7
 + post_sel8 post_sel9 post_sel10 post_sel11 post_sel12 post_sel13 post_sel14 post_sel15
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6
-+ cal_en chop0 chop1 det_track det_reset det_sample cmp_clk
++ cal_en chop0 chop1 det_track det_high det_reset det_sample cmp_clk
 + cmp_trim0 cmp_trim1 cmp_trim2 cmp_trim3 cmp_trim4 cmp_trim5
 + padp padn cmp_out vdd vss
 
@@ -57,8 +57,8 @@ xrefdiv rep cal_en ref vcm vdd vss refdiv
 
 * detectors and comparator
 xchopper padp ref chop0 chop1 det_track cal_en det_a det_b vdd vss chopper
-xppdet_a det_a det_reset det_sample vcm cal_en swing_a vdd vss ppdet
-xppdet_b det_b det_reset det_sample vcm cal_en swing_b vdd vss ppdet
+xppdet_a det_a det_reset det_track det_high det_sample vcm cal_en swing_a vdd vss ppdet
+xppdet_b det_b det_reset det_track det_high det_sample vcm cal_en swing_b vdd vss ppdet
 xstrongarm swing_a swing_b cmp_clk cmp_trim0 cmp_trim1 cmp_trim2 cmp_trim3 cmp_trim4 cmp_trim5 cmp_out vdd vss strongarm
 
 * wire load on the nets of this level
@@ -76,8 +76,11 @@ cwire_qp0 q_post0 0 {cwire*cscale}
 cwire_qp1 q_post1 0 {cwire*cscale}
 cwire_qp2 q_post2 0 {cwire*cscale}
 cwire_qp3 q_post3 0 {cwire*cscale}
-cwire_main main 0 {cwire*cscale}
-cwire_post post 0 {cwire*cscale}
+* main and post run past all 17 segments. A segment holds 1,824 fins (2.7 um2 of active at the 27 nm fin and
+* 54 nm gate pitch), about 12 um2 drawn, so a 3.5 um pitch; with a 20 um feed from mux4 that is 80 um of M4 at
+* 0.18 fF/um (the kit's flow sets M2 to M5 at 0.15 to 0.19 fF/um), 14.4 fF or 96 local wire loads
+cwire_main main 0 {96*cwire*cscale}
+cwire_post post 0 {96*cwire*cscale}
 cwire_rep rep 0 {cwire*cscale}
 cwire_rep_n rep_n 0 {cwire*cscale}
 cwire_ref ref 0 {cwire*cscale}

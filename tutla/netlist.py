@@ -1,6 +1,7 @@
 """Netlist the leaf schematics with xschem, and pull the kit cells that benches use."""
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -15,8 +16,94 @@ KIT_NETLIST = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/netlist/asap
 KIT_CDL = KIT_NETLIST.with_suffix(".cdl")
 
 
+# Junction geometry from the layout rules of "ASAP7: A 7-nm finFET predictive process design kit" (Microelectronics
+# Journal, 2016, section on layout rules), also in the kit's rule manual: fins on a 27 nm pitch and gates on a 54 nm
+# contacted pitch, so a source or drain region runs 54 nm less the 20 nm gate along the channel. Fingers hold at most
+# three fins, as in the kit's own 7.5-track cells (INVx2 is two fingers of three).
+FIN_PITCH = 27e-9
+GATE_PITCH = 54e-9
+FINS_PER_FINGER = 3
+JUNCTION_KEYS = ("asej", "adej", "psej", "pdej")
+
+
 class NetlistError(Exception):
     pass
+
+
+def length_of(value):
+    match = re.fullmatch(r"([-+]?\d*\.?\d+(?:e[-+]?\d+)?)([a-z]*)", value.strip().lower())
+    scale = {"": 1, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+    if not match or match[2] not in scale:
+        raise NetlistError(f"gate length {value!r} is not a plain number")
+    return float(match[1]) * scale[match[2]]
+
+
+def junctions(nfin, length, drain_shared=False, source_shared=False):
+    """Source and drain junction areas and perimeters of one device.
+
+    The device is drawn as fingers of at most three fins. Regions alternate source, drain, source along the row, the
+    two end regions are bounded by a diffusion break and the inner ones by gates on both sides; the gate edges are not
+    part of the perimeter, because BSIM-CMG counts them in its own gate-edge term. A region shared with a device in
+    series is split half and half.
+    """
+    if nfin < 1:
+        raise NetlistError(f"nfin {nfin} is below one")
+    fingers = math.ceil(nfin / FINS_PER_FINGER)
+    width = nfin / fingers * FIN_PITCH
+    run = GATE_PITCH - length
+    if run <= 0:
+        raise NetlistError(f"gate length {length:.3g} leaves no diffusion at a {GATE_PITCH:.3g} pitch")
+    drain_regions = (fingers + 1) // 2
+    source_regions = fingers + 1 - drain_regions
+    drain_ends = 1 if fingers % 2 else 0
+    source_ends = 2 - drain_ends
+    values = {}
+    for side, regions, ends, shared in (("s", source_regions, source_ends, source_shared),
+                                        ("d", drain_regions, drain_ends, drain_shared)):
+        share = 0.5 if shared else 1.0
+        values[f"a{side}ej"] = share * regions * width * run
+        values[f"p{side}ej"] = share * (regions * 2 * run + ends * width)
+    return values
+
+
+def device_fields(line):
+    """Name, drain, gate, source, bulk and the named parameters of a device line."""
+    words = line.split()
+    if len(words) < 6:
+        raise NetlistError(f"device line too short: {line}")
+    params = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+    return words[0], words[1], words[2], words[3], words[4], params
+
+
+def with_junctions(lines, ports):
+    """Device lines with their junction areas appended; a net that joins exactly two device diffusions and nothing
+    else (no gate, no port, no other element) is a diffusion shared by two devices in series."""
+    diffusions, others = {}, set(ports) | {"0"}
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith(("*", ".")):
+            continue
+        if words[0][0].upper() in "NM":
+            _, drain, gate, source, bulk, _ = device_fields(line)
+            diffusions[drain] = diffusions.get(drain, 0) + 1
+            diffusions[source] = diffusions.get(source, 0) + 1
+            others.update((gate, bulk))
+        else:
+            others.update(word for word in words[1:] if "=" not in word and not word.startswith("{"))
+    shared = {net for net, count in diffusions.items() if count == 2 and net not in others}
+    out = []
+    for line in lines:
+        words = line.split()
+        if words and words[0][0].upper() in "NM" and not words[0].startswith("*"):
+            _, drain, _, source, _, params = device_fields(line)
+            if any(key in params for key in JUNCTION_KEYS):
+                raise NetlistError(f"{words[0]} already carries junction values")
+            if "nfin" not in params or "l" not in params:
+                raise NetlistError(f"{words[0]} has no nfin or l")
+            values = junctions(int(params["nfin"]), length_of(params["l"]), drain in shared, source in shared)
+            line = line + " " + " ".join(f"{key}={values[key]:.4e}" for key in JUNCTION_KEYS)
+        out.append(line)
+    return out
 
 
 def run_xschem(schematic, folder):
@@ -63,6 +150,7 @@ def subcircuit(text, name):
             nets.update(words[1:1 + count])
     local = sorted(net for net in nets if net not in ports and net != "0")
     loads = [f"Cwire_{re.sub(r'[^A-Za-z0-9_]', '_', net)} {net} 0 {{cwire*cscale}}" for net in local]
+    body = with_junctions(body, ports)
     return "\n".join(["* generated by tutla/netlist.py from cells/" + name + ".sch", *body, "* wire load", *loads, ".ends " + name, ""])
 
 
@@ -70,7 +158,8 @@ def kit_cells(names):
     """Kit cells for bench drivers: devices from the kit's CDL, named N for the OSDI model, ports in the order of its SPICE.
 
     The kit's SPICE view carries extracted resistors of a few ohms on attofarads, which stall a transient that starts
-    from zero, so the drivers are taken without them.
+    from zero, so the drivers are taken without them. They get junction areas by the same rule as the IP, because they
+    stand in for the logic's cells at the pins, whose edges include their own drain capacitance.
     """
     order = {match[1]: match[2].split() for match in re.finditer(r"(?im)^\.subckt\s+(\S+)\s+(.*)$", KIT_NETLIST.read_text(errors="replace"))}
     text = KIT_CDL.read_text(errors="replace")
@@ -88,7 +177,7 @@ def kit_cells(names):
                 lines.append("N" + re.sub(r"(?i)\s+w=\S+", "", line.strip()))
             elif line.strip() and not line.startswith("*"):
                 raise NetlistError(f"{name}: unexpected line in the kit's CDL: {line.strip()}")
-        out.append("\n".join(lines + [".ends"]))
+        out.append("\n".join([lines[0], *with_junctions(lines[1:], ports), ".ends"]))
     return "* generated by tutla/netlist.py from the kit's cell netlists\n" + "\n\n".join(out) + "\n"
 
 

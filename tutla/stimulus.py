@@ -8,7 +8,7 @@ DRIVER = "INVx2_ASAP7_75t_R"
 TIE_OHM = 2000
 GUIDE_STEP = 2e-12
 
-CONTROLS = ["cal_en", "chop0", "chop1", "det_track", "det_reset", "det_sample", "cmp_clk"]
+CONTROLS = ["cal_en", "chop0", "chop1", "det_track", "det_high", "det_reset", "det_sample", "cmp_clk"]
 TX_PORTS = ([f"ser_main{i}" for i in range(8)] + [f"ser_post{i}" for i in range(8)] + ["ck2", "ck2b"]
             + [f"ck4_{j}" for j in range(4)] + [f"post_sel{s}" for s in range(16)] + [f"trim{i}" for i in range(7)]
             + CONTROLS
@@ -59,9 +59,10 @@ def driven(node, changes, vdd, start_level=0, edge=EDGE):
             f"xdrv_{node} 0 vdd {node}_src {node} {DRIVER}"]
 
 
-def static(node, bit, vdd):
-    """A register bit that does not move during the run: its level through the output resistance of a tie cell."""
-    return [f"v_{node} {node}_src 0 {bit * vdd:.4f}", f"r_{node} {node}_src {node} {TIE_OHM}"]
+def static(node, bit, vdd, copies=1):
+    """A register bit that does not move during the run: its level through the output resistance of a tie cell, or
+    of `copies` such cells in parallel where one pin stands for that many."""
+    return [f"v_{node} {node}_src 0 {bit * vdd:.4f}", f"r_{node} {node}_src {node} {TIE_OHM / copies:g}"]
 
 
 def clock_changes(period, phase, stop, bursts=None):
