@@ -1,8 +1,9 @@
 * serialiser main and post paths with their six clock buffers
 
 * arrive delays the half words after the rising edge of ck2, both at their sources
-* these two stand before the header, so that a run can override them with its own .param
-.param arrive=250p tstep=1p
+* k segments take the post stream
+* these stand before the header, so that a run can override them with its own .param
+.param arrive=250p tstep=1p k=0
 
 .include header.spice
 .include cells.spice
@@ -88,13 +89,75 @@ xp2_2 ser_post_2 ser_post_6 ck2 ck2b pq2 vdd_mux 0 mux2
 xp2_3 ser_post_3 ser_post_7 ck2 ck2b pq3 vdd_mux 0 mux2
 xp4 pq0 pq1 pq2 pq3 ck4_0 ck4_1 ck4_2 ck4_3 post vdd_mux 0 mux4
 
-* segment stand-in
-* until the segment exists, each mux4 output drives 17 select and pre-driver inputs of 0.4 fF and one INVx2
-* the 6.8 fF stand for transistor gates, so they take no cscale
-cmain main 0 6.8f
-xlmain 0 vdd main main_load INVx2_ASAP7_75t_R
-cpost post 0 6.8f
-xlpost 0 vdd post post_load INVx2_ASAP7_75t_R
+* driver segments and replica, the load of main and post in tutla_tx
+* they run from a supply of their own, so the energy figures stay the serialiser's
+vseg vdd_seg 0 {vdd}
+vtrim0 trim0_src 0 {vdd}
+rtrim0 trim0_src trim0 2k
+vtrim1 trim1_src 0 0
+rtrim1 trim1_src trim1 2k
+vtrim2 trim2_src 0 {vdd}
+rtrim2 trim2_src trim2 2k
+vtrim3 trim3_src 0 0
+rtrim3 trim3_src trim3 2k
+vtrim4 trim4_src 0 {vdd}
+rtrim4 trim4_src trim4 2k
+vtrim5 trim5_src 0 0
+rtrim5 trim5_src trim5 2k
+vtrim6 trim6_src 0 0
+rtrim6 trim6_src trim6 2k
+vsel0 sel0_src 0 {k > 0 ? vdd : 0}
+rsel0 sel0_src sel0 2k
+xseg0 main post sel0 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+vsel1 sel1_src 0 {k > 1 ? vdd : 0}
+rsel1 sel1_src sel1 2k
+xseg1 main post sel1 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+vsel2 sel2_src 0 {k > 2 ? vdd : 0}
+rsel2 sel2_src sel2 2k
+xseg2 main post sel2 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+vsel3 sel3_src 0 {k > 3 ? vdd : 0}
+rsel3 sel3_src sel3 2k
+xseg3 main post sel3 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+vsel4 sel4_src 0 {k > 4 ? vdd : 0}
+rsel4 sel4_src sel4 2k
+xseg4 main post sel4 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+vsel5 sel5_src 0 {k > 5 ? vdd : 0}
+rsel5 sel5_src sel5 2k
+xseg5 main post sel5 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+vsel6 sel6_src 0 {k > 6 ? vdd : 0}
+rsel6 sel6_src sel6 2k
+xseg6 main post sel6 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+vsel7 sel7_src 0 {k > 7 ? vdd : 0}
+rsel7 sel7_src sel7 2k
+xseg7 main post sel7 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+vsel8 sel8_src 0 {k > 8 ? vdd : 0}
+rsel8 sel8_src sel8 2k
+xseg8 main post sel8 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+vsel9 sel9_src 0 {k > 9 ? vdd : 0}
+rsel9 sel9_src sel9 2k
+xseg9 main post sel9 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+vsel10 sel10_src 0 {k > 10 ? vdd : 0}
+rsel10 sel10_src sel10 2k
+xseg10 main post sel10 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+vsel11 sel11_src 0 {k > 11 ? vdd : 0}
+rsel11 sel11_src sel11 2k
+xseg11 main post sel11 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+vsel12 sel12_src 0 {k > 12 ? vdd : 0}
+rsel12 sel12_src sel12 2k
+xseg12 main post sel12 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+vsel13 sel13_src 0 {k > 13 ? vdd : 0}
+rsel13 sel13_src sel13 2k
+xseg13 main post sel13 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+vsel14 sel14_src 0 {k > 14 ? vdd : 0}
+rsel14 sel14_src sel14 2k
+xseg14 main post sel14 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+vsel15 sel15_src 0 {k > 15 ? vdd : 0}
+rsel15 sel15_src sel15 2k
+xseg15 main post sel15 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+vcal cal_src 0 0
+rcal cal_src cal_en 2k
+xreplica main 0 0 cal_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 rep rep_n vdd_seg 0 segment
+xline padp padn farp farn channel
 
 * wire load of the nets between blocks
 cw_ck2 ck2 0 {cwire*cscale}
@@ -127,8 +190,11 @@ cw_pq0 pq0 0 {cwire*cscale}
 cw_pq1 pq1 0 {cwire*cscale}
 cw_pq2 pq2 0 {cwire*cscale}
 cw_pq3 pq3 0 {cwire*cscale}
-cw_main main 0 {cwire*cscale}
-cw_post post 0 {cwire*cscale}
+* main and post run past all 17 segments, with the wire load that tutla_tx gives them
+cw_main main 0 {96*cwire*cscale}
+cw_post post 0 {96*cwire*cscale}
+cw_rep rep 0 {cwire*cscale}
+cw_rep_n rep_n 0 {cwire*cscale}
 
 * every node starts at 0 V with the supplies on, because the DC solution of the 44 latches
 * needed source stepping and failed after small edits of the deck

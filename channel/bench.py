@@ -24,6 +24,7 @@ WINDOW = (224e-9, 256e-9)
 PULSE_STEP = 1e-12
 STEP_STEP = 2e-12
 STEP_SAMPLES = 2 ** 20
+LOSS_LIMITS_DB = (13.8, 14.2)
 
 
 def simulate(folder, netlist, corner):
@@ -102,6 +103,15 @@ def figures(folder, logs, line):
     return result, (frequencies, cable, whole)
 
 
+def loss_fault(result):
+    """The cable alone must lose 14.0 +- 0.2 dB differentially at 8 GHz."""
+    low, high = LOSS_LIMITS_DB
+    loss = result["loss_db_8g"]
+    if not low <= loss <= high:
+        return f"cable loss {loss:.3f} dB at 8 GHz lies outside {low} to {high} dB"
+    return None
+
+
 def plot(path, line, spectra, result):
     import matplotlib
     matplotlib.use("Agg")
@@ -158,6 +168,9 @@ def main(argv=None):
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+    if fault := loss_fault(result):
+        print(f"channel bench: {fault}", file=sys.stderr)
+        return 1
     return 0
 
 

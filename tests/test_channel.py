@@ -309,3 +309,192 @@ def test_deck_stop(tmp_path):
     deck.write_text("* deck\n.op\n")
     with pytest.raises(ChannelError):
         channel.deck_stop(deck)
+
+
+# the channel subcircuit on disk
+
+PAD_FARAD = 200e-15
+LEG_OHM = 50.0
+TAP_FARAD = 100e-12
+LOSS_DB = (13.8, 14.2)
+
+
+def subcircuits(text):
+    """Element lines of each subcircuit, continuations joined and comments dropped."""
+    found, current = {}, None
+    lines = []
+    for line in text.splitlines():
+        line = line.split(";", 1)[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    for line in lines:
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            current = found[words[1]] = {"ports": words[2:], "elements": []}
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None:
+            current["elements"].append(words)
+    return found
+
+
+def cable_loss_db(path, cable, folder):
+    """Differential loss at 8 GHz of the cable subcircuit between 50 ohm per leg, from ngspice."""
+    from tutla import spice
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "loss.sp").write_text(f"""* cable loss at 8 GHz
+.include "{path}"
+vp sp 0 dc 0 ac 0.5
+vn sn 0 dc 0 ac 0.5 180
+rsp sp np 50
+rsn sn nn 50
+xcable np nn fp fn {cable}
+rlp fp 0 50
+rln fn 0 50
+.control
+ac lin 1 8e9 8e9
+let loss = -20 * log10(2 * mag(v(fp) - v(fn)))
+print loss
+.endc
+.end
+""")
+    found = spice.values(spice.run(folder / "loss.sp", folder))
+    if "loss" not in found:
+        raise AssertionError("the ac run printed no loss")
+    return found["loss"]
+
+
+def channel_faults(path, folder):
+    """Every way in which the channel subcircuit of a netlist differs from the specification's channel."""
+    circuits = subcircuits(Path(path).read_text())
+    if "channel" not in circuits:
+        return ["no channel subcircuit"]
+    ports, elements = circuits["channel"]["ports"], circuits["channel"]["elements"]
+    if len(ports) != 4:
+        return [f"channel has ports {ports}, not near p, near n, far p, far n"]
+    near_p, near_n, far_p, far_n = ports
+    faults = []
+    if any("{" in word for words in elements for word in words):
+        faults.append("an element of the channel takes a parameter")
+    capacitors = [words for words in elements if words[0].startswith("c")]
+    resistors = [words for words in elements if words[0].startswith("r")]
+    instances = [words for words in elements if words[0].startswith("x")]
+    others = [words for words in elements if words[0][0] not in "crx"]
+    if others:
+        faults.append(f"other elements in the channel: {[words[0] for words in others]}")
+
+    def value(words):
+        try:
+            return channel.spice_number(words[3])
+        except (ChannelError, IndexError):
+            faults.append(f"{words[0]} has no plain value")
+            return math.nan
+
+    def grounded(node):
+        return [words for words in capacitors if sorted(words[1:3]) == sorted([node, "0"])]
+
+    for node in ports:
+        pads = grounded(node)
+        if len(pads) != 1 or not math.isclose(value(pads[0]), PAD_FARAD, rel_tol=1e-3):
+            faults.append(f"pad {node} is not one 200 fF capacitor to ground")
+    for node in (near_p, near_n):
+        if any(node in words[1:3] for words in resistors):
+            faults.append(f"near pad {node} carries a resistor")
+    legs = {node: [words for words in resistors if node in words[1:3]] for node in (far_p, far_n)}
+    taps = set()
+    for node, found in legs.items():
+        if len(found) != 1 or not math.isclose(value(found[0]), LEG_OHM, rel_tol=1e-3):
+            faults.append(f"far pad {node} is not terminated by one 50 ohm resistor")
+            continue
+        taps.add(next(word for word in found[0][1:3] if word != node))
+    if len(taps) != 1 or taps & {"0", *ports}:
+        faults.append(f"the legs do not meet at one centre tap: {sorted(taps)}")
+    else:
+        tap = taps.pop()
+        decoupling = grounded(tap)
+        touching = [words for words in elements if tap in words[1:-1]]
+        if len(decoupling) != 1 or value(decoupling[0]) < TAP_FARAD:
+            faults.append(f"the centre tap {tap} is not decoupled by at least 100 pF")
+        elif len(touching) != 3:
+            faults.append(f"the centre tap {tap} joins {[words[0] for words in touching]}")
+    if len(resistors) != 2 or len(capacitors) != 5:
+        faults.append(f"{len(resistors)} resistors and {len(capacitors)} capacitors, not 2 and 5")
+    if len(instances) != 1 or instances[0][1:5] != ports:
+        faults.append("the channel holds no single cable between its four pads")
+    elif faults == []:
+        loss = cable_loss_db(Path(path).resolve(), instances[0][5], Path(folder))
+        if not LOSS_DB[0] <= loss <= LOSS_DB[1]:
+            faults.append(f"the cable loses {loss:.3f} dB at 8 GHz")
+    return faults
+
+
+def test_channel_on_disk_is_the_specified_channel(tmp_path):
+    assert channel_faults(ROOT / "channel/channel.sp", tmp_path) == []
+
+
+def in_channel(text, change):
+    """Apply change (a function of the subcircuit's text) to the channel subcircuit alone."""
+    match = re.search(r"^\.subckt channel .*?^\.ends", text, re.M | re.S)
+    assert match
+    return text[:match.start()] + change(match[0]) + text[match.end():]
+
+
+def swap(old, new):
+    return lambda body: body.replace(old, new) if old in body else pytest.fail(f"{old!r} not in the channel")
+
+
+def scaled_loss(text):
+    """Every series resistance of the loss sections 30 % higher."""
+    match = re.search(r"^\.subckt channel_loss .*?^\.ends", text, re.M | re.S)
+    body = re.sub(r"^(r\S* \S+ \S+ )(\S+)", lambda found: found[1] + f"{1.3 * float(found[2]):.6e}", match[0],
+                  flags=re.M)
+    return text[:match.start()] + body + text[match.end():]
+
+
+@pytest.mark.parametrize("change", [
+    swap("cnp np 0 2e-13", "cnp np 0 1e-13"),
+    swap("cfn fn 0 2e-13", "cfn fn 0 1e-13"),
+    swap("cnn nn 0 2e-13", "cnn nn 0 {2e-13*cscale}"),
+    swap("rfp fp tap 50", "rfp fp tap 45"),
+    swap("rfn fn tap 50", "rfn fn tap 55"),
+    swap("rfp fp tap 50\nrfn fn tap 50", "rfp fp 0 50\nrfn fn 0 50"),
+    swap("ctap tap 0 1e-10", ""),
+    swap("ctap tap 0 1e-10", "ctap tap 0 1e-12"),
+    swap("ctap tap 0 1e-10", "ctap tap 0 1e-10\nrbleed fp fn 10k"),
+    swap("cfp fp 0 2e-13", "cfp fp 0 2e-13\nrleak np 0 1meg"),
+    "loss",
+], ids=["near pad", "far pad", "pad with cscale", "termination P", "termination N", "no centre tap", "no tap capacitor",
+        "small tap capacitor", "far bleeder", "near leak", "loss"])
+def test_changed_channel_fails(tmp_path, change):
+    text = (ROOT / "channel/channel.sp").read_text()
+    changed = scaled_loss(text) if change == "loss" else in_channel(text, change)
+    assert changed != text
+    (tmp_path / "channel.sp").write_text(changed)
+    assert channel_faults(tmp_path / "channel.sp", tmp_path / "run") != []
+
+
+def test_bench_loss_limits_in_both_directions():
+    bench = load_bench()
+    for loss, fails in [(14.0, False), (13.81, False), (14.19, False), (13.79, True), (14.21, True), (7.0, True),
+                        (28.0, True)]:
+        assert (bench.loss_fault({"loss_db_8g": loss}) is not None) == fails, loss
+
+
+def test_bench_exits_non_zero_outside_the_loss(tmp_path, monkeypatch):
+    bench = load_bench()
+    result = {"loss_db_8g": 14.35, "channel_loss_db_8g": 14.7, "far_term_ohm": 50.0}
+    monkeypatch.setattr(bench, "simulate", lambda folder, netlist, corner: {})
+    monkeypatch.setattr(bench, "figures", lambda folder, logs, line: (result, None))
+    assert bench.main(["--out", str(tmp_path)]) == 1
+    result["loss_db_8g"] = 14.05
+    assert bench.main(["--out", str(tmp_path)]) == 0
+
+
+def load_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("channel_bench", ROOT / "channel/bench.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module

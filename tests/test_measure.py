@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from tutla.measure import (MeasureError, align_bits, eye_opening, leg_resistance, output_impedance,
-                           sample_waveform)
+from tutla.measure import (MINIMUM_EVIDENCE, MeasureError, align_bits, eye_opening, find_latency, leg_resistance,
+                           output_impedance, sample_waveform)
 
 UI = 62.5e-12
 RAMP = 0.6
@@ -124,6 +124,80 @@ def test_alignment_base_of_bad_inputs_is_good():
 def test_alignment_fails_on_bad_input(sent, received, skip, lags):
     with pytest.raises(MeasureError):
         align_bits(sent, received, skip, lags)
+
+
+# latency over the whole pattern
+
+def idle_line(bits, start, main=0.1, post=0.03, rest=None, tail=0.5):
+    """The line from start on, resting from time zero at the idle level (a zero after a zero) or at rest."""
+    times, volts = line(bits, main, post, start)
+    before = ([0.0], [volts[0]]) if rest is None else ([0.0, start - 0.01 * UI], [rest, rest])
+    return (np.concatenate([before[0], times, [times[-1] + tail * UI]]),
+            np.concatenate([before[1], volts, [volts[-1]]]))
+
+
+@pytest.mark.parametrize("start", [3 * UI, 150 * UI, 150.4 * UI, 700 * UI])
+def test_latency_of_a_known_line(start):
+    # the flat part of each bit runs from 0.6 to 1 UI after its start, where the correlation peaks
+    bits = prbs7(400)
+    times, volts = idle_line(bits, start)
+    found = find_latency(times, volts, bits, UI)
+    assert 0.6 * UI - 1e-15 <= found.first - start <= UI + 1e-15
+    assert found.polarity == 1
+    assert found.score == pytest.approx(1.0)
+    assert found.evidence > 100
+
+
+def test_latency_of_an_inverted_line():
+    bits = prbs7(400)
+    times, volts = idle_line(bits, 150 * UI)
+    found = find_latency(times, -volts, bits, UI)
+    assert 0.6 * UI - 1e-15 <= found.first - 150 * UI <= UI + 1e-15
+    assert found.polarity == -1
+
+
+@pytest.mark.parametrize("flat_first", [True, False])
+def test_latency_takes_the_stronger_of_two_copies_in_either_order(flat_first):
+    # the pattern twice, once at full and once at a third of the level: the full one wins wherever it lies
+    bits = prbs7(200)
+    early = idle_line(bits, 100 * UI, main=0.033 if flat_first else 0.1, post=0.0)
+    late = idle_line(bits, 400 * UI, main=0.1 if flat_first else 0.033, post=0.0)
+    times = np.arange(0, 601 * UI, UI / 8)
+    volts = np.where(times < 350 * UI, np.interp(times, *early), np.interp(times, *late))
+    found = find_latency(times, volts, bits, UI)
+    expected = 400 * UI if flat_first else 100 * UI
+    assert 0.6 * UI - 1e-15 <= found.first - expected <= UI + 1e-15
+
+
+def test_latency_without_idle_and_a_period_missing_is_ambiguous():
+    bits = prbs7(400)
+    end = (150 + 400 - 140) * UI
+    times, volts = idle_line(bits, 150 * UI, rest=0.0)
+    with pytest.raises(MeasureError, match="ambiguous"):
+        find_latency(times[times < end], volts[times < end], bits, UI)
+    times, volts = idle_line(bits, 150 * UI)
+    found = find_latency(times[times < end], volts[times < end], bits, UI)
+    assert found.evidence > MINIMUM_EVIDENCE
+
+
+def test_latency_of_noise_fails():
+    rng = np.random.default_rng(11)
+    times = np.arange(900) * UI
+    with pytest.raises(MeasureError):
+        find_latency(times, rng.normal(size=900), prbs7(400), UI)
+
+
+@pytest.mark.parametrize("times, volts, bits", [
+    (np.arange(50) * UI, np.ones(50), prbs7(400)),
+    (np.arange(900) * UI, np.zeros(900), prbs7(400)),
+    (np.arange(900) * UI, np.append(np.ones(899), np.nan), prbs7(400)),
+    (np.arange(900) * UI, np.ones(900), np.append(prbs7(399), 2)),
+    (np.arange(900) * UI, np.ones(900), []),
+    (None, np.ones(900), prbs7(400)),
+])
+def test_latency_fails_on_bad_input(times, volts, bits):
+    with pytest.raises(MeasureError):
+        find_latency(times, volts, bits, UI)
 
 
 # sampling

@@ -161,3 +161,52 @@ def test_power_up_edges_before_the_first_clock_are_not_arrivals():
     result = analyse(time, waves, VDD, ARRIVE)
     assert result["arrival_ps"] == pytest.approx(ARRIVE * 1e12, abs=0.5)
     assert result["arrival_spread_ps"] < 1
+
+
+# arrival window search
+
+def fake_window(low, high, calls):
+    from tutla.serialiser_check import Window
+
+    window = Window("tt", "/nonexistent")
+
+    def passes(arrive):
+        calls.append(arrive)
+        return low <= arrive <= high
+
+    window.passes = passes
+    return window
+
+
+@pytest.mark.parametrize("low, high, guess_low, guess_high", [
+    (2.1e-12, 493.3e-12, 2e-12, 493e-12),
+    (-20.6e-12, 470.2e-12, 2e-12, 493e-12),
+    (31.4e-12, 520.9e-12, 2e-12, 493e-12),
+])
+def test_window_edges_found_inside_or_outside_the_guess(low, high, guess_low, guess_high):
+    calls = []
+    window = fake_window(low, high, calls)
+    early, early_fail = window.edge(250e-12, guess_low, 4e-12, 1e-12, 12)
+    late, late_fail = window.edge(250e-12, guess_high, 4e-12, 1e-12, 12)
+    assert early_fail < low <= early <= early_fail + 1e-12
+    assert late_fail - 1e-12 <= late <= high < late_fail
+    assert len(calls) < 30
+
+
+def test_window_without_a_failing_arrival_fails():
+    window = fake_window(-1.0, 1.0, [])
+    with pytest.raises(CheckError):
+        window.edge(250e-12, 2e-12, 4e-12, 1e-12, 6)
+
+
+def test_deck_carries_the_segment_load():
+    from tutla.serialiser_check import DECK, load_lines
+    text = DECK.read_text().splitlines()
+    lines = load_lines()
+    for line in lines:
+        assert line in text
+    segments = [line for line in lines if line.split()[-1] == "segment"]
+    assert len(segments) == 17
+    assert all(line.split()[1] == "main" for line in segments)
+    assert sum(line.split()[2] == "post" for line in segments) == 16
+    assert "cmain main 0 6.8f" not in text

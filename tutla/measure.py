@@ -5,6 +5,7 @@ import numpy as np
 
 ALIGNMENT_LIMIT = 0.25
 MINIMUM_COMPARED = 100
+MINIMUM_EVIDENCE = 32
 MINIMUM_PHASES = 64
 MINIMUM_BITS_EACH = 8
 
@@ -17,6 +18,13 @@ class Alignment(NamedTuple):
     lag: int
     bits: int
     errors: int
+
+
+class Latency(NamedTuple):
+    first: float
+    polarity: int
+    score: float
+    evidence: float
 
 
 class Eye(NamedTuple):
@@ -149,6 +157,68 @@ def sample_waveform(times, volts, unit_interval, phase, count=None):
 
     instants = phase + unit_interval * np.arange(count)
     return _interpolate(times, volts, instants)
+
+
+def find_latency(times, volts, bits, unit_interval, phases=16, idle=0):
+    """Sampling instant of the first sent bit, searched over the whole waveform.
+
+    The waveform must start before the pattern, which follows an idle level
+    (the line bit idle). At each of phases instants in a unit interval every
+    position of the pattern is scored by the correlation of the samples with
+    the expected symbols (+-1): idle before the first bit, then the sent bits,
+    and nothing after the last one. The idle run is what tells positions one
+    pattern period apart. The largest magnitude wins, so an inverted line is
+    found with polarity -1. The winner must lead every position at least two
+    unit intervals away by MINIMUM_EVIDENCE bits, counted in the mean sample
+    magnitude over the pattern. first is in seconds, score the correlation of
+    the winner over the samples it covers (1 when every sample has the
+    expected sign) and evidence its lead in bits.
+    """
+    times, volts = _waveform(times, volts)
+    unit_interval = _number(unit_interval, "unit interval")
+    if unit_interval <= 0:
+        raise MeasureError(f"unit interval must be positive: {unit_interval}")
+    symbols = 2.0 * _bits(bits, "sent bits") - 1
+    idle = 2.0 * _bits([idle], "idle bit")[0] - 1
+    phases = _integer(phases, "phase count")
+    if phases < 1:
+        raise MeasureError(f"phase count must be positive: {phases}")
+
+    positions = []
+    for step in range(phases):
+        phase = times[0] + step / phases * unit_interval
+        samples = sample_waveform(times, volts, unit_interval, phase)
+        count = len(samples)
+        lags = np.arange(max(count - MINIMUM_COMPARED + 1, 0))
+        if not len(lags):
+            continue
+        pattern = np.correlate(samples, symbols, mode="full")[len(symbols) - 1:][lags]
+        before = idle * np.concatenate([[0.0], np.cumsum(samples)])[lags]
+        magnitude = np.concatenate([[0.0], np.cumsum(np.abs(samples))])
+        ends = np.minimum(lags + len(symbols), count)
+        for lag, raw, end in zip(lags, pattern + before, ends):
+            mean = (magnitude[end] - magnitude[lag]) / (end - lag)
+            positions.append((phase + lag * unit_interval, raw, magnitude[end], mean))
+    if not positions:
+        raise MeasureError(f"the waveform holds fewer than {MINIMUM_COMPARED} unit intervals")
+
+    instants = np.array([position[0] for position in positions])
+    raw = np.array([position[1] for position in positions])
+    totals = np.array([position[2] for position in positions])
+    means = np.array([position[3] for position in positions])
+    best = int(np.argmax(np.abs(raw)))
+    if means[best] <= 0:
+        raise MeasureError("the waveform is flat")
+    far = np.abs(instants - instants[best]) >= 2 * unit_interval
+    runner_up = float(np.max(np.abs(raw[far]))) if np.any(far) else 0.0
+    evidence = (abs(raw[best]) - runner_up) / means[best]
+    score = abs(raw[best]) / totals[best]
+    if score < 1 - 2 * ALIGNMENT_LIMIT:
+        raise MeasureError(f"no position of the pattern fits the waveform; the best agrees only to {score:.2f}")
+    if evidence < MINIMUM_EVIDENCE:
+        raise MeasureError(f"the pattern start is ambiguous: the best position at {instants[best]:.6g} s leads "
+                           f"the next by {evidence:.1f} bits, at least {MINIMUM_EVIDENCE} needed")
+    return Latency(float(instants[best]), int(np.sign(raw[best])), float(score), float(evidence))
 
 
 def eye_opening(times, volts, unit_interval, bits, starts, phases=128):

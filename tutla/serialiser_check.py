@@ -3,6 +3,8 @@
 import argparse
 import math
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -46,6 +48,27 @@ def source_lines(words=WORDS):
                 start = round(word * WORD * 1e12, 1)
                 points.append(f"{start:g}p {{vdd*{before}}} {start + 10:g}p {{vdd*{after}}}")
             lines.append(f"vsrc_{stream}_{k} src_{stream}_{k} 0 pwl({' '.join(points)}) td={{tclk+arrive}}")
+    return lines
+
+
+def load_lines(segments=16, trim_fingers=21):
+    """main and post drive what they drive in tutla_tx: the 16 segments into the channel, and the replica on main.
+
+    Segment s selects post when s < k (a .param of the deck), so k = 0 is the heaviest load on main; post drives the
+    post inverters of all 16 at every k. The replica holds main (sel low) with its driver off (cal_en low in data).
+    """
+    trim = " ".join(f"trim{bit}" for bit in range(7))
+    lines = ["vseg vdd_seg 0 {vdd}"]
+    for bit in range(7):
+        level = "{vdd}" if (trim_fingers >> bit) & 1 else "0"
+        lines += [f"vtrim{bit} trim{bit}_src 0 {level}", f"rtrim{bit} trim{bit}_src trim{bit} 2k"]
+    for segment in range(segments):
+        lines += [f"vsel{segment} sel{segment}_src 0 {{k > {segment} ? vdd : 0}}",
+                  f"rsel{segment} sel{segment}_src sel{segment} 2k",
+                  f"xseg{segment} main post sel{segment} vdd_seg {trim} padp padn vdd_seg 0 segment"]
+    lines += ["vcal cal_src 0 0", "rcal cal_src cal_en 2k",
+              f"xreplica main 0 0 cal_en {trim} rep rep_n vdd_seg 0 segment",
+              "xline padp padn farp farn channel"]
     return lines
 
 
@@ -156,25 +179,131 @@ def read_waves(path):
     return rows[:, 0], {name: rows[:, 2 * index + 1] for index, name in enumerate(COLUMNS)}
 
 
+def simulate(folder, corner, overrides):
+    """One run of the bench in its own folder: the figures it printed and its waveforms."""
+    folder = spice.prepare(folder, corner, overrides=overrides)
+    (folder / WAVES).unlink(missing_ok=True)
+    figures = spice.values(spice.run(DECK, folder))
+    for name in ("vdd_set", "arrive_set"):
+        if name not in figures:
+            raise CheckError(f"the bench printed no {name}")
+    time, waves = read_waves(folder / WAVES)
+    return figures, time, waves
+
+
+class Window:
+    """Earliest and latest ser_* arrival after the ck2 edge at which both paths still send the right bits.
+
+    The bit alignment is fixed by a run at the nominal arrival, because an arrival a whole ck2 period off sends
+    the same line one half word later, which a searched alignment would accept. Each edge is bracketed from a
+    guess with a growing step, then bisected; the probes of the two edges run side by side.
+    """
+
+    def __init__(self, corner, folder, overrides=None, jobs=2):
+        self.corner, self.folder, self.overrides = corner, Path(folder), dict(overrides or {})
+        self.slots = threading.Semaphore(jobs)
+        self.lock = threading.Lock()
+        self.runs = 0
+        self.nominal = None
+
+    def run(self, arrive):
+        with self.slots:
+            found = simulate(self.folder / f"arrive_{arrive * 1e12:+.2f}ps", self.corner,
+                             {**self.overrides, "arrive": f"{arrive * 1e12:.4f}p"})
+        with self.lock:
+            self.runs += 1
+        return found
+
+    def latency(self):
+        figures, time, waves = self.nominal.result()
+        result = analyse(time, waves, figures["vdd_set"], figures["arrive_set"])
+        if result["errors"] or result["post_errors"]:
+            raise CheckError(f"the nominal arrival of {figures['arrive_set'] * 1e12:.0f} ps sends wrong bits: "
+                             f"{result['errors']} of {result['bits']} on main and {result['post_errors']} of "
+                             f"{result['post_bits']} on post, main eye {result['eye_width_ps']:.1f} ps wide, margin "
+                             f"{result['eye_margin_mv']:.1f} mV")
+        return result["latency_ps"] * 1e-12
+
+    def passes(self, arrive):
+        figures, time, waves = self.run(arrive)
+        try:
+            result = analyse(time, waves, figures["vdd_set"], figures["arrive_set"], self.latency())
+        except CheckError as error:
+            # a mux output stuck by a bad arrival is a failing arrival, anything else a broken run
+            if "does not toggle" not in str(error):
+                raise
+            return False
+        return result["errors"] == 0 and result["post_errors"] == 0
+
+    def edge(self, inside, guess, step, resolution, limit):
+        """The last passing and the first failing arrival on the far side of inside, near the guess."""
+        outward = 1 if guess > inside else -1
+        offsets = [step * 2 ** count for count in range(limit)]
+        good, bad = inside, None
+        first = guess + outward * step
+        if self.passes(first):
+            good = first
+            for offset in offsets[1:]:
+                probe = guess + outward * offset
+                if not self.passes(probe):
+                    bad = probe
+                    break
+                good = probe
+        else:
+            bad = first
+            for offset in offsets:
+                probe = guess - outward * offset
+                if outward * (probe - inside) <= 0:
+                    break
+                if self.passes(probe):
+                    good = probe
+                    break
+                bad = probe
+        if bad is None:
+            raise CheckError(f"every arrival out to {good * 1e12:.1f} ps passes")
+        for _ in range(limit):
+            if abs(bad - good) <= resolution:
+                return good, bad
+            middle = (good + bad) / 2
+            if self.passes(middle):
+                good = middle
+            else:
+                bad = middle
+        raise CheckError(f"the edge near {guess * 1e12:.1f} ps was not found to {resolution * 1e12:.1f} ps")
+
+    def search(self, nominal=250e-12, guesses=(2e-12, 493e-12), step=4e-12, resolution=1e-12, limit=12):
+        with ThreadPoolExecutor(1 + len(guesses)) as pool:
+            self.nominal = pool.submit(self.run, nominal)
+            edges = [pool.submit(self.edge, nominal, guess, step, resolution, limit) for guess in guesses]
+            self.latency()
+            figures, time, waves = self.nominal.result()
+            result = analyse(time, waves, figures["vdd_set"], figures["arrive_set"])
+            (early, early_fail), (late, late_fail) = (edge.result() for edge in edges)
+        # probes lie on a grid of a few ps, so rounding only drops the residue of the arithmetic
+        window = {"arrive_earliest_ps": round(early * 1e12, 3), "arrive_early_fail_ps": round(early_fail * 1e12, 3),
+                  "arrive_latest_ps": round(late * 1e12, 3), "arrive_late_fail_ps": round(late_fail * 1e12, 3),
+                  "window_ps": round((late - early) * 1e12, 3), "runs": self.runs}
+        return figures, result, window
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="run the serialiser bench at one corner and check its line")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default=str(ROOT / "build/runs/serialiser/tt"))
     parser.add_argument("--set", action="append", default=[], help="name=value, for example arrive=200p")
     parser.add_argument("--latency-ps", type=float, help="fix the bit alignment instead of searching it")
+    parser.add_argument("--window", action="store_true", help="search the earliest and latest arrival that pass")
+    parser.add_argument("--jobs", type=int, default=2, help="runs side by side in the window search")
     args = parser.parse_args(argv)
     overrides = dict(item.split("=", 1) for item in args.set)
     try:
-        folder = spice.prepare(args.out, args.corner, overrides=overrides)
-        (folder / WAVES).unlink(missing_ok=True)
-        log = spice.run(DECK, folder)
-        figures = spice.values(log)
-        for name in ("vdd_set", "arrive_set"):
-            if name not in figures:
-                raise CheckError(f"the bench printed no {name}")
-        time, waves = read_waves(folder / WAVES)
-        result = analyse(time, waves, figures["vdd_set"], figures["arrive_set"],
-                         None if args.latency_ps is None else args.latency_ps * 1e-12)
+        if args.window:
+            figures, result, window = Window(args.corner, args.out, overrides, args.jobs).search()
+            result |= window
+        else:
+            figures, time, waves = simulate(Path(args.out), args.corner, overrides)
+            result = analyse(time, waves, figures["vdd_set"], figures["arrive_set"],
+                             None if args.latency_ps is None else args.latency_ps * 1e-12)
     except (spice.SpiceError, CheckError, OSError, ValueError) as error:
         print(f"serialiser check failed: {error}", file=sys.stderr)
         return 1
