@@ -2,10 +2,14 @@ PYTHON ?= python3
 CORNER ?= tt
 CELLS := mux2 mux4 clkbuf segment refdiv chopper ppdet strongarm
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LOGIC_SOURCES := rtl/tutla_prbs7.sv rtl/tutla_serialiser.sv rtl/tutla_trim_decode.sv rtl/tutla_registers.sv rtl/tutla_sequencer.sv rtl/tutla_logic.sv
 
-.PHONY: all netlist lane calibration channel rtl-test unit signoff test calibration-checks trim-table clean
+.PHONY: all requirements netlist lane model calibration channel rtl-test unit signoff test calibration-checks trim-table clean synth logic strongarm-record serialiser-window k-scan lane-pair
 
 all: netlist
+
+requirements:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 netlist: $(NETLISTS) build/netlist/kitcells.spice
 
@@ -15,8 +19,11 @@ build/netlist/%.spice: cells/%.sch xschem/xschemrc $(wildcard xschem/tutla/*.sym
 build/netlist/kitcells.spice: tutla/netlist.py
 	$(PYTHON) -m tutla.netlist --kit-only
 
-lane: netlist
-	$(PYTHON) benches/lane.py --corner $(CORNER) --plots
+lane: requirements netlist
+	$(PYTHON) benches/lane.py lane --corner $(CORNER) --plots
+
+model: netlist
+	$(PYTHON) benches/lane.py model --corner $(CORNER)
 
 calibration: netlist
 	$(PYTHON) benches/calibration.py --corner $(CORNER)
@@ -28,12 +35,50 @@ rtl-test:
 	mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/tb_bit_order tests/rtl/tb_bit_order.sv rtl/tutla_prbs7.sv rtl/tutla_serialiser.sv rtl/tutla_lane.sv
 	vvp -n build/rtl/tb_bit_order
+	iverilog -g2012 -o build/rtl/tb_reset tests/rtl/tb_reset.sv $(LOGIC_SOURCES)
+	vvp -n build/rtl/tb_reset +strict=1
+
+synth:
+	mkdir -p build/synth
+	yosys -q -l build/synth/tutla_logic.log -p "read_slang rtl/*.sv --top tutla_logic; synth -top tutla_logic; check -assert; stat"
+	! grep -i "warning" build/synth/tutla_logic.log | grep -v -e "ABC: Warning: The network is combinational" -e "0 warnings"
+
+logic:
+	$(PYTHON) benches/logic.py --plots
 
 trim-table: netlist
 	$(PYTHON) -m tutla.trimtable
 
 calibration-checks: netlist
-	$(PYTHON) benches/calibration.py --corner $(CORNER) --front-end --open-line
+	$(PYTHON) benches/calibration.py --corner $(CORNER) --open-line
+
+.PHONY: frontend frontend-record ppdet-record refdiv-record
+
+frontend: netlist
+	$(PYTHON) benches/frontend.py --corner $(CORNER) --jobs 3
+
+frontend-record: netlist
+	$(PYTHON) -m tutla.record doc/records/frontend.txt --target $@ $(foreach corner,tt ss ff,--run "$(PYTHON) benches/frontend.py --corner $(corner) --jobs 3")
+
+ppdet-record: netlist
+	$(PYTHON) -m tutla.record doc/records/ppdet.txt --target $@ $(foreach corner,tt ss ff,--run "$(PYTHON) -m tutla.spice benches/ppdet_tb.sp --corner $(corner) --out build/runs/ppdet_$(corner)")
+
+refdiv-record: netlist
+	$(PYTHON) -m tutla.record doc/records/refdiv.txt --target $@ $(foreach corner,tt ss ff,--run "$(PYTHON) -m tutla.spice benches/refdiv_tb.sp --corner $(corner) --out build/runs/ppdet_refdiv_$(corner)")
+
+lane-pair: netlist
+	$(PYTHON) -m tutla.record doc/records/lane_pair.txt --target $@ --run "$(PYTHON) -m tutla.lane_pair --corner tt"
+
+strongarm-record: netlist
+	$(PYTHON) -m tutla.record doc/records/strongarm.txt --target $@ $(foreach corner,tt ss ff,--run "$(PYTHON) -m tutla.strongarm_sweep --corner $(corner) --vcm 0.5 --workers 2 --out build/runs/measure_strongarm/$(corner)")
+
+# the window at the lane's de-emphasis code, and the line at k = 0, where every segment loads main
+SERIALISER_K ?= 5
+serialiser-window: netlist
+	$(PYTHON) -m tutla.record doc/records/serialiser_window.txt --target $@ $(foreach corner,tt ss ff,--run "$(PYTHON) -m tutla.serialiser_check --corner $(corner) --window --jobs 2 --set k=$(SERIALISER_K) --out build/runs/measure_serialiser/$(corner)_k$(SERIALISER_K)" --run "$(PYTHON) -m tutla.serialiser_check --corner $(corner) --set k=0 --out build/runs/measure_serialiser/$(corner)_k0")
+
+k-scan:
+	$(PYTHON) -m tutla.record doc/records/k_scan.txt --target $@ $(foreach corner,tt ss,$(foreach k,3 4 5 6 7,--run "env SIGNOFF_DIR=build/runs/measure_kscan/$(corner)_k$(k) $(PYTHON) benches/lane.py lane --behavioural --corner $(corner) --k $(k) --bits 456"))
 
 bench-%: netlist
 	$(PYTHON) -m tutla.spice benches/$*_tb.sp --corner $(CORNER)
@@ -44,7 +89,7 @@ unit:
 signoff: netlist
 	signoff run signoff/tutla.toml
 
-test: netlist unit rtl-test signoff
+test: requirements netlist unit rtl-test synth signoff
 
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had only the
 specification, the plan and the limits, working by hand from the ASAP7 model
 cards. Each finding below is a failing case that they could show, with the fix
 now in the design and the run that covers it. A second reading of the plan
-added DR10 to DR12. "Not yet covered" means that no test or run of the project
+added DR10 to DR12, and later reviews DR13 to DR27. "Not yet covered" means that no test or run of the project
 exercises the case yet.
 
 .. list-table::
@@ -24,11 +24,11 @@ exercises the case yet.
      - blocking
      - Each ppdet samples vmax − vmin on a switched capacitor referred to vcm,
        and the StrongARM compares the two swings on one input pair.
-     - Not yet covered. The run that joins them,
-       ``python3 benches/calibration.py --front-end`` (±5 mV of pad-side swing
-       about the reference in both chopper phases), has not finished. On its own
-       the StrongARM resolves ±1 mV at every corner
-       (``python3 -m tutla.strongarm_sweep``).
+     - The frontend bench (``benches/frontend.py``, schematic): ±5 mV of pad
+       swing about the reference flips the decision in both chopper phases at
+       tt, ss and ff (rows frontend_flips_phase0 and frontend_flips_phase1).
+       On its own the StrongARM resolves ±1 mV at every corner
+       (``make strongarm-record``).
    * - DR2
      - On the lossy cable the near-end level creeps up for a round trip and
        settles on the skin tail, so the peaks of a 64-word-clock half period
@@ -39,17 +39,18 @@ exercises the case yet.
        half period, on a channel whose loss is spread over its sections.
      - Channel bench: near-end step against the telegrapher's equations over
        512 ns (0.58 % worst error; the level at 224 to 256 ns sits 1.0 %
-       above its final value). The calibration of the whole slice and the
-       zcal check against the DC 50 Ω code are not yet covered.
+       above its final value). The model reads the pad in the same track
+       window as the detectors. The zcal check against the DC 50 Ω code is
+       not yet covered.
    * - DR3
      - About 40 mV σ of detector and comparator offset put the two chopper
        phases 10 to 14 Ω apart, so one phase clipped at a code end.
      - blocking
      - Offset null first in the zero state with a 6-bit StrongARM trim, then
        chopping. Three spare codes at each end of the trim range.
-     - Not yet covered: the calibration of the whole slice has not finished
-       (see the failures), and seeds, corners and the ±130 mV logic case
-       wait for zcal and the logic bench.
+     - Logic bench (model): with +130 mV and −130 mV planted in the
+       comparator's offset the offset null and both phases end in cal_done
+       at tt, ss and ff. Seeds wait for zcal.
    * - DR4
      - A plain binary trim stepped 2 Ω or more near its weak end at ff.
      - serious
@@ -69,8 +70,9 @@ exercises the case yet.
      - The 9 ns cable holds 144 bits in flight, so a 300-bit lane delivers
        fewer than the 254 bits that the bit rows need.
      - serious
-     - About 450 bits a corner, with warm-up and bits in flight not counted.
-     - The lane bench's ``bits`` figure at tt.
+     - Warm-up is not counted, and the stop time carries every driven bit
+       across the line, so about 300 of 320 driven bits are compared.
+     - The lane bench's ``bits`` figure at every corner.
    * - DR7
      - A far-end termination that scaled with rscale would sit at 57.5 Ω at ss
        and 42.5 Ω at ff, and the benches would judge the bench.
@@ -85,19 +87,18 @@ exercises the case yet.
      - serious
      - refdiv ties ref to the replica through R and to each rail through 2R, so
        ref = (rep + VDD/2)/2 by ratio with no mid-rail.
-     - ``benches/refdiv_tb.sp`` at ss and ff with half periods of 64 and 256
-       ns: ref swing 99.64 % and 99.99 % of VDD/2, with the first
-       (100-device) segment as replica at code 16; not rerun with the
-       current segment.
+     - ``make refdiv-record`` (schematic) with half periods of 64 and 256
+       word clocks at tt, ss and ff, with the current segment as replica.
    * - DR9
      - A phase that decided at its first code was accepted, so a shorted line
        or a 25 Ω termination reported cal_done at code 31.
      - serious
      - The first decision of a phase, at code 31, must be "above", or cal_range
        is raised and the previous trim kept.
-     - Not yet covered: the open-line run (``benches/calibration.py
-       --open-line``) is a run of the whole slice and has not finished, and
-       the logic cases wait for the logic bench.
+     - Logic bench (model): a shorted line and 25 Ω at tt, ss and ff end in
+       cal_range with the previous trim kept, and an open line in cal_timeout
+       (row open_line_timeout). The frontend bench reads an open line above
+       at code 0 on transistors.
    * - DR10
      - No row joined the routed 16:8 stage to the transistor mux2. The lane
        drove ser_main and ser_post at a time of its own choosing and the flow
@@ -133,3 +134,169 @@ exercises the case yet.
      - ``make trim-table``: even inside the band the steps reach 1.38, 1.31
        and 1.28 Ω at tt, ss and ff (the finger spread is 1.72 to 1.98 times,
        not 2 to 2.5). Still open, and listed as pending.
+
+
+Review of the first lane
+------------------------
+
+The landed lane was reviewed in the same way: netlists, benches, waveforms and
+the sign-off report were read, and short single-block runs made at ss. The
+findings continue the numbering, and no requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR13
+     - The source-follower detector reached a gain of 0.28 at ss in one 30 ns
+       track window, and its reset left vmin 19 mV above the pad's low level.
+       A 2.5 mV common-mode shift read as 3.7 mV of swing, and the comparator's
+       trim step referred to the pad was 5 to 7 driver codes, so the
+       offset-null residue could push a chopper phase out of the spare codes.
+     - blocking
+     - A synchronous detector: the high level is sampled onto a small
+       capacitor in the high half's track window (det_high) and the low level
+       in the low half's, and det_sample puts high − low on the comparator
+       input, referred to vcm.
+     - ``make ppdet-record`` (schematic): gain 0.986, 0.987 and 0.984 at tt,
+       ss and ff, 99.4 to 99.6 % settled in one window, 0.06 to 0.08 mV read
+       for 2.5 mV of common mode. The frontend bench's ±5 mV flips in both
+       phases at every corner. The trim step at the pad (7.0 to 7.5 mV) is
+       0.2 mV over two codes at ss and stays listed as cmp-trim-step.
+   * - DR14
+     - The lane loaded the code whose DC impedance was nearest 50 Ω, and a
+       whole calibration of the transistor slice cannot be simulated.
+     - blocking
+     - Training on the model: the sequencer RTL calibrates against the
+       model's comparator at the corner, and the lane runs at that code. The
+       transistor front end is checked where the model's decisions come from.
+     - The lane bench prints the logic's code0, code1, cmp_trim and loaded
+       code at every corner. The frontend bench bisects the transistor
+       thresholds against the model's. The logic bench's cases.
+   * - DR15
+     - In the de-emphasised state the leg reads about 2 Ω higher than in the
+       calibrated state, and with slope over ratio and the cable the high side
+       reaches about +14 %.
+     - serious
+     - zout is the slope at both levels in the aligned and de-emphasised
+       states, and a code offset from a table in CAL_CONFIG centres it.
+     - The offset table is built (four regions of the averaged code) and
+       exercised by the logic bench; its entries and zcal are not yet covered.
+   * - DR16
+     - No FinFET carried junction areas, so BSIM-CMG had no junction
+       capacitance, and main and post carried 0.15 fF for a run past 17
+       segments.
+     - serious
+     - The netlister gives every device ASEJ, ADEJ, PSEJ and PDEJ from nfin
+       with the kit's fin and gate pitch, shared diffusion halved; main and
+       post carry 96 wire loads (14.4 fF, 80 µm of M4). The mux4 output gained
+       a tapered buffer to drive it.
+     - ``tests/test_netlist.py`` checks every device line. The tt lane fell
+       from 128.9 mV and 0.850 UI to 79.6 mV and 0.639 UI before the mux4
+       buffer (see the failures); the lane rows at every corner cover it now.
+   * - DR17
+     - The warm-up was applied to the received samples, the eye and the
+       error count covered different bits, and the alignment searched a
+       fixed window about a latency guess.
+     - moderate
+     - The eye is measured over exactly the compared bits, warm-up and bits in
+       flight are taken from the sent sequence, the latency is found over the
+       whole pattern and the stop time includes the line's delay.
+     - ``tests/test_lane_measure.py``.
+   * - DR18
+     - Stopping the comparison early, picking the trim code farthest from
+       50 Ω, or an ngspice run that ended early passed every test.
+     - serious
+     - Tests with single-bit errors at an early and a late position, the code
+       pick on a known curve in both orders, and an early-stopped waveform.
+     - ``tests/test_lane_measure.py``, ``tests/test_dc_code.py``.
+   * - DR19
+     - Changing the channel's far-end termination or its pads passed every
+       test, and the channel bench exited 0 whatever its loss.
+     - serious
+     - The channel subcircuit on disk is tested, and the channel bench fails
+       outside 14.0 ± 0.2 dB.
+     - ``tests/test_channel.py``; ``make channel``.
+   * - DR20
+     - README figures came from hand-run commands with no recorded output,
+       k = 5 was never scanned at ss, and the doubled-wire-load report was
+       neither built nor listed.
+     - moderate
+     - Make targets write their results with the command to doc/records; the
+       lane uses the model's best k; the wire-load report is listed as
+       pending.
+     - ``make strongarm-record``, ``make serialiser-window``, ``make
+       k-scan``, ``make ppdet-record``, ``make refdiv-record``, ``make
+       lane-pair``; signoff/pending.
+   * - DR21
+     - The post path passes a stacked tristate and the main path a pass gate,
+       so the −k/16 tap lands 5 to 11 ps late.
+     - moderate
+     - Match the post path to the main path within 3 ps at every corner.
+     - Not yet covered. The model's launch bench measures the post tap 2.9 ps
+       late at tt and 8.6 ps at ss, listed as post-path.
+   * - DR22
+     - The serialiser bench loaded mux4 with a stand-in for the segments, and
+       the chopper's comment gave the reference's Thevenin resistance as
+       30 kΩ.
+     - minor
+     - mux4 is loaded with the 17 segment inputs and the window remeasured;
+       the comment reads 12.5 kΩ.
+     - ``make serialiser-window`` (doc/records/serialiser_window.txt).
+
+Review of the changed plan
+--------------------------
+
+The changed plan (training on the model, zout in data mode, the code offset,
+the detector requirements, the verification benches and the impedance budget)
+was read against the specification by one reviewer with no part in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR23
+     - Phase 0 records floor(x) and phase 1 floor(x) + 1 for a crossing at x,
+       so their mean rounded down always loads the weaker neighbour.
+     - serious
+     - refdiv's ratio raises the reference by about half a code of pad
+       swing, so the loaded code is the nearest.
+     - Logic bench, model: crossings at x.1 and x.9 at tt, ss and ff load the
+       nearest code. ``make refdiv-record``: 0.58, 0.59 and 0.26 of a code at
+       tt, ss and ff, listed as refdiv-shift.
+   * - DR24
+     - One fixed code offset leaves ±4.3 %, and in whole codes up to ±10 %.
+     - serious
+     - The offset is a table in CAL_CONFIG indexed by the averaged code.
+     - Logic bench case with a non-zero table. The entries wait for zcal.
+   * - DR25
+     - The ±5 mV front-end check passes a transistor threshold 4 mV from the
+       model's, and such an error reaches no row.
+     - serious
+     - The frontend bench bisects the threshold to 0.5 mV in each phase and
+       holds the chopped mean within 1.7 mV of the model's, with the
+       decisions at the averaged code and its neighbour.
+     - The frontend rows at tt, ss and ff.
+   * - DR26
+     - Three lanes alone fill CI's 30 minutes.
+     - serious
+     - The lane's driver is two segment instances of 16 − k and k copies,
+       exact without mismatch.
+     - ``make lane-pair``: the near-end and far-end waveforms of the two
+       forms differ by at most 0.0004 mV on a 64-bit run at tt.
+   * - DR27
+     - With error_db taken only up to the k behind max_db, a decode slip
+       giving 12 dB at k = 7 passes both de-emphasis rows.
+     - moderate
+     - max_db is measured at k = 7 and error_db over all eight values of k.
+     - Not yet covered: the deemph bench is not built.

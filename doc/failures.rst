@@ -118,6 +118,56 @@ Reset outside a track window
    held level of the chopper output, which belongs to the previous code. Fix:
    the calibration releases reset inside the first track window.
 
+Peak detector did not settle
+   The source-follower peak detector reached a gain of 0.28 at ss in one
+   30 ns track window, and its reset lifted vmin only to the pad's low level
+   plus 19 mV. Fix: a synchronous detector. The high level is sampled through
+   a transmission gate onto 25 fF while det_track and det_high are high, the
+   low level onto a second 25 fF in the low window, both with their bottom
+   plates at vcm. det_sample floats the bottom plates and moves the low
+   plate to vcm, so the two capacitors in series put vcm + high − low on the
+   output (``make bench-ppdet CORNER=ss``: gain 0.987, 99.4 % settled in one
+   window, schematic).
+
+Control edges that coincide
+   det_track falls with det_high rising at the end of each low window and
+   with det_sample rising at the end of a step, so a plain AND of the
+   controls could close the other sampling switch for a few ps, or move the
+   low plate before the bottom plates float. Fix: each window also needs a
+   copy of det_high delayed by about 0.3 ns through an RC, and the low plate
+   moves to vcm only after a copy of the transfer latch delayed the same
+   way.
+
+Droop over a step at ss and 100 °C
+   With one-fin rvt switches the held output fell 1.45 mV over 2 µs at ss
+   (leakage of the switches to the input and to vcm, about 9 pA). Fix:
+   sram-flavour switches, 0.72 mV over 2 µs and 0.14 mV over the 256 ns that
+   the high level is really held (``make bench-ppdet CORNER=ss``, schematic).
+
+Reset fought the sampling switch
+   A run that starts inside the high window with reset high closed both the
+   clear switch and the sampling switch, so each detector drew current from
+   the pad or the reference into vcm, and vcm sat 87 mV high and was still
+   55 mV high when the window closed. Fix: reset and en low also hold the
+   track window off inside the detector.
+
+Reference
+---------
+
+Half-code shift moves with the corner
+   refdiv's ratio raises the reference by half a driver code, but the
+   replica's own 775 Ω does not take rscale while the divider does, so the
+   shift is 0.79 Ω at tt (code 16), 0.85 Ω at ss (code 24) and 0.46 Ω at ff
+   (code 6) against 0.65 Ω (``make bench-refdiv CORNER=C``, schematic). Rail
+   switches that do not scale either would cancel it only if their
+   resistance fell at ss, where it rises. With 23.8 kΩ in the replica branch
+   the shift at ss was 0.78 of a code at the crossing, and the model put the
+   logic's crossing at x.1 on the stronger neighbour. Fix: 23.9 kΩ, so the
+   shift is 2.06, 2.16 and 0.97 mV at tt, ss and ff (0.58, 0.59 and 0.26 of
+   the 3.6 mV code at the crossing, ``make refdiv-record``, schematic). The
+   spread over the corners remains, inside the 0.1 to 0.9 of a code that
+   keeps the loaded code the nearest.
+
 Serialiser
 ----------
 
@@ -136,6 +186,35 @@ Latch operating point
    The operating point of the 44 latches needed source stepping in every run
    and failed in one copy of the deck. Fix: the bench starts from zero (uic);
    the results agreed with the stepped operating point to four digits.
+
+Wire load of main and post narrowed the eye
+   main and post now carry the wire load of their run past the 17 segments,
+   80 µm of M4 at 0.18 fF/µm (14.4 fF), where they carried 0.15 fF, and
+   every device carries its junction areas. At tt the transistor lane's eye
+   fell from 128.9 mV and 0.850 UI (code 16, before) to 79.6 mV and 0.639 UI
+   (code 14, the logic's code on the model), 0 errors in 464 compared bits
+   (``python3 benches/lane.py lane --corner tt``, schematic, eye measured
+   by the committed lane measurement because the new one refused the
+   waveform). The launch bench of the model shows why: in an alternating
+   pattern the pad crossings lie 64, 60, 65 ps apart without junctions and
+   with 0.15 fF, 66, 58, 67 ps with junctions, and 70, 54, 71 ps with the
+   14.4 fF, so mux4's output stage cannot carry the run at 16 Gb/s. Fix:
+   the mux4 output buffer below.
+
+mux4 output stage too weak for main
+   The mux4 ended in one inverter of 10 and 9 fins, sized for 17 segment
+   inputs of 0.4 fF. With junction areas on every device a segment input is
+   about 1.2 fF, and main also carries 14.4 fF of wire past the 17 segments,
+   about 35 fF in all. At ss the edges of main took 87 ps (rise) and 71 ps
+   (fall) from 20 to 80 %, isolated ones peaked at 0.35 V and isolated zeros
+   fell only to 0.29 V around a threshold of 0.33 V, and the pads of the
+   model's launch bench missed bits (``make bench-mux4_drive CORNER=ss``,
+   schematic). Fix: the select drives two inverters of 5/4 and 16/12 fins
+   ahead of an output stage of 50/40 fins (fan-out about 3, 3 and 7). Edges
+   are now 12 ps at tt and 18 ps at ss, and isolated bits reach the rails.
+   The select's last gate now drives 9 fins instead of 19, so the delay from
+   the ck4 edge to main fell from 84 to 56 ps at ss despite the two added
+   stages.
 
 Comparator
 ----------
@@ -175,6 +254,92 @@ Trip point moved with the integration method
    comparator bench uses gear, which agrees within 0.1 mV between 2 ps and
    0.5 ps.
 
+Logic
+-----
+
+Step ran one half period long
+   The first sequencer counted halves up to {P, 1}, that is 2P + 1, so a step
+   lasted 2H(P + 1/2) word clocks (2,560 in place of 2,048 at the defaults).
+   The harness's step spacing showed it. Fix: the last half is 2P - 1.
+
+Trim fingers unknown for one word clock after reset
+   The fingers leave a register loaded from the decode of the next code, and
+   that code came from registers still unknown on the edge that first saw the
+   retimed reset. The Icarus reset test counted seven unknown bits. Fix: the
+   next code is the reset code while reset is high.
+
+Loaded code is not the nearest at ss
+   With the crossing at 22.1 of a code at ss, the logic loads code 23, the
+   stronger neighbour (``python3 benches/logic.py``, model). In the model at
+   ss the pad swing meets the reference 0.95 of a code above the 50 ohm point
+   (22.1 line: pad minus reference -0.19 mV at code 23, +3.45 mV at code 24),
+   where refdiv's ratio is meant to add half a code. The phase codes (22 and
+   25) sit symmetrically about that point, so the chopping works and the
+   logic follows the protocol exactly, and a whole-code offset cannot remove
+   a half-code shift. Fix: refdiv's replica branch from 23.8 kΩ to 23.9 kΩ
+   (see Reference), after which the logic bench has no failed check.
+
+Model
+-----
+
+Eye searched about the wrong phase
+   The first eye search took one UI after the middle of the far-end step. On
+   the 14 dB channel the step rises to 44 % within a UI and creeps to its dc
+   value over microseconds, so its middle lies after the cursor's peak and
+   every eye read negative (-102 mV at k = 5, tt). Fix: the search spans two UI
+   either side of the step's middle and keeps the best phase, since only the
+   right alignment of bits and samples opens an eye (118.7 mV at k = 5,
+   ``python3 benches/lane.py model --corner tt``).
+
+Model eye far above the lane's
+   The first tt lane at the logic's code 14 and k = 5 (448 bits, 0 errors)
+   had a far-end eye of 79.6 mV and 0.639 UI; the model said 118.4 mV at the
+   same code and k, 49 % high. Putting 11 segments on main and 5 on post in
+   the launch bench, as the lane holds them, brought it to 107 mV, and the
+   near-end and far-end waveforms of the lane showed the rest: a transition's
+   time depends on its direction and on whether a single bit came before it
+   (a falling main transition after a single one is 12 ps early at tt), which
+   one edge shape placed on the bit grid cannot follow. Fix: the launch bench
+   measures a shift for each path, direction and run class, the superposition
+   and the peak-distortion search use them, and the model gives 90.4 mV and
+   0.646 UI there, 14 % high (89.1 mV on the lane's own bits, 12 %). The
+   second tt lane, at the model's best k = 6 and the logic's code 14, gave
+   102.56 mV and 0.810 UI in 448 bits without error, against the model's
+   99.99 mV: 2.5 % (``signoff sim signoff/tutla.toml lane --corner tt``).
+
+Segment sweep dominated by operating points
+   The V-I sweep cost 0.55 CPU s a finger code however few pad points it held,
+   because every new code restarts the operating point through gmin stepping.
+   A code sweep in one dc analysis, binary or Gray-coded, failed to converge
+   where a trim inverter flips. Fix: one segment only (its P and N legs are
+   mirror images, checked on a direct run to 0.03 mV) and refdiv swept apart,
+   about 35 s a corner.
+
+Detector bench operating point
+   Without a node shunt the five front ends' operating point converged through
+   gmin stepping to a state far from steady state (vcm 0.29 V against
+   0.17 V), which had not recovered by the read 106 ns later; with five front
+   ends instead of six it failed outright. Fix: rshunt = 1 GΩ, about 0.2 mV of
+   common droop on the held outputs.
+
+Reference read in the window differed from dc
+   Pad sources set at the reference's dc levels left the pad 1.2 to 1.5 mV off
+   the reference in the bench, which read as a 2.8 mV detector offset. The
+   expected reference came from an older refdiv, and the reference in the
+   track window also sits 0.05 to 0.14 mV below its dc level (the detectors
+   load it). Fix: the fit uses the pad and reference levels each front end
+   held at the end of its windows, and the model applies the measured shift.
+
+Launch at ss: main net does not follow 16 Gb/s
+   ``signoff sim signoff/tutla.toml model --corner ss`` fails in the launch
+   bench: for alternating bits the mux4 output (main, with the 96 wire loads
+   of the 17-segment run and the pass gates of the segments) swings only
+   between 0.13 and 0.39 V at ss, and the pads miss most of bits 33 to 47. The bench
+   holds eight segments on main, fewer than the lane at k = 5 (eleven), so the
+   lane at ss is expected to fail as well. Fix: the mux4 output buffer
+   (Serialiser); the model bench at ss then gives an eye of 120.8 mV and
+   0.836 UI at k = 5 (``python3 benches/lane.py model --corner ss``).
+
 Simulation
 ----------
 
@@ -212,8 +377,34 @@ Transistor calibration of the whole slice is too slow
    decision ran more than 25 CPU minutes (about 6,000 guided points at about
    80 ms each for some 1,600 BSIM-CMG devices), and the offset null, whose 64
    strobes each need a guided window, did not finish either. Cause: the cost
-   of a time point of the whole slice. Not fixed: the lane in signoff loads
-   the code whose DC impedance is nearest 50 Ω, and the calibration stays
-   open. Next to try: one long run that keeps the line in steady state and
-   takes every decision in ngspice's control loop, and fewer guided windows.
+   of a time point of the whole slice. Fix: calibration is trained on the
+   model, with the sequencer RTL deciding on the model's comparator, and the
+   transistor front end is checked decision by decision where the model's
+   decisions come from (``benches/frontend.py``, about 14 CPU s a decision).
+   The whole-slice run stays as ``make calibration`` and has not been run to
+   its end.
 
+Operating point of the front end
+   One decision of the front end (16 segments with m = 16, replica, refdiv,
+   chopper, both detectors and the StrongARM) took its operating point from
+   dynamic gmin stepping, about 3,000 Newton iterations, in one run, and in
+   the next, with the load 2 mΩ apart, gmin stepping, source stepping and
+   the transient operating point all failed. Larger iteration limits and
+   more gmin or source steps did not help. Fix: every decision starts from
+   zero with the supply ramped over 100 ps and reset high for 300 ns, five
+   time constants of vcm; a decision then costs about 14 CPU s at tt.
+
+refdiv bench too slow
+   With four replica and divider pairs the refdiv bench's 5 ps print step,
+   which ngspice also takes as the largest time step, ran more than 30 CPU
+   minutes. Fix: a 0.5 ns largest step with a guide source near the edges
+   and ``method=trap chgtol=1e-16``, under a minute.
+
+Lane too slow for CI
+   With junction areas, the main and post wire loads and the stop time
+   extended by the line's delay, the tt lane cost about 2,270 CPU s for 456
+   driven bits, so three lanes and their model runs would not fit CI's 30
+   minutes. Fix: the lane's driver is written as two instances, 16 − k and k
+   copies of the segment with the count on every device line, which is exact
+   without mismatch (``make lane-pair`` compares it with the 16 instances on
+   a short run), and 320 bits are driven.

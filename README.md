@@ -11,30 +11,48 @@ TUTLA is the transmit slice of a display-link PHY on the ASAP7 predictive FinFET
                                               chopper (track window) -> ppdet A, ppdet B (p-p to vcm) -> StrongARM -> cmp_out
 ```
 
-The leaf cells are xschem schematics in `cells/`. The analog top `spice/tutla_tx.sp` is hand-written SPICE above them. The channel (`channel/`) and the kit-cell drivers are bench parts. The lane logic is SystemVerilog in `rtl/`, and the benches, measurements and calibration stepping are Python in `benches/` and `tutla/`.
+The leaf cells are xschem schematics in `cells/`. The analog top `spice/tutla_tx.sp` is hand-written SPICE above them. The channel (`channel/`) and the kit-cell drivers are bench parts. The logic is SystemVerilog in `rtl/`. The benches, measurements and the Icarus harness are Python in `benches/` and `tutla/`, and the pulse-response model is the package `tutla_model/`. The calibration is trained on the model: the sequencer RTL calibrates against the model's comparator at the corner, the transistor lane runs at the code that it finds, and the transistor front end is checked decision by decision against the model.
 
 ## Results
 
-Each row of the specification with the figure that the project has for it. "Schematic" means transistors from the xschem netlists in ngspice; nothing analog is drawn on ASAP7. The lane figures come from `python3 benches/lane.py --corner C`, the command that signoff runs as bench `lane`, with the trim code whose DC impedance is nearest 50 Ω at that corner and de-emphasis k = 5. Only a SIGNOFF PASS from `signoff run signoff/tutla.toml` is signed off; every row that is not met stands in `signoff/pending` with its reason.
+Each row of the specification with the figure that the project has for it. "Schematic" means transistors from the xschem netlists in ngspice (nothing analog is drawn on ASAP7); "model" means the Python model of `tutla_model/`, whose parameters come from block benches run on the same netlists at the same corner; "logic" means the sequencer RTL under Icarus with its loops closed around the model. The lane figures come from `python3 benches/lane.py lane --corner C`, the command that signoff runs as bench `lane`: the model's block benches, the RTL's calibration on the model, then PRBS7 through the transistor lane at the code that the RTL loaded and the model's best k. Only a SIGNOFF PASS from `signoff run signoff/tutla.toml` is signed off; every row that is not met stands in `signoff/pending` with its reason.
 
 | Row | Limit | Figure | Status | Source |
 |---|---|---|---|---|
-| prbs_typical, prbs_typical_bits | 0 errors in at least 254 bits at tt | 0 errors in 315 bits | met | schematic |
-| prbs, prbs_bits | 0 errors in at least 254 bits, every corner | 0 in 315 (tt), 0 in 314 (ss), 0 in 315 (ff) | met | schematic |
-| eye_height | at least 40 mV at ss | 114.4 mV (tt 128.9, ff 136.1) | met | schematic |
-| eye_width | at least 0.45 UI at ss | 0.832 UI (tt 0.850, ff 0.853) | met | schematic |
-| model_agreement | within 20 % | no model yet | pending | |
+| prbs_typical, prbs_typical_bits | 0 errors in at least 254 bits at tt | 0 errors in 304 bits | met | schematic |
+| prbs, prbs_bits | 0 errors in at least 254 bits, every corner | 0 in 304 at tt, ss and ff | met | schematic |
+| eye_height | at least 40 mV at ss | 112.9 mV (tt 126.0, ff 130.4) | met | schematic |
+| eye_width | at least 0.45 UI at ss | 0.847 UI (tt 0.844, ff 0.849) | met | schematic |
+| model_agreement | within 20 % | 7.6 % (tt), 7.1 % (ss), 8.6 % (ff) | met | model against schematic |
+| model_eye_height | at least 40 mV | 135.6 mV (tt), 120.8 mV (ss), 141.7 mV (ff) | met | model |
+| model_eye_width | at least 0.45 UI | 0.845 UI (tt), 0.836 UI (ss), 0.846 UI (ff) | met | model |
+| peak_distortion_voltage, peak_distortion_timing | printed (stretch) | 73.3 mV, 0.554 UI (tt); 61.4 mV, 0.546 UI (ss); 77.2 mV, 0.554 UI (ff) | printed | model |
+| error_rate_estimate | at most 1e-12 (stretch) | 10^-271 (tt), 10^-251 (ss), 10^-281 (ff), an estimate with 1 mV rms noise and 1 ps rms random jitter | printed | model |
+| logic_failures | 0 | 0 | met | logic |
+| open_line_timeout | at least 1 | 1 | met | logic |
+| reset_unknowns | 0 | 0 output bits unknown in 14,673 samples | met | logic |
+| wake_full_rate, wake_half_rate | at most 64 word clocks | 14 and 14 | met | logic |
 | zout_low, zout_high, zout_seeds | 45 to 55 Ω after calibration, 16 seeds | no zcal bench yet | pending | |
 | deemphasis_range, deemphasis_error | 8.5 dB, ±0.5 dB at ss | no bench yet | pending | |
 | launch_swing | 0.38 Vppd at ss | no bench yet | pending | |
 | energy | at most 0.6 pJ/bit at tt | no bench yet | pending | |
-| model_eye_height, model_eye_width | 40 mV, 0.45 UI | no model yet | pending | |
-| peak_distortion_voltage, peak_distortion_timing, error_rate_estimate | printed (stretch, gates nothing) | no model yet | not built | |
-| logic_failures, open_line_timeout, reset_unknowns | logic bench | no sequencer yet | pending | |
-| wake_full_rate, wake_half_rate | 64 word clocks | no sequencer yet | pending | |
 | flow_setup_slack, flow_hold_slack, flow_violations | OpenROAD flow | no flow yet | pending | |
 
-The bits are counted after 16 bits of warm-up, of the 456 bits simulated in each run; the 144 bits in flight on the cable are not counted. No transient noise is simulated, so these runs show no error rate. Each lane run costs about 17 CPU minutes (1020 s at tt). The trim codes were 16 at tt, 25 at ss and 7 at ff, and the DC leg impedance at those codes (one segment's dV/dI divided by 16) was 50.2 to 51.0 Ω at tt, 49.2 to 50.8 Ω at ss and 49.9 to 50.1 Ω at ff. De-emphasis k = 5 was kept after a scan with the ideal 50 Ω driver stand-in over the same channel at tt (`python3 benches/lane.py --behavioural --k K`): 85, 114, 142, 119 and 71 mV for k = 3 to 7.
+The lane drives 320 bits a run. The first 16 are warm-up and are not counted, and the stop time carries every driven bit across the line, so 304 bits are compared at the far-end pad. No transient noise is simulated, so these runs show no error rate. The lane's driver is written as two segment instances of 16 − k and k copies (exact without mismatch; `make lane-pair` compares it with the 16 instances), and a lane bench costs about 1,200 CPU s a corner, of which the model's block benches take about 260 s. The error rate of the model is an estimate over the 508-bit PRBS7 period at its best phase, and shows only that the eye is wide against 1 mV of noise and 1 ps of jitter.
+
+### Calibration at each corner
+
+The sequencer nulls the comparator's offset in the chopper's zero state, steps each chopper phase down from code 31, and loads the mean of the two phase codes rounded down (the offset table of CAL_CONFIG is all zero). These are the codes that the RTL found on the model in the lane bench, with the leg impedance at that code from the model's DC sweep of one segment (slope dV/dI, segment value / 16, schematic).
+
+| Corner | code0 | code1 | cmp_trim | Loaded code | zout P high | zout N low | Crossing of the 50 Ω point |
+|---|---|---|---|---|---|---|---|
+| tt | 13 | 16 | 32 | 14 | 52.95 Ω | 52.37 Ω | 13.81 |
+| ss | 22 | 25 | 32 | 23 | 53.09 Ω | 51.49 Ω | 22.49 |
+| ff | 3 | 6 | 32 | 4 | 52.88 Ω | 52.95 Ω | 4.41 |
+
+The slope reads 2 to 3 Ω above the large-signal ratio that calibration matches; the offset table that centres it waits for the zcal bench. The frontend bench (`python3 benches/frontend.py --corner C`, schematic against the model) confirms the decisions on transistors: ±5 mV of pad swing about the reference flips the comparator in both chopper phases, the chopped mean of the bisected thresholds lies −0.12, +0.01 and −0.09 mV from the model's at tt, ss and ff (limit ±1.7 mV), the decisions at the loaded code and its upper neighbour straddle the crossing as the model says, and an open line reads above at code 0.
+
+The eye plots come from `make lane` (tt) and the same command at ss.
 
 ![far-end eye at tt](doc/plots/eye_tt.png)
 
@@ -44,23 +62,56 @@ The channel (`make channel`, the netlist in ngspice against the telegrapher's eq
 
 ![channel loss](doc/plots/channel_loss.png)
 
-The impedance calibration on the transistor detectors, chopper and comparator inside the lane (`make calibration`: offset null, then both chopped phases about the DC code, one run of the whole slice a decision) has not finished yet. One decision of the whole slice ran for more than 25 CPU minutes; `doc/failures.rst` records the attempts. Until it runs, the lane loads the code whose DC impedance is nearest 50 Ω at its corner.
+The training trace (`python3 benches/logic.py --plots`, logic on the model at tt) shows the offset null and both chopper phases.
 
-The front-end check of DR1 (`python3 benches/calibration.py --front-end`: replica, refdiv, chopper, both ppdet and the StrongARM, with pad P from a stepped source 5 mV of swing above and below the reference in both chopper phases) is not finished either; its offset null alone, 64 strobes in one run, ran more than 38 CPU minutes without finishing. The StrongARM on its own (`python3 -m tutla.strongarm_sweep --corner C --vcm 0.5`, schematic) resolves ±1 mV at tt, ss and ff, with an offset trim of 5.6 to 7.1 mV a step over at least ±184 mV.
+![training trace](doc/plots/training_trace.png)
+
+## Logic
+
+`tutla_logic` holds the register block, the sequencer, the PRBS7 generator, the 16:8 stage and the trim decode. Registers are written on the rising edge of clk_word while `reg_write` is high; `reg_read_data` is registered, one word clock after the address.
+
+| Address | Register | Fields | Reset |
+|---|---|---|---|
+| 0 | CTRL | 0 cal_start (write 1, reads 0), 1 idle, 2 half_rate, 3 trim_override | idle 1, others 0 |
+| 1 | FFE | [2:0] k | 0 |
+| 2 | TRIM | [4:0] override code | 16 |
+| 3 | CAL_CONFIG | [11:0] half period in word clocks (a multiple of 8, at least 64), [15:12] settle periods (at least 1), [31:16] offset table, region r = averaged code / 8 in [4r+3:4r], signed | 256, 4, 0 |
+| 4 | CAL_TIMEOUT | [19:0] time-out in word clocks | 0xFFFFF |
+| 5 | STATUS | 0 cal_busy, 1 cal_done, 2 cal_timeout, 3 cal_range, 4 idle, [9:5] code0, [14:10] code1, [19:15] trim, [25:20] cmp_trim | |
+
+A calibration step lasts 2·H·P word clocks for a half period H and P settle periods. det_sample and the strobe take the previous step's held swings in its first 14 word clocks, the next code, chopper state and cmp_trim are applied at word clock 16, the detectors are reset from 20 to 28, and they track in the last eighth of every half period (det_track, with det_high in the high half). If the offset null finds cmp_out high at cmp_trim 0 or never high by 63, or the first decision of a phase is not above, the sequencer raises cal_range; a phase that reaches code 0 or the time-out raises cal_timeout; either keeps the previous trim. Electrical idle drives eight segments on each stream with constant data and keeps every code.
+
+The logic bench (`python3 benches/logic.py`) measures the model's blocks at tt, ss and ff and runs the RTL in Icarus, with the test bench answering each strobe from the model's decision table: matched lines with the crossing at x.1 and x.9 of a code at each corner (with and without an offset table), an open line, a shorted line and 25 Ω, ±130 mV of comparator offset, idle and wake at both rates, and the reset test. Wake is counted from the write that clears idle to the end of the first 16-bit word at the model's far-end pad after which every compared bit is right (2,048 line bits at each rate), the cable's 9 ns included.
 
 ## Set-up and use
 
 The project needs Python 3.11 with the packages in `requirements.txt`, ngspice 45 with OSDI, xschem, Icarus Verilog, Yosys, the ASAP7 kit under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off tool. On a fresh machine two commands do everything:
 
 ```
-make lane    # netlists the schematics and runs the typical-corner lane, writes doc/plots/eye_tt.png
-make test    # unit tests, the RTL bit-order test, and signoff run signoff/tutla.toml, whole
+make lane    # installs the Python packages, netlists the schematics, runs the typical-corner lane bench, writes doc/plots/eye_tt.png
+make test    # installs the Python packages, unit tests, the RTL bit-order and reset tests, synthesis, and signoff run signoff/tutla.toml, whole
 ```
 
-`.ci/run` installs the Python packages, checks that every tool is present and runs `make test`. Other targets: `make netlist`, `make channel` (channel bench and doc/plots/channel_loss.png), `make trim-table` (segment DC sweep at tt, ss and ff and the generated decode), `make calibration` (the transistor calibration of the whole slice), `make calibration-checks` (front-end resolution, and an open far end on the whole slice), `make bench-NAME CORNER=ss` for a deck in `benches/`.
+`.ci/run` installs the Python packages, checks that every tool is present and runs `make test`.
+
+| Target | What it runs |
+|---|---|
+| `make netlist` | the leaf schematics through xschem, with junction areas and wire loads |
+| `make model CORNER=C` | the model bench: block benches and the model's eye, error-rate estimate and best k |
+| `make logic` | the logic bench, and doc/plots/training_trace.png |
+| `make frontend CORNER=C` | the transistor front end against the model |
+| `make synth` | tutla_logic through Yosys |
+| `make channel` | the channel bench and doc/plots/channel_loss.png |
+| `make trim-table` | the segment DC sweep at tt, ss and ff and the generated decode |
+| `make bench-NAME CORNER=C` | a deck `benches/NAME_tb.sp` (ppdet, refdiv, mux4_drive, serialiser and others) |
+| `make calibration` | the whole-slice transistor calibration (one decision costs more than 25 CPU minutes; not run to its end) |
+
+Figures that come from longer runs are kept in `doc/records/`, each written by its make target with the commands that made it: `make strongarm-record`, `make serialiser-window`, `make k-scan`, `make ppdet-record`, `make refdiv-record`, `make frontend-record` and `make lane-pair`.
 
 ## Documents
 
-- `doc/design_review.rst`: the review of the plan, with the run that covers each finding.
+- `doc/design_review.rst`: the reviews of the plan and of the first lane, with the run that covers each finding.
 - `doc/failures.rst`: design failures and their fixes.
 - `doc/trim_table.csv`: the trim decode and its impedance steps per corner (generated by `tutla/trimtable.py`).
+- `doc/records/`: recorded results of the longer make targets.
+- `tutla_model/README.md`: the model's equations and block benches.
