@@ -4,7 +4,7 @@ CELLS := mux2 mux4 clkbuf segment refdiv chopper ppdet strongarm
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LOGIC_SOURCES := rtl/tutla_prbs7.sv rtl/tutla_serialiser.sv rtl/tutla_trim_decode.sv rtl/tutla_registers.sv rtl/tutla_sequencer.sv rtl/tutla_logic.sv
 
-.PHONY: all requirements netlist lane model calibration channel rtl-test unit signoff test calibration-checks trim-table clean synth logic strongarm-record serialiser-window k-scan lane-pair
+.PHONY: all requirements netlist lane model calibration channel rtl-test unit signoff test calibration-checks trim-table clean synth logic strongarm-record serialiser-window k-scan lane-pair best-k-ss
 
 all: netlist
 
@@ -80,6 +80,41 @@ serialiser-window: netlist
 k-scan:
 	$(PYTHON) -m tutla.record doc/records/k_scan.txt --target $@ $(foreach corner,tt ss,$(foreach k,3 4 5 6 7,--run "env SIGNOFF_DIR=build/runs/measure_kscan/$(corner)_k$(k) $(PYTHON) benches/lane.py lane --behavioural --corner $(corner) --k $(k) --bits 456"))
 
+# the transistor lane at ss at the model's best k (5 there) and one k either side, side by side
+best-k-ss: requirements netlist
+	$(PYTHON) -m tutla.record doc/records/best_k_ss.txt --target $@ --jobs 3 --run "env SIGNOFF_DIR=build/runs/best_k_ss/best $(PYTHON) benches/lane.py lane --corner ss" $(foreach k,4 6,--run "env SIGNOFF_DIR=build/runs/best_k_ss/k$(k) $(PYTHON) benches/lane.py lane --corner ss --k $(k)")
+
+# every block's shortest bench at the crossed corners, one ngspice run at a time; the front end (about 520 CPU s
+# a crossing) runs at the two crossings that stress it most, slow and cold, and fast and hot at the low supply
+.PHONY: crossed-corners
+crossed-corners: netlist
+	$(PYTHON) -m tutla.record doc/records/crossed_corners.txt --target $@ --run "$(PYTHON) -m tutla.crossed all --frontend ss-cold,ff-hot-low --out build/runs/X/crossed"
+
+# the cases that miss a limit or stop at a crossing, each on its own (block-crossing)
+CROSSED_MISSES := segment-ss-cold segment-ff-rc-high refdiv-ff-hot-low refdiv-ff-rc-high ppdet-ff-hot-low \
+	ppdet-ff-rc-high strongarm-ff-hot-low strongarm-ss-rc-low strongarm-ff-rc-high frontend-ff-hot-low
+.PHONY: $(CROSSED_MISSES:%=crossed-%)
+$(CROSSED_MISSES:%=crossed-%): crossed-%: netlist
+	$(PYTHON) -m tutla.crossed $(firstword $(subst -, ,$*)) --crossing $(patsubst $(firstword $(subst -, ,$*))-%,%,$*)
+
+# supply energy per bit at 16 Gb/s, split by supply group
+.PHONY: energy
+energy: netlist
+	$(PYTHON) benches/energy.py --corner $(CORNER)
+
+# de-emphasis at every k and launch swing at k = 0, near pad (the rows are at ss)
+.PHONY: deemph swing
+deemph: netlist
+	$(PYTHON) benches/driver.py deemph --corner $(CORNER)
+
+swing: netlist
+	$(PYTHON) benches/driver.py swing --corner $(CORNER)
+
+# the post path against the main path and pad P against pad N of the segment, at each corner
+.PHONY: segment-paths
+segment-paths: netlist
+	for corner in tt ss ff; do $(PYTHON) benches/segment_paths.py --corner $$corner || exit 1; done
+
 bench-%: netlist
 	$(PYTHON) -m tutla.spice benches/$*_tb.sp --corner $(CORNER)
 
@@ -93,3 +128,12 @@ test: requirements netlist unit rtl-test synth signoff
 
 clean:
 	rm -rf build
+
+.PHONY: zcal offset-table
+
+zcal: netlist
+	$(PYTHON) benches/zcal.py --corner $(CORNER) --jobs 3
+
+# the CAL_CONFIG offset table from the driver's V-I at tt, ss and ff; writes tutla/offset_table.py and the reset value
+offset-table: netlist
+	$(PYTHON) -m tutla.record doc/records/offset_table.txt --target $@ --run "$(PYTHON) -m tutla.offsets --write --out build/runs/offset_table"

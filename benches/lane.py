@@ -87,12 +87,14 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2, help="block benches side by side (1 or 2)")
     parser.add_argument("--arrival", type=float, default=250e-12, help="ser_* change after the ck2 source edge")
     parser.add_argument("--behavioural", action="store_true", help="ideal 50 ohm driver in place of the IP (debugging)")
-    parser.add_argument("--k", type=int, help="with --behavioural, the FFE code")
+    parser.add_argument("--k", type=int, help="FFE code in place of the model's best k (a scan about it)")
     parser.add_argument("--plots", action="store_true")
     parser.add_argument("--set", action="append", default=[], help="name=value corner parameter override")
     args = parser.parse_args(argv)
 
-    name = f"{args.command}_{args.corner}" + "_behavioural" * args.behavioural
+    if args.k is not None and not 0 <= args.k <= 7:
+        raise BenchError(f"k = {args.k} is not an FFE code (0 to 7)")
+    name = f"{args.command}_{args.corner}" + "_behavioural" * args.behavioural + f"_k{args.k}" * (args.k is not None)
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/runs" / f"model_{name}")
     overrides = dict(item.split("=", 1) for item in args.set)
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
@@ -119,7 +121,8 @@ def main(argv=None):
         show(eye_figures(params)[1])
         print(f"cpu_seconds = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
         return 0
-    k, figures = model_figures(params)
+    best, figures = model_figures(params)
+    k = best if args.k is None else args.k
 
     # the sequencer RTL calibrates against the model's comparator on a matched line
     table = tutla_model.decision_table(params, tutla_model.Line.matched())
@@ -136,7 +139,8 @@ def main(argv=None):
     show({f"model_{name}": value for name, value in figures.items() if not name.startswith("model_")})
     print(f"model_eye_height_at_code_mv = {model_eye.height_v * 1e3:.3f}")
 
-    # the transistor lane at that code and the model's best k, its driver as two m-scaled segment instances
+    # the transistor lane at that code and the model's best k (or the k asked for), its driver as two m-scaled
+    # segment instances
     found, eye, centre, times, volts = prbs_run(folder, vdd, fingers, k, args.bits, args.arrival, paired=True)
     if eye.height <= 0:
         raise BenchError(f"the transistor eye is closed ({eye.height * 1e3:.2f} mV), so no disagreement is defined")

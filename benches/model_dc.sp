@@ -42,6 +42,10 @@ brep rep_level 0 v={vdd}*v(rep_fraction)
 vrep rep rep_level 0
 xrefdiv rep en ref vcm vdd 0 refdiv
 
+* 1 Gohm to ground at every node: without it the operating point failed at three finger codes at ff, likely on the
+* nodes between two off devices in the segment's stacked tristates; the currents move by 0.05 % or less
+.options rshunt=1e9
+
 .control
 set wr_singlescale
 set wr_vecnames

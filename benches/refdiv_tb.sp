@@ -105,7 +105,8 @@ venv_other env_other 0 pwl(0 1 0.5n 1 0.51n 0 349.98n 0 350n 1 350.5n 1 350.51n 
 bguide guide 0 v={(v(env_square)+v(env_other))*sin(1e11*time)}
 cguide guide 0 1p
 rguide guide 0 1k
-.options method=trap chgtol=1e-16
+* 1 Gohm at every node: without it the first edge into the replica's pre-driver stopped the run at tt and ff
+.options method=trap chgtol=1e-16 rshunt=1e9
 .tran 5p 1000n 0 0.5n
 
 * detectors track in the last eighth of each half period: sixth fast period, second slow period; ref_settling

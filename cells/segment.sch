@@ -20,18 +20,18 @@ C {opin.sym} -400 -240 0 0 {name=p13 lab=padn}
 C {iopin.sym} -400 -210 0 0 {name=p14 lab=vdd}
 C {iopin.sym} -400 -180 0 0 {name=p15 lab=vss}
 T {select and enable inverters} 0 -660 0 0 0.3 0.3 {}
-C {tutla/pfet.sym} 0 -600 0 0 {name=Nselect_p model=pmos_lvt l=20n nfin=1}
+C {tutla/pfet.sym} 0 -600 0 0 {name=Nselect_p model=pmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 20 -630 0 1 {name=l1 lab=selb}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=sel}
 C {lab_pin.sym} 20 -570 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 -600 0 1 {name=l4 lab=vdd}
-T {1 fin: static, minimum} -60 -560 0 0 0.2 0.2 {}
-C {tutla/nfet.sym} 240 -600 0 0 {name=Nselect_n model=nmos_lvt l=20n nfin=1}
+T {3 fins: holds selb still under the gates it kicks} -60 -560 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 240 -600 0 0 {name=Nselect_n model=nmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 260 -630 0 1 {name=l5 lab=selb}
 C {lab_pin.sym} 220 -600 0 0 {name=l6 lab=sel}
 C {lab_pin.sym} 260 -570 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 260 -600 0 1 {name=l8 lab=vss}
-T {1 fin: static, minimum} 180 -560 0 0 0.2 0.2 {}
+T {3 fins: holds selb still under the gates it kicks} 180 -560 0 0 0.2 0.2 {}
 C {tutla/pfet.sym} 480 -600 0 0 {name=Nenable_inv_p model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 500 -630 0 1 {name=l9 lab=enb}
 C {lab_pin.sym} 460 -600 0 0 {name=l10 lab=en}
@@ -44,325 +44,394 @@ C {lab_pin.sym} 700 -600 0 0 {name=l14 lab=en}
 C {lab_pin.sym} 740 -570 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 740 -600 0 1 {name=l16 lab=vss}
 T {1 fin: static, minimum} 660 -560 0 0 0.2 0.2 {}
-T {sel=0: main passes to x; sel=1: post is inverted into x, so x is the data of pad P} 0 -300 0 0 0.3 0.3 {}
-C {tutla/nfet.sym} 0 -240 0 0 {name=Nmain_pass_n model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 -270 0 1 {name=l17 lab=x}
-C {lab_pin.sym} -20 -240 0 0 {name=l18 lab=selb}
-C {lab_pin.sym} 20 -210 0 1 {name=l19 lab=main}
-C {lab_pin.sym} 20 -240 0 1 {name=l20 lab=vss}
-T {2 fins: light load on the mux4 output} -60 -200 0 0 0.2 0.2 {}
-C {tutla/pfet.sym} 240 -240 0 0 {name=Nmain_pass_p model=pmos_lvt l=20n nfin=2}
+T {x is the selected stream inverted; like tristate inverters on main and post keep both nets' load independent of k} 0 -300 0 0 0.3 0.3 {}
+C {tutla/pfet.sym} 0 -240 0 0 {name=Nmain_invert_pd model=pmos_slvt l=20n nfin=3}
+C {lab_pin.sym} 20 -270 0 1 {name=l17 lab=main_up}
+C {lab_pin.sym} -20 -240 0 0 {name=l18 lab=main}
+C {lab_pin.sym} 20 -210 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} 20 -240 0 1 {name=l20 lab=vdd}
+T {3 fins: main and post see the same gate load whatever sel} -60 -200 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 240 -240 0 0 {name=Nmain_invert_pe model=pmos_slvt l=20n nfin=3}
 C {lab_pin.sym} 260 -270 0 1 {name=l21 lab=x}
 C {lab_pin.sym} 220 -240 0 0 {name=l22 lab=sel}
-C {lab_pin.sym} 260 -210 0 1 {name=l23 lab=main}
+C {lab_pin.sym} 260 -210 0 1 {name=l23 lab=main_up}
 C {lab_pin.sym} 260 -240 0 1 {name=l24 lab=vdd}
-T {2 fins: light load on the mux4 output} 180 -200 0 0 0.2 0.2 {}
-C {tutla/pfet.sym} 480 -240 0 0 {name=Npost_invert_pd model=pmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 500 -270 0 1 {name=l25 lab=post_up}
-C {lab_pin.sym} 460 -240 0 0 {name=l26 lab=post}
-C {lab_pin.sym} 500 -210 0 1 {name=l27 lab=vdd}
-C {lab_pin.sym} 500 -240 0 1 {name=l28 lab=vdd}
-T {3 fins: 6 fins load main and post; larger stalled the ss transient} 420 -200 0 0 0.2 0.2 {}
-C {tutla/pfet.sym} 720 -240 0 0 {name=Npost_invert_pe model=pmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 740 -270 0 1 {name=l29 lab=x}
-C {lab_pin.sym} 700 -240 0 0 {name=l30 lab=selb}
-C {lab_pin.sym} 740 -210 0 1 {name=l31 lab=post_up}
-C {lab_pin.sym} 740 -240 0 1 {name=l32 lab=vdd}
-T {3 fins: 6 fins load main and post; larger stalled the ss transient} 660 -200 0 0 0.2 0.2 {}
-C {tutla/nfet.sym} 960 -240 0 0 {name=Npost_invert_ne model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 980 -270 0 1 {name=l33 lab=x}
-C {lab_pin.sym} 940 -240 0 0 {name=l34 lab=sel}
-C {lab_pin.sym} 980 -210 0 1 {name=l35 lab=post_down}
-C {lab_pin.sym} 980 -240 0 1 {name=l36 lab=vss}
-T {3 fins: 6 fins load main and post; larger stalled the ss transient} 900 -200 0 0 0.2 0.2 {}
-C {tutla/nfet.sym} 1200 -240 0 0 {name=Npost_invert_nd model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 1220 -270 0 1 {name=l37 lab=post_down}
-C {lab_pin.sym} 1180 -240 0 0 {name=l38 lab=post}
-C {lab_pin.sym} 1220 -210 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 1220 -240 0 1 {name=l40 lab=vss}
-T {3 fins: 6 fins load main and post; larger stalled the ss transient} 1140 -200 0 0 0.2 0.2 {}
-T {y is the buffered complement; ys and the delayed copy of y drive the two pads} 0 60 0 0 0.3 0.3 {}
-C {tutla/pfet.sym} 0 120 0 0 {name=Nbuffer_p model=pmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 20 90 0 1 {name=l41 lab=y}
-C {lab_pin.sym} -20 120 0 0 {name=l42 lab=x}
-C {lab_pin.sym} 20 150 0 1 {name=l43 lab=vdd}
-C {lab_pin.sym} 20 120 0 1 {name=l44 lab=vdd}
-T {4 fins: light load on main and post} -60 160 0 0 0.2 0.2 {}
-C {tutla/nfet.sym} 240 120 0 0 {name=Nbuffer_n model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 260 90 0 1 {name=l45 lab=y}
-C {lab_pin.sym} 220 120 0 0 {name=l46 lab=x}
-C {lab_pin.sym} 260 150 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 260 120 0 1 {name=l48 lab=vss}
-T {4 fins: light load on main and post} 180 160 0 0 0.2 0.2 {}
-C {tutla/pfet.sym} 480 120 0 0 {name=Nsplit_p model=pmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 500 90 0 1 {name=l49 lab=ys}
-C {lab_pin.sym} 460 120 0 0 {name=l50 lab=y}
-C {lab_pin.sym} 500 150 0 1 {name=l51 lab=vdd}
-C {lab_pin.sym} 500 120 0 1 {name=l52 lab=vdd}
-T {4 fins: its delay and Rmatch set the skew; N stronger for the falling pad} 420 160 0 0 0.2 0.2 {}
-C {tutla/nfet.sym} 720 120 0 0 {name=Nsplit_n model=nmos_lvt l=20n nfin=6}
-C {lab_pin.sym} 740 90 0 1 {name=l53 lab=ys}
-C {lab_pin.sym} 700 120 0 0 {name=l54 lab=y}
-C {lab_pin.sym} 740 150 0 1 {name=l55 lab=vss}
-C {lab_pin.sym} 740 120 0 1 {name=l56 lab=vss}
-T {6 fins: its delay and Rmatch set the skew; N stronger for the falling pad} 660 160 0 0 0.2 0.2 {}
-C {tutla/res.sym} 960 120 0 0 {name=Rmatch value=2300}
-C {lab_pin.sym} 960 90 0 1 {name=l57 lab=y}
-C {lab_pin.sym} 960 150 0 1 {name=l58 lab=yd}
-T {2300 ohm: delays y by as much as the split inverter delays ys} 900 160 0 0 0.2 0.2 {}
-C {tutla/pfet.sym} 1200 120 0 0 {name=Ndrive_p_p model=pmos_lvt l=20n nfin=12}
-C {lab_pin.sym} 1220 90 0 1 {name=l59 lab=gate_p}
-C {lab_pin.sym} 1180 120 0 0 {name=l60 lab=ys}
-C {lab_pin.sym} 1220 150 0 1 {name=l61 lab=vdd}
-C {lab_pin.sym} 1220 120 0 1 {name=l62 lab=vdd}
-T {12 fins: fan-out about 10 into the pad P switches} 1140 160 0 0 0.2 0.2 {}
-C {tutla/nfet.sym} 1440 120 0 0 {name=Ndrive_p_n model=nmos_lvt l=20n nfin=10}
-C {lab_pin.sym} 1460 90 0 1 {name=l63 lab=gate_p}
-C {lab_pin.sym} 1420 120 0 0 {name=l64 lab=ys}
-C {lab_pin.sym} 1460 150 0 1 {name=l65 lab=vss}
-C {lab_pin.sym} 1460 120 0 1 {name=l66 lab=vss}
-T {10 fins: fan-out about 10 into the pad P switches} 1380 160 0 0 0.2 0.2 {}
-C {tutla/pfet.sym} 1680 120 0 0 {name=Ndrive_n_p model=pmos_lvt l=20n nfin=12}
-C {lab_pin.sym} 1700 90 0 1 {name=l67 lab=gate_n}
-C {lab_pin.sym} 1660 120 0 0 {name=l68 lab=yd}
-C {lab_pin.sym} 1700 150 0 1 {name=l69 lab=vdd}
-C {lab_pin.sym} 1700 120 0 1 {name=l70 lab=vdd}
-T {12 fins: fan-out about 10 into the pad N switches} 1620 160 0 0 0.2 0.2 {}
-C {tutla/nfet.sym} 0 320 0 0 {name=Ndrive_n_n model=nmos_lvt l=20n nfin=10}
-C {lab_pin.sym} 20 290 0 1 {name=l71 lab=gate_n}
-C {lab_pin.sym} -20 320 0 0 {name=l72 lab=yd}
-C {lab_pin.sym} 20 350 0 1 {name=l73 lab=vss}
-C {lab_pin.sym} 20 320 0 1 {name=l74 lab=vss}
-T {10 fins: fan-out about 10 into the pad N switches} -60 360 0 0 0.2 0.2 {}
+T {3 fins: main and post see the same gate load whatever sel} 180 -200 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 480 -240 0 0 {name=Nmain_invert_ne model=nmos_slvt l=20n nfin=3}
+C {lab_pin.sym} 500 -270 0 1 {name=l25 lab=x}
+C {lab_pin.sym} 460 -240 0 0 {name=l26 lab=selb}
+C {lab_pin.sym} 500 -210 0 1 {name=l27 lab=main_down}
+C {lab_pin.sym} 500 -240 0 1 {name=l28 lab=vss}
+T {3 fins: main and post see the same gate load whatever sel} 420 -200 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 720 -240 0 0 {name=Nmain_invert_nd model=nmos_slvt l=20n nfin=3}
+C {lab_pin.sym} 740 -270 0 1 {name=l29 lab=main_down}
+C {lab_pin.sym} 700 -240 0 0 {name=l30 lab=main}
+C {lab_pin.sym} 740 -210 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 740 -240 0 1 {name=l32 lab=vss}
+T {3 fins: main and post see the same gate load whatever sel} 660 -200 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 960 -240 0 0 {name=Npost_invert_pd model=pmos_slvt l=20n nfin=3}
+C {lab_pin.sym} 980 -270 0 1 {name=l33 lab=post_up}
+C {lab_pin.sym} 940 -240 0 0 {name=l34 lab=post}
+C {lab_pin.sym} 980 -210 0 1 {name=l35 lab=vdd}
+C {lab_pin.sym} 980 -240 0 1 {name=l36 lab=vdd}
+T {3 fins: main and post see the same gate load whatever sel} 900 -200 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 1200 -240 0 0 {name=Npost_invert_pe model=pmos_slvt l=20n nfin=3}
+C {lab_pin.sym} 1220 -270 0 1 {name=l37 lab=x}
+C {lab_pin.sym} 1180 -240 0 0 {name=l38 lab=selb}
+C {lab_pin.sym} 1220 -210 0 1 {name=l39 lab=post_up}
+C {lab_pin.sym} 1220 -240 0 1 {name=l40 lab=vdd}
+T {3 fins: main and post see the same gate load whatever sel} 1140 -200 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 1440 -240 0 0 {name=Npost_invert_ne model=nmos_slvt l=20n nfin=3}
+C {lab_pin.sym} 1460 -270 0 1 {name=l41 lab=x}
+C {lab_pin.sym} 1420 -240 0 0 {name=l42 lab=sel}
+C {lab_pin.sym} 1460 -210 0 1 {name=l43 lab=post_down}
+C {lab_pin.sym} 1460 -240 0 1 {name=l44 lab=vss}
+T {3 fins: main and post see the same gate load whatever sel} 1380 -200 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 1680 -240 0 0 {name=Npost_invert_nd model=nmos_slvt l=20n nfin=3}
+C {lab_pin.sym} 1700 -270 0 1 {name=l45 lab=post_down}
+C {lab_pin.sym} 1660 -240 0 0 {name=l46 lab=post}
+C {lab_pin.sym} 1700 -210 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 1700 -240 0 1 {name=l48 lab=vss}
+T {3 fins: main and post see the same gate load whatever sel} 1620 -200 0 0 0.2 0.2 {}
+T {y is the selected stream again, and the drive stages turn pre_p and pre_n onto the switch gates (slvt throughout, so the longer path stays fast at ss)} 0 -100 0 0 0.3 0.3 {}
+C {tutla/pfet.sym} 0 -40 0 0 {name=Nbuffer_p model=pmos_slvt l=20n nfin=6}
+C {lab_pin.sym} 20 -70 0 1 {name=l49 lab=y}
+C {lab_pin.sym} -20 -40 0 0 {name=l50 lab=x}
+C {lab_pin.sym} 20 -10 0 1 {name=l51 lab=vdd}
+C {lab_pin.sym} 20 -40 0 1 {name=l52 lab=vdd}
+T {6 fins: drives both branches below} -60 0 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 240 -40 0 0 {name=Nbuffer_n model=nmos_slvt l=20n nfin=6}
+C {lab_pin.sym} 260 -70 0 1 {name=l53 lab=y}
+C {lab_pin.sym} 220 -40 0 0 {name=l54 lab=x}
+C {lab_pin.sym} 260 -10 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 260 -40 0 1 {name=l56 lab=vss}
+T {6 fins: drives both branches below} 180 0 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 480 -40 0 0 {name=Ndrive_p_p model=pmos_slvt l=20n nfin=12}
+C {lab_pin.sym} 500 -70 0 1 {name=l57 lab=gate_p}
+C {lab_pin.sym} 460 -40 0 0 {name=l58 lab=pre_p}
+C {lab_pin.sym} 500 -10 0 1 {name=l59 lab=vdd}
+C {lab_pin.sym} 500 -40 0 1 {name=l60 lab=vdd}
+T {12 fins: fan-out about 10 into the pad P switches} 420 0 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 720 -40 0 0 {name=Ndrive_p_n model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 740 -70 0 1 {name=l61 lab=gate_p}
+C {lab_pin.sym} 700 -40 0 0 {name=l62 lab=pre_p}
+C {lab_pin.sym} 740 -10 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 740 -40 0 1 {name=l64 lab=vss}
+T {8 fins: the pull-up switch turns on at the pull-down's pace} 660 0 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 960 -40 0 0 {name=Ndrive_n_p model=pmos_slvt l=20n nfin=12}
+C {lab_pin.sym} 980 -70 0 1 {name=l65 lab=gate_n}
+C {lab_pin.sym} 940 -40 0 0 {name=l66 lab=pre_n}
+C {lab_pin.sym} 980 -10 0 1 {name=l67 lab=vdd}
+C {lab_pin.sym} 980 -40 0 1 {name=l68 lab=vdd}
+T {12 fins: fan-out about 10 into the pad N switches} 900 0 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 1200 -40 0 0 {name=Ndrive_n_n model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 1220 -70 0 1 {name=l69 lab=gate_n}
+C {lab_pin.sym} 1180 -40 0 0 {name=l70 lab=pre_n}
+C {lab_pin.sym} 1220 -10 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 1220 -40 0 1 {name=l72 lab=vss}
+T {8 fins: the pull-up switch turns on at the pull-down's pace} 1140 0 0 0 0.2 0.2 {}
+T {sel=0: pad P takes y through the pass gate and pad N takes it inverted; sel=1 swaps the two, which inverts post with no stage of its own} 0 100 0 0 0.3 0.3 {}
+C {tutla/nfet.sym} 0 160 0 0 {name=Npass_p_n model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 20 130 0 1 {name=l73 lab=pre_p}
+C {lab_pin.sym} -20 160 0 0 {name=l74 lab=selb}
+C {lab_pin.sym} 20 190 0 1 {name=l75 lab=y}
+C {lab_pin.sym} 20 160 0 1 {name=l76 lab=vss}
+T {2 fins: light load on y} -60 200 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 240 160 0 0 {name=Npass_p_p model=pmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 260 130 0 1 {name=l77 lab=pre_p}
+C {lab_pin.sym} 220 160 0 0 {name=l78 lab=sel}
+C {lab_pin.sym} 260 190 0 1 {name=l79 lab=y}
+C {lab_pin.sym} 260 160 0 1 {name=l80 lab=vdd}
+T {2 fins: light load on y} 180 200 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 480 160 0 0 {name=Ninvert_p_pd model=pmos_slvt l=20n nfin=11}
+C {lab_pin.sym} 500 130 0 1 {name=l81 lab=invert_p_up}
+C {lab_pin.sym} 460 160 0 0 {name=l82 lab=y}
+C {lab_pin.sym} 500 190 0 1 {name=l83 lab=vdd}
+C {lab_pin.sym} 500 160 0 1 {name=l84 lab=vdd}
+T {11 fins: the stacked pull-up keeps pace with the pass gate's fall} 420 200 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 720 160 0 0 {name=Ninvert_p_pe model=pmos_slvt l=20n nfin=11}
+C {lab_pin.sym} 740 130 0 1 {name=l85 lab=pre_p}
+C {lab_pin.sym} 700 160 0 0 {name=l86 lab=selb}
+C {lab_pin.sym} 740 190 0 1 {name=l87 lab=invert_p_up}
+C {lab_pin.sym} 740 160 0 1 {name=l88 lab=vdd}
+T {11 fins: the stacked pull-up keeps pace with the pass gate's fall} 660 200 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 960 160 0 0 {name=Ninvert_p_ne model=nmos_slvt l=20n nfin=6}
+C {lab_pin.sym} 980 130 0 1 {name=l89 lab=pre_p}
+C {lab_pin.sym} 940 160 0 0 {name=l90 lab=sel}
+C {lab_pin.sym} 980 190 0 1 {name=l91 lab=invert_p_down}
+C {lab_pin.sym} 980 160 0 1 {name=l92 lab=vss}
+T {6 fins: the stacked pull-down keeps pace with the pass gate's rise} 900 200 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 1200 160 0 0 {name=Ninvert_p_nd model=nmos_slvt l=20n nfin=6}
+C {lab_pin.sym} 1220 130 0 1 {name=l93 lab=invert_p_down}
+C {lab_pin.sym} 1180 160 0 0 {name=l94 lab=y}
+C {lab_pin.sym} 1220 190 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 1220 160 0 1 {name=l96 lab=vss}
+T {6 fins: the stacked pull-down keeps pace with the pass gate's rise} 1140 200 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 0 380 0 0 {name=Npass_n_n model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 20 350 0 1 {name=l97 lab=pre_n}
+C {lab_pin.sym} -20 380 0 0 {name=l98 lab=sel}
+C {lab_pin.sym} 20 410 0 1 {name=l99 lab=y}
+C {lab_pin.sym} 20 380 0 1 {name=l100 lab=vss}
+T {2 fins: light load on y} -60 420 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 240 380 0 0 {name=Npass_n_p model=pmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 260 350 0 1 {name=l101 lab=pre_n}
+C {lab_pin.sym} 220 380 0 0 {name=l102 lab=selb}
+C {lab_pin.sym} 260 410 0 1 {name=l103 lab=y}
+C {lab_pin.sym} 260 380 0 1 {name=l104 lab=vdd}
+T {2 fins: light load on y} 180 420 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 480 380 0 0 {name=Ninvert_n_pd model=pmos_slvt l=20n nfin=11}
+C {lab_pin.sym} 500 350 0 1 {name=l105 lab=invert_n_up}
+C {lab_pin.sym} 460 380 0 0 {name=l106 lab=y}
+C {lab_pin.sym} 500 410 0 1 {name=l107 lab=vdd}
+C {lab_pin.sym} 500 380 0 1 {name=l108 lab=vdd}
+T {11 fins: the stacked pull-up keeps pace with the pass gate's fall} 420 420 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 720 380 0 0 {name=Ninvert_n_pe model=pmos_slvt l=20n nfin=11}
+C {lab_pin.sym} 740 350 0 1 {name=l109 lab=pre_n}
+C {lab_pin.sym} 700 380 0 0 {name=l110 lab=sel}
+C {lab_pin.sym} 740 410 0 1 {name=l111 lab=invert_n_up}
+C {lab_pin.sym} 740 380 0 1 {name=l112 lab=vdd}
+T {11 fins: the stacked pull-up keeps pace with the pass gate's fall} 660 420 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 960 380 0 0 {name=Ninvert_n_ne model=nmos_slvt l=20n nfin=6}
+C {lab_pin.sym} 980 350 0 1 {name=l113 lab=pre_n}
+C {lab_pin.sym} 940 380 0 0 {name=l114 lab=selb}
+C {lab_pin.sym} 980 410 0 1 {name=l115 lab=invert_n_down}
+C {lab_pin.sym} 980 380 0 1 {name=l116 lab=vss}
+T {6 fins: the stacked pull-down keeps pace with the pass gate's rise} 900 420 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 1200 380 0 0 {name=Ninvert_n_nd model=nmos_slvt l=20n nfin=6}
+C {lab_pin.sym} 1220 350 0 1 {name=l117 lab=invert_n_down}
+C {lab_pin.sym} 1180 380 0 0 {name=l118 lab=y}
+C {lab_pin.sym} 1220 410 0 1 {name=l119 lab=vss}
+C {lab_pin.sym} 1220 380 0 1 {name=l120 lab=vss}
+T {6 fins: the stacked pull-down keeps pace with the pass gate's rise} 1140 420 0 0 0.2 0.2 {}
 T {one data switch per pad and direction, in series with the shared trim bank and the pad resistor} 0 620 0 0 0.3 0.3 {}
 C {tutla/pfet.sym} 0 680 0 0 {name=Nup_p model=pmos_slvt l=20n nfin=128}
-C {lab_pin.sym} 20 650 0 1 {name=l75 lab=out_p}
-C {lab_pin.sym} -20 680 0 0 {name=l76 lab=gate_p}
-C {lab_pin.sym} 20 710 0 1 {name=l77 lab=up_rail}
-C {lab_pin.sym} 20 680 0 1 {name=l78 lab=vdd}
+C {lab_pin.sym} 20 650 0 1 {name=l121 lab=out_p}
+C {lab_pin.sym} -20 680 0 0 {name=l122 lab=gate_p}
+C {lab_pin.sym} 20 710 0 1 {name=l123 lab=up_rail}
+C {lab_pin.sym} 20 680 0 1 {name=l124 lab=vdd}
 T {128 fins: 53 ohm, trimmed out; carries 2.4 times the calibration current} -60 720 0 0 0.2 0.2 {}
 C {tutla/nfet.sym} 240 680 0 0 {name=Ndown_p model=nmos_slvt l=20n nfin=96}
-C {lab_pin.sym} 260 650 0 1 {name=l79 lab=out_p}
-C {lab_pin.sym} 220 680 0 0 {name=l80 lab=gate_p}
-C {lab_pin.sym} 260 710 0 1 {name=l81 lab=down_rail}
-C {lab_pin.sym} 260 680 0 1 {name=l82 lab=vss}
+C {lab_pin.sym} 260 650 0 1 {name=l125 lab=out_p}
+C {lab_pin.sym} 220 680 0 0 {name=l126 lab=gate_p}
+C {lab_pin.sym} 260 710 0 1 {name=l127 lab=down_rail}
+C {lab_pin.sym} 260 680 0 1 {name=l128 lab=vss}
 T {96 fins: 53 ohm, trimmed out; carries 2.4 times the calibration current} 180 720 0 0 0.2 0.2 {}
 C {tutla/pfet.sym} 480 680 0 0 {name=Nup_n model=pmos_slvt l=20n nfin=128}
-C {lab_pin.sym} 500 650 0 1 {name=l83 lab=out_n}
-C {lab_pin.sym} 460 680 0 0 {name=l84 lab=gate_n}
-C {lab_pin.sym} 500 710 0 1 {name=l85 lab=up_rail}
-C {lab_pin.sym} 500 680 0 1 {name=l86 lab=vdd}
+C {lab_pin.sym} 500 650 0 1 {name=l129 lab=out_n}
+C {lab_pin.sym} 460 680 0 0 {name=l130 lab=gate_n}
+C {lab_pin.sym} 500 710 0 1 {name=l131 lab=up_rail}
+C {lab_pin.sym} 500 680 0 1 {name=l132 lab=vdd}
 T {128 fins: 53 ohm, trimmed out; carries 2.4 times the calibration current} 420 720 0 0 0.2 0.2 {}
 C {tutla/nfet.sym} 720 680 0 0 {name=Ndown_n model=nmos_slvt l=20n nfin=96}
-C {lab_pin.sym} 740 650 0 1 {name=l87 lab=out_n}
-C {lab_pin.sym} 700 680 0 0 {name=l88 lab=gate_n}
-C {lab_pin.sym} 740 710 0 1 {name=l89 lab=down_rail}
-C {lab_pin.sym} 740 680 0 1 {name=l90 lab=vss}
+C {lab_pin.sym} 740 650 0 1 {name=l133 lab=out_n}
+C {lab_pin.sym} 700 680 0 0 {name=l134 lab=gate_n}
+C {lab_pin.sym} 740 710 0 1 {name=l135 lab=down_rail}
+C {lab_pin.sym} 740 680 0 1 {name=l136 lab=vss}
 T {96 fins: 53 ohm, trimmed out; carries 2.4 times the calibration current} 660 720 0 0 0.2 0.2 {}
 C {tutla/res.sym} 960 680 0 0 {name=Rpad_p value=420}
-C {lab_pin.sym} 960 650 0 1 {name=l91 lab=out_p}
-C {lab_pin.sym} 960 710 0 1 {name=l92 lab=padp}
+C {lab_pin.sym} 960 650 0 1 {name=l137 lab=out_p}
+C {lab_pin.sym} 960 710 0 1 {name=l138 lab=padp}
 T {420 ohm: 52 % of the segment at mid-code; more leaves ss short of 45 ohm at code 31} 900 720 0 0 0.2 0.2 {}
 C {tutla/res.sym} 1200 680 0 0 {name=Rpad_n value=420}
-C {lab_pin.sym} 1200 650 0 1 {name=l93 lab=out_n}
-C {lab_pin.sym} 1200 710 0 1 {name=l94 lab=padn}
+C {lab_pin.sym} 1200 650 0 1 {name=l139 lab=out_n}
+C {lab_pin.sym} 1200 710 0 1 {name=l140 lab=padn}
 T {420 ohm: 52 % of the segment at mid-code; more leaves ss short of 45 ohm at code 31} 1140 720 0 0 0.2 0.2 {}
 T {pull-up trim bank, shared by both pads; en=0 opens both enable devices, so the pads float} 0 980 0 0 0.3 0.3 {}
 C {tutla/pfet.sym} 0 1040 0 0 {name=Ntrim_up0 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 20 1010 0 1 {name=l95 lab=up_lsb}
-C {lab_pin.sym} -20 1040 0 0 {name=l96 lab=trimb0}
-C {lab_pin.sym} 20 1070 0 1 {name=l97 lab=up_supply}
-C {lab_pin.sym} 20 1040 0 1 {name=l98 lab=vdd}
+C {lab_pin.sym} 20 1010 0 1 {name=l141 lab=up_lsb}
+C {lab_pin.sym} -20 1040 0 0 {name=l142 lab=trimb0}
+C {lab_pin.sym} 20 1070 0 1 {name=l143 lab=up_supply}
+C {lab_pin.sym} 20 1040 0 1 {name=l144 lab=vdd}
 T {1 fin: weight 1 with its resistor} -60 1080 0 0 0.2 0.2 {}
 C {tutla/pfet.sym} 240 1040 0 0 {name=Ntrim_up1 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 260 1010 0 1 {name=l99 lab=up_rail}
-C {lab_pin.sym} 220 1040 0 0 {name=l100 lab=trimb1}
-C {lab_pin.sym} 260 1070 0 1 {name=l101 lab=up_supply}
-C {lab_pin.sym} 260 1040 0 1 {name=l102 lab=vdd}
+C {lab_pin.sym} 260 1010 0 1 {name=l145 lab=up_rail}
+C {lab_pin.sym} 220 1040 0 0 {name=l146 lab=trimb1}
+C {lab_pin.sym} 260 1070 0 1 {name=l147 lab=up_supply}
+C {lab_pin.sym} 260 1040 0 1 {name=l148 lab=vdd}
 T {1 fin: weight 2} 180 1080 0 0 0.2 0.2 {}
 C {tutla/pfet.sym} 480 1040 0 0 {name=Ntrim_up2 model=pmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 500 1010 0 1 {name=l103 lab=up_rail}
-C {lab_pin.sym} 460 1040 0 0 {name=l104 lab=trimb2}
-C {lab_pin.sym} 500 1070 0 1 {name=l105 lab=up_supply}
-C {lab_pin.sym} 500 1040 0 1 {name=l106 lab=vdd}
+C {lab_pin.sym} 500 1010 0 1 {name=l149 lab=up_rail}
+C {lab_pin.sym} 460 1040 0 0 {name=l150 lab=trimb2}
+C {lab_pin.sym} 500 1070 0 1 {name=l151 lab=up_supply}
+C {lab_pin.sym} 500 1040 0 1 {name=l152 lab=vdd}
 T {2 fins: weight 4} 420 1080 0 0 0.2 0.2 {}
 C {tutla/pfet.sym} 720 1040 0 0 {name=Ntrim_up3 model=pmos_slvt l=20n nfin=4}
-C {lab_pin.sym} 740 1010 0 1 {name=l107 lab=up_rail}
-C {lab_pin.sym} 700 1040 0 0 {name=l108 lab=trimb3}
-C {lab_pin.sym} 740 1070 0 1 {name=l109 lab=up_supply}
-C {lab_pin.sym} 740 1040 0 1 {name=l110 lab=vdd}
+C {lab_pin.sym} 740 1010 0 1 {name=l153 lab=up_rail}
+C {lab_pin.sym} 700 1040 0 0 {name=l154 lab=trimb3}
+C {lab_pin.sym} 740 1070 0 1 {name=l155 lab=up_supply}
+C {lab_pin.sym} 740 1040 0 1 {name=l156 lab=vdd}
 T {4 fins: weight 8} 660 1080 0 0 0.2 0.2 {}
 C {tutla/pfet.sym} 960 1040 0 0 {name=Ntrim_up4 model=pmos_slvt l=20n nfin=8}
-C {lab_pin.sym} 980 1010 0 1 {name=l111 lab=up_rail}
-C {lab_pin.sym} 940 1040 0 0 {name=l112 lab=trimb4}
-C {lab_pin.sym} 980 1070 0 1 {name=l113 lab=up_supply}
-C {lab_pin.sym} 980 1040 0 1 {name=l114 lab=vdd}
+C {lab_pin.sym} 980 1010 0 1 {name=l157 lab=up_rail}
+C {lab_pin.sym} 940 1040 0 0 {name=l158 lab=trimb4}
+C {lab_pin.sym} 980 1070 0 1 {name=l159 lab=up_supply}
+C {lab_pin.sym} 980 1040 0 1 {name=l160 lab=vdd}
 T {8 fins: weight 16} 900 1080 0 0 0.2 0.2 {}
 C {tutla/pfet.sym} 1200 1040 0 0 {name=Ntrim_up5 model=pmos_slvt l=20n nfin=16}
-C {lab_pin.sym} 1220 1010 0 1 {name=l115 lab=up_rail}
-C {lab_pin.sym} 1180 1040 0 0 {name=l116 lab=trimb5}
-C {lab_pin.sym} 1220 1070 0 1 {name=l117 lab=up_supply}
-C {lab_pin.sym} 1220 1040 0 1 {name=l118 lab=vdd}
+C {lab_pin.sym} 1220 1010 0 1 {name=l161 lab=up_rail}
+C {lab_pin.sym} 1180 1040 0 0 {name=l162 lab=trimb5}
+C {lab_pin.sym} 1220 1070 0 1 {name=l163 lab=up_supply}
+C {lab_pin.sym} 1220 1040 0 1 {name=l164 lab=vdd}
 T {16 fins: weight 32} 1140 1080 0 0 0.2 0.2 {}
 C {tutla/pfet.sym} 1440 1040 0 0 {name=Ntrim_up6 model=pmos_slvt l=20n nfin=32}
-C {lab_pin.sym} 1460 1010 0 1 {name=l119 lab=up_rail}
-C {lab_pin.sym} 1420 1040 0 0 {name=l120 lab=trimb6}
-C {lab_pin.sym} 1460 1070 0 1 {name=l121 lab=up_supply}
-C {lab_pin.sym} 1460 1040 0 1 {name=l122 lab=vdd}
+C {lab_pin.sym} 1460 1010 0 1 {name=l165 lab=up_rail}
+C {lab_pin.sym} 1420 1040 0 0 {name=l166 lab=trimb6}
+C {lab_pin.sym} 1460 1070 0 1 {name=l167 lab=up_supply}
+C {lab_pin.sym} 1460 1040 0 1 {name=l168 lab=vdd}
 T {32 fins: weight 64} 1380 1080 0 0 0.2 0.2 {}
 C {tutla/res.sym} 1680 1040 0 0 {name=Rtrim_up0 value=6700}
-C {lab_pin.sym} 1680 1010 0 1 {name=l123 lab=up_lsb}
-C {lab_pin.sym} 1680 1070 0 1 {name=l124 lab=up_rail}
+C {lab_pin.sym} 1680 1010 0 1 {name=l169 lab=up_lsb}
+C {lab_pin.sym} 1680 1070 0 1 {name=l170 lab=up_rail}
 T {6700 ohm: makes finger 0 half a fin, the finest step near 55 ohm at ff} 1620 1080 0 0 0.2 0.2 {}
 C {tutla/res.sym} 0 1240 0 0 {name=Rbase_up value=600}
-C {lab_pin.sym} 0 1210 0 1 {name=l125 lab=up_supply}
-C {lab_pin.sym} 0 1270 0 1 {name=l126 lab=up_rail}
+C {lab_pin.sym} 0 1210 0 1 {name=l171 lab=up_supply}
+C {lab_pin.sym} 0 1270 0 1 {name=l172 lab=up_rail}
 T {600 ohm: base conductance; spreads less than a finger, which narrows the code range} -60 1280 0 0 0.2 0.2 {}
 C {tutla/pfet.sym} 240 1240 0 0 {name=Nenable_up model=pmos_rvt l=20n nfin=768}
-C {lab_pin.sym} 260 1210 0 1 {name=l127 lab=up_supply}
-C {lab_pin.sym} 220 1240 0 0 {name=l128 lab=enb}
-C {lab_pin.sym} 260 1270 0 1 {name=l129 lab=vdd}
-C {lab_pin.sym} 260 1240 0 1 {name=l130 lab=vdd}
+C {lab_pin.sym} 260 1210 0 1 {name=l173 lab=up_supply}
+C {lab_pin.sym} 220 1240 0 0 {name=l174 lab=enb}
+C {lab_pin.sym} 260 1270 0 1 {name=l175 lab=vdd}
+C {lab_pin.sym} 260 1240 0 1 {name=l176 lab=vdd}
 T {768 fins: static gate, so large for a small share; rvt for low leakage with en=0} 180 1280 0 0 0.2 0.2 {}
 T {pull-down trim bank; rvt fingers track the slvt pull-up fingers within 3 % over corners} 0 1540 0 0 0.3 0.3 {}
 C {tutla/nfet.sym} 0 1600 0 0 {name=Ntrim_down0 model=nmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 20 1570 0 1 {name=l131 lab=down_lsb}
-C {lab_pin.sym} -20 1600 0 0 {name=l132 lab=trim0}
-C {lab_pin.sym} 20 1630 0 1 {name=l133 lab=down_supply}
-C {lab_pin.sym} 20 1600 0 1 {name=l134 lab=vss}
+C {lab_pin.sym} 20 1570 0 1 {name=l177 lab=down_lsb}
+C {lab_pin.sym} -20 1600 0 0 {name=l178 lab=trim0}
+C {lab_pin.sym} 20 1630 0 1 {name=l179 lab=down_supply}
+C {lab_pin.sym} 20 1600 0 1 {name=l180 lab=vss}
 T {1 fin: weight 1 with its resistor} -60 1640 0 0 0.2 0.2 {}
 C {tutla/nfet.sym} 240 1600 0 0 {name=Ntrim_down1 model=nmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 260 1570 0 1 {name=l135 lab=down_rail}
-C {lab_pin.sym} 220 1600 0 0 {name=l136 lab=trim1}
-C {lab_pin.sym} 260 1630 0 1 {name=l137 lab=down_supply}
-C {lab_pin.sym} 260 1600 0 1 {name=l138 lab=vss}
+C {lab_pin.sym} 260 1570 0 1 {name=l181 lab=down_rail}
+C {lab_pin.sym} 220 1600 0 0 {name=l182 lab=trim1}
+C {lab_pin.sym} 260 1630 0 1 {name=l183 lab=down_supply}
+C {lab_pin.sym} 260 1600 0 1 {name=l184 lab=vss}
 T {1 fin: weight 2} 180 1640 0 0 0.2 0.2 {}
 C {tutla/nfet.sym} 480 1600 0 0 {name=Ntrim_down2 model=nmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 500 1570 0 1 {name=l139 lab=down_rail}
-C {lab_pin.sym} 460 1600 0 0 {name=l140 lab=trim2}
-C {lab_pin.sym} 500 1630 0 1 {name=l141 lab=down_supply}
-C {lab_pin.sym} 500 1600 0 1 {name=l142 lab=vss}
+C {lab_pin.sym} 500 1570 0 1 {name=l185 lab=down_rail}
+C {lab_pin.sym} 460 1600 0 0 {name=l186 lab=trim2}
+C {lab_pin.sym} 500 1630 0 1 {name=l187 lab=down_supply}
+C {lab_pin.sym} 500 1600 0 1 {name=l188 lab=vss}
 T {2 fins: weight 4} 420 1640 0 0 0.2 0.2 {}
 C {tutla/nfet.sym} 720 1600 0 0 {name=Ntrim_down3 model=nmos_rvt l=20n nfin=4}
-C {lab_pin.sym} 740 1570 0 1 {name=l143 lab=down_rail}
-C {lab_pin.sym} 700 1600 0 0 {name=l144 lab=trim3}
-C {lab_pin.sym} 740 1630 0 1 {name=l145 lab=down_supply}
-C {lab_pin.sym} 740 1600 0 1 {name=l146 lab=vss}
+C {lab_pin.sym} 740 1570 0 1 {name=l189 lab=down_rail}
+C {lab_pin.sym} 700 1600 0 0 {name=l190 lab=trim3}
+C {lab_pin.sym} 740 1630 0 1 {name=l191 lab=down_supply}
+C {lab_pin.sym} 740 1600 0 1 {name=l192 lab=vss}
 T {4 fins: weight 8} 660 1640 0 0 0.2 0.2 {}
 C {tutla/nfet.sym} 960 1600 0 0 {name=Ntrim_down4 model=nmos_rvt l=20n nfin=8}
-C {lab_pin.sym} 980 1570 0 1 {name=l147 lab=down_rail}
-C {lab_pin.sym} 940 1600 0 0 {name=l148 lab=trim4}
-C {lab_pin.sym} 980 1630 0 1 {name=l149 lab=down_supply}
-C {lab_pin.sym} 980 1600 0 1 {name=l150 lab=vss}
+C {lab_pin.sym} 980 1570 0 1 {name=l193 lab=down_rail}
+C {lab_pin.sym} 940 1600 0 0 {name=l194 lab=trim4}
+C {lab_pin.sym} 980 1630 0 1 {name=l195 lab=down_supply}
+C {lab_pin.sym} 980 1600 0 1 {name=l196 lab=vss}
 T {8 fins: weight 16} 900 1640 0 0 0.2 0.2 {}
 C {tutla/nfet.sym} 1200 1600 0 0 {name=Ntrim_down5 model=nmos_rvt l=20n nfin=16}
-C {lab_pin.sym} 1220 1570 0 1 {name=l151 lab=down_rail}
-C {lab_pin.sym} 1180 1600 0 0 {name=l152 lab=trim5}
-C {lab_pin.sym} 1220 1630 0 1 {name=l153 lab=down_supply}
-C {lab_pin.sym} 1220 1600 0 1 {name=l154 lab=vss}
+C {lab_pin.sym} 1220 1570 0 1 {name=l197 lab=down_rail}
+C {lab_pin.sym} 1180 1600 0 0 {name=l198 lab=trim5}
+C {lab_pin.sym} 1220 1630 0 1 {name=l199 lab=down_supply}
+C {lab_pin.sym} 1220 1600 0 1 {name=l200 lab=vss}
 T {16 fins: weight 32} 1140 1640 0 0 0.2 0.2 {}
 C {tutla/nfet.sym} 1440 1600 0 0 {name=Ntrim_down6 model=nmos_rvt l=20n nfin=32}
-C {lab_pin.sym} 1460 1570 0 1 {name=l155 lab=down_rail}
-C {lab_pin.sym} 1420 1600 0 0 {name=l156 lab=trim6}
-C {lab_pin.sym} 1460 1630 0 1 {name=l157 lab=down_supply}
-C {lab_pin.sym} 1460 1600 0 1 {name=l158 lab=vss}
+C {lab_pin.sym} 1460 1570 0 1 {name=l201 lab=down_rail}
+C {lab_pin.sym} 1420 1600 0 0 {name=l202 lab=trim6}
+C {lab_pin.sym} 1460 1630 0 1 {name=l203 lab=down_supply}
+C {lab_pin.sym} 1460 1600 0 1 {name=l204 lab=vss}
 T {32 fins: weight 64} 1380 1640 0 0 0.2 0.2 {}
 C {tutla/res.sym} 1680 1600 0 0 {name=Rtrim_down0 value=6000}
-C {lab_pin.sym} 1680 1570 0 1 {name=l159 lab=down_lsb}
-C {lab_pin.sym} 1680 1630 0 1 {name=l160 lab=down_rail}
+C {lab_pin.sym} 1680 1570 0 1 {name=l205 lab=down_lsb}
+C {lab_pin.sym} 1680 1630 0 1 {name=l206 lab=down_rail}
 T {6000 ohm: makes finger 0 half a fin, the finest step near 55 ohm at ff} 1620 1640 0 0 0.2 0.2 {}
 C {tutla/res.sym} 0 1800 0 0 {name=Rbase_down value=600}
-C {lab_pin.sym} 0 1770 0 1 {name=l161 lab=down_supply}
-C {lab_pin.sym} 0 1830 0 1 {name=l162 lab=down_rail}
+C {lab_pin.sym} 0 1770 0 1 {name=l207 lab=down_supply}
+C {lab_pin.sym} 0 1830 0 1 {name=l208 lab=down_rail}
 T {600 ohm: base conductance; spreads less than a finger, which narrows the code range} -60 1840 0 0 0.2 0.2 {}
 C {tutla/nfet.sym} 240 1800 0 0 {name=Nenable_down model=nmos_rvt l=20n nfin=384}
-C {lab_pin.sym} 260 1770 0 1 {name=l163 lab=down_supply}
-C {lab_pin.sym} 220 1800 0 0 {name=l164 lab=en}
-C {lab_pin.sym} 260 1830 0 1 {name=l165 lab=vss}
-C {lab_pin.sym} 260 1800 0 1 {name=l166 lab=vss}
+C {lab_pin.sym} 260 1770 0 1 {name=l209 lab=down_supply}
+C {lab_pin.sym} 220 1800 0 0 {name=l210 lab=en}
+C {lab_pin.sym} 260 1830 0 1 {name=l211 lab=vss}
+C {lab_pin.sym} 260 1800 0 1 {name=l212 lab=vss}
 T {384 fins: static gate; sized to balance pull-up and pull-down at tt} 180 1840 0 0 0.2 0.2 {}
 T {trim inverters for the pull-up bank} 0 2100 0 0 0.3 0.3 {}
 C {tutla/pfet.sym} 0 2160 0 0 {name=Ntrim_inv0_p model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 20 2130 0 1 {name=l167 lab=trimb0}
-C {lab_pin.sym} -20 2160 0 0 {name=l168 lab=trim0}
-C {lab_pin.sym} 20 2190 0 1 {name=l169 lab=vdd}
-C {lab_pin.sym} 20 2160 0 1 {name=l170 lab=vdd}
+C {lab_pin.sym} 20 2130 0 1 {name=l213 lab=trimb0}
+C {lab_pin.sym} -20 2160 0 0 {name=l214 lab=trim0}
+C {lab_pin.sym} 20 2190 0 1 {name=l215 lab=vdd}
+C {lab_pin.sym} 20 2160 0 1 {name=l216 lab=vdd}
 T {1 fin: static, minimum} -60 2200 0 0 0.2 0.2 {}
 C {tutla/nfet.sym} 240 2160 0 0 {name=Ntrim_inv0_n model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 260 2130 0 1 {name=l171 lab=trimb0}
-C {lab_pin.sym} 220 2160 0 0 {name=l172 lab=trim0}
-C {lab_pin.sym} 260 2190 0 1 {name=l173 lab=vss}
-C {lab_pin.sym} 260 2160 0 1 {name=l174 lab=vss}
+C {lab_pin.sym} 260 2130 0 1 {name=l217 lab=trimb0}
+C {lab_pin.sym} 220 2160 0 0 {name=l218 lab=trim0}
+C {lab_pin.sym} 260 2190 0 1 {name=l219 lab=vss}
+C {lab_pin.sym} 260 2160 0 1 {name=l220 lab=vss}
 T {1 fin: static, minimum} 180 2200 0 0 0.2 0.2 {}
 C {tutla/pfet.sym} 480 2160 0 0 {name=Ntrim_inv1_p model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 500 2130 0 1 {name=l175 lab=trimb1}
-C {lab_pin.sym} 460 2160 0 0 {name=l176 lab=trim1}
-C {lab_pin.sym} 500 2190 0 1 {name=l177 lab=vdd}
-C {lab_pin.sym} 500 2160 0 1 {name=l178 lab=vdd}
+C {lab_pin.sym} 500 2130 0 1 {name=l221 lab=trimb1}
+C {lab_pin.sym} 460 2160 0 0 {name=l222 lab=trim1}
+C {lab_pin.sym} 500 2190 0 1 {name=l223 lab=vdd}
+C {lab_pin.sym} 500 2160 0 1 {name=l224 lab=vdd}
 T {1 fin: static, minimum} 420 2200 0 0 0.2 0.2 {}
 C {tutla/nfet.sym} 720 2160 0 0 {name=Ntrim_inv1_n model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 740 2130 0 1 {name=l179 lab=trimb1}
-C {lab_pin.sym} 700 2160 0 0 {name=l180 lab=trim1}
-C {lab_pin.sym} 740 2190 0 1 {name=l181 lab=vss}
-C {lab_pin.sym} 740 2160 0 1 {name=l182 lab=vss}
+C {lab_pin.sym} 740 2130 0 1 {name=l225 lab=trimb1}
+C {lab_pin.sym} 700 2160 0 0 {name=l226 lab=trim1}
+C {lab_pin.sym} 740 2190 0 1 {name=l227 lab=vss}
+C {lab_pin.sym} 740 2160 0 1 {name=l228 lab=vss}
 T {1 fin: static, minimum} 660 2200 0 0 0.2 0.2 {}
 C {tutla/pfet.sym} 960 2160 0 0 {name=Ntrim_inv2_p model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 980 2130 0 1 {name=l183 lab=trimb2}
-C {lab_pin.sym} 940 2160 0 0 {name=l184 lab=trim2}
-C {lab_pin.sym} 980 2190 0 1 {name=l185 lab=vdd}
-C {lab_pin.sym} 980 2160 0 1 {name=l186 lab=vdd}
+C {lab_pin.sym} 980 2130 0 1 {name=l229 lab=trimb2}
+C {lab_pin.sym} 940 2160 0 0 {name=l230 lab=trim2}
+C {lab_pin.sym} 980 2190 0 1 {name=l231 lab=vdd}
+C {lab_pin.sym} 980 2160 0 1 {name=l232 lab=vdd}
 T {1 fin: static, minimum} 900 2200 0 0 0.2 0.2 {}
 C {tutla/nfet.sym} 1200 2160 0 0 {name=Ntrim_inv2_n model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1220 2130 0 1 {name=l187 lab=trimb2}
-C {lab_pin.sym} 1180 2160 0 0 {name=l188 lab=trim2}
-C {lab_pin.sym} 1220 2190 0 1 {name=l189 lab=vss}
-C {lab_pin.sym} 1220 2160 0 1 {name=l190 lab=vss}
+C {lab_pin.sym} 1220 2130 0 1 {name=l233 lab=trimb2}
+C {lab_pin.sym} 1180 2160 0 0 {name=l234 lab=trim2}
+C {lab_pin.sym} 1220 2190 0 1 {name=l235 lab=vss}
+C {lab_pin.sym} 1220 2160 0 1 {name=l236 lab=vss}
 T {1 fin: static, minimum} 1140 2200 0 0 0.2 0.2 {}
 C {tutla/pfet.sym} 1440 2160 0 0 {name=Ntrim_inv3_p model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1460 2130 0 1 {name=l191 lab=trimb3}
-C {lab_pin.sym} 1420 2160 0 0 {name=l192 lab=trim3}
-C {lab_pin.sym} 1460 2190 0 1 {name=l193 lab=vdd}
-C {lab_pin.sym} 1460 2160 0 1 {name=l194 lab=vdd}
+C {lab_pin.sym} 1460 2130 0 1 {name=l237 lab=trimb3}
+C {lab_pin.sym} 1420 2160 0 0 {name=l238 lab=trim3}
+C {lab_pin.sym} 1460 2190 0 1 {name=l239 lab=vdd}
+C {lab_pin.sym} 1460 2160 0 1 {name=l240 lab=vdd}
 T {1 fin: static, minimum} 1380 2200 0 0 0.2 0.2 {}
 C {tutla/nfet.sym} 1680 2160 0 0 {name=Ntrim_inv3_n model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1700 2130 0 1 {name=l195 lab=trimb3}
-C {lab_pin.sym} 1660 2160 0 0 {name=l196 lab=trim3}
-C {lab_pin.sym} 1700 2190 0 1 {name=l197 lab=vss}
-C {lab_pin.sym} 1700 2160 0 1 {name=l198 lab=vss}
+C {lab_pin.sym} 1700 2130 0 1 {name=l241 lab=trimb3}
+C {lab_pin.sym} 1660 2160 0 0 {name=l242 lab=trim3}
+C {lab_pin.sym} 1700 2190 0 1 {name=l243 lab=vss}
+C {lab_pin.sym} 1700 2160 0 1 {name=l244 lab=vss}
 T {1 fin: static, minimum} 1620 2200 0 0 0.2 0.2 {}
 C {tutla/pfet.sym} 0 2360 0 0 {name=Ntrim_inv4_p model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 20 2330 0 1 {name=l199 lab=trimb4}
-C {lab_pin.sym} -20 2360 0 0 {name=l200 lab=trim4}
-C {lab_pin.sym} 20 2390 0 1 {name=l201 lab=vdd}
-C {lab_pin.sym} 20 2360 0 1 {name=l202 lab=vdd}
+C {lab_pin.sym} 20 2330 0 1 {name=l245 lab=trimb4}
+C {lab_pin.sym} -20 2360 0 0 {name=l246 lab=trim4}
+C {lab_pin.sym} 20 2390 0 1 {name=l247 lab=vdd}
+C {lab_pin.sym} 20 2360 0 1 {name=l248 lab=vdd}
 T {1 fin: static, minimum} -60 2400 0 0 0.2 0.2 {}
 C {tutla/nfet.sym} 240 2360 0 0 {name=Ntrim_inv4_n model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 260 2330 0 1 {name=l203 lab=trimb4}
-C {lab_pin.sym} 220 2360 0 0 {name=l204 lab=trim4}
-C {lab_pin.sym} 260 2390 0 1 {name=l205 lab=vss}
-C {lab_pin.sym} 260 2360 0 1 {name=l206 lab=vss}
+C {lab_pin.sym} 260 2330 0 1 {name=l249 lab=trimb4}
+C {lab_pin.sym} 220 2360 0 0 {name=l250 lab=trim4}
+C {lab_pin.sym} 260 2390 0 1 {name=l251 lab=vss}
+C {lab_pin.sym} 260 2360 0 1 {name=l252 lab=vss}
 T {1 fin: static, minimum} 180 2400 0 0 0.2 0.2 {}
 C {tutla/pfet.sym} 480 2360 0 0 {name=Ntrim_inv5_p model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 500 2330 0 1 {name=l207 lab=trimb5}
-C {lab_pin.sym} 460 2360 0 0 {name=l208 lab=trim5}
-C {lab_pin.sym} 500 2390 0 1 {name=l209 lab=vdd}
-C {lab_pin.sym} 500 2360 0 1 {name=l210 lab=vdd}
+C {lab_pin.sym} 500 2330 0 1 {name=l253 lab=trimb5}
+C {lab_pin.sym} 460 2360 0 0 {name=l254 lab=trim5}
+C {lab_pin.sym} 500 2390 0 1 {name=l255 lab=vdd}
+C {lab_pin.sym} 500 2360 0 1 {name=l256 lab=vdd}
 T {1 fin: static, minimum} 420 2400 0 0 0.2 0.2 {}
 C {tutla/nfet.sym} 720 2360 0 0 {name=Ntrim_inv5_n model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 740 2330 0 1 {name=l211 lab=trimb5}
-C {lab_pin.sym} 700 2360 0 0 {name=l212 lab=trim5}
-C {lab_pin.sym} 740 2390 0 1 {name=l213 lab=vss}
-C {lab_pin.sym} 740 2360 0 1 {name=l214 lab=vss}
+C {lab_pin.sym} 740 2330 0 1 {name=l257 lab=trimb5}
+C {lab_pin.sym} 700 2360 0 0 {name=l258 lab=trim5}
+C {lab_pin.sym} 740 2390 0 1 {name=l259 lab=vss}
+C {lab_pin.sym} 740 2360 0 1 {name=l260 lab=vss}
 T {1 fin: static, minimum} 660 2400 0 0 0.2 0.2 {}
 C {tutla/pfet.sym} 960 2360 0 0 {name=Ntrim_inv6_p model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 980 2330 0 1 {name=l215 lab=trimb6}
-C {lab_pin.sym} 940 2360 0 0 {name=l216 lab=trim6}
-C {lab_pin.sym} 980 2390 0 1 {name=l217 lab=vdd}
-C {lab_pin.sym} 980 2360 0 1 {name=l218 lab=vdd}
+C {lab_pin.sym} 980 2330 0 1 {name=l261 lab=trimb6}
+C {lab_pin.sym} 940 2360 0 0 {name=l262 lab=trim6}
+C {lab_pin.sym} 980 2390 0 1 {name=l263 lab=vdd}
+C {lab_pin.sym} 980 2360 0 1 {name=l264 lab=vdd}
 T {1 fin: static, minimum} 900 2400 0 0 0.2 0.2 {}
 C {tutla/nfet.sym} 1200 2360 0 0 {name=Ntrim_inv6_n model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1220 2330 0 1 {name=l219 lab=trimb6}
-C {lab_pin.sym} 1180 2360 0 0 {name=l220 lab=trim6}
-C {lab_pin.sym} 1220 2390 0 1 {name=l221 lab=vss}
-C {lab_pin.sym} 1220 2360 0 1 {name=l222 lab=vss}
+C {lab_pin.sym} 1220 2330 0 1 {name=l265 lab=trimb6}
+C {lab_pin.sym} 1180 2360 0 0 {name=l266 lab=trim6}
+C {lab_pin.sym} 1220 2390 0 1 {name=l267 lab=vss}
+C {lab_pin.sym} 1220 2360 0 1 {name=l268 lab=vss}
 T {1 fin: static, minimum} 1140 2400 0 0 0.2 0.2 {}

@@ -237,9 +237,15 @@ findings continue the numbering, and no requirement was eased.
      - The post path passes a stacked tristate and the main path a pass gate,
        so the −k/16 tap lands 5 to 11 ps late.
      - moderate
-     - Match the post path to the main path within 3 ps at every corner.
-     - Not yet covered. The model's launch bench measures the post tap 2.9 ps
-       late at tt and 8.6 ps at ss, listed as post-path.
+     - Main and post each pass a like tristate inverter, and post is
+       inverted by swapping which pad takes the pass gate and which the
+       inverting branch, so both paths have the same stages.
+     - The segment_paths bench (``benches/segment_paths.py``, schematic, one
+       edge into a main and a post segment): post minus main within 0.31 ps
+       and pad P against pad N within 0.92 ps at tt, ss and ff (rows
+       segment_post_skew_* and segment_leg_skew_*). The model's launch bench
+       puts the post tap 0.17 ps early at ss (``benches/lane.py model
+       --corner ss``).
    * - DR22
      - The serialiser bench loaded mux4 with a stand-in for the segments, and
        the chopper's comment gave the reference's Thevenin resistance as
@@ -299,4 +305,5 @@ was read against the specification by one reviewer with no part in it.
        giving 12 dB at k = 7 passes both de-emphasis rows.
      - moderate
      - max_db is measured at k = 7 and error_db over all eight values of k.
-     - Not yet covered: the deemph bench is not built.
+     - The deemph bench (``benches/driver.py deemph``, schematic) at ss:
+       17.72 dB at k = 7 and a worst error of 0.365 dB over k = 0 to 7.

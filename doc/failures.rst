@@ -96,6 +96,56 @@ Post tristate stalled the simulation
    A 5 or 6 fin post tristate inverter stopped the ss transient with sel=1
    ("Timestep too small"). Fix: 3 fins, so post arrives 5 to 11 ps after main.
 
+Post path late at every corner
+   The post stream passed a stacked tristate inverter of 3 fins and the main
+   stream a pass gate, so on the segment paths bench the post pair crossed
+   3.6 and 8.2 ps after the main pair at tt (rising and falling edge on main
+   and post), 4.4 and 11.8 ps at ss and 3.1 and 6.4 ps at ff, against 3 ps
+   (``python3 benches/segment_paths.py --corner C`` on the old schematic,
+   schematic). The model's launch bench put it at 8.6 ps at ss. Larger
+   tristates had stalled the ss transient. Fix: the select and pre-driver
+   below.
+
+Pass gates at the select skewed main against post with k
+   First attempt: main and post each through a pass gate into x, and the
+   inversion of post made by swapping the roles of the two pads behind the
+   buffer. The differential crossings of the two paths are then alike by
+   construction, but a pass gate loads its input net with the x node only
+   while it is on, so at k = 5 main carried twelve such loads and post five.
+   The post net crossed 1.4 ps early and with a faster edge, and the post
+   pair landed 3.3 ps early at tt (limit missed). Fix: like tristate
+   inverters on main and post, whose gate load does not depend on sel; the
+   two nets then cross within 0.1 ps of each other.
+
+Longer path slowed the internal edges at ss
+   The tristate inputs add a buffer stage. With lvt devices and a 4-fin
+   buffer the path from main to the pads took 75 ps at ss against 51 ps
+   before, and the pass branch's node rose in 33 ps (20 to 80 %). Fix: slvt
+   devices in the select and pre-driver and a 6-fin buffer, 62 ps at ss and
+   edges of 24 ps or less.
+
+A shared select tie bounced
+   The first bench tied the selects of eleven segments through one 2 kΩ
+   resistor, and the enable gates kicked it, so post led main by 1.6 ps on
+   the falling edge at tt. Fix: a tie a segment, as the post_sel pins of
+   tutla_tx have. The 1-fin select inverter bounced too (post against main
+   -0.77 and +0.52 ps at ss); with 3 fins it is -0.31 and -0.07 ps.
+
+Drive stage ratio set pad P against pad N
+   With a 12/10-fin drive stage the rising pad led the falling one, and pad P
+   against pad N read 2.4 ps at ss. A stronger pull-down (12/14) turned the
+   wrong way, 5.5 ps at ss (limit missed). Fix: 12/8, which slows the
+   switch-on of the pull-up to the pull-down's pace, and an 11-fin stacked
+   pull-up in the inverting branch so that it keeps pace with the pass
+   gate's fall: within 0.92 ps at tt, ss and ff.
+
+Study sweep lost its operating point at single codes
+   In the DC sweep of the study variants (a larger pad resistor, wider
+   switches) the operating point failed at one finger code (126 or 127) at
+   ss, and at ff with today's segment, even with rshunt at 1 GΩ. Fix for the
+   study only: the sweep restarts after the failed code and that code is
+   left out.
+
 Detectors
 ---------
 
@@ -340,6 +390,30 @@ Launch at ss: main net does not follow 16 Gb/s
    (Serialiser); the model bench at ss then gives an eye of 120.8 mV and
    0.836 UI at k = 5 (``python3 benches/lane.py model --corner ss``).
 
+De-emphasis bench
+-----------------
+
+First edge lost at large k
+   The near-pad edges were first found with a hysteresis of a fifth of the
+   largest level, starting with no state. At k = 7 the settled lead sits at an
+   eighth of the transition level, so it never passed the threshold, the first
+   rising edge went uncounted and the edges no longer followed the sent bits
+   (``python3 benches/driver.py deemph --corner ss --code 23 --k 7``). It passed
+   only where a start-up glitch happened to set the state. Fix: the hysteresis
+   starts in the state of the lead bit.
+
+Serialiser repeated the last half word
+   Once the stepped sources stop, each mux2 keeps alternating between its held
+   inputs, so the line repeated the last half word (0xf0) and showed edges that
+   the pattern did not hold. Fix: the pattern ends with a whole constant half
+   word.
+
+Transition level depends on the time step
+   At ss and k = 0 the largest step error read −0.300, −0.323 and −0.344 dB at
+   a maximum step of 1, 2 and 3 ps, because the trapezoidal rule rounds the
+   edge's tail at the transition bit's centre. The bench keeps the lane's 2 ps,
+   which reads about 0.02 dB pessimistic and costs half of a 1 ps run.
+
 Simulation
 ----------
 
@@ -365,6 +439,18 @@ Time step collapses on a kicked node
    time steps above about 3 ps ("Timestep too small"). Fix: the lane runs with
    a 2 ps maximum step, and the calibration runs, which need large steps where
    nothing moves, hold the step to 2 ps with a guide source only near edges.
+
+Operating points lost with the new pre-driver
+   With the segment's tristate select, model_dc's operating point failed at
+   finger codes 30, 67 and 74 at ff (gmin stepping, source stepping and the
+   transient operating point all failed, from a fresh start too), and
+   benches/refdiv_tb.sp stopped with "Timestep too small" at the first edge
+   into the replica at tt and ff. Starting the sweep from mid-rail, raising
+   the iteration limits and source stepping from the start did not help, and
+   source stepping at every point ran past 20 minutes. Fix: ``.options
+   rshunt=1e9`` in both decks, which finds every point in 60 CPU s at ff
+   and moves the segment's currents by 0.8 µA at most (0.05 %); refdiv's
+   shift at code 16 reads 2.058 mV at tt, as before.
 
 Transistor calibration of the whole slice is too slow
    Each calibration decision simulates one warm-up half period and one whole

@@ -76,7 +76,7 @@ cwire_qp0 q_post0 0 {cwire*cscale}
 cwire_qp1 q_post1 0 {cwire*cscale}
 cwire_qp2 q_post2 0 {cwire*cscale}
 cwire_qp3 q_post3 0 {cwire*cscale}
-* main and post run past all 17 segments. A segment holds 1,824 fins (2.7 um2 of active at the 27 nm fin and
+* main and post run past all 17 segments. A segment holds 1,902 fins (2.8 um2 of active at the 27 nm fin and
 * 54 nm gate pitch), about 12 um2 drawn, so a 3.5 um pitch; with a 20 um feed from mux4 that is 80 um of M4 at
 * 0.18 fF/um (the kit's flow sets M2 to M5 at 0.15 to 0.19 fF/um), 14.4 fF or 96 local wire loads
 cwire_main main 0 {96*cwire*cscale}

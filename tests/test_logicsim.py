@@ -38,7 +38,7 @@ def mutant(tmp_path, old, new):
 
 
 def test_default_timing_finds_both_crossings(tmp_path):
-    result = logicsim.calibrate(tmp_path, crossing_table(12.5, 18.5, 20), trace=True)
+    result = logicsim.calibrate(tmp_path, crossing_table(12.5, 18.5, 20), offset_table=None, trace=True)
     assert (result.code0, result.code1, result.trim, result.cmp_trim) == (12, 19, 15, 20)
     assert result.fingers == DECODE[15]
     assert result.flags == {"cal_done": True, "cal_timeout": False, "cal_range": False}
@@ -58,14 +58,14 @@ def test_default_timing_finds_both_crossings(tmp_path):
 
 
 def test_crossings_in_the_other_order(tmp_path):
-    result = logicsim.calibrate(tmp_path, crossing_table(18.5, 12.5, 33), **SHORT)
+    result = logicsim.calibrate(tmp_path, crossing_table(18.5, 12.5, 33), offset_table=None, **SHORT)
     assert (result.code0, result.code1, result.trim, result.cmp_trim) == (18, 13, 15, 33)
     assert result.cal_done and result.violation_count == 0
 
 
 @pytest.mark.parametrize("crossing, loaded", [(15.3, 15), (15.9, 15), (3.5, 3), (27.1, 27)])
 def test_mean_is_rounded_down(tmp_path, crossing, loaded):
-    result = logicsim.calibrate(tmp_path, crossing_table(crossing, crossing, 5), **SHORT)
+    result = logicsim.calibrate(tmp_path, crossing_table(crossing, crossing, 5), offset_table=None, **SHORT)
     assert (result.code0, result.code1) == (math.floor(crossing), math.floor(crossing) + 1)
     assert result.trim == loaded
     assert result.fingers == DECODE[loaded]
@@ -87,7 +87,7 @@ def test_offset_table_by_region(tmp_path, crossing, offsets, loaded):
 
 
 def test_null_finds_a_large_offset(tmp_path):
-    result = logicsim.calibrate(tmp_path, crossing_table(9.5, 9.5, 61), trace=True, **SHORT)
+    result = logicsim.calibrate(tmp_path, crossing_table(9.5, 9.5, 61), offset_table=None, trace=True, **SHORT)
     assert result.cmp_trim == 61 and result.trim == 9 and result.cal_done
     assert [step.cmp_trim for step in result.steps if step.phase == "null"] == list(range(62))
 
@@ -135,7 +135,7 @@ def test_time_out_counter_keeps_previous_trim(tmp_path):
 
 
 def test_previous_trim_is_replaced_on_success(tmp_path):
-    result = logicsim.calibrate(tmp_path, crossing_table(24.5, 24.5, 3), previous_trim=2, **SHORT)
+    result = logicsim.calibrate(tmp_path, crossing_table(24.5, 24.5, 3), offset_table=None, previous_trim=2, **SHORT)
     assert result.trim == 24 and result.cal_done
 
 
@@ -162,7 +162,7 @@ def test_sequence_checker_catches_a_late_code_change(tmp_path):
 
 @pytest.mark.parametrize("half_rate", [False, True])
 def test_wake_restarts_prbs_with_codes_kept(tmp_path, half_rate):
-    result = logicsim.wake(tmp_path, crossing_table(17.5, 17.5, 12), k=5, half_rate=half_rate, **SHORT)
+    result = logicsim.wake(tmp_path, crossing_table(17.5, 17.5, 12), k=5, half_rate=half_rate, offset_table=None, **SHORT)
     assert result.trim == 17 and result.codes_kept
     after = [launch for launch in result.launches if launch.time_ps > result.release_ps]
     idle = [launch for launch in result.launches if launch.time_ps <= result.release_ps][-20:]
@@ -288,7 +288,7 @@ def test_protocol_reference_agrees_with_rtl(tmp_path, phase0, phase1, null, offs
 
 
 def test_protocol_reference_known_answer():
-    outcome = logicsim.protocol(crossing_table(12.5, 18.5, 20))
+    outcome = logicsim.protocol(crossing_table(12.5, 18.5, 20), None)
     assert (outcome.flag, outcome.cmp_trim, outcome.code0, outcome.code1, outcome.trim) == ("cal_done", 20, 12, 19, 15)
     outcome = logicsim.protocol(crossing_table(22.5, 22.5, 20), [0, 0, -3, 1])
     assert (outcome.code0, outcome.code1, outcome.trim) == (22, 23, 19)

@@ -44,3 +44,20 @@ def test_later_commands_run_after_a_failure(tmp_path):
                         command("beta = 2")]) == 1
     text = path.read_text()
     assert "FAILED: exited with 2" in text and "beta = 2" in text
+
+
+def test_commands_side_by_side_keep_their_order(tmp_path):
+    path = tmp_path / "figures.txt"
+    slow = f"{sys.executable} -c \"import time; time.sleep(0.5); print('alpha = 1')\""
+    assert record.main([str(path), "--target", "figures", "--jobs", "2", "--run", slow, "--run",
+                        command("beta = 2")]) == 0
+    text = path.read_text()
+    order = [text.index(slow), text.index("alpha = 1\n"), text.index(command("beta = 2")), text.index("beta = 2\n")]
+    assert order == sorted(order)
+
+
+@pytest.mark.parametrize("jobs", ["0", "-1"])
+def test_no_commands_at_once_fails(tmp_path, jobs):
+    assert record.main([str(tmp_path / "figures.txt"), "--target", "figures", "--jobs", jobs, "--run",
+                        command("alpha = 1")]) == 1
+    assert not (tmp_path / "figures.txt").exists()

@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from . import trimcode
+from .offset_table import OFFSETS
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["rtl/tutla_prbs7.sv", "rtl/tutla_serialiser.sv", "rtl/tutla_trim_decode.sv", "rtl/tutla_registers.sv",
@@ -382,14 +383,15 @@ def write_table(path, table):
 
 
 def pack_offsets(offset_table):
-    """Four signed 4-bit offsets, the quarter of the code range of the averaged code picking one."""
+    """Four signed 4-bit offsets, the quarter of the code range of the averaged code picking one. None is a table of
+    zeros; the product's table (OFFSETS, also the register's reset value) is the default of every run below."""
     offsets = [0, 0, 0, 0] if offset_table is None else list(offset_table)
     if len(offsets) != 4 or any(not isinstance(value, (int, np.integer)) or not -8 <= value <= 7 for value in offsets):
         raise LogicSimError(f"offset table must be four integers from -8 to 7, got {offset_table!r}")
     return sum((int(value) & 0xF) << (4 * region) for region, value in enumerate(offsets))
 
 
-def loaded_code(code0, code1, offset_table=None):
+def loaded_code(code0, code1, offset_table=OFFSETS):
     """The code that the sequencer loads from the two phase codes."""
     offsets = [0, 0, 0, 0] if offset_table is None else list(offset_table)
     mean = (code0 + code1) // 2
@@ -405,7 +407,7 @@ class Outcome:
     trim: int = None
 
 
-def protocol(table, offset_table=None, decode=None):
+def protocol(table, offset_table=OFFSETS, decode=None):
     """The calibration protocol read straight off a table: what the sequencer must end with (trim None: kept)."""
     table = check_table(table)
     decode = decode or trimcode.table()
@@ -531,7 +533,7 @@ def run_tool(command, folder, what):
     return log
 
 
-def simulate(folder, table, half_period=256, settle_periods=4, offset_table=None, previous_trim=None, trace=False,
+def simulate(folder, table, half_period=256, settle_periods=4, offset_table=OFFSETS, previous_trim=None, trace=False,
              timeout=None, sources=None, wake=None):
     if not (isinstance(half_period, int) and half_period % 8 == 0 and 64 <= half_period <= 4088):
         raise LogicSimError(f"half period must be a multiple of 8 from 64 to 4088 word clocks, got {half_period!r}")
@@ -571,7 +573,7 @@ def simulate(folder, table, half_period=256, settle_periods=4, offset_table=None
     return result_from(found, decode, trace, wake is not None)
 
 
-def calibrate(folder, table, half_period=256, settle_periods=4, offset_table=None, previous_trim=None, trace=False,
+def calibrate(folder, table, half_period=256, settle_periods=4, offset_table=OFFSETS, previous_trim=None, trace=False,
               timeout=None, sources=None):
     """One calibration by the RTL against the table, from reset. timeout is CAL_TIMEOUT in word clocks."""
     return simulate(folder, table, half_period, settle_periods, offset_table, previous_trim, trace, timeout, sources)

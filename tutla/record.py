@@ -5,6 +5,7 @@ import datetime
 import shlex
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -38,14 +39,18 @@ def run(command, timeout):
     return done.stdout, None
 
 
-def record(path, target, commands, timeout):
-    """Every command runs, and the record shows each one's output and any failure; it is written aside and renamed,
-    so an interrupted run leaves the old record whole."""
+def record(path, target, commands, timeout, jobs=1):
+    """Every command runs, at most `jobs` side by side, and the record shows each one's output and any failure in
+    the order given; it is written aside and renamed, so an interrupted run leaves the old record whole."""
+    if not isinstance(jobs, int) or jobs < 1:
+        raise RecordError(f"cannot run {jobs!r} commands at once")
     started = datetime.datetime.now(datetime.timezone.utc)
     sections, failures = [], []
-    for command in commands:
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = [pool.submit(run, command, timeout) for command in commands]
+    for command, result in zip(commands, results):
+        output, failure = result.result()
         print(f"$ {command}", flush=True)
-        output, failure = run(command, timeout)
         print(output, end="", flush=True)
         section = f"$ {command}\n{output.rstrip()}\n"
         if failure:
@@ -73,9 +78,10 @@ def main(argv=None):
     parser.add_argument("--target", required=True, help="make target named in the record")
     parser.add_argument("--run", action="append", required=True, help="one command, quoted")
     parser.add_argument("--timeout", type=float, default=6 * 3600, help="seconds a command may take")
+    parser.add_argument("--jobs", type=int, default=1, help="commands side by side")
     args = parser.parse_args(argv)
     try:
-        record(args.path, args.target, args.run, args.timeout)
+        record(args.path, args.target, args.run, args.timeout, args.jobs)
     except RecordError as error:
         print(f"record: {error}", file=sys.stderr)
         return 1

@@ -47,11 +47,12 @@ STROBE_MARGIN_V = 2e-3
 COMPARATOR_CODES = (0, 32, 63)
 COMPARATOR_BRACKETS = ((0.06, 0.38), (-0.04, 0.04), (-0.38, -0.06))
 COMPARATOR_RUNS = 7
+SOURCE_STEPPING = ".options noopiter gminsteps=0"
 NEAR_NAME = re.compile(r"^v\(n(short|open|\d+(?:\.\d+)?)_p\)$")
 PPDET_PORTS = ["in", "reset", "track", "high", "sample", "vcm", "en", "out", "vdd", "vss"]
 
 
-def run(folder, deck, text=None):
+def run(folder, deck, text=None, timeout=3600):
     """Run a deck of benches/ (or the given text) in the folder; its log."""
     folder = Path(folder)
     if text is None:
@@ -63,7 +64,26 @@ def run(folder, deck, text=None):
     for name in re.findall(r"^\s*wrdata\s+(\S+)", text, re.M):
         (folder / name).unlink(missing_ok=True)
     (folder / f"{deck}.sp").write_text(text)
-    return spice.run(folder / f"{deck}.sp", folder)
+    return spice.run(folder / f"{deck}.sp", folder, timeout)
+
+
+def run_stepped(folder, deck, text=None, first=None, then=SOURCE_STEPPING, timeout=3600):
+    """run with the options line `first` (none: ngspice's own order, gmin stepping before source stepping) and, where
+    no operating point was found or the run hung, once more with `then`."""
+    text = text if text is not None else (BENCHES / f"{deck}.sp").read_text()
+
+    def with_options(options):
+        lines = text.splitlines()
+        return "\n".join(lines[:1] + ([options] if options else []) + lines[1:]) + "\n"
+
+    try:
+        return run(folder, deck, with_options(first), timeout)
+    except spice.SpiceError as error:
+        log = Path(folder) / f"{deck}.log"
+        failed = log.exists() and "operating point could not be simulated" in log.read_text()
+        if not (failed or "ran past" in str(error)):
+            raise
+    return run(folder, deck, with_options(then))
 
 
 def logged(log, names):
@@ -351,22 +371,23 @@ def check_strobes(strobes, trip, vdd, margin=STROBE_MARGIN_V):
     return checked
 
 
-def comparator_trips(folder, level, vdd):
-    """Trip point (inp - inn at which the decision turns 1) at the bench's trim codes, by bisection run by run."""
-    brackets = [list(bracket) for bracket in COMPARATOR_BRACKETS]
-    for _ in range(COMPARATOR_RUNS):
+def comparator_trips(folder, level, vdd, text=None, searches=COMPARATOR_BRACKETS, runs=COMPARATOR_RUNS):
+    """Trip point (inp - inn at which the decision turns 1) at the bench's trim codes, by bisection run by run.
+    text replaces the bench's deck (a seed's copy of the comparator)."""
+    brackets = [list(bracket) for bracket in searches]
+    for _ in range(runs):
         middles = [(low + high) / 2 for low, high in brackets]
         (Path(folder) / "model_comparator_params.spice").write_text(
             f".param level={level:.6f} "
             + " ".join(f"diff{index}={value:.6e}" for index, value in enumerate(middles)) + "\n")
-        found = logged(run(folder, "model_comparator"), [f"decision{index}" for index in range(len(middles))])
+        found = logged(run(folder, "model_comparator", text), [f"decision{index}" for index in range(len(middles))])
         for index, middle in enumerate(middles):
             if found[f"decision{index}"] > vdd / 2:
                 brackets[index][1] = middle
             else:
                 brackets[index][0] = middle
     trips = [(low + high) / 2 for low, high in brackets]
-    for (low, high), (first, last) in zip(brackets, COMPARATOR_BRACKETS):
+    for (low, high), (first, last) in zip(brackets, searches):
         if min(low - first, last - high) <= 0:
             raise ModelError(f"a comparator trip point lies outside its search from {first} to {last} V")
     return np.interp(np.arange(64), COMPARATOR_CODES, trips)

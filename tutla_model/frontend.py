@@ -28,6 +28,8 @@ def _line(line):
 
 def pad_levels(params, fingers, line):
     """Pad P in the high and in the low track window: all 16 segments pull pad P up (down) and pad N down (up)."""
+    if hasattr(params, "pad_levels"):
+        return params.pad_levels(fingers, _line(line))
     ohm = resistance(params, _line(line))
     cache = params.__dict__.setdefault("_pads", {})
     key = (int(fingers), ohm)
@@ -45,6 +47,8 @@ def pad_swing(params, fingers, line):
 
 def reference_levels(params, fingers):
     """The reference in the high and low track windows: refdiv from the replica, with the detectors' load."""
+    if hasattr(params, "reference_levels"):
+        return params.reference_levels(fingers)
     _, _, ref_high, ref_low = driver.replica(params, fingers)
     return ref_high + params.reference_shift[0], ref_low + params.reference_shift[1]
 
@@ -146,8 +150,13 @@ def decision_table(params, line, extra_offset_v=0.0):
     if not math.isfinite(extra_offset_v):
         raise ModelError(f"extra offset {extra_offset_v!r} is not finite")
     _line(line)
-    inputs = np.array([[comparator_input(params, fingers, line, state) for state in CHOP_STATES]
-                       for fingers in range(FINGER_CODES)])
+    # a seed is measured at the decode's finger codes only; a code the decode never drives takes the row of the
+    # nearest decoded code, so the table is whole (the logic's protocol reads decoded rows only)
+    measured = list(getattr(params, "finger_codes", range(FINGER_CODES)))
+    rows = {int(fingers): [comparator_input(params, fingers, line, state) for state in CHOP_STATES]
+            for fingers in measured}
+    nearest = [min(rows, key=lambda code: (abs(code - fingers), code)) for fingers in range(FINGER_CODES)]
+    inputs = np.array([rows[code] for code in nearest])
     return (inputs[:, :, None] + extra_offset_v - params.trip[None, None, :] > 0).astype(np.uint8)
 
 

@@ -1,0 +1,514 @@
+"""Each block's shortest bench at the crossings of the corners that the specification's ranges allow beside the
+locked ones, held to the block's own limits."""
+
+import argparse
+import dataclasses
+import math
+import os
+import resource
+import subprocess
+import sys
+import threading
+from pathlib import Path
+
+import numpy as np
+
+from tutla import spice, strongarm_sweep, trimcode, trimtable
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "build/runs/crossed"
+BENCHES = ROOT / "benches"
+
+# base corner and what moves from it
+CROSSINGS = {
+    "ss-cold": {"base": "ss", "temp": 0},
+    "ff-hot-low": {"base": "ff", "temp": 100, "vdd": 0.665},
+    "ss-rc-low": {"base": "ss", "params": {"rscale": 0.85, "cscale": 0.85}},
+    "ff-rc-high": {"base": "ff", "params": {"rscale": 1.15, "cscale": 1.15}},
+}
+BLOCKS = ("clkbuf", "segment", "refdiv", "ppdet", "strongarm", "mux", "frontend")
+
+# limits
+UI_PS = 62.5
+RAIL_SHARE = 0.1
+PATH_MATCH_PS = 3.0
+SETTLING_PCT = 90.0
+DROOP_MV = 1.0
+QUARTER_CODE = 0.25
+SHIFT_CODES = (0.1, 0.9)
+TRIM_CODES = 2.0
+OFFSET_COVER_MV = 160.0
+FRONTEND_AGREEMENT_MV = 1.7
+FRONTEND_BRACKET_MV = 0.5
+LOAD_OHM = 50.0
+BUDGET_STEP_OHM = 1.4
+
+# the StrongARM's largest trim step is the MSB change between codes 31 and 32 at every locked corner
+COMPARATOR_CODES = [0, 31, 32, 33, 63]
+COMPARATOR_VCM = 0.5
+COVER_TOLERANCE = 1e-3
+# refdiv's bench holds its replica at codes 16, 6 and 24, the codes nearest 50 ohm at tt, ff and ss
+REFDIV_CODES = (16, 6, 24)
+
+
+class CrossedError(Exception):
+    pass
+
+
+def setting(name):
+    """process, vdd, temp and params of a crossing, from its base corner in the locked limits file."""
+    if name not in CROSSINGS:
+        raise CrossedError(f"unknown crossing {name}; known {', '.join(CROSSINGS)}")
+    crossing = CROSSINGS[name]
+    base = spice.corners()[crossing["base"]]
+    return {"base": crossing["base"], "process": base["process"], "vdd": crossing.get("vdd", base["vdd"]),
+            "temp": crossing.get("temp", base["temp"]),
+            "params": dict(base.get("params", {})) | dict(crossing.get("params", {}))}
+
+
+def header_text(corner, overrides=None):
+    """The lines of tutla.spice.header for a corner given as a table rather than by name."""
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    params = dict(corner.get("params", {})) | dict(overrides or {})
+    lines = [f".include {root}/asap7/models/ngspice/7nm_{corner['process'].upper()}.pm",
+             ".option seed=1", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in params.items()]
+    return "\n".join(lines) + "\n"
+
+
+def header(name, overrides=None):
+    return header_text(setting(name), overrides)
+
+
+def prepare(folder, name):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header(name))
+    return spice.prepare(folder, header_file=folder / "header.spice")
+
+
+@dataclasses.dataclass
+class Check:
+    name: str
+    value: float
+    limit: str
+    ok: bool
+
+
+def at_least(name, value, limit, unit=""):
+    return Check(name, value, f">= {limit:g}{unit}", bool(value >= limit))
+
+
+def at_most(name, value, limit, unit=""):
+    return Check(name, value, f"<= {limit:g}{unit}", bool(value <= limit))
+
+
+def within(name, value, low, high, unit=""):
+    return Check(name, value, f"{low:g} to {high:g}{unit}", bool(low <= value <= high))
+
+
+@dataclasses.dataclass
+class Case:
+    block: str
+    bench: str
+    crossing: str
+    figures: dict = dataclasses.field(default_factory=dict)
+    checks: list = dataclasses.field(default_factory=list)
+    shown: tuple = ()
+    cpu_seconds: float = 0.0
+    failure: str = ""
+
+    def verdict(self):
+        if self.failure:
+            return f"run failed: {self.failure}"
+        if not self.checks:
+            return "run failed: no check was made"
+        missed = [check for check in self.checks if not check.ok]
+        if missed:
+            return "misses " + ", ".join(f"{check.name} {check.value:.4g} ({check.limit})" for check in missed)
+        return "meets " + ", ".join(check.name for check in self.checks)
+
+    def passed(self):
+        return not self.failure and bool(self.checks) and all(check.ok for check in self.checks)
+
+
+def need(found, names, bench):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise CrossedError(f"{bench} printed no {', '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
+def run_deck(deck, crossing, folder):
+    folder = prepare(folder, crossing)
+    return spice.values(spice.run(BENCHES / deck, folder))
+
+
+# crossing of the 50 ohm point and the driver code at it
+
+def crossing_code(curve, level=LOAD_OHM):
+    """Fractional code at which a curve that falls with code crosses level."""
+    curve = np.asarray(curve, float)
+    if curve.ndim != 1 or len(curve) < 2 or not np.all(np.isfinite(curve)):
+        raise CrossedError("the impedance curve is garbled")
+    if not np.all(np.diff(curve) < 0):
+        raise CrossedError("the impedance does not fall with code")
+    below = np.nonzero(curve <= level)[0]
+    if not len(below) or below[0] == 0:
+        raise CrossedError(f"no code steps across {level:g} ohm (codes span {curve[0]:.2f} to {curve[-1]:.2f} ohm)")
+    code = int(below[0]) - 1
+    return code + (curve[code] - level) / (curve[code] - curve[code + 1])
+
+
+def code_step_mv(ratio, vdd, load=LOAD_OHM):
+    """Pad swing vdd * load / (Z + load) gained by one code where the large-signal impedance crosses the load."""
+    ratio = np.asarray(ratio, float)
+    code = min(int(math.floor(crossing_code(ratio, load))), len(ratio) - 2)
+    return vdd * load * (1 / (ratio[code + 1] + load) - 1 / (ratio[code] + load)) * 1e3
+
+
+def mean_step_mv(ratio, vdd, load=LOAD_OHM, reach=2):
+    """The same over the codes within reach of the crossing, since the decode's steps differ code to code."""
+    ratio = np.asarray(ratio, float)
+    code = int(math.floor(crossing_code(ratio, load)))
+    low, high = max(code - reach + 1, 0), min(code + reach, len(ratio) - 1)
+    return vdd * load * (1 / (ratio[high] + load) - 1 / (ratio[low] + load)) * 1e3 / (high - low)
+
+
+def crossing_step(curve, level=LOAD_OHM):
+    code = min(int(math.floor(crossing_code(curve, level))), len(curve) - 2)
+    return float(curve[code] - curve[code + 1])
+
+
+def segment_figures(sweep, table, vdd):
+    impedance = trimtable.corner_impedance(sweep)
+    slope = impedance["slope"][list(table)]
+    ratio = impedance["ratio"][list(table)]
+    figures = trimtable.table_figures(impedance["slope"], table)
+    band = (slope >= trimtable.BAND[0]) & (slope <= trimtable.BAND[1])
+    return {"leg_ohm_code0": float(slope[0]), "leg_ohm_code31": float(slope[-1]),
+            "band_codes": int(band.sum()), "spare_codes_weak": figures["spare_weak"],
+            "spare_codes_strong": figures["spare_strong"], "monotonic": int(figures["monotonic"]),
+            "largest_step_band_ohm": figures["step_band"], "crossing_code_slope": crossing_code(slope),
+            "crossing_step_ohm": crossing_step(slope),
+            "crossing_code_ratio": crossing_code(ratio), "code_step_mv": code_step_mv(ratio, vdd),
+            "code_step_mean_mv": mean_step_mv(ratio, vdd)}
+
+
+def segment_checks(figures):
+    return [at_least("band_codes", figures["band_codes"], 1),
+            at_least("spare_codes_weak", figures["spare_codes_weak"], trimtable.SPARE),
+            at_least("spare_codes_strong", figures["spare_codes_strong"], trimtable.SPARE),
+            at_least("monotonic", figures["monotonic"], 1),
+            at_most("largest_step_band_ohm", figures["largest_step_band_ohm"], BUDGET_STEP_OHM, " ohm")]
+
+
+# blocks
+
+def clkbuf(case, folder, context):
+    found = need(run_deck("clkbuf_tb.sp", case.crossing, folder), ["delay"], "clkbuf_tb.sp")
+    case.figures["delay_ps"] = found["delay"] * 1e12
+    # no limit of its own: the edge must pass, and its timing is judged in the mux bench it clocks
+    case.checks = [Check("edge_passes", case.figures["delay_ps"], "> 0 ps", bool(case.figures["delay_ps"] > 0))]
+
+
+def mux_figures(found):
+    vdd = found["vdd_set"]
+    return {"vdd": vdd, "window_delay_ps": max(found[f"window_{edge}{index}_ps"] for edge in ("rise", "fall")
+                                               for index in range(4)),
+            "window_spread_ps": max(found["spread_rise_ps"], found["spread_fall_ps"]),
+            "rise_minus_fall_ps": found["rise_minus_fall_ps"], "edge_ps": max(found["rise_ps"], found["fall_ps"]),
+            "min_high_share": found["min_high"] / vdd, "max_low_share": found["max_low"] / vdd}
+
+
+def mux_checks(figures):
+    return [at_least("min_high_share", figures["min_high_share"], 1 - RAIL_SHARE),
+            at_most("max_low_share", figures["max_low_share"], RAIL_SHARE),
+            at_most("edge_ps", figures["edge_ps"], UI_PS / 2, " ps"),
+            at_most("window_spread_ps", figures["window_spread_ps"], PATH_MATCH_PS, " ps"),
+            at_most("rise_minus_fall_abs_ps", abs(figures["rise_minus_fall_ps"]), PATH_MATCH_PS, " ps")]
+
+
+def mux(case, folder, context):
+    names = ["vdd_set", "rise_ps", "fall_ps", "spread_rise_ps", "spread_fall_ps", "rise_minus_fall_ps", "min_high",
+             "max_low"] + [f"window_{edge}{index}_ps" for edge in ("rise", "fall") for index in range(4)]
+    case.figures = mux_figures(need(run_deck("mux4_drive_tb.sp", case.crossing, folder), names, "mux4_drive_tb.sp"))
+    case.checks = mux_checks(case.figures)
+
+
+def segment(case, folder, context):
+    folder = prepare(folder, case.crossing)
+    spice.run(trimtable.BENCH, folder, timeout=3600)
+    sweep = trimtable.read_sweep(folder / "segment_dc.txt")
+    vdd = float(np.mean(sweep["supply"]))
+    case.figures = segment_figures(sweep, trimcode.table(), vdd)
+    case.checks = segment_checks(case.figures)
+    context[("segment", case.crossing)] = case.figures
+
+
+def code_step(context, crossing, folder):
+    """The driver's code step at the crossing, from this run's segment sweep (made here when not yet made)."""
+    key = ("segment", crossing)
+    if key not in context:
+        case = Case("segment", "segment_dc.sp", crossing)
+        segment(case, Path(folder).parent / f"segment_{crossing}", context)
+    return context[key]
+
+
+def refdiv_figures(found, step, crossing):
+    """The shift at the crossing, interpolated in code between the bench's replica codes."""
+    codes = sorted(REFDIV_CODES)
+    shifts = [found[f"ref_shift_mv_code{code}"] for code in codes]
+    figures = {"swing_pct": found["ref_swing_pct_slow"], "high_error_mv": found["ref_high_error_mv_slow"],
+               "low_error_mv": found["ref_low_error_mv_slow"], "vcm_ripple_mv": found["vcm_ripple_mv_slow"],
+               "divider_current_ua": found["divider_current_ua_slow"]}
+    figures |= {f"shift_mv_code{code}": shift for code, shift in zip(codes, shifts)}
+    figures |= {"crossing_code": crossing, "shift_mv": float(np.interp(crossing, codes, shifts)), "code_step_mv": step}
+    figures["shift_codes"] = figures["shift_mv"] / step
+    return figures
+
+
+def refdiv(case, folder, context):
+    driver = code_step(context, case.crossing, folder)
+    names = ["ref_swing_pct_slow", "ref_high_error_mv_slow", "ref_low_error_mv_slow", "vcm_ripple_mv_slow",
+             "divider_current_ua_slow"] + [f"ref_shift_mv_code{code}" for code in REFDIV_CODES]
+    found = need(run_deck("refdiv_tb.sp", case.crossing, folder), names, "refdiv_tb.sp")
+    case.figures = refdiv_figures(found, driver["code_step_mv"], driver["crossing_code_ratio"])
+    case.checks = [within("shift_codes", case.figures["shift_codes"], *SHIFT_CODES)]
+
+
+def ppdet_figures(found, step, vdd):
+    return {"gain": found["gain"], "settling_pct": found["settling_pct"], "cm_error_mv": found["cm_error_mv"],
+            "reset_residue_mv": max(abs(found["reset_high_mv"]), abs(found["reset_low_mv"])),
+            "droop_mv": max(abs(found["droop_a_mv"]), abs(found["droop_b_mv"])),
+            "droop_difference_mv": abs(found["droop_a_mv"] - found["droop_b_mv"]),
+            "decisions_right": int(found["plus_decision"] > vdd / 2 > found["minus_decision"]),
+            "code_step_mv": step}
+
+
+def ppdet_checks(figures):
+    quarter = QUARTER_CODE * figures["code_step_mv"]
+    return [at_least("settling_pct", figures["settling_pct"], SETTLING_PCT, " %"),
+            at_most("cm_error_mv", figures["cm_error_mv"], quarter, " mV"),
+            at_most("reset_residue_mv", figures["reset_residue_mv"], quarter, " mV"),
+            at_most("droop_mv", figures["droop_mv"], DROOP_MV, " mV"),
+            at_least("decisions_right", figures["decisions_right"], 1)]
+
+
+def ppdet(case, folder, context):
+    driver = code_step(context, case.crossing, folder)
+    names = ["gain", "settling_pct", "cm_error_mv", "reset_high_mv", "reset_low_mv", "droop_a_mv", "droop_b_mv",
+             "plus_decision", "minus_decision"]
+    found = need(run_deck("ppdet_tb.sp", case.crossing, folder), names, "ppdet_tb.sp")
+    case.figures = ppdet_figures(found, driver["code_step_mv"], setting(case.crossing)["vdd"])
+    case.checks = ppdet_checks(case.figures)
+    context[("ppdet", case.crossing)] = case.figures
+
+
+class Comparator(strongarm_sweep.Bench):
+    """The StrongARM sweep's bench, with the crossing's header in place of a locked corner's."""
+
+    def __init__(self, crossing, folder, vcm=COMPARATOR_VCM):
+        self.crossing, self.corner, self.vcm = crossing, setting(crossing)["base"], vcm
+        self.vdd = float(setting(crossing)["vdd"])
+        self.folders = [prepare(Path(folder) / "worker0", crossing)]
+        self.free = list(self.folders)
+        self.lock = threading.Lock()
+        self.runs = 0
+        self.retries = 0
+
+    def trip(self, code, guess, width):
+        """The sweep's own search, with the cover codes 0 and 63 found to 1 mV only."""
+        known = {}
+
+        def decide(diff):
+            if diff not in known:
+                known[diff] = self.decide(code, diff)
+            return known[diff]
+
+        low, high = strongarm_sweep.bracket(decide, guess, width)
+        tolerance = COVER_TOLERANCE if code in (0, 63) else strongarm_sweep.TOLERANCE
+        return strongarm_sweep.find_trip(decide, low, high, tolerance)
+
+    def simulate(self, folder, params):
+        (folder / "header.spice").write_text(header(self.crossing, {"vcm": self.vcm, **params}))
+        return spice.run(strongarm_sweep.DECK, folder)
+
+
+def comparator_figures(trips, resolution_right, resolution_decisions, gain, step):
+    centre = {code: trips[code] for code in trips if 31 <= code <= 33}
+    step_min, step_max, monotonic = strongarm_sweep.step_summary(centre)
+    null = strongarm_sweep.null_code(centre)
+    return {"offset_code31_mv": trips[31] * 1e3, "offset_code32_mv": trips[32] * 1e3,
+            "offset_code33_mv": trips[33] * 1e3, "null_code": null, "null_offset_mv": trips[null] * 1e3,
+            "step_max_mv": step_max * 1e3, "step_min_mv": step_min * 1e3, "monotonic": int(monotonic),
+            "cover_mv": min(trips[0], -trips[63]) * 1e3, "resolution_right": resolution_right,
+            "resolution_decisions": resolution_decisions, "detector_gain": gain,
+            "step_at_pad_mv": step_max * 1e3 / gain, "two_codes_mv": TRIM_CODES * step}
+
+
+def comparator_checks(figures):
+    return [at_least("monotonic", figures["monotonic"], 1),
+            at_least("cover_mv", figures["cover_mv"], OFFSET_COVER_MV, " mV"),
+            at_least("resolution_right", figures["resolution_right"], figures["resolution_decisions"]),
+            at_most("step_at_pad_mv", figures["step_at_pad_mv"], figures["two_codes_mv"], " mV")]
+
+
+def strongarm(case, folder, context):
+    driver = code_step(context, case.crossing, folder)
+    if ("ppdet", case.crossing) not in context:
+        ppdet(Case("ppdet", "ppdet_tb.sp", case.crossing), Path(folder).parent / f"ppdet_{case.crossing}", context)
+    gain = context[("ppdet", case.crossing)]["gain"]
+    bench = Comparator(case.crossing, folder)
+    trips = strongarm_sweep.sweep_codes(bench, COMPARATOR_CODES, 1)
+    null = strongarm_sweep.null_code(trips)
+    runs = strongarm_sweep.resolution(bench, null, trips[null])
+    small = [(diff, strobe) for diffs, result, _ in runs for diff, strobe in zip(diffs, result)
+             if abs(diff - trips[null]) < 0.01]
+    right = sum(strobe["decision"] == int(diff > trips[null]) for diff, strobe in small)
+    case.figures = comparator_figures(trips, right, len(small), gain, driver["code_step_mv"])
+    case.figures["runs"] = bench.runs
+    case.checks = comparator_checks(case.figures)
+
+
+FRONTEND_NAMES = ("flips_phase0", "flips_phase1", "threshold_error_mv", "threshold_bracket_mv", "straddle_ok",
+                  "open_line_above", "averaged_code", "cmp_trim", "gain_phase0", "gain_phase1")
+
+
+def frontend_checks(figures):
+    return [at_least("flips_phase0", figures["flips_phase0"], 1),
+            at_least("flips_phase1", figures["flips_phase1"], 1),
+            within("threshold_error_mv", figures["threshold_error_mv"], -FRONTEND_AGREEMENT_MV,
+                   FRONTEND_AGREEMENT_MV, " mV"),
+            at_most("threshold_bracket_mv", figures["threshold_bracket_mv"], FRONTEND_BRACKET_MV, " mV"),
+            at_least("straddle_ok", figures["straddle_ok"], 1),
+            at_least("open_line_above", figures["open_line_above"], 1)]
+
+
+def frontend(case, folder, context):
+    """The signed-off command bench, handed the crossing's header the way signoff hands it a corner's."""
+    folder = prepare(folder, case.crossing)
+    corner = setting(case.crossing)
+    environment = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_DIR=str(folder),
+                       SIGNOFF_VDD=str(corner["vdd"]), SIGNOFF_TEMP=str(corner["temp"]),
+                       SIGNOFF_CORNER=case.crossing)
+    environment.pop("SIGNOFF_NETLIST", None)
+    done = subprocess.run([sys.executable, str(BENCHES / "frontend.py"), "--corner", corner["base"], "--jobs", "1"],
+                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=4 * 3600)
+    (folder / "frontend.out").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise CrossedError(f"frontend.py exited with {done.returncode}: {done.stderr.strip()[-400:]}")
+    found = need(spice.values(done.stdout), FRONTEND_NAMES, "frontend.py")
+    case.figures = dict(found)
+    case.checks = frontend_checks(case.figures)
+
+
+RUNNERS = {"clkbuf": (clkbuf, "clkbuf_tb.sp"), "mux": (mux, "mux4_drive_tb.sp"), "segment": (segment, "segment_dc.sp"),
+           "refdiv": (refdiv, "refdiv_tb.sp"), "ppdet": (ppdet, "ppdet_tb.sp"),
+           "strongarm": (strongarm, "strongarm_tb.sp"), "frontend": (frontend, "frontend.py")}
+
+# figures shown in the table, the rest are printed above it
+SHOWN = {"clkbuf": ("delay_ps",),
+         "mux": ("window_delay_ps", "window_spread_ps", "rise_minus_fall_ps", "edge_ps", "min_high_share",
+                 "max_low_share"),
+         "segment": ("leg_ohm_code0", "leg_ohm_code31", "crossing_code_slope", "crossing_code_ratio",
+                     "spare_codes_weak", "spare_codes_strong", "largest_step_band_ohm", "crossing_step_ohm",
+                     "code_step_mv", "code_step_mean_mv"),
+         "refdiv": ("crossing_code", "shift_mv", "shift_codes", "shift_mv_code6", "shift_mv_code16",
+                    "shift_mv_code24", "swing_pct"),
+         "ppdet": ("gain", "settling_pct", "cm_error_mv", "reset_residue_mv", "droop_mv"),
+         "strongarm": ("null_offset_mv", "step_max_mv", "step_at_pad_mv", "two_codes_mv", "cover_mv",
+                       "resolution_right"),
+         "frontend": ("flips_phase0", "flips_phase1", "threshold_error_mv", "straddle_ok", "open_line_above",
+                      "averaged_code")}
+
+
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def run_case(block, crossing, context, runs=RUNS):
+    function, bench = RUNNERS[block]
+    case = Case(block, bench, crossing, shown=SHOWN[block])
+    start = cpu_seconds()
+    try:
+        function(case, Path(runs) / f"{block}_{crossing}", context)
+    except (spice.SpiceError, trimtable.TrimError, trimcode.TrimCodeError, strongarm_sweep.SweepError, CrossedError,
+            OSError, subprocess.TimeoutExpired, ValueError, KeyError) as error:
+        case.failure = f"{type(error).__name__}: {error}"
+    case.cpu_seconds = cpu_seconds() - start
+    return case
+
+
+def number(value):
+    if isinstance(value, (int, np.integer)) or (isinstance(value, float) and value.is_integer() and abs(value) < 1e6):
+        return f"{int(value)}"
+    return f"{value:.4g}"
+
+
+def figure_lines(case):
+    prefix = f"{case.block}_{case.crossing.replace('-', '_')}"
+    lines = [f"{prefix}_{name} = {number(value)}" for name, value in case.figures.items()]
+    lines.append(f"{prefix}_cpu_seconds = {case.cpu_seconds:.0f}")
+    return lines
+
+
+def table(cases):
+    head = ("block", "bench", "crossing", "figures", "verdict", "CPU s")
+    rows = []
+    for case in cases:
+        shown = ", ".join(f"{name} {number(case.figures[name])}" for name in case.shown if name in case.figures)
+        rows.append((case.block, case.bench, case.crossing, shown or "-", case.verdict(), f"{case.cpu_seconds:.0f}"))
+    return "\n".join("| " + " | ".join(row) + " |" for row in [head, tuple("---" for _ in head), *rows])
+
+
+def crossing_lines():
+    lines = []
+    for name in CROSSINGS:
+        corner = setting(name)
+        params = " ".join(f"{key}={value}" for key, value in corner["params"].items())
+        lines.append(f"crossing {name}: {corner['process']} models, {corner['temp']} C, vdd {corner['vdd']} V, "
+                     f"{params}")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="blocks at the crossed corners; exits 2 when a case misses a limit "
+                                     "and 1 when a run fails")
+    parser.add_argument("blocks", nargs="+", help=f"all, or any of {', '.join(BLOCKS)}")
+    parser.add_argument("--crossing", action="append", help="one crossing (repeatable); every crossing by default")
+    parser.add_argument("--frontend", help="comma list of the crossings at which the front end runs (default every)")
+    parser.add_argument("--out", default=str(RUNS))
+    args = parser.parse_args(argv)
+    blocks = list(BLOCKS) if args.blocks == ["all"] else args.blocks
+    crossings = args.crossing or list(CROSSINGS)
+    front = args.frontend.split(",") if args.frontend else crossings
+    unknown = [block for block in blocks if block not in RUNNERS]
+    unknown += [name for name in [*crossings, *front] if name not in CROSSINGS]
+    if unknown:
+        print(f"crossed: unknown block or crossing {', '.join(unknown)}", file=sys.stderr)
+        return 1
+
+    for line in crossing_lines():
+        print(line, flush=True)
+    context, cases = {}, []
+    for block in blocks:
+        for crossing in crossings:
+            if block == "frontend" and crossing not in front:
+                continue
+            case = run_case(block, crossing, context, args.out)
+            cases.append(case)
+            for line in figure_lines(case):
+                print(line, flush=True)
+            if not case.passed():
+                print(f"crossed: {block} at {crossing}: {case.verdict()}", file=sys.stderr, flush=True)
+    print()
+    print(table(cases))
+    if any(case.failure or not case.checks for case in cases):
+        return 1
+    return 0 if all(case.passed() for case in cases) else 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

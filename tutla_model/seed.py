@@ -1,0 +1,294 @@
+"""The calibration front end of one mismatch seed, from block benches on that seed's own copies of the cells.
+
+Only what the calibration reads is measured: the leg currents of the 16 mismatched segments at the decoded finger
+codes in both data states, near the levels that the matched line gives; the replica and refdiv reference in both
+states; the detector pair and the comparator through the corner's own detector and comparator benches, with the
+seed's copies in place of the cells. Everything the mismatch does not change (the line in the track window, the trim
+decode, vdd) comes from the corner's nominal parameters.
+"""
+
+import dataclasses
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from tutla import mismatch
+
+from . import blocks, driver, frontend
+from .line import Line, resistance
+from .parameters import CMP_CODES, CODES, FINGER_CODES, ModelError, Parameters
+
+SEGMENTS = driver.SEGMENTS
+CURVES = ("p_high", "n_high", "p_low", "n_low")
+# codes measured on the seed either side of the nominal crossing; a seed moves its crossing by about a code
+WINDOW = 4
+FRONT_CELLS = {"xrefdiv": "refdiv", "xchopper": "chopper", "xdetector_a": "ppdet_a", "xdetector_b": "ppdet_b",
+               "xstrongarm": "strongarm"}
+# a seed's comparator offset moves its trip points by tens of millivolts, so each search starts from the nominal
+# trip point with this much room either side
+TRIP_ROOM = 0.12
+TRIP_RUNS = 6
+# source stepping finds the operating point of the 16 segments in a quarter of the time of gmin stepping. Without
+# a shunt it failed at one code of three seeds of 16, and every other method after it failed too (a node held only
+# by devices that are off); 1 Gohm from every node finds them, and moves a leg current by under 1 uA in 3 mA. A deck
+# that still fails, or hangs in the transient operating point, runs again in ngspice's own order.
+OPERATING_POINT = blocks.SOURCE_STEPPING + " rshunt=1e9"
+FIRST_TIMEOUT = 200
+
+
+def names(seed):
+    """The seed's copy of each mismatched cell, as tutla.mismatch.slice_plan names them."""
+    return {"segments": [mismatch.segment_name(seed, index) for index in range(SEGMENTS)],
+            "replica": f"segment_s{seed}_replica", "refdiv": f"refdiv_s{seed}", "chopper": f"chopper_s{seed}",
+            "ppdet_a": f"ppdet_s{seed}_a", "ppdet_b": f"ppdet_s{seed}_b", "strongarm": f"strongarm_s{seed}"}
+
+
+def centres(nominal, fingers):
+    """Pad P and pad N in the high and the low state on the matched line, from the nominal V-I."""
+    ohm = resistance(nominal, Line.matched())
+    high = driver.loop(nominal, fingers, SEGMENTS, 0, ohm)
+    low = driver.loop(nominal, fingers, 0, SEGMENTS, ohm)
+    return high + low
+
+
+def nominal_legs(nominal, fingers, volts):
+    """Leg current (16 segments, out of the pad) and its slope dI/dV on each curve at the given pad voltages."""
+    up, down = driver.curves(nominal, fingers)
+    found = []
+    for curve, at in zip((up, down, down, up), volts):
+        found.append((SEGMENTS * float(curve(at)), SEGMENTS * float(curve(at, 1))))
+    return np.array(found)
+
+
+def window(nominal):
+    """The 5-bit codes measured on a seed: the nominal crossing's nearest code and WINDOW either side."""
+    crossing = frontend.crossing_code(nominal, Line.matched())
+    centre = int(np.floor(crossing + 0.5))
+    low = min(max(centre - WINDOW, 0), CODES - 1 - 2 * WINDOW)
+    return list(range(low, low + 2 * WINDOW + 1))
+
+
+# driver, replica and refdiv
+
+def driver_deck(seed, vdd, fingers_list, levels):
+    """The 16 segment copies as one driver in both data states, every pad held at its nominal level on the matched
+    line, and the replica copy into the refdiv copy in both states, one operating point per finger code. An
+    operating point from scratch at each code costs less than a sweep across codes, whose steps end in gmin
+    stepping whenever a trim inverter flips."""
+    cells = names(seed)
+    trims = " ".join(f"trim{bit}" for bit in range(7))
+    lines = [f"* seed {seed} driver: 16 segments in both data states and the replica into refdiv, at each finger code",
+             ".include header.spice", ".include cells.spice", ".include parts.spice", ".include seed_cells.spice",
+             "vdd vdd 0 {vdd}", "vone one 0 {vdd}", "vzero zero 0 0"]
+    lines += [f"vtrim{bit} trim{bit} 0 0" for bit in range(7)]
+    for state, data in (("high", "one"), ("low", "zero")):
+        for index, cell in enumerate(cells["segments"]):
+            lines.append(f"x{state}{index} {data} zero zero one {trims} pad_p_{state} pad_n_{state} vdd 0 {cell}")
+        lines += [f"xreplica_{state} {data} zero zero one {trims} rep_{state} rep_n_{state} vdd 0 {cells['replica']}",
+                  f"xrefdiv_{state} rep_{state} one ref_{state} vcm_{state} vdd 0 {cells['refdiv']}"]
+    lines += [f"vforce_{curve} pad_{curve[0]}_{curve[2:]} 0 0" for curve in CURVES]
+    lines += [".control"]
+    for number, (fingers, level) in enumerate(zip(fingers_list, levels)):
+        lines += [f"alter vtrim{bit} dc = {vdd * ((fingers >> bit) & 1):.6f}" for bit in range(7)]
+        lines += [f"alter vforce_{curve} dc = {value:.6f}" for curve, value in zip(CURVES, level)]
+        lines += ["op"]
+        lines += [f"let {curve}_{number} = i(vforce_{curve})" for curve in CURVES]
+        lines += [f"let {name}_{number} = v({name})" for name in REFERENCE]
+        lines += ["print " + " ".join(f"{name}_{number}" for name in (*CURVES, *REFERENCE))]
+    lines += ["rusage", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+REFERENCE = ("rep_high", "ref_high", "rep_low", "ref_low", "vcm_high")
+
+
+def read_driver(log, count):
+    """Leg currents out of each pad (16 segments, one per curve) and the replica, reference and vcm, per code."""
+    found = blocks.logged(log, [f"{name}_{number}" for number in range(count) for name in (*CURVES, *REFERENCE)])
+    currents = np.array([[found[f"{curve}_{number}"] for curve in CURVES] for number in range(count)])
+    reference = np.array([[found[f"{name}_{number}"] for name in REFERENCE] for number in range(count)])
+    return currents, reference
+
+
+def linear_loop(out, back, ohm):
+    """Pad voltages and current of a leg driving I out and a leg taking it back through 2 ohm in series, each leg
+    a straight line (volts, current, slope) about its measured point."""
+    (v_out, i_out, s_out), (v_back, i_back, s_back) = out, back
+    if s_out >= 0 or s_back >= 0:
+        raise ModelError("a leg current does not fall as its pad rises")
+    # I = i_out + s_out (V1 - v_out), -I = i_back + s_back (V2 - v_back), V1 - V2 = 2 I ohm
+    matrix = np.array([[s_out, 0.0, -1.0], [0.0, s_back, 1.0], [1.0, -1.0, -2 * ohm]])
+    rhs = np.array([s_out * v_out - i_out, s_back * v_back - i_back, 0.0])
+    volts_out, volts_back, current = np.linalg.solve(matrix, rhs)
+    return float(volts_out), float(volts_back), float(current)
+
+
+@dataclasses.dataclass
+class SeedParameters:
+    """What the calibration of one seed reads: for every 5-bit code, each leg's point (pad voltage, current out of
+    the pad for 16 segments, slope dI/dV) on the four curves (pad P and N in the high state, pad P and N in the low
+    state) and the replica, reference and vcm in both states. measured marks the codes simulated on the seed."""
+
+    seed: int
+    nominal: Parameters
+    legs: np.ndarray
+    reference: np.ndarray
+    measured: np.ndarray
+    detector_gain: np.ndarray
+    detector_common_mode: float
+    detector_offset: np.ndarray
+    detector_level: float
+    trip: np.ndarray
+    reference_shift: np.ndarray
+    notes: dict = dataclasses.field(default_factory=dict)
+
+    def __post_init__(self):
+        shapes = {"legs": (CODES, 4, 3), "reference": (CODES, len(REFERENCE)), "measured": (CODES,),
+                  "detector_gain": (2,), "detector_offset": (3,), "trip": (CMP_CODES,), "reference_shift": (2,)}
+        for name, shape in shapes.items():
+            value = np.asarray(getattr(self, name), float)
+            if value.shape != shape or not np.all(np.isfinite(value)):
+                raise ModelError(f"seed {self.seed}: {name} has shape {value.shape}, expected {shape}, or is not finite")
+            setattr(self, name, value)
+        if np.any(self.detector_gain <= 0):
+            raise ModelError(f"seed {self.seed}: detector gain {self.detector_gain} is not positive")
+        self.measured = self.measured.astype(bool)
+        self.vdd = self.nominal.vdd
+        self.trim_table = self.nominal.trim_table
+        self.finger_codes = np.array(self.trim_table, int)
+        self._levels = {}
+
+    def code(self, fingers):
+        found = np.nonzero(self.finger_codes == int(fingers))[0]
+        if not len(found):
+            raise ModelError(f"finger code {fingers} is not a code of the trim decode")
+        return int(found[0])
+
+    def pad_levels(self, fingers, line):
+        """Pad P in the high and the low state, the two legs through the line's resistance."""
+        ohm = resistance(self.nominal, line)
+        key = (int(fingers), ohm)
+        if key not in self._levels:
+            legs = self.legs[self.code(fingers)]
+            high, _, _ = linear_loop(legs[0], legs[1], ohm)
+            _, low, _ = linear_loop(legs[3], legs[2], ohm)
+            self._levels[key] = (high, low)
+        return self._levels[key]
+
+    def reference_levels(self, fingers):
+        _, ref_high, _, ref_low, _ = self.reference[self.code(fingers)]
+        return ref_high + self.reference_shift[0], ref_low + self.reference_shift[1]
+
+
+def seed_legs(nominal, codes, currents, reference):
+    """Every code's leg points and reference: the measured codes as simulated, each other code at its nominal level
+    plus the seed's departure from nominal at the nearest measured code (those codes lie beyond the crossing by more
+    than the window, where only the sign of the decision counts)."""
+    legs = np.zeros((CODES, 4, 3))
+    refs = np.zeros((CODES, len(REFERENCE)))
+    nominal_refs = np.zeros((CODES, len(REFERENCE)))
+    for code in range(CODES):
+        fingers = int(nominal.trim_table[code])
+        volts = np.array(centres(nominal, fingers))
+        values = nominal_legs(nominal, fingers, volts)
+        legs[code] = np.column_stack([volts, values[:, 0], values[:, 1]])
+        rep_high, rep_low, ref_high, ref_low = driver.replica(nominal, fingers)
+        nominal_refs[code] = [rep_high, ref_high, rep_low, ref_low, nominal.vcm]
+    refs[:] = nominal_refs
+    nominal_currents = legs[:, :, 1].copy()
+    for number, code in enumerate(codes):
+        legs[code, :, 1] = currents[number]
+        refs[code] = reference[number]
+    for code in range(CODES):
+        if code in codes:
+            continue
+        nearest = min(codes, key=lambda measured: abs(measured - code))
+        legs[code, :, 1] += legs[nearest, :, 1] - nominal_currents[nearest]
+        refs[code] += refs[nearest] - nominal_refs[nearest]
+    measured = np.isin(np.arange(CODES), codes)
+    return legs, refs, measured
+
+
+def run_stepped(folder, deck, text):
+    """A deck of many operating points: source stepping first, ngspice's own order where that fails."""
+    return blocks.run_stepped(folder, deck, text, first=OPERATING_POINT, then=".options rshunt=1e9",
+                              timeout=FIRST_TIMEOUT)
+
+
+# detector pair and comparator
+
+def with_cells(text, replacements, scope=None):
+    """A bench deck with the cell named last on the given instance lines replaced; every line must be found once."""
+    lines = text.splitlines()
+    inside = scope is None
+    found = dict.fromkeys(replacements, 0)
+    for index, line in enumerate(lines):
+        if scope is not None and re.match(rf"\.subckt\s+{scope}\b", line, re.I):
+            inside = True
+        elif scope is not None and re.match(r"\.ends\b", line, re.I):
+            inside = False
+        words = line.split()
+        if inside and words and words[0] in replacements:
+            cell, new = replacements[words[0]]
+            if words[-1] != cell:
+                raise ModelError(f"{words[0]} instances {words[-1]}, not {cell}")
+            lines[index] = " ".join(words[:-1] + [new])
+            found[words[0]] += 1
+    if missing := [name for name, count in found.items() if count != 1]:
+        raise ModelError(f"the bench does not hold exactly one of {', '.join(missing)}")
+    return "\n".join(lines) + "\n"
+
+
+def detector_text(seed):
+    cells = names(seed)
+    replacements = {instance: (cell.split("_")[0], cells[cell]) for instance, cell in FRONT_CELLS.items()}
+    text = (blocks.BENCHES / "model_detector.sp").read_text()
+    text = text.replace(".include parts.spice", ".include parts.spice\n.include seed_cells.spice", 1)
+    return with_cells(text, replacements, scope="front")
+
+
+def comparator_text(seed):
+    cells = names(seed)
+    text = (blocks.BENCHES / "model_comparator.sp").read_text()
+    text = text.replace(".include parts.spice", ".include parts.spice\n.include seed_cells.spice", 1)
+    return with_cells(text, {f"xcmp{index}": ("strongarm", cells["strongarm"]) for index in range(3)})
+
+
+def measure_seed(folder, nominal, seed, seed_cells, jobs=1):
+    """The seed's parameters from its block benches in folder, which holds header.spice, cells.spice and
+    parts.spice; seed_cells is the text of the seed's copies (tutla.mismatch.netlist of slice_plan)."""
+    folder = Path(folder)
+    for part in ("header.spice", "cells.spice", "parts.spice"):
+        if not (folder / part).exists():
+            raise ModelError(f"{folder / part} is missing")
+    (folder / "seed_cells.spice").write_text(seed_cells)
+    vdd = nominal.vdd
+    codes = window(nominal)
+    fingers = [int(nominal.trim_table[code]) for code in codes]
+    levels = [centres(nominal, value) for value in fingers]
+
+    # the detector bench sits at the nominal crossing's code, as in the corner's own
+    place = codes[WINDOW]
+    with ThreadPoolExecutor(max_workers=max(1, min(int(jobs), 2))) as pool:
+        driver_job = pool.submit(run_stepped, folder, "seed_driver", driver_deck(seed, vdd, fingers, levels))
+        currents, reference = read_driver(driver_job.result(), len(codes))
+        rep_high, ref_high, rep_low, ref_low, _ = reference[WINDOW]
+        (folder / "model_detector_params.spice").write_text(
+            f".param rep_hi={rep_high:.6f} rep_lo={rep_low:.6f} ref_hi={ref_high:.6f} ref_lo={ref_low:.6f} "
+            f"delta={blocks.DETECTOR_DELTA:g} shift={blocks.DETECTOR_SHIFT:g}\n")
+        detector = blocks.read_detector(blocks.run(folder, "model_detector", detector_text(seed)))
+        nominal_trips = nominal.trip[list(blocks.COMPARATOR_CODES)]
+        searches = [(trip - TRIP_ROOM, trip + TRIP_ROOM) for trip in nominal_trips]
+        trip = blocks.comparator_trips(folder, detector["detector_level"], vdd, text=comparator_text(seed),
+                                       searches=searches, runs=TRIP_RUNS)
+    window_high, window_low = detector.pop("window_ref")
+    strobes = detector.pop("strobes")
+    legs, refs, measured = seed_legs(nominal, codes, currents, reference)
+    found = SeedParameters(seed=seed, nominal=nominal, legs=legs, reference=refs, measured=measured, trip=trip,
+                           reference_shift=np.array([window_high - ref_high, window_low - ref_low]), **detector)
+    found.notes["check_strobes"] = blocks.check_strobes(strobes, trip[32], vdd)
+    found.notes["window"] = (codes[0], codes[-1])
+    found.notes["place"] = place
+    return found

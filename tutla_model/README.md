@@ -77,3 +77,26 @@ launch bench is the largest part. When the launched pads do not follow the sent 
 swing rail to rail for alternating bits), the front end's parameters are still returned and every eye function
 refuses to run. The latency from the ck2 edge that launches a half word to the far-end eye centre of its first bit
 is the launch delay plus the eye centre.
+
+## Mismatch seeds
+
+`tutla_model.seed.measure_seed` gives the calibration front end of one mismatch seed, whose cells are the uniquely
+named copies that `tutla.mismatch` writes with delvtrand on every FinFET. Everything that no device mismatch
+changes (the line in the track window, the trim decode, the best k) comes from the corner's nominal parameters.
+
+| Deck | Circuit | Parameters |
+|---|---|---|
+| seed_driver, generated | the 16 segment copies in both data states with every pad held at its nominal level on the matched line, and the replica copy into the refdiv copy, one operating point per code | each leg's current at its level, the replica, reference and vcm |
+| benches/model_detector.sp | the seed's refdiv, chopper, detectors and StrongARM in place of the cells | g, c, offsets, reference shift |
+| benches/model_comparator.sp | the seed's StrongARM, six bisection runs from the nominal trip ±120 mV | trip point against cmp_trim |
+
+The driver is simulated at the nominal crossing's code and four codes either side. A leg is a straight line
+through its measured point with the nominal slope (a seed moves the level by a few millivolts, over which the slope
+changes by parts per million of the current). Codes outside the window take the nominal levels plus the seed's
+departure at the nearest simulated code; there only the sign of the decision counts. The decision table holds the
+decode's finger codes; a finger code that the decode never drives takes the row of the nearest decoded one.
+
+The seed's many-point decks find each operating point by source stepping with 1 GΩ from every node to ground, a
+quarter of the time of gmin stepping on the 16 segments. Without the shunt one code of three seeds of 16 found no
+operating point by any method. The shunt moves a leg current by under 1 µA in 3 mA. Where a deck still fails, or
+hangs in the transient operating point, it runs again in ngspice's own order.
