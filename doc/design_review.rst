@@ -122,8 +122,10 @@ exercises the case yet.
      - zout is the small-signal slope dV/dI at the settled pad level, for each
        leg and state. The trim table and the lane's impedance figures use the
        slope, and print the ratio beside it.
-     - ``make trim-table`` prints slope minus ratio per corner. The budget term and a code offset for its mean wait
-       for zcal and are not yet covered.
+     - ``make trim-table`` prints slope minus ratio per corner. The offset
+       table follows the mean (``make offset-table``), and zcal measures the
+       slope at the loaded code over 16 seeds: 47.57 to 51.76 Ω at tt, ss
+       and ff (schematic, with mismatch).
    * - DR12
      - With the finger spread of the kit, 32 codes cannot step by at most 1 Ω
        over the whole trim range at every corner and keep three spare codes at
@@ -185,8 +187,12 @@ findings continue the numbering, and no requirement was eased.
      - serious
      - zout is the slope at both levels in the aligned and de-emphasised
        states, and a code offset from a table in CAL_CONFIG centres it.
-     - The offset table is built (four regions of the averaged code) and
-       exercised by the logic bench; its entries and zcal are not yet covered.
+     - zcal at tt, ss and ff over 16 seeds in both states
+       (``benches/zcal.py``, schematic): the de-emphasised state reads 2.1
+       to 2.9 Ω above the aligned one, and every leg lies in 47.57 to
+       51.76 Ω. Linearity was not changed; a study of a larger resistor
+       share halves the spread but loses the 45 Ω reach at ss without a
+       wider trim bank.
    * - DR16
      - No FinFET carried junction areas, so BSIM-CMG had no junction
        capacitance, and main and post carried 0.15 fF for a run past 17
@@ -284,7 +290,9 @@ was read against the specification by one reviewer with no part in it.
      - One fixed code offset leaves ±4.3 %, and in whole codes up to ±10 %.
      - serious
      - The offset is a table in CAL_CONFIG indexed by the averaged code.
-     - Logic bench case with a non-zero table. The entries wait for zcal.
+     - Logic bench case with a non-zero table; ``make offset-table`` fills
+       it with 4, 4, 3 and 3 codes from the driver's V–I, and zcal covers
+       it at every corner.
    * - DR25
      - The ±5 mV front-end check passes a transistor threshold 4 mV from the
        model's, and such an error reaches no row.

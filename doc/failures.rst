@@ -390,6 +390,122 @@ Launch at ss: main net does not follow 16 Gb/s
    (Serialiser); the model bench at ss then gives an eye of 120.8 mV and
    0.836 UI at k = 5 (``python3 benches/lane.py model --corner ss``).
 
+Impedance after calibration
+---------------------------
+
+Driver sweep across codes fell back to gmin stepping
+   The seed's 16 segments in both data states, with the replica and refdiv (34
+   segment instances), were first swept in one dc analysis per code, then in
+   one nested dc sweep with the code as the outer source through B-source
+   plateaus. Every change of code flips trim inverters, and without voltage
+   limiting in the model the Newton step from the previous point failed each
+   time, so each code cost a dynamic gmin stepping: 583 CPU s for 32 codes
+   with 5 pad points, and 337 CPU s for 8 codes with quarter-code sub-steps.
+   Fix: one operating point per code with ``.options noopiter gminsteps=0``
+   (source stepping, 0.8 s for 16 segments against 3.0 s with gmin stepping),
+   a leg taken as a straight line through its simulated point with the nominal
+   slope, and only the nominal crossing's code and four either side simulated.
+
+Source stepping alone failed on some seeds
+   In the first 16-seed run at tt (``benches/zcal.py --corner tt --jobs 3``)
+   source stepping and the transient operating point after it failed at one
+   code of seeds 2 and 3, and seed 11 hung in the transient operating point for
+   more than 9 minutes. A deck whose operating point fails, or that runs past
+   a time-out, now runs again in ngspice's own order, but seed 11 also failed
+   there at code 12: dynamic and true gmin stepping, source stepping and the
+   transient operating point all failed, and the transient hung. Fix:
+   ``rshunt=1e9`` with source stepping; seed 11 then converged at every code in
+   about 5 s a code. The shunt moves a leg current by under 1 µA in 3 mA.
+
+Quasi-static transient for the driver
+   A transient that stepped the code and the pads from one operating point
+   took 24.5 CPU s for 8 codes (219 time points of 1,800 devices) and the
+   pad currents were still settling by 1e-6 A 100 ps after a step. Fix: as
+   above.
+
+Four states in one operating point
+   The impedance deck with the four states (aligned and de-emphasised, both
+   levels) as four copies of the 16 segments and four channels took 49 CPU s
+   for its one operating point. Fix: one deck a state, 4 CPU s each.
+
+Nominal model fails at ff with the changed segment
+   With the segment's new post path in the working tree, model_dc's operating
+   point fails at three finger codes at ff (dynamic and true gmin stepping,
+   source stepping and the transient operating point all fail, and so does
+   source stepping from the start), so
+   ``make offset-table`` and every bench that measures the model's blocks stop
+   at ff. The legs of the segment are unchanged. Fix: rshunt in model_dc
+   (see Operating points lost with the new pre-driver, under Simulation).
+
+Seed detector bench stalled at the strobe at ff
+   ``benches/zcal.py --corner ff --jobs 3`` stopped at seed 5: the detector
+   bench on the seed's copies ended with "Timestep too small" at 106.1 ns, 0.1
+   ns into the strobe (the nominal bench at ff runs). Fix: a seed's detector
+   bench that ends so runs again with a 0.1 ns maximum step and the step guide
+   at 2e11 rad/s, as in the comparator bench; seed 5 then ran in 110 CPU s.
+
+Crossed corners
+---------------
+
+Each entry is a case of ``make crossed-corners`` (schematic, doc/records/crossed_corners.txt) that misses one of
+the block's own limits at a crossing of the corners that the specification's ranges allow. The crossings are ss at
+0 °C (ss-cold), ff at 100 °C and 0.665 V (ff-hot-low), ss with rscale and cscale 0.85 (ss-rc-low) and ff with
+rscale and cscale 1.15 (ff-rc-high). No design was changed, so no attempt is recorded yet. Each case has its own
+make target (``make crossed-BLOCK-CROSSING``).
+
+Trim steps above the budget's 1.4 Ω
+   At ss-cold the step into the band (code 18 to 19, 56.49 to 54.87 Ω) is 1.61 Ω, and at ff-rc-high the step
+   beside the crossing (code 16 to 17, 51.81 to 50.25 Ω) is 1.55 Ω, against the 1.4 Ω that the impedance budget
+   carries (``make crossed-segment-ss-cold``, ``make crossed-segment-ff-rc-high``). Cause: the decode table is
+   chosen on the tt, ss and ff sweeps only, and a crossing puts the band on other fingers (crossing at code 22.8
+   and 17.2). Reach and spare codes hold (4 strong spare codes at ss-cold, the fewest).
+
+Reference shift negative at ff-hot-low
+   The reference's shift above VDD/2 at the crossing (code 8.5) is −0.87 mV, −0.33 of a 2.64 mV code, against
+   0.1 to 0.9 of a code (``make crossed-refdiv-ff-hot-low``; −1.30 mV at replica code 6, +0.41 mV at code 16).
+   Cause, as far as can be told: the shift is set by the ratio of resistors that scale against a replica and rail
+   switches that do not; at rscale 0.85 and with the hot, low-supply ff devices the non-scaling part outweighs
+   the ratio's raise. The locked ff corner already sits at only 0.26 of a code (refdiv-shift).
+
+Detector droop above 1 mV on ff
+   The held levels droop 1.73 mV (ff-hot-low) and 1.08 mV (ff-rc-high) over a 2,048 ns step, against 1 mV
+   (``make crossed-ppdet-ff-hot-low``, ``make crossed-ppdet-ff-rc-high``). The locked ff corner reads 1.49 mV
+   (doc/records/ppdet.txt). The architecture sets the limit at ss and 100 °C, which reads 0.94 mV even with
+   cscale 0.85, but the leakage of the hold switches is largest on ff devices when hot. The two detectors droop
+   alike (0.21 mV apart at ff-hot-low), so the decision moves far less than the droop.
+
+Comparator trim step above two driver codes
+   Referred to the pad, the StrongARM's largest trim step (code 31 to 32) is 9.88 mV at ss-rc-low and 7.69 mV at
+   ff-hot-low, against two driver codes of 5.26 and 5.27 mV at the crossing (``make crossed-strongarm-ss-rc-low``,
+   ``make crossed-strongarm-ff-hot-low``). Causes: the push-pull resistor trim's step grows as rscale falls
+   (9.72 mV at the comparator at rscale 0.85 against 7.35 mV at the locked ss corner), and at both crossings the
+   crossing falls on small driver steps (2.63 and 2.64 mV a code). The locked ss corner already misses by 0.2 mV
+   (cmp-trim-step).
+
+Comparator offset cover below 4σ at ff-rc-high
+   The trim covers ±151.2 mV at ff-rc-high against the 160 mV (4σ of 40 mV) it must cover
+   (``make crossed-strongarm-ff-rc-high``). Cause: the resistor trim's range falls with rscale; 196 mV at the
+   locked ff corner (rscale 0.85) scaled by 0.85/1.15 is 145 mV.
+
+Front end does not straddle at ff-hot-low
+   The transistor front end agrees with the model (every decision the model's, chopped threshold 0.08 mV from
+   the model's), but the logic's phase codes on the model are 4 and 8, four codes apart where three is usual, and
+   their mean (code 6) already reads 0.36 mV above the reference, so the averaged code and its upper neighbour do
+   not straddle the crossing (``make crossed-frontend-ff-hot-low``). Cause, as far as can be told: the phase
+   thresholds (±3.9 mV, the offset null's residue of a 7.7 mV trim step) span more than a driver code (2.3 to
+   2.7 mV) either side, and the reference's shift is negative here (previous entry), so whole-code rounding of
+   the two phases lands on the stronger side.
+
+refdiv bench stops with the changed segment
+   The record's segment and refdiv cases ran on the segment netlisted before the pre-driver change of 13:47 UTC
+   (the mux and front-end cases ran after it). Rerun on the changed netlist
+   (``python3 -m tutla.crossed segment refdiv --out build/runs/X/crossed_new_segment``), the segment figures agree
+   (leg at code 0 within 0.09 Ω, every other figure the same) and refdiv agrees within 0.002 of a code, but refdiv
+   at ff-rc-high stops with "Timestep too small" at 10.01 ns on node main_fast, the first square-wave edge into
+   the replica (``make crossed-refdiv-ff-rc-high``). The locked corners do the same: ``python3 -m tutla.spice
+   benches/refdiv_tb.sp --corner ff`` and ``--corner tt`` stop there too, and ss runs. Fix: rshunt in the deck
+   (see Operating points lost with the new pre-driver, under Simulation).
+
 De-emphasis bench
 -----------------
 

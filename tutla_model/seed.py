@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tutla import mismatch
+from tutla import mismatch, spice
 
 from . import blocks, driver, frontend
 from .line import Line, resistance
@@ -249,6 +249,23 @@ def detector_text(seed):
     return with_cells(text, replacements, scope="front")
 
 
+def run_detector(folder, seed):
+    """The corner's detector bench on the seed's copies. A seed whose StrongARM stalls the step at the strobe
+    (seed 5 at ff: timestep too small 0.1 ns into the strobe) runs again with a 0.1 ns maximum step and the guide
+    ringing twice as fast, as in the comparator bench."""
+    text = detector_text(seed)
+    try:
+        return blocks.run(folder, "model_detector", text)
+    except spice.SpiceError as error:
+        if "Timestep too small" not in str(error):
+            raise
+    finer = text.replace(".tran 10p {stop} 0 0.5n", ".tran 10p {stop} 0 0.1n").replace("sin(1e11*time)",
+                                                                                      "sin(2e11*time)")
+    if finer == text:
+        raise ModelError("the detector bench has no step to refine")
+    return blocks.run(folder, "model_detector", finer)
+
+
 def comparator_text(seed):
     cells = names(seed)
     text = (blocks.BENCHES / "model_comparator.sp").read_text()
@@ -278,7 +295,7 @@ def measure_seed(folder, nominal, seed, seed_cells, jobs=1):
         (folder / "model_detector_params.spice").write_text(
             f".param rep_hi={rep_high:.6f} rep_lo={rep_low:.6f} ref_hi={ref_high:.6f} ref_lo={ref_low:.6f} "
             f"delta={blocks.DETECTOR_DELTA:g} shift={blocks.DETECTOR_SHIFT:g}\n")
-        detector = blocks.read_detector(blocks.run(folder, "model_detector", detector_text(seed)))
+        detector = blocks.read_detector(run_detector(folder, seed))
         nominal_trips = nominal.trip[list(blocks.COMPARATOR_CODES)]
         searches = [(trip - TRIP_ROOM, trip + TRIP_ROOM) for trip in nominal_trips]
         trip = blocks.comparator_trips(folder, detector["detector_level"], vdd, text=comparator_text(seed),
