@@ -137,3 +137,25 @@ zcal: netlist
 # the CAL_CONFIG offset table from the driver's V-I at tt, ss and ff; writes tutla/offset_table.py and the reset value
 offset-table: netlist
 	$(PYTHON) -m tutla.record doc/records/offset_table.txt --target $@ --run "$(PYTHON) -m tutla.offsets --write --out build/runs/offset_table"
+
+# layout stand-in: the lane at ss, zcal at every corner and the energy at tt, each at the corner's own wire load
+# (0.15 fF a local net) and with every wire load doubled (cwire = 0.3 fF); the channel takes no cwire
+WIRE_DOUBLED := 0.3e-15
+WIRE_RUNS := build/runs/wire_loads
+.PHONY: wire-loads wire-loads-lane wire-loads-zcal wire-loads-energy
+wire-loads: wire-loads-lane wire-loads-zcal wire-loads-energy
+
+wire-loads-lane: requirements netlist
+	$(PYTHON) -m tutla.record doc/records/wire_loads_lane.txt --target $@ --jobs 2 \
+		--run "env SIGNOFF_DIR=$(WIRE_RUNS)/lane_ss_single $(PYTHON) benches/lane.py lane --corner ss" \
+		--run "env SIGNOFF_DIR=$(WIRE_RUNS)/lane_ss_doubled $(PYTHON) benches/lane.py lane --corner ss --set cwire=$(WIRE_DOUBLED)"
+
+wire-loads-zcal: netlist
+	$(PYTHON) -m tutla.record doc/records/wire_loads_zcal.txt --target $@ --jobs 3 \
+		$(foreach corner,tt ss ff,--run "env SIGNOFF_DIR=$(WIRE_RUNS)/zcal_$(corner)_single $(PYTHON) benches/zcal.py --corner $(corner) --jobs 2" \
+		--run "env SIGNOFF_DIR=$(WIRE_RUNS)/zcal_$(corner)_doubled $(PYTHON) benches/zcal.py --corner $(corner) --jobs 2 --set cwire=$(WIRE_DOUBLED)")
+
+wire-loads-energy: netlist
+	$(PYTHON) -m tutla.record doc/records/wire_loads_energy.txt --target $@ --jobs 2 \
+		--run "env SIGNOFF_DIR=$(WIRE_RUNS)/energy_tt_single $(PYTHON) benches/energy.py --corner tt" \
+		--run "env SIGNOFF_DIR=$(WIRE_RUNS)/energy_tt_doubled $(PYTHON) benches/energy.py --corner tt --set cwire=$(WIRE_DOUBLED)"

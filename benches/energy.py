@@ -140,13 +140,14 @@ def main(argv=None):
     parser.add_argument("--periods", type=int, default=PERIODS, help="PRBS7 periods in the window")
     parser.add_argument("--k", type=int, help="with --code, skip the model (debugging only)")
     parser.add_argument("--code", type=int, help="with --k, the trim code")
+    parser.add_argument("--set", action="append", default=[], help="name=value corner parameter override, cwire=0.3e-15 for doubled wire loads")
     args = parser.parse_args(argv)
     if (args.k is None) != (args.code is None):
         raise BenchError("--k and --code go together")
 
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/runs" / f"energy_{args.corner}")
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    spice.prepare(folder, args.corner, header, netlist)
+    spice.prepare(folder, args.corner, header, netlist, spice.corner_overrides(args.set))
     vdd = lane.corner_vdd(args.corner)
 
     if args.k is None:

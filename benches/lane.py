@@ -96,7 +96,7 @@ def main(argv=None):
         raise BenchError(f"k = {args.k} is not an FFE code (0 to 7)")
     name = f"{args.command}_{args.corner}" + "_behavioural" * args.behavioural + f"_k{args.k}" * (args.k is not None)
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/runs" / f"model_{name}")
-    overrides = dict(item.split("=", 1) for item in args.set)
+    overrides = spice.corner_overrides(args.set)
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     spice.prepare(folder, args.corner, header, netlist, overrides)
     vdd = corner_vdd(args.corner)

@@ -188,11 +188,12 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--jobs", type=int, default=2, help="seeds side by side, one ngspice thread each (1 to 3)")
     parser.add_argument("--seeds", type=int, nargs="+", default=list(mismatch.SEEDS))
+    parser.add_argument("--set", action="append", default=[], help="name=value corner parameter override, cwire=0.3e-15 for doubled wire loads")
     args = parser.parse_args(argv)
     jobs = max(1, min(args.jobs, 3))
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/runs" / f"zcal_{args.corner}")
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    spice.prepare(folder, args.corner, header, netlist)
+    spice.prepare(folder, args.corner, header, netlist, spice.corner_overrides(args.set))
     begun = time.time()
 
     # the nominal corner: best k, the line in the track window and the trim decode, which no mismatch changes

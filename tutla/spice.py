@@ -46,6 +46,23 @@ def header(name, overrides=None):
     return "\n".join(lines) + "\n"
 
 
+def corner_overrides(items):
+    """name=value pairs that replace one of the corner's own parameters (cwire=0.3e-15 doubles the wire loads). A
+    name that no corner carries, or a value that is not a plain number, is refused rather than left unused."""
+    known = set().union(*(corner.get("params", {}).keys() for corner in corners().values()))
+    found = {}
+    for item in items:
+        name, sign, value = item.partition("=")
+        if not sign or name not in known:
+            raise SpiceError(f"{item!r} sets no corner parameter ({', '.join(sorted(known))})")
+        try:
+            float(value)
+        except ValueError:
+            raise SpiceError(f"{item!r} gives {name} no plain number") from None
+        found[name] = value
+    return found
+
+
 def spiceinit():
     folder = ROOT / "build/spice"
     folder.mkdir(parents=True, exist_ok=True)
