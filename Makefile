@@ -143,7 +143,7 @@ offset-table: netlist
 WIRE_DOUBLED := 0.3e-15
 WIRE_RUNS := build/runs/wire_loads
 .PHONY: wire-loads wire-loads-lane wire-loads-zcal wire-loads-energy
-wire-loads: wire-loads-lane wire-loads-zcal wire-loads-energy
+wire-loads: wire-loads-lane wire-loads-zcal wire-loads-energy bathtub-ss
 
 wire-loads-lane: requirements netlist
 	$(PYTHON) -m tutla.record doc/records/wire_loads_lane.txt --target $@ --jobs 2 \
@@ -159,3 +159,10 @@ wire-loads-energy: netlist
 	$(PYTHON) -m tutla.record doc/records/wire_loads_energy.txt --target $@ --jobs 2 \
 		--run "env SIGNOFF_DIR=$(WIRE_RUNS)/energy_tt_single $(PYTHON) benches/energy.py --corner tt" \
 		--run "env SIGNOFF_DIR=$(WIRE_RUNS)/energy_tt_doubled $(PYTHON) benches/energy.py --corner tt --set cwire=$(WIRE_DOUBLED)"
+
+# the model's estimated error rate against sampling phase at ss (1 mV rms noise, 1 ps rms jitter) beside the
+# transistor eye's opening against phase, from one lane run at the model's best k and the logic's code
+.PHONY: bathtub-ss
+bathtub-ss: requirements netlist
+	$(PYTHON) -m tutla.record doc/records/bathtub_ss.txt --target $@ \
+		--run "env SIGNOFF_DIR=build/runs/bathtub_ss $(PYTHON) benches/lane.py lane --corner ss --bathtub doc/plots/bathtub_ss.png"

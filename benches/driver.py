@@ -6,8 +6,8 @@ The slice is tutla_tx as the lane runs it, its 16 segments as two m-scaled insta
 without mismatch), less the idle detectors and comparator. Runs of four and five bits, with a rising and a falling
 transition in each mux4 window, go from the bench's kit-cell drivers through the clock buffers, the 2:1 and 4:1 muxes
 and the segments, the post word one line bit behind the main word as the logic sends it. Each pad carries 200 fF to
-ground and 50 ohm to a centre tap decoupled by 100 pF. The trim code is the one that the model's calibration loads
-at the corner. The DC code, which reads the slope, lies two codes stronger at ss and gave 0.04 dB less error there.
+ground and 50 ohm to a centre tap decoupled by 100 pF. The trim code is the one that the logic loads after calibrating
+against the model at the corner, offset table included, as in the lane.
 """
 
 import argparse
@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import tutla_model  # noqa: E402
-from tutla import lane, levels, measure, spice, stimulus, trimcode  # noqa: E402
+from tutla import lane, levels, logicsim, measure, spice, stimulus, trimcode  # noqa: E402
 from tutla_model.netlist import subcircuit  # noqa: E402
 
 UI = stimulus.UI
@@ -137,13 +137,13 @@ def run_code(folder, vdd, fingers, k, max_step=MAX_STEP):
 
 
 def model_code(folder, corner):
-    """Trim and finger code of the model's own calibration on a matched line, from the corner's block benches."""
+    """Trim and finger code that the logic loads after calibrating against the model on a matched line, from the
+    corner's block benches, as the lane runs."""
     params = tutla_model.measure_blocks(folder / "model", str(folder / "header.spice"), str(folder / "cells.spice"),
                                         corner, jobs=1)
-    fingers = params.data_fingers
-    if not 0 <= fingers < 128:
-        raise BenchError(f"the model's calibration loads no finger code ({fingers})")
-    return params.notes["calibration"]["trim"], fingers
+    table = tutla_model.decision_table(params, tutla_model.Line.matched())
+    code, fingers, _ = logicsim.data_code(folder / "logic", table)
+    return code, fingers
 
 
 def table(found):
@@ -166,7 +166,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("command", choices=["deemph", "swing"])
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--code", type=int, help="trim code in place of the model's calibration (debugging only)")
+    parser.add_argument("--code", type=int, help="trim code in place of the logic's (debugging only)")
     parser.add_argument("--k", type=int, action="append", help="only these FFE codes (debugging only)")
     parser.add_argument("--max-step", type=float, default=MAX_STEP, help="ngspice's largest time step in s")
     args = parser.parse_args(argv)
@@ -177,8 +177,8 @@ def main(argv=None):
 
     if args.code is None:
         code, fingers = model_code(folder, args.corner)
-        print(f"setting: trim code {code}, finger code {fingers}, as the model's calibration on a matched line loads "
-              "it at this corner (data_fingers)")
+        print(f"setting: trim code {code}, finger code {fingers}, as the logic loads it after calibrating on the "
+              "model at this corner (tutla.logicsim)")
     else:
         code, fingers = args.code, trimcode.fingers(args.code)
         print(f"setting: trim code {code} given on the command line, not from the model")
@@ -214,6 +214,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (spice.SpiceError, measure.MeasureError, trimcode.TrimCodeError, tutla_model.ModelError,
-            BenchError) as error:
+            logicsim.LogicSimError, BenchError) as error:
         print(f"driver: {error}", file=sys.stderr)
         sys.exit(1)

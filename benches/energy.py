@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 import tutla_model  # noqa: E402
-from tutla import energy, lane, measure, spice, stimulus, trimcode, vectors  # noqa: E402
+from tutla import energy, lane, logicsim, measure, spice, stimulus, trimcode, vectors  # noqa: E402
 from tutla_model.netlist import subcircuit  # noqa: E402
 
 UI = stimulus.UI
@@ -125,13 +125,13 @@ def energy_deck(streams, vdd, fingers, k, stop, paired_text):
 
 
 def model_settings(folder, header, netlist, corner):
-    """Best k and the finger code of the model's own calibration on a matched line, from the corner's block benches."""
+    """Best k from the corner's block benches, and the trim and finger code that the logic loads after calibrating
+    against the model on a matched line, as the lane runs."""
     params = tutla_model.measure_blocks(folder / "model", header, netlist, corner, jobs=1)
     k = tutla_model.best_k(params)
-    fingers = params.data_fingers
-    if not 0 <= fingers < 128:
-        raise BenchError(f"the model's calibration loads no finger code ({fingers})")
-    return k, params.notes["calibration"]["trim"], fingers
+    table = tutla_model.decision_table(params, tutla_model.Line.matched())
+    code, fingers, _ = logicsim.data_code(folder / "logic", table)
+    return k, code, fingers
 
 
 def main(argv=None):
@@ -153,7 +153,7 @@ def main(argv=None):
     if args.k is None:
         k, code, fingers = model_settings(folder, str(folder / "header.spice"), str(folder / "cells.spice"), args.corner)
         print(f"setting: best k {k} from the model's block benches at this corner (tutla_model.best_k); trim code "
-              f"{code}, finger code {fingers}, as the model's calibration on a matched line loads it (data_fingers)")
+              f"{code}, finger code {fingers}, as the logic loads it after calibrating on the model (tutla.logicsim)")
     else:
         k, code, fingers = args.k, args.code, trimcode.fingers(args.code)
         print(f"setting: k {k} and trim code {code} given on the command line, not from the model")
@@ -211,6 +211,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (spice.SpiceError, measure.MeasureError, vectors.VectorError, trimcode.TrimCodeError,
-            tutla_model.ModelError, BenchError) as error:
+            tutla_model.ModelError, logicsim.LogicSimError, BenchError) as error:
         print(f"energy: {error}", file=sys.stderr)
         sys.exit(1)

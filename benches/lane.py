@@ -18,7 +18,8 @@ sys.path.insert(0, str(ROOT))
 
 import tutla_model  # noqa: E402
 from tutla import logicsim, measure, spice, trimcode, vectors  # noqa: E402
-from tutla.lane import corner_vdd, plot_eye, prbs_run  # noqa: E402
+from tutla import record  # noqa: E402
+from tutla.lane import UI, corner_vdd, opening_about_centre, plot_bathtub, plot_eye, prbs_run  # noqa: E402
 from tutla_model import driver  # noqa: E402
 
 
@@ -79,6 +80,23 @@ def show(figures):
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
+def bathtub(args, params, k, code, fingers, run):
+    """The model's estimated error rate against sampling phase at this k and code, with the noise and jitter it
+    assumes, beside the transistor eye's opening against phase over the bits the run counted."""
+    tub = tutla_model.bathtub(params, k, fingers)
+    phases = (tub.phases_s - tub.phases_s[tub.centre]) / UI
+    width = tutla_model.width_at(phases, tub.ber_log10, -12)
+    lane_phases, lane_opening = opening_about_centre(run)
+    print(f"model_bathtub_width_1e12_ui = {width:.3f}")
+    print(f"model_bathtub_centre_ber_log10 = {tub.ber_log10[tub.centre]:.1f}")
+    command = " ".join(["benches/lane.py", *sys.argv[1:]])
+    plot_bathtub(args.bathtub, (phases, tub.ber_log10, tub.opening_v, tutla_model.link.NOISE_V,
+                                tutla_model.link.JITTER_S, width),
+                 (lane_phases, lane_opening, run.found.bits, run.eye.width),
+                 f"far-end pad, PRBS7 16 Gb/s, {args.corner}, k={k}, trim code {code} (logic on the model); "
+                 f"model estimate and schematic, {command}, revision {record.revision()}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("command", nargs="?", default="lane", choices=["model", "lane"])
@@ -89,6 +107,7 @@ def main(argv=None):
     parser.add_argument("--behavioural", action="store_true", help="ideal 50 ohm driver in place of the IP (debugging)")
     parser.add_argument("--k", type=int, help="FFE code in place of the model's best k (a scan about it)")
     parser.add_argument("--plots", action="store_true")
+    parser.add_argument("--bathtub", help="PNG: the model's error rate and the transistor eye against sampling phase")
     parser.add_argument("--set", action="append", default=[], help="name=value corner parameter override")
     args = parser.parse_args(argv)
 
@@ -126,22 +145,15 @@ def main(argv=None):
 
     # the sequencer RTL calibrates against the model's comparator on a matched line
     table = tutla_model.decision_table(params, tutla_model.Line.matched())
-    result = logicsim.calibrate(folder / "logic", table)
-    if not result.cal_done or result.cal_timeout or result.cal_range:
-        raise BenchError(f"the logic's calibration on the model ended without a code: done {result.cal_done}, "
-                         f"timeout {result.cal_timeout}, range {result.cal_range}")
-    code = result.trim
-    fingers = trimcode.fingers(code)
-    if result.fingers != fingers:
-        raise BenchError(f"the logic drives finger code {result.fingers} at trim code {code}, "
-                         f"the decode gives {fingers}")
+    code, fingers, result = logicsim.data_code(folder / "logic", table)
     model_eye = tutla_model.eye(params, k, fingers)
     show({f"model_{name}": value for name, value in figures.items() if not name.startswith("model_")})
     print(f"model_eye_height_at_code_mv = {model_eye.height_v * 1e3:.3f}")
 
     # the transistor lane at that code and the model's best k (or the k asked for), its driver as two m-scaled
     # segment instances
-    found, eye, centre, times, volts = prbs_run(folder, vdd, fingers, k, args.bits, args.arrival, paired=True)
+    run = prbs_run(folder, vdd, fingers, k, args.bits, args.arrival, paired=True)
+    found, eye, centre, times, volts = run
     if eye.height <= 0:
         raise BenchError(f"the transistor eye is closed ({eye.height * 1e3:.2f} mV), so no disagreement is defined")
     print(f"bits = {found.bits}")
@@ -159,6 +171,8 @@ def main(argv=None):
     print(f"ffe_k = {k}")
     show({name: round(value, 2) for name, value in leg_impedance(params, fingers).items()})
     print(f"cpu_seconds = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
+    if args.bathtub:
+        bathtub(args, params, k, code, fingers, run)
     if args.plots:
         plot_eye(times, volts, centre, ROOT / "doc/plots" / f"eye_{args.corner}.png",
                  f"far-end pad, PRBS7 16 Gb/s, k={k}, trim code {code} (logic on the model), {args.corner}, schematic "

@@ -253,3 +253,44 @@ def test_eye_plot_of_the_counted_bits(tmp_path):
     found, _, centre = lane.measure_lane(times, volts, bits)
     lane.plot_eye(times, volts, centre, tmp_path / "eye.png", "known line", found)
     assert (tmp_path / "eye.png").stat().st_size > 1000
+
+
+def lane_run(bits, **line):
+    times, volts = far_end(bits, **line)
+    found, eye, centre = lane.measure_lane(times, volts, bits)
+    return lane.LaneRun(found, eye, centre, times, volts, times[-1], np.asarray(bits))
+
+
+def test_opening_about_the_centre_of_a_known_line():
+    bits = prbs7(COUNT)
+    phases, opening = lane.opening_about_centre(lane_run(bits))
+    assert phases[0] == pytest.approx(-0.75) and 0.74 < phases[-1] < 0.75
+    centre = int(np.argmin(np.abs(phases)))
+    # the centre is the first phase of the flat top after the ramp, which lasts 1 - RAMP UI: ones at least
+    # MAIN - POST, zeros at most -(MAIN - POST)
+    assert opening[centre] == pytest.approx(2 * (MAIN - POST), abs=1e-9)
+    assert opening.max() == pytest.approx(2 * (MAIN - POST), abs=1e-9)
+    flat = phases[opening > 2 * (MAIN - POST) - 1e-9]
+    assert flat.min() == pytest.approx(0, abs=1e-9)
+    assert flat.max() == pytest.approx(1 - RAMP, abs=1 / 128 + 1e-9)
+    # half a UI before the centre lies inside the ramp, where the eye is closed
+    assert opening[np.argmin(np.abs(phases + 0.5))] < 0
+
+
+def test_opening_about_the_centre_sees_a_weak_bit():
+    bits = prbs7(COUNT)
+    index = inner_ones(bits)[len(inner_ones(bits)) // 2]
+    _, opening = lane.opening_about_centre(lane_run(bits, scale={index: 0.5}))
+    weak = MAIN * 0.5 + POST * 0.5 * (2 * bits[index - 1] - 1)
+    assert opening.max() == pytest.approx(weak + (MAIN - POST), abs=1e-9)
+
+
+def test_opening_about_the_centre_needs_the_sent_bits():
+    bits = prbs7(COUNT)
+    run = lane_run(bits)
+    run.sent = run.sent[:10]
+    with pytest.raises(measure.MeasureError):
+        lane.opening_about_centre(run)
+    run.sent = None
+    with pytest.raises(measure.MeasureError):
+        lane.opening_about_centre(run)

@@ -368,3 +368,15 @@ def test_line_drive_levels():
     drive = logicsim.line_drive(launches)
     assert drive[:4].tolist() == [6 / 16, 1, -1, -6 / 16]
     assert drive[8:].tolist() == [0.0] * 8
+
+
+def test_data_code_is_the_offset_loaded_mean(tmp_path):
+    code, fingers, result = logicsim.data_code(tmp_path, crossing_table(20.5, 20.5, 2), offset_table=[0, 0, 3, 0],
+                                               **SHORT)
+    assert (code, fingers) == (23, DECODE[23])
+    assert (result.code0, result.code1) == (20, 21)
+
+
+def test_data_code_without_a_code_fails(tmp_path):
+    with pytest.raises(LogicSimError, match="without a code"):
+        logicsim.data_code(tmp_path, crossing_table(-1, 15.5, 7), previous_trim=25, **SHORT)

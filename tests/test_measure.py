@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from tutla.measure import (MINIMUM_EVIDENCE, MeasureError, align_bits, eye_opening, find_latency, leg_resistance,
-                           output_impedance, sample_waveform)
+                           opening_by_phase, output_impedance, sample_waveform)
 
 UI = 62.5e-12
 RAMP = 0.6
@@ -380,3 +380,14 @@ def test_leg_resistance_fails_on_bad_input(point, level, vdd):
 def test_impedance_fails_on_bad_input(first, second):
     with pytest.raises(MeasureError):
         output_impedance(first, second)
+
+
+def test_fold_span_must_be_sane():
+    times = np.linspace(0, 100 * UI, 1001)
+    volts = np.sin(times)
+    bits = np.array(prbs7(40))
+    for span in (0, -1, 5, float("nan")):
+        with pytest.raises(MeasureError):
+            opening_by_phase(times, volts, UI, bits, 2 * UI, 64, span)
+    grid, _ = opening_by_phase(times, volts, UI, bits, 2 * UI, 64, 1.5)
+    assert len(grid) == 96 and grid[-1] == pytest.approx(95 / 64)

@@ -481,3 +481,44 @@ def test_a_failed_launch_stops_the_eye_but_not_the_decisions():
     with pytest.raises(ModelError, match="launch"):
         link.far_end_samples(params, [1.0, -1.0])
     assert tutla_model.decision(params, Line.matched(), 64, 2, 40) in (0, 1)
+
+
+def test_bathtub_width_of_a_known_bathtub():
+    phases = np.linspace(-1, 1, 201)
+    rates = -40 + 80 * np.abs(phases)
+    assert tutla_model.width_at(phases, rates, -12) == pytest.approx(0.7, abs=1e-9)
+    # one wall steeper than the other: edges at -0.35 and +0.175
+    rates = np.where(phases < 0, -40 - 80 * phases, -40 + 160 * phases)
+    assert tutla_model.width_at(phases, rates, -12) == pytest.approx(0.525, abs=1e-9)
+    assert tutla_model.width_at(phases[::-1] * -1, rates[::-1], -12) == pytest.approx(0.525, abs=1e-9)
+
+
+def test_bathtub_width_above_the_level_is_zero():
+    phases = np.linspace(-1, 1, 21)
+    assert tutla_model.width_at(phases, -5 + np.abs(phases), -12) == 0.0
+
+
+@pytest.mark.parametrize("phases, rates", [
+    (np.linspace(-1, 1, 21), np.full(21, -20.0)),
+    (np.linspace(-1, 1, 21), np.linspace(0, -20, 20)),
+    (np.linspace(1, -1, 21), -40 + 80 * np.abs(np.linspace(1, -1, 21))),
+    (np.linspace(-1, 1, 21), np.where(np.arange(21) == 3, np.nan, -40 + 80 * np.abs(np.linspace(-1, 1, 21)))),
+])
+def test_bathtub_width_refuses_garbled_input(phases, rates):
+    with pytest.raises(tutla_model.ModelError):
+        tutla_model.width_at(phases, rates, -12)
+
+
+def test_bathtub_of_a_clean_channel():
+    params = synthetic(transfer=delayed(gaussian(30e9)))
+    level = VDD / 2
+    tub = tutla_model.bathtub(params, 0, noise=level / 7.034, jitter=0.0)
+    assert tub.height_v == pytest.approx(VDD, rel=0.01)
+    assert tub.ber_log10[tub.centre] == pytest.approx(-12.0, abs=0.05)
+    assert tutla_model.bathtub(params, 0, noise=2 * level / 7.034, jitter=0.0).ber_log10[tub.centre] > -4
+    # one UI from the centre the samples fall on the neighbouring bit, half of which differ: about one error in four
+    step = round(62.5e-12 / (tub.phases_s[1] - tub.phases_s[0]))
+    assert tub.ber_log10[tub.centre + step] > -1
+    assert tutla_model.bathtub(params, 0).ber_log10.min() == tutla_model.eye(params, 0).ber_log10
+    width = tutla_model.width_at((tub.phases_s - tub.phases_s[tub.centre]) / 62.5e-12, tub.ber_log10, -10)
+    assert 0.3 < width < tub.width_ui

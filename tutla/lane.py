@@ -48,6 +48,7 @@ class LaneRun:
     times: np.ndarray
     volts: np.ndarray
     stop: float
+    sent: np.ndarray = None
 
     def __iter__(self):
         return iter((self.found, self.eye, self.centre, self.times, self.volts))
@@ -280,6 +281,55 @@ def plot_eye(times, volts, centre, path, title, found=None):
     plt.close(figure)
 
 
+def opening_about_centre(run, phases=128, span=1.5):
+    """Opening (V) of the far-end eye against sampling phase, in UI from the eye centre (span / 2 either side), over
+    the bits the run counted; the eye centre is the phase of its largest opening."""
+    counted = np.arange(run.found.warmup, run.found.warmup + run.found.bits)
+    if run.sent is None or len(run.sent) < counted[-1] + 1:
+        raise measure.MeasureError("the run does not hold the bits it counted")
+    grid, opening = measure.opening_by_phase(run.times, run.volts, UI, run.sent[counted],
+                                             run.centre - span / 2 * UI + counted * UI, phases, span)
+    return grid - span / 2, opening
+
+
+def plot_bathtub(path, model, lane, title, floor=-40):
+    """Two panels side by side: the model's estimated error rate against sampling phase (log10, drawn down to floor)
+    with its 1e-12 width, and the transistor eye's opening against phase beside the model's.
+
+    model is (phases in UI from its centre, log10 rates, opening in V, noise V, jitter s, width at 1e-12 in UI);
+    lane is (phases in UI from its centre, opening in V, bits counted, width in UI)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    phases, rates, model_opening, noise, jitter, width = model
+    lane_phases, lane_opening, bits, lane_width = lane
+    figure, (left, right) = plt.subplots(1, 2, figsize=(9, 4))
+    left.plot(phases, np.maximum(rates, floor), color="tab:blue")
+    left.axhline(-12, color="tab:red", linewidth=0.8, linestyle="--")
+    left.set_ylim(floor, 0.5)
+    left.set_xlim(-0.75, 0.75)
+    left.set_xlabel("sampling phase from the eye centre (UI)")
+    left.set_ylabel("log10 estimated error rate (drawn down to 1e%d)" % floor)
+    left.set_title(f"model: {noise * 1e3:g} mV rms noise, {jitter * 1e12:g} ps rms jitter; "
+                   f"{width:.3f} UI at 1e-12", fontsize=8)
+    left.grid(alpha=0.3)
+    right.plot(lane_phases, lane_opening * 1e3, color="tab:green", label=f"schematic, {bits} bits")
+    right.plot(phases, model_opening * 1e3, color="tab:blue", linestyle="--", label="model, superposition")
+    right.axhline(0, color="black", linewidth=0.6)
+    right.set_xlim(-0.75, 0.75)
+    bottom = min(0.0, float(np.min(lane_opening)) * 1e3)
+    right.set_ylim(max(bottom, -60), None)
+    right.set_xlabel("sampling phase from the eye centre (UI)")
+    right.set_ylabel("eye opening (mV)")
+    right.set_title(f"transistor eye: opens over {lane_width:.3f} UI", fontsize=8)
+    right.legend(fontsize=7)
+    right.grid(alpha=0.3)
+    figure.suptitle(title, fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
 def prbs_run(folder, vdd, fingers, k, bits, arrival, behavioural=False, line="channel", paired=False):
     """One PRBS7 run of the lane deck, measured at the far-end pad. bits are driven, rounded up to whole words.
 
@@ -296,4 +346,4 @@ def prbs_run(folder, vdd, fingers, k, bits, arrival, behavioural=False, line="ch
     spice.run(folder / "lane.sp", folder)
     times, volts = read_wave(folder / "lane_far.txt", stop)
     found, eye, centre = measure_lane(times, volts, streams.main_bits)
-    return LaneRun(found, eye, centre, times, volts, stop)
+    return LaneRun(found, eye, centre, times, volts, stop, np.asarray(streams.main_bits))

@@ -579,6 +579,20 @@ def calibrate(folder, table, half_period=256, settle_periods=4, offset_table=OFF
     return simulate(folder, table, half_period, settle_periods, offset_table, previous_trim, trace, timeout, sources)
 
 
+def data_code(folder, table, **settings):
+    """The trim code that the RTL loads for data after calibrating against the table from reset, the finger code it
+    drives and the whole result. A calibration that ends without a code, or fingers other than the decode's, raises."""
+    result = calibrate(folder, table, **settings)
+    if not result.cal_done or result.cal_timeout or result.cal_range:
+        raise LogicSimError(f"the logic's calibration ended without a code: done {result.cal_done}, "
+                            f"timeout {result.cal_timeout}, range {result.cal_range}")
+    fingers = trimcode.fingers(result.trim)
+    if result.fingers != fingers:
+        raise LogicSimError(f"the logic drives finger code {result.fingers} at trim code {result.trim}, "
+                            f"the decode gives {fingers}")
+    return result.trim, fingers, result
+
+
 def wake(folder, table, k, half_rate=False, data_words=40, idle_words=40, wake_words=200, **settings):
     """Calibration, then data, idle and wake at one rate; every half word launched at ser_* from data onwards."""
     if not (isinstance(k, int) and 0 <= k <= 7):

@@ -221,14 +221,12 @@ def find_latency(times, volts, bits, unit_interval, phases=16, idle=0):
     return Latency(float(instants[best]), int(np.sign(raw[best])), float(score), float(evidence))
 
 
-def eye_opening(times, volts, unit_interval, bits, starts, phases=128):
-    """Inner eye of a waveform folded into one unit interval.
+def opening_by_phase(times, volts, unit_interval, bits, starts, phases=128, span=1.0):
+    """The waveform folded over `span` unit intervals from each bit's start: the phases (in unit intervals after
+    the start, `phases` to a unit interval) and the opening at each, the lowest voltage among ones minus the highest
+    among zeros.
 
-    starts is the time of each bit's start, or the first bit's start with the
-    others one unit interval apart. At each phase the opening is the lowest
-    voltage among ones minus the highest among zeros. Height is the largest
-    opening (volts), centre its phase and width the span of positive opening
-    around it, both in unit intervals. A closed eye has height <= 0 and width 0.
+    starts is the time of each bit's start, or the first bit's start with the others one unit interval apart.
     """
     times, volts = _waveform(times, volts)
     unit_interval = _number(unit_interval, "unit interval")
@@ -249,10 +247,26 @@ def eye_opening(times, volts, unit_interval, bits, starts, phases=128):
         if len(starts) != len(bits):
             raise MeasureError(f"{len(starts)} bit starts for {len(bits)} bits")
 
-    grid = np.arange(phases) / phases
+    span = _number(span, "span")
+    if not 0 < span <= 4:
+        raise MeasureError(f"a fold spans more than 0 and at most 4 unit intervals, not {span}")
+    grid = np.arange(int(round(phases * span))) / phases
     instants = starts[:, None] + unit_interval * grid[None, :]
     folded = _interpolate(times, volts, instants.ravel()).reshape(instants.shape)
-    opening = folded[ones].min(axis=0) - folded[~ones].max(axis=0)
+    return grid, folded[ones].min(axis=0) - folded[~ones].max(axis=0)
+
+
+def eye_opening(times, volts, unit_interval, bits, starts, phases=128):
+    """Inner eye of a waveform folded into one unit interval.
+
+    starts is the time of each bit's start, or the first bit's start with the
+    others one unit interval apart. At each phase the opening is the lowest
+    voltage among ones minus the highest among zeros. Height is the largest
+    opening (volts), centre its phase and width the span of positive opening
+    around it, both in unit intervals. A closed eye has height <= 0 and width 0.
+    """
+    grid, opening = opening_by_phase(times, volts, unit_interval, bits, starts, phases)
+    phases = len(grid)
 
     centre = int(np.argmax(opening))
     height = float(opening[centre])

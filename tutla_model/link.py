@@ -265,8 +265,42 @@ def eye(params, k, fingers=None):
     return eye_and_centre(params, k, fingers)[0]
 
 
-def eye_and_centre(params, k, fingers=None):
-    """The eye, and its centre in seconds after a bit's nominal launch."""
+class Bathtub(NamedTuple):
+    phases_s: np.ndarray
+    opening_v: np.ndarray
+    ber_log10: np.ndarray
+    centre: int
+    height_v: float
+    width_ui: float
+
+
+def width_at(phases_ui, ber_log10, level):
+    """Span (UI) of the phases about the lowest error rate where log10 of the rate is at or below level, its edges
+    interpolated between phases; zero where even the lowest lies above it. The span must close inside the phases."""
+    phases, rates = np.asarray(phases_ui, float), np.asarray(ber_log10, float)
+    if phases.ndim != 1 or phases.shape != rates.shape or len(phases) < 3:
+        raise ModelError("a bathtub needs matching phases and rates, at least three of each")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(rates)) and np.all(np.diff(phases) > 0)):
+        raise ModelError("a bathtub's phases must rise and its rates be finite")
+    centre = int(np.argmin(rates))
+    if rates[centre] > level:
+        return 0.0
+    left, right = centre, centre
+    while left > 0 and rates[left - 1] <= level:
+        left -= 1
+    while right < len(rates) - 1 and rates[right + 1] <= level:
+        right += 1
+    if left == 0 or right == len(rates) - 1:
+        raise ModelError(f"the bathtub stays below 1e{level:g} to the end of its phases")
+    start = np.interp(level, [rates[left], rates[left - 1]], [phases[left], phases[left - 1]])
+    stop = np.interp(level, [rates[right], rates[right + 1]], [phases[right], phases[right + 1]])
+    return float(stop - start)
+
+
+def bathtub(params, k, fingers=None, noise=NOISE_V, jitter=JITTER_S):
+    """Superposition eye opening and estimated error rate of PRBS7 at the far-end pad at each sampling phase (s after
+    a bit's nominal launch, a 64th of a UI apart over two UI either side of the step's middle), at the data code
+    unless fingers is given; noise (V rms) and jitter (s rms) are those error_rate takes."""
     if k not in FFE_CODES:
         raise ModelError(f"FFE code {k} is outside 0 to 7")
     fingers = _fingers(params, fingers)
@@ -290,10 +324,17 @@ def eye_and_centre(params, k, fingers=None):
     height, centre, width = eye_opening(opening, 1 / STEPS)
 
     signs = np.where(ones, 1.0, -1.0)[:, None]
-    rates = [error_rate(signs[:, 0] * folded[:, column], slopes[:, column]) for column in range(len(offsets))]
+    rates = np.array([error_rate(signs[:, 0] * folded[:, column], slopes[:, column], noise, jitter)
+                      for column in range(len(offsets))])
+    return Bathtub(offsets * UI / STEPS, opening, rates, centre, height, width)
+
+
+def eye_and_centre(params, k, fingers=None):
+    """The eye, and its centre in seconds after a bit's nominal launch."""
+    tub = bathtub(params, k, fingers)
+    phases, opening, centre, height = tub.phases_s, tub.opening_v, tub.centre, tub.height_v
 
     # the worst case lies inside the PRBS eye, so its phases are those of the open eye and two either side
-    phases = offsets * UI / STEPS
     if height > 0:
         left, right = centre, centre
         while opening[left - 1] > 0:
@@ -303,9 +344,9 @@ def eye_and_centre(params, k, fingers=None):
         inner = slice(left - 2, right + 3)
     else:
         inner = slice(centre - 2, centre + 3)
-    distortion = peak_distortion(params, fingers, k, phases[inner])
+    distortion = peak_distortion(params, _fingers(params, fingers), k, phases[inner])
     pd_height, _, pd_width = eye_opening(distortion, 1 / STEPS)
-    return Eye(height, width, pd_height, pd_width, min(rates)), phases[centre]
+    return Eye(height, tub.width_ui, pd_height, pd_width, float(tub.ber_log10.min())), phases[centre]
 
 
 def best_k(params, fingers=None):
