@@ -161,8 +161,8 @@ wire-loads-energy: netlist
 		--run "env SIGNOFF_DIR=$(WIRE_RUNS)/energy_tt_doubled $(PYTHON) benches/energy.py --corner tt --set cwire=$(WIRE_DOUBLED)"
 
 # the model's estimated error rate against sampling phase at ss (1 mV rms noise, 1 ps rms jitter) beside the
-# transistor eye's opening against phase, from one lane run at the model's best k and the logic's code
+# transistor eye's opening against phase, from one lane run at the model's best k and the logic's code, with its eye
 .PHONY: bathtub-ss
 bathtub-ss: requirements netlist
 	$(PYTHON) -m tutla.record doc/records/bathtub_ss.txt --target $@ \
-		--run "env SIGNOFF_DIR=build/runs/bathtub_ss $(PYTHON) benches/lane.py lane --corner ss --bathtub doc/plots/bathtub_ss.png"
+		--run "env SIGNOFF_DIR=build/runs/bathtub_ss $(PYTHON) benches/lane.py lane --corner ss --bathtub doc/plots/bathtub_ss.png --plots"
