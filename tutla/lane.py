@@ -2,6 +2,7 @@
 
 import os
 import re
+import textwrap
 from dataclasses import dataclass
 from pathlib import Path
 from typing import NamedTuple
@@ -324,7 +325,7 @@ def plot_bathtub(path, model, lane, title, floor=-40):
     right.set_title(f"transistor eye: opens over {lane_width:.3f} UI", fontsize=8)
     right.legend(fontsize=7)
     right.grid(alpha=0.3)
-    figure.suptitle(title, fontsize=8)
+    figure.suptitle("\n".join(textwrap.wrap(title, 130)), fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=100)
     plt.close(figure)
