@@ -234,11 +234,11 @@ findings continue the numbering, and no requirement was eased.
        neither built nor listed.
      - moderate
      - Make targets write their results with the command to doc/records; the
-       lane uses the model's best k; the wire-load report is listed as
-       pending.
+       lane uses the model's best k; the wire-load report is in the README,
+       from ``make wire-loads``.
      - ``make strongarm-record``, ``make serialiser-window``, ``make
        k-scan``, ``make ppdet-record``, ``make refdiv-record``, ``make
-       lane-pair``; signoff/pending.
+       lane-pair``, ``make wire-loads`` (doc/records/wire_loads_*.txt).
    * - DR21
      - The post path passes a stacked tristate and the main path a pass gate,
        so the −k/16 tap lands 5 to 11 ps late.

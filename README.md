@@ -34,8 +34,8 @@ Each row of the specification with the figure that the project has for it. "Sche
 | wake_full_rate, wake_half_rate | at most 64 word clocks | 14 and 14 | met | logic |
 | zout_low, zout_high, zout_seeds | 45 to 55 Ω after calibration, 16 seeds | 47.57 to 51.26 Ω (tt), 47.94 to 51.38 Ω (ss), 48.21 to 51.76 Ω (ff), 16 seeds each | met | schematic, with mismatch |
 | deemphasis_range, deemphasis_error | 8.5 dB, ±0.5 dB at ss | 17.72 dB at k = 7, worst error 0.365 dB (k = 4) | met | schematic |
-| launch_swing | 0.38 Vppd at ss | 0.655 Vppd | met | schematic |
-| energy | at most 0.6 pJ/bit at tt | 0.318 pJ/bit (driver 0.300, serialiser 0.012, clock buffers 0.003, idle replica 0.003) over 127 bits in 8 windows | met | schematic |
+| launch_swing | 0.38 Vppd at ss | 0.678 Vppd | met | schematic |
+| energy | at most 0.6 pJ/bit at tt | 0.338 pJ/bit (driver 0.320, serialiser 0.012, clock buffers 0.003, idle replica 0.003) over 127 bits in 8 windows | met | schematic |
 | flow_setup_slack, flow_hold_slack, flow_violations | OpenROAD flow | no flow yet | pending | |
 
 The lane drives 320 bits a run. The first 16 are warm-up and are not counted, and the stop time carries every driven bit across the line, so 304 bits are compared at the far-end pad. No transient noise is simulated, so these runs show no error rate. The lane's driver is written as two segment instances of 16 − k and k copies (exact without mismatch; `make lane-pair` compares it with the 16 instances), and a lane bench costs about 1,200 CPU s a corner, of which the model's block benches take about 260 s. The error rate of the model is an estimate over the 508-bit PRBS7 period at its best phase, and shows only that the eye is wide against 1 mV of noise and 1 ps of jitter.
@@ -62,7 +62,32 @@ The de-emphasis and swing benches (`python3 benches/driver.py deemph|swing --cor
 
 `make crossed-corners` runs each block's shortest bench once at ss and 0 °C, at ff, 100 °C and 0.665 V, and at ss and ff with the passives at the other end of their spread (doc/records/crossed_corners.txt, schematic). The trim step in the band (1.61 and 1.55 Ω), the reference's shift (−0.33 of a code at ff, 100 °C, 0.665 V), the detectors' droop on ff (up to 1.73 mV), the StrongARM's trim step and cover, and the front end's straddle at ff, 100 °C, 0.665 V miss the design's own limits there, and are listed in signoff/pending.
 
-The eye plots come from `make lane` (tt) and the same command at ss, run before the segment's post path was matched and before the offset table was filled; they are not yet redrawn.
+### Wire loads doubled
+
+On ASAP7 nothing analog is drawn, so doubling the wire load stands in for layout. `make wire-loads` runs the lane at ss, zcal at tt, ss and ff over the same 16 seeds, and the energy bench at tt, each at the corners' own 0.15 fF a local net and again with cwire = 0.3 fF (the benches' `--set cwire=0.3e-15`), everything else as signed off; the channel takes no cwire. All figures are schematic, each pair from one run of the target (doc/records/wire_loads_lane.txt and wire_loads_zcal.txt at revision 5ec3db1, wire_loads_energy.txt at ee530a1, which runs the energy bench at the logic's code).
+
+| Figure | 0.15 fF | 0.3 fF | Change | Limit |
+|---|---|---|---|---|
+| eye height at ss | 121.32 mV | 118.43 mV | −2.89 mV (−2.4 %) | at least 40 mV |
+| eye width at ss | 0.857 UI | 0.855 UI | −0.002 UI | at least 0.45 UI |
+| errors at ss | 0 in 304 bits | 0 in 304 bits | | 0 |
+| latency at ss (ser_* change to far-end eye centre of bit 0) | 9.964 ns | 9.983 ns | +18.5 ps | |
+| zout_min, zout_max at tt | 47.57, 51.26 Ω | 47.57, 51.26 Ω | 0 | 45 to 55 Ω |
+| zout_min, zout_max at ss | 47.94, 51.38 Ω | 47.94, 51.38 Ω | 0 | 45 to 55 Ω |
+| zout_min, zout_max at ff | 48.21, 51.76 Ω | 48.20, 51.76 Ω | −0.01, 0 Ω | 45 to 55 Ω |
+| energy at tt | 0.3376 pJ/bit | 0.3461 pJ/bit | +0.0085 (+2.5 %) | at most 0.6 pJ/bit |
+| of which serialiser | 0.0122 | 0.0172 | +0.0050 | |
+| of which driver | 0.3198 | 0.3230 | +0.0032 | |
+
+No row of the specification fails with the loads doubled. The eye loses height through timing, not level: the model's block benches in the same runs put the launch 21 ps later, rising and falling edges 1.39 ps apart instead of 0.66, a single bit up to 4.9 ps early instead of 2.5, and the four mux4 windows 2.01 ps apart instead of 1.43. The loads that move them are those of the mux4's 83 local nets and of main and post, which run to 17 segments with 96 wire loads each (14.4 fF, then 28.8 fF). The calibration codes do not move at tt and ss (22, 25 and 26 at ss in the lane, 18 and 26 on every seed in zcal), and the impedance is a DC slope that no capacitance changes. At ff three seeds that sit at a decision edge move by one code (seeds 1 and 2 from 8 to 9, seed 3 from 9 to 8), because the detectors' common-mode sensitivity rises from 0.024 to 0.029 (nominal model at ff) with the extra load on their nets; the range stays 48.2 to 51.8 Ω. The energy rises most in the serialiser (+41 %), whose supply charges the mux2 and mux4 nets and, through the mux4's outputs, main and post with their 96 wire loads; in the driver the segments' own 31 local nets each add 1 %.
+
+### Margin at ss
+
+`make bathtub-ss` runs the lane at ss and draws the model's estimated error rate against sampling phase, with the 1 mV rms noise and 1 ps rms random jitter that the model assumes, beside the transistor eye's opening against phase over the 304 compared bits (doc/records/bathtub_ss.txt). The model's bathtub is 0.635 UI wide at 1e-12 at the logic's code 26 and k = 5 (an estimate: no transient noise is simulated, and the 1 ps of jitter is the specification's assumption, not a measured figure). The transistor eye opens over 0.857 UI and the model's superposition eye follows it within about 4.5 mV at the centre.
+
+![bathtub at ss](doc/plots/bathtub_ss.png)
+
+The eye at ss comes from the same run of `make bathtub-ss`, and the eye at tt from `make lane` at tt.
 
 ![far-end eye at tt](doc/plots/eye_tt.png)
 
