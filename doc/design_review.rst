@@ -314,4 +314,5 @@ was read against the specification by one reviewer with no part in it.
      - moderate
      - max_db is measured at k = 7 and error_db over all eight values of k.
      - The deemph bench (``benches/driver.py deemph``, schematic) at ss:
-       17.72 dB at k = 7 and a worst error of 0.365 dB over k = 0 to 7.
+       17.77 dB at k = 7 and a worst error of 0.306 dB over k = 0 to 7, at
+       the logic's code 26 (``make deemph CORNER=ss``).

@@ -610,3 +610,11 @@ Lane too slow for CI
    copies of the segment with the count on every device line, which is exact
    without mismatch (``make lane-pair`` compares it with the 16 instances on
    a short run), and 320 bits are driven.
+
+Two threads wrote the same .spiceinit
+   In a fresh clone the model bench stopped before its first deck with
+   ``FileNotFoundError`` on ``build/spice/.spiceinit.PID``: the block benches
+   start side by side in threads of one process, each wrote the spare file
+   under the process's number, and the first rename took the other's file.
+   Fix: the spare file carries the thread's number too (tutla/spice.py), with
+   a test that starts eight threads at once twenty times.

@@ -13,6 +13,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 import tomllib
 from pathlib import Path
 
@@ -70,8 +71,9 @@ def spiceinit():
     text = f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {root}/asap7/models/osdi/bsimcmg.osdi\n"
     path = folder / ".spiceinit"
     if not path.exists() or path.read_text() != text:
-        # written aside and renamed, so that runs started together never read half a file
-        spare = folder / f".spiceinit.{os.getpid()}"
+        # written aside and renamed, so that runs started together never read half a file; the name is the
+        # process's and the thread's own, since block benches start side by side in threads
+        spare = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
         spare.write_text(text)
         spare.replace(path)
     return folder

@@ -26,3 +26,15 @@ def test_override_after_a_given_header_comes_last(tmp_path):
 def test_unknown_or_garbled_override_fails(item):
     with pytest.raises(spice.SpiceError):
         spice.corner_overrides([item])
+
+
+def test_spiceinit_from_many_threads_at_once(tmp_path, monkeypatch):
+    from concurrent.futures import ThreadPoolExecutor
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    for _ in range(20):
+        (tmp_path / "build/spice/.spiceinit").unlink(missing_ok=True)
+        with ThreadPoolExecutor(max_workers=8) as pool:
+            folders = list(pool.map(lambda _: spice.spiceinit(), range(8)))
+        assert set(folders) == {tmp_path / "build/spice"}
+        assert "set num_threads=1" in (tmp_path / "build/spice/.spiceinit").read_text()
+    assert [path.name for path in (tmp_path / "build/spice").iterdir()] == [".spiceinit"]

@@ -1,0 +1,455 @@
+TUTLA datasheet
+===============
+
+TUTLA is the transmit slice of a display-link PHY on the ASAP7 predictive FinFET kit. It sends 16 Gb/s NRZ over a
+2 m twinax cable, and has an 8 Gb/s mode in which the logic repeats each bit. A 16-bit word from the logic at 1 GHz
+passes an RTL 16:8 stage at 2 GHz, four transistor 2:1 muxes and a quarter-rate 4:1 on four 4 GHz phases, once for
+the main stream and once for the post stream. A source-series-terminated driver of 16 equal segments follows, and
+each segment sends either the main stream or the inverted post stream, which sets a one-tap post-cursor de-emphasis
+of 20log(16/(16−2k)). Before data the slice calibrates its own output impedance against the attached line. A slow
+square wave drives the pad, two matched peak-to-peak detectors read pad P and a reference taken from an unloaded
+replica segment, a chopped StrongARM comparator judges the two swings, and the logic steps a 5-bit trim that is
+common to all segments. The design is pre-layout, at 0.7 V ±5% and 0 to 100 °C.
+
+::
+
+   registers -> sequencer --- trim_fingers[6:0], post_sel[15:0], cal_en, chop[1:0], det_*, cmp_clk, cmp_trim[5:0]
+                   |
+   PRBS7 -> word + post word -> 16:8 (RTL, 2 GHz) -8+8-> 4 x mux2 (2 GHz) -4+4-> mux4 (4 x 4 GHz) -> main, post
+                                                                                    |
+                         16 segments (main or inverted post, trim) -> pad P/N -> twinax -> far-end pad, 50 ohm/leg
+                                                                                    |
+          replica segment -> refdiv (ratio to VDD/2) -> ref --+     pad P --+
+                                       chopper (track window) -> ppdet A, ppdet B (p-p to vcm) -> StrongARM -> cmp_out
+
+Features
+--------
+
+- 16 Gb/s NRZ, and 8 Gb/s with each bit sent twice by the logic, through a quarter-rate serialiser.
+- Source-series-terminated driver of 16 segments, 50 Ω a leg, with post-cursor de-emphasis for k = 0 to 7.
+- Impedance calibration against the attached line, with a replica reference, chopped matched detectors, a StrongARM
+  with a 6-bit offset trim, a 5-bit trim code decoded into seven binary fingers, a code offset table and time-outs.
+- Electrical idle with the common mode held and the codes kept, and wake to error-free data in 14 word clocks.
+- PRBS7 generator, register port, and a pulse-response model fed by block simulations at the same corner.
+
+Ports
+-----
+
+Analog slice
+~~~~~~~~~~~~
+
+The analog top is ``.subckt tutla_tx`` in ``spice/tutla_tx.sp``, where buses are separate pins (ser_main0 to
+ser_main7 and so on). In the benches every input is driven through kit inverters.
+
+==================  ======  =====  ===================  ====================================================================
+Port                Dir     Width  Domain               Meaning
+==================  ======  =====  ===================  ====================================================================
+ser_main[7:0]       in      8      ck2                  Half-word bits of the main stream. mux2 j captures ser_main[j] and ser_main[j+4] at the rising edge of ck2 and sends the first while ck2 is high and the second while it is low.
+ser_post[7:0]       in      8      ck2                  Half-word bits of the post stream, sent in the same way.
+ck2, ck2b           in      2      2 GHz                Complementary clocks of the 2:1 muxes, each through its own clock buffer.
+ck4_0 to ck4_3      in      4      4 GHz                Phases at 0, 62.5, 125 and 187.5 ps. Input qj of the 4:1 is sent while ck4_j is high and ck4_(j+1) is low.
+post_sel[15:0]      in      16     static               Segment j sends the main stream when post_sel[j] is low and the inverted post stream when it is high.
+trim[6:0]           in      7      static               Trim fingers (binary weights 1 to 64) of the pull-up and pull-down banks of all 16 segments and the replica. All low is the weakest leg.
+cal_en              in      1      clk_word             Enables the replica, refdiv, chopper and both detectors. Low powers them down and opens the chopper.
+chop1, chop0        in      2      clk_word             Chopper state. 00 is phase 0 (pad P to detector A, reference to B), 01 is phase 1 (swapped) and 10 is the zero state (reference to both).
+det_track           in      1      clk_word             Track window of the chopper and detectors, the last eighth of every half period.
+det_high            in      1      clk_word             High in the high half of the square wave. It steers tracking onto the detector's high-level or low-level capacitor.
+det_reset           in      1      clk_word             Clears both detectors to vcm.
+det_sample          in      1      clk_word             Puts the held high level less the low level, referred to vcm, on the comparator input.
+cmp_clk             in      1      clk_word             StrongARM strobe.
+cmp_trim[5:0]       in      6      clk_word             StrongARM offset trim. A higher code favours cmp_out = 1.
+padp, padn          out     2      line                 Differential output pads, 50 Ω a leg after calibration.
+cmp_out             out     1      cmp_clk              StrongARM decision, held by its latch to the next strobe.
+vdd, vss            supply  2                           0.7 V ±5% and ground.
+==================  ======  =====  ===================  ====================================================================
+
+Logic
+~~~~~
+
+The logic is ``module tutla_logic`` in ``rtl/tutla_logic.sv``. It holds the register block, the sequencer, the PRBS7
+generator, the 16:8 stage and the trim decode.
+
+==================  ======  =====  ===================  ====================================================================
+Port                Dir     Width  Domain               Meaning
+==================  ======  =====  ===================  ====================================================================
+clk_word            in      1      1 GHz                Word clock of the registers, sequencer and PRBS7.
+ck2                 in      1      2 GHz                Clock of the 16:8 stage. Every clk_word rising edge must coincide with a ck2 rising edge.
+reset               in      1      clk_word             Synchronous reset, active high, retimed to clk_word. The 16:8 stage takes its half-word phase from its fall.
+reg_write           in      1      clk_word             Writes reg_write_data to reg_address at the rising edge.
+reg_address         in      3      clk_word             Register address.
+reg_write_data      in      32     clk_word             Write data.
+reg_read_data       out     32     clk_word             Read data, registered one word clock after the address.
+cmp_out             in      1      asynchronous         Comparator decision, taken through two flip-flops on clk_word.
+ser_main[7:0]       out     8      ck2                  Main half word, bits 0 to 7 of the word and then bits 8 to 15.
+ser_post[7:0]       out     8      ck2                  Post half word, in the same order.
+post_sel[15:0]      out     16     clk_word             Segments 0 to k−1 on the post stream in data, 0x00ff in idle, 0 while calibrating.
+trim_fingers[6:0]   out     7      clk_word             Trim code decoded by the generated table of ``rtl/tutla_trim_decode.sv``.
+cal_en              out     1      clk_word             High while a calibration runs.
+chop[1:0]           out     2      clk_word             Chopper state. chop[0] drives pin chop0. The zero state is held outside calibration.
+det_track           out     1      clk_word             Detector track window.
+det_high            out     1      clk_word             High half of the square wave.
+det_reset           out     1      clk_word             Detector reset, word clocks 20 to 27 of a step.
+det_sample          out     1      clk_word             Detector transfer, word clocks 0 to 7 of a step.
+cmp_clk             out     1      clk_word             Comparator strobe, word clocks 10 to 13 of a step.
+cmp_trim[5:0]       out     6      clk_word             Comparator offset trim found by the offset null.
+==================  ======  =====  ===================  ====================================================================
+
+Registers
+---------
+
+The registers are in ``rtl/tutla_registers.sv``. They are written at the rising edge of clk_word while reg_write is
+high. Addresses 6 and 7 read zero, and writes to STATUS are ignored.
+
+=======  ============  ========================================================================================  ==================
+Address  Register      Fields                                                                                    Reset
+=======  ============  ========================================================================================  ==================
+0        CTRL          0 cal_start (write 1 to start, reads 0), 1 idle, 2 half_rate, 3 trim_override             idle 1, others 0
+1        FFE           [2:0] k, the number of segments on the post stream                                        0
+2        TRIM          [4:0] trim code loaded while trim_override is set                                         16
+3        CAL_CONFIG    [11:0] half period H in word clocks, a multiple of 8 and at least 64.                     256, 4, 0x3344
+                       [15:12] settle periods P, at least 1. [31:16] offset table, a signed nibble
+                       at [4r+3:4r] for the averaged codes 8r to 8r+7.
+4        CAL_TIMEOUT   [19:0] time-out of a whole calibration in word clocks                                     0xFFFFF
+5        STATUS        0 cal_busy, 1 cal_done, 2 cal_timeout, 3 cal_range, 4 idle, [9:5] code0, [14:10] code1,   read only
+                       [19:15] trim, [25:20] cmp_trim
+=======  ============  ========================================================================================  ==================
+
+The offset table at reset holds +4, +4, +3 and +3 codes for the four quarters of the range. It is generated by
+``make offset-table`` from the driver's V–I at tt, ss and ff (``doc/records/offset_table.txt``).
+
+Operating modes
+---------------
+
+After reset the slice is in idle with trim code 16. The sequencer is in ``rtl/tutla_sequencer.sv``.
+
+Calibration
+~~~~~~~~~~~
+
+Writing 1 to CTRL.cal_start starts a calibration, and cal_en is high until it ends. The main stream carries a square
+wave of half period H (det_high), the post stream is held low and every segment is on main. The calibration runs in
+steps of 2·H·P word clocks, 2,048 word clocks at the reset values. In the first 14 word clocks of a step the detectors
+pass the previous step's swings to the comparator and cmp_clk strobes it. The decision is read at word clock 16, where
+the next code, chopper state and cmp_trim are applied, the detectors are reset from word clock 20 to 27, and they
+track in the last eighth of every half period.
+
+1. The first step's decision is discarded.
+2. Offset null. In the zero state cmp_trim steps up from 0 until cmp_out is high.
+3. Phase 0. The trim code steps down from 31 while the pad swing reads above the reference. code0 is the first code
+   that does not.
+4. Phase 1 repeats the search with the chopper swapped and the decision inverted. code1 is the last code above.
+5. The loaded trim code is (code0 + code1)/2 rounded down, plus the offset table's entry for that mean, limited to 0
+   to 31. cal_done is set.
+
+If the offset null finds cmp_out high at cmp_trim 0 or never high by 63, or the first decision of a phase at code 31
+is not above, cal_range is set. A phase that reaches code 0, or a calibration that runs past CAL_TIMEOUT, sets
+cal_timeout. Either flag ends the calibration and keeps the previous trim.
+
+Data at 16 and 8 Gb/s
+~~~~~~~~~~~~~~~~~~~~~
+
+With CTRL.idle and CTRL.half_rate clear, the PRBS7 generator (x^7 + x^6 + 1) sends 16 bits a word clock, bit 0 first.
+The post word is the main word delayed by one line bit, and segments 0 to k−1 (FFE.k) send it inverted. The 16:8 stage
+launches ser_main and ser_post at the rising edge of ck2.
+
+At 8 Gb/s (CTRL.half_rate set) the generator makes 8 bits a word clock and the logic sends each bit twice. The post
+word is delayed by two line bits, so the tap acts on the 8 Gb/s bit. The analog slice is clocked as at 16 Gb/s.
+
+Idle and wake
+~~~~~~~~~~~~~
+
+With CTRL.idle set, post_sel is 0x00ff, so eight segments drive each stream, and the generator is held at its seed
+with constant data. The pads then sit at their common mode with no differential swing, and every code is kept.
+Clearing CTRL.idle restores post_sel from FFE and restarts the generator. With CTRL.trim_override set, the TRIM code
+is loaded whenever no calibration runs.
+
+Characteristics
+---------------
+
+Corners
+~~~~~~~
+
+Every figure below is at these corners unless it names another. rscale multiplies every resistor of the IP, cscale
+every capacitor, and cwire is the load on every local net. The channel, its pads and the far-end termination take
+none of them.
+
+======  =======  =======  ===========  ======  ======  =======
+Corner  Process  VDD      Temperature  rscale  cscale  cwire
+======  =======  =======  ===========  ======  ======  =======
+tt      tt       0.7 V    25 °C        1.0     1.0     0.15 fF
+ss      ss       0.665 V  100 °C       1.15    1.15    0.15 fF
+ff      ff       0.735 V  0 °C         0.85    0.85    0.15 fF
+======  =======  =======  ===========  ======  ======  =======
+
+"Schematic" means transistors from the xschem netlists in ngspice, with junction areas and wire loads, since nothing
+analog is drawn on ASAP7. "Model" means the pulse-response model of ``tutla_model/``, and "logic" the sequencer RTL
+under Icarus with its loops closed around the model. No transient noise is simulated.
+
+Lane
+~~~~
+
+The lane carries PRBS7 at 16 Gb/s through the transistor serialiser, driver, pads and channel, at the code that the
+RTL loaded after calibrating on the model and at the model's best k. The best k is 5 at tt, ss and ff
+(``doc/records/wire_loads_zcal.txt``). The figures are schematic, from the signoff run of bench lane (CI). At ss the
+same figures are recorded in ``doc/records/bathtub_ss.txt`` (``make bathtub-ss``, revision 1e8ba8c).
+
+===============================  =========  =========  =========  ==============================
+Figure                           tt         ss         ff         Limit
+===============================  =========  =========  =========  ==============================
+errors at the far-end pad        0          0          0          0
+bits counted                     304        304        304        at least 254
+eye height                       134.5 mV   121.3 mV   137.3 mV   at least 40 mV at ss
+eye width                        0.852 UI   0.857 UI   0.854 UI   at least 0.45 UI at ss
+model against transistor eye     4.5 %      3.7 %      6.3 %      within 20 %
+===============================  =========  =========  =========  ==============================
+
+The lane drives 320 bits. The first 16 are warm-up, and the stop time carries every driven bit across the line, so
+304 bits are compared. These runs show no error rate. A lane run costs about 1,200 CPU s a corner.
+
+The channel is the project's own model of a 2 m twinax, and no compliance with a standard is claimed. ``make channel``
+(the netlist in ngspice against the telegrapher's equations in Python) gives 14.04 dB of differential loss at 8 GHz
+for the cable alone and 14.40 dB with the pads, against a target of 14.0 ± 0.2 dB for the cable.
+
+.. figure:: plots/channel_loss.png
+
+   Differential insertion loss of the channel netlist in ngspice against the telegrapher's equations
+   (``make channel``, ``python3 channel/bench.py --plots``).
+
+.. figure:: plots/eye_tt.png
+
+   Far-end eye at tt, schematic, from ``make lane`` at tt. The plot was drawn at trim code 14, before the code offset
+   table, and its title says so. The signoff run now loads code 18.
+
+.. figure:: plots/eye_ss.png
+
+   Far-end eye at ss, schematic, k = 5 and trim code 26, from the run of ``make bathtub-ss`` at revision 1e8ba8c.
+
+Model
+~~~~~
+
+These figures come from the model, whose parameters come from block benches at the same corner (bench model,
+``python3 benches/lane.py model --corner C``). The lane bench prints the same figures, as ``doc/records/bathtub_ss.txt``
+shows at ss. The error rate is an estimate over the 508-bit PRBS7 period at its best phase, with 1 mV rms noise and
+1 ps rms random jitter, and shows only that the eye is wide against them.
+
+===============================  ===========  ===========  ===========  ===================
+Figure                           tt           ss           ff           Limit
+===============================  ===========  ===========  ===========  ===================
+superposition eye height         134.4 mV     121.5 mV     140.6 mV     at least 40 mV
+superposition eye width          0.854 UI     0.841 UI     0.855 UI     at least 0.45 UI
+peak-distortion eye height       69.1 mV      58.9 mV      73.2 mV      printed
+peak-distortion eye width        0.564 UI     0.543 UI     0.563 UI     printed
+estimated error rate (log10)     −378         −325         −342         at most −12 (stretch)
+===============================  ===========  ===========  ===========  ===================
+
+Calibration codes
+~~~~~~~~~~~~~~~~~
+
+These are the codes that the RTL found on the model (logic on the model) in the signoff run of bench lane (CI). The
+leg impedance at the loaded code is the slope dV/dI of the model's DC sweep of one segment in the aligned state
+(schematic). The last column is the code at which the leg crosses 50 Ω.
+
+======  =====  =====  ========  ===========  ===========  ==========  ========
+Corner  code0  code1  cmp_trim  Loaded code  zout P high  zout N low  Crossing
+======  =====  =====  ========  ===========  ===========  ==========  ========
+tt      13     16     32        18           48.37 Ω      47.71 Ω     13.81
+ss      22     25     32        26           49.42 Ω      47.94 Ω     22.49
+ff      3      6      32        8            49.22 Ω      49.16 Ω     4.41
+======  =====  =====  ========  ===========  ===========  ==========  ========
+
+The frontend bench (``python3 benches/frontend.py --corner C``, schematic against the model) shows at tt, ss and ff
+that ±5 mV of pad swing about the reference flips the comparator in both chopper phases, that the chopped mean of the
+bisected transistor thresholds lies within 1.7 mV of the model's, that the decisions at the averaged code and its
+upper neighbour straddle the crossing as the model says, and that an open line reads above at code 0.
+
+.. figure:: plots/training_trace.png
+
+   Calibration by the RTL under Icarus on the model at tt, one matched-line case of the logic bench with the
+   crossing at code 13.10 and no code offset (``python3 benches/logic.py --plots``, ``make logic``). Logic on the
+   model.
+
+Impedance after calibration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The impedance is measured on the schematic with mismatch by bench zcal (``python3 benches/zcal.py --corner C``).
+Sixteen fixed seeds (1 to 16) of delvtrand with σ = 15 mV are placed on every device of the 16 segments, the replica,
+refdiv, the chopper, both detectors and the StrongARM. Each seed's block benches give its model, the RTL calibrates
+on it, and dV/dI of both legs at both levels is measured on that seed's transistors at the loaded code, in the
+aligned state and the de-emphasised state at k = 5.
+The loaded codes come from the 0.15 fF runs of ``make wire-loads-zcal`` (``doc/records/wire_loads_zcal.txt``,
+revision 5ec3db1), whose extremes are the ones below.
+
+======  ========  ========  =====  ============  ================================
+Corner  zout min  zout max  Seeds  cal_done      Loaded code
+======  ========  ========  =====  ============  ================================
+tt      47.57 Ω   51.26 Ω   16     every seed    18 on every seed
+ss      47.94 Ω   51.38 Ω   16     every seed    26 on every seed
+ff      48.21 Ω   51.76 Ω   16     every seed    8 on 11 seeds, 9 on 5 seeds
+======  ========  ========  =====  ============  ================================
+
+The specification's limit is 45 to 55 Ω. The de-emphasised state reads 2.1 to 2.9 Ω above the aligned state, which
+dominates the spread, and mismatch spreads a leg by 0.04 Ω σ at tt and 0.36 Ω σ at ff. The bench costs about 2,500
+to 3,400 CPU s a corner.
+
+De-emphasis
+~~~~~~~~~~~
+
+The table comes from the schematic at ss, ``make deemph CORNER=ss`` (``benches/driver.py deemph --corner ss``), at
+trim code 26. The serialiser and driver drive 200 fF and 50 Ω a leg to a decoupled centre tap, and the near pad is
+read at each bit centre.
+
+===  ========  =======  ========  ===============
+k    Ideal dB  Ones dB  Zeros dB  Worst error dB
+===  ========  =======  ========  ===============
+0    0.000     −0.262   −0.253    −0.271
+1    1.160     0.882    0.889     −0.286
+2    2.499     2.210    2.215     −0.297
+3    4.082     3.786    3.790     −0.304
+4    6.021     5.722    5.723     −0.306
+5    8.519     8.223    8.222     −0.303
+6    12.041    11.751   11.746    −0.298
+7    18.062    17.784   17.769    −0.294
+===  ========  =======  ========  ===============
+
+The range is 17.77 dB at k = 7 against the specification's 8.5 dB, and the worst error over all eight values of k is
+0.306 dB (k = 4) against ±0.5 dB. The error at every k is the transition bit reaching about 96.5% of its level at its
+centre.
+
+Swing, energy and segment paths
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+All figures here are schematic. The energy bench runs PRBS7 at k = 5 and trim code 18 into the near-end load of the
+matched line with the detectors off, each group on its own supply, over 127 bits in 8 windows. The skew limits are
+the project's own rows (segment_post_skew and segment_leg_skew), not the specification's.
+
+==============================  ===============  ==================  ===================================================
+Figure                          Value            Limit               Run
+==============================  ===============  ==================  ===================================================
+launch swing at ss, FFE off     0.678 Vppd       at least 0.38 Vppd  ``make swing CORNER=ss``
+energy at tt                    0.3376 pJ/bit    at most 0.6 pJ/bit  ``make wire-loads-energy``, revision ee530a1
+of which driver                 0.3198 pJ/bit                        same run
+of which serialiser             0.0122 pJ/bit                        same run
+of which clock buffers          0.0030 pJ/bit                        same run
+of which idle replica           0.0026 pJ/bit                        same run
+power at tt                     5.402 mW                             same run
+post tap less main tap          within 0.31 ps   ±3 ps               ``python3 benches/segment_paths.py --corner C``
+pad P less pad N                within 0.92 ps   ±3 ps               same bench, at tt, ss and ff
+==============================  ===============  ==================  ===================================================
+
+Wire loads doubled
+~~~~~~~~~~~~~~~~~~
+
+Doubling the wire load stands in for layout. ``make wire-loads`` runs each bench at cwire = 0.15 fF and again at
+0.3 fF, everything else as signed off, and the channel takes no cwire. All figures are schematic, each pair from one
+run (``doc/records/wire_loads_lane.txt`` and ``wire_loads_zcal.txt`` at revision 5ec3db1,
+``wire_loads_energy.txt`` at ee530a1).
+
+=======================================  ==============  ==============  ====================
+Figure                                   0.15 fF         0.3 fF          Change
+=======================================  ==============  ==============  ====================
+eye height at ss                         121.32 mV       118.43 mV       −2.89 mV (−2.4 %)
+eye width at ss                          0.857 UI        0.855 UI        −0.002 UI
+errors at ss                             0 in 304 bits   0 in 304 bits
+latency at ss                            9.964 ns        9.983 ns        +18.5 ps
+zout min, max at tt                      47.57, 51.26 Ω  47.57, 51.26 Ω  0
+zout min, max at ss                      47.94, 51.38 Ω  47.94, 51.38 Ω  0
+zout min, max at ff                      48.21, 51.76 Ω  48.20, 51.76 Ω  −0.01, 0 Ω
+energy at tt                             0.3376 pJ/bit   0.3461 pJ/bit   +0.0085 (+2.5 %)
+of which serialiser                      0.0122          0.0172          +0.0050
+of which driver                          0.3198          0.3230          +0.0032
+=======================================  ==============  ==============  ====================
+
+No row of the specification fails with the loads doubled. The eye loses height through timing rather than level,
+because the loads of the mux4's local nets and of main and post (96 wire loads each) move the launch and the mux4
+windows. The calibration codes do not move at tt and ss. At ff three seeds at a decision edge move by one code.
+
+Margin at ss
+~~~~~~~~~~~~
+
+``make bathtub-ss`` (revision 1e8ba8c) runs the lane at ss and draws the model's estimated error rate against
+sampling phase beside the transistor eye's opening over the 304 compared bits. At trim code 26 and k = 5 the model's
+bathtub is 0.635 UI wide at 1e-12, and the estimate at its centre is 10^-291.8. This is an estimate with 1 mV rms noise
+and 1 ps rms random jitter, which are the specification's assumptions and not measured figures. The transistor eye
+opens over 0.857 UI, and the model's superposition eye follows it within about 4.5 mV at the centre.
+
+.. figure:: plots/bathtub_ss.png
+
+   Model bathtub (estimate) and transistor eye opening against phase at ss, from ``make bathtub-ss`` at revision
+   1e8ba8c. Model and schematic.
+
+Crossed corners
+~~~~~~~~~~~~~~~
+
+``make crossed-corners`` runs each block's shortest bench once at four crossed corners (schematic,
+``doc/records/crossed_corners.txt``, revision 40f8565 with uncommitted changes). The limits are the design's own,
+not the specification's, and the record ends in a failure because some are missed. The clock buffers and the mux4
+meet theirs at every crossing.
+
+==========  ======================================  ====================================================================
+Crossing    Conditions                              Results
+==========  ======================================  ====================================================================
+ss-cold     ss, 0 °C, 0.665 V, R and C ×1.15        Trim step in the band 1.612 Ω misses 1.4 Ω. The rest meets, and the front end straddles at averaged code 21.
+ff-hot-low  ff, 100 °C, 0.665 V, R and C ×0.85      Reference shift −0.329 code misses 0.1 to 0.9, detector droop 1.73 mV misses 1 mV, comparator trim step at the pad 7.69 mV misses 5.27 mV, and the front end does not straddle at averaged code 6.
+ss-rc-low   ss, 100 °C, 0.665 V, R and C ×0.85      Comparator trim step at the pad 9.88 mV misses 5.26 mV. The rest meets. No front-end run.
+ff-rc-high  ff, 0 °C, 0.735 V, R and C ×1.15        Trim step in the band 1.554 Ω misses 1.4 Ω, detector droop 1.085 mV misses 1 mV, and the comparator trim covers 151.2 mV against 160 mV. No front-end run.
+==========  ======================================  ====================================================================
+
+Logic bench
+~~~~~~~~~~~
+
+These figures come from the logic on the model, in bench logic (``python3 benches/logic.py``). The bench measures the
+model's blocks at tt, ss and ff and runs the RTL in Icarus against the model's decisions: matched lines with the
+crossing at x.1 and x.9 of a code at each corner, with and without an offset table, an open line, a shorted line,
+25 Ω, ±130 mV of comparator offset, idle and wake at both rates, and the reset test. Wake is counted from the write
+that clears idle to the end of the first word after which every compared bit at the model's far-end pad is right,
+over 2,048 line bits at each rate, with the cable's 9 ns.
+
+===================================  ==================================  ===============
+Figure                               Value                               Limit
+===================================  ==================================  ===============
+failed checks                        0                                   0
+open line ends in cal_timeout        1                                   at least 1
+unknown outputs after reset          0 in 14,673 samples                 0
+wake at 16 Gb/s                      14 word clocks                      at most 64
+wake at 8 Gb/s                       14 word clocks                      at most 64
+===================================  ==================================  ===============
+
+Logic implementation
+~~~~~~~~~~~~~~~~~~~~
+
+The logic goes through the kit's OpenROAD flow at the slow and fast corners with a 5% derate (bench flow).
+
+=================================================  ==================================  ===============
+Row                                                Figure                              Limit
+=================================================  ==================================  ===============
+flow_setup_slack, worst setup slack                see the README's Results table      at least 0 ps
+flow_hold_slack, worst hold slack                  see the README's Results table      at least 0 ps
+flow_violations, detailed-route violations         see the README's Results table      0
+=================================================  ==================================  ===============
+
+What is not met
+---------------
+
+Every row below stands in ``signoff/pending``, and no release is cut while one does.
+
+====================================  ==========================================================================================
+Row                                   Reason
+====================================  ==========================================================================================
+tutla:spec:flow_setup_slack           No OpenROAD flow script yet.
+tutla:spec:flow_hold_slack            No OpenROAD flow script yet.
+tutla:spec:flow_violations            No OpenROAD flow script yet.
+flow                                  tutla_logic through the kit's OpenROAD flow at the slow and fast corners with a 5% derate is not built yet.
+fault-circuit-model                   A circuit fault that moves a model row is not built yet.
+fault-circuit                         A second circuit fault is not built yet.
+fault-logic                           A logic fault is not built yet.
+fault-layout                          A fault in the routed logic's layout is not built yet.
+trim-step                             The trim decode steps up to 1.38, 1.31 and 1.28 Ω in the 45 to 55 Ω band at tt, ss and ff against 1 Ω, and 1.61 and 1.55 Ω at the crossed corners ss-cold and ff-rc-high. Seven binary fingers and 32 codes have not held it (``doc/failures.rst``).
+ser-arrival                           The lane runs with ser_* arriving 250 ps after the ck2 edge only, not at both limits of the serialiser window (``make serialiser-window``), and the flow has no output delay yet.
+cmp-trim-step                         The StrongARM's largest trim step referred to the pad is 7.0, 7.5 and 7.3 mV at tt, ss and ff against two driver codes at the crossing of 7.1, 7.3 and 7.4 mV, and 9.88 and 7.69 mV against 5.26 and 5.27 mV at the crossed corners ss-rc-low and ff-hot-low. No attempt yet.
+cmp-cover                             The StrongARM's offset trim covers 151 mV at the crossed corner ff-rc-high against 4 σ (160 mV), because the resistor trim's range falls as rscale rises.
+refdiv-shift                          The reference sits 0.58, 0.59 and 0.26 of a code above the 50 Ω point at tt, ss and ff (``doc/records/refdiv.txt``), and 0.33 of a code below it at the crossed corner ff-hot-low, against half a code. The replica's own resistance does not scale with rscale.
+ppdet-droop                           The detectors' held levels droop 1.49 mV over a step at ff, and 1.73 and 1.08 mV at the crossed corners ff-hot-low and ff-rc-high, against 1 mV. The two detectors droop alike (0.21 mV apart at ff-hot-low).
+crossed-straddle                      At the crossed corner ff-hot-low the logic's phase codes on the model are 4 and 8, and the averaged code and its upper neighbour do not straddle the crossing (``make crossed-frontend-ff-hot-low``). The transistor front end agrees with the model on every decision.
+zcal-cpu                              The zcal bench costs about 2,800 CPU s at tt and 2,500 at ss for 16 seeds, against the lane's 1,200 a corner. The detector and driver benches of each seed take most of it.
+zcal-fallback                         The zcal bench's seed decks fall back from source stepping to ngspice's own order when the first attempt fails or runs past 200 s of wall time. The switch must be made by count.
+offset-record                         ``doc/records/offset_table.txt`` was made from the leaf netlists with the segment before its post path was matched (the legs are the same), and ``make offset-table`` is to be rerun.
+====================================  ==========================================================================================

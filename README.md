@@ -33,7 +33,7 @@ Each row of the specification with the figure that the project has for it. "Sche
 | reset_unknowns | 0 | 0 output bits unknown in 14,673 samples | met | logic |
 | wake_full_rate, wake_half_rate | at most 64 word clocks | 14 and 14 | met | logic |
 | zout_low, zout_high, zout_seeds | 45 to 55 Ω after calibration, 16 seeds | 47.57 to 51.26 Ω (tt), 47.94 to 51.38 Ω (ss), 48.21 to 51.76 Ω (ff), 16 seeds each | met | schematic, with mismatch |
-| deemphasis_range, deemphasis_error | 8.5 dB, ±0.5 dB at ss | 17.72 dB at k = 7, worst error 0.365 dB (k = 4) | met | schematic |
+| deemphasis_range, deemphasis_error | 8.5 dB, ±0.5 dB at ss | 17.77 dB at k = 7, worst error 0.306 dB (k = 4) | met | schematic |
 | launch_swing | 0.38 Vppd at ss | 0.678 Vppd | met | schematic |
 | energy | at most 0.6 pJ/bit at tt | 0.338 pJ/bit (driver 0.320, serialiser 0.012, clock buffers 0.003, idle replica 0.003) over 127 bits in 8 windows | met | schematic |
 | flow_setup_slack, flow_hold_slack, flow_violations | OpenROAD flow | no flow yet | pending | |
@@ -56,7 +56,7 @@ The frontend bench (`python3 benches/frontend.py --corner C`, schematic against 
 
 ### Driver
 
-The de-emphasis and swing benches (`python3 benches/driver.py deemph|swing --corner ss`) drive the serialiser and the driver into 200 fF and 50 Ω a leg to a decoupled centre tap and read the near pad at each bit centre. The error at every k (−0.31 to −0.37 dB) is the transition bit reaching about 96.5 % of its level at its centre. The energy bench (`python3 benches/energy.py --corner tt`) runs PRBS7 at k = 5 into the near-end load of the matched line with the detectors off, each group on its own supply. The segment_paths bench (`python3 benches/segment_paths.py --corner C`) crosses one edge through a main and a post segment: post lands within 0.31 ps of main and pad P within 0.92 ps of pad N at tt, ss and ff (the project's rows segment_post_skew_* and segment_leg_skew_*, limit ±3 ps). On transistors at ss (`make best-k-ss`, before the offset table, code 23) the eye is 115.1 mV and 0.857 UI at the model's best k = 5, against 86.4 mV and 0.705 UI at k = 4 and 108.1 mV and 0.822 UI at k = 6 (doc/records/best_k_ss.txt).
+The de-emphasis and swing benches (`python3 benches/driver.py deemph|swing --corner ss`) drive the serialiser and the driver into 200 fF and 50 Ω a leg to a decoupled centre tap and read the near pad at each bit centre. The error at every k (−0.27 to −0.31 dB) is the transition bit reaching about 96.5 % of its level at its centre. The energy bench (`python3 benches/energy.py --corner tt`) runs PRBS7 at k = 5 into the near-end load of the matched line with the detectors off, each group on its own supply. All three run at the code that the logic loads after calibrating on the model, as the lane does (26 at ss, 18 at tt); the figures here come from `make deemph CORNER=ss`, `make swing CORNER=ss` and `make wire-loads-energy` on this revision's benches. The segment_paths bench (`python3 benches/segment_paths.py --corner C`) crosses one edge through a main and a post segment: post lands within 0.31 ps of main and pad P within 0.92 ps of pad N at tt, ss and ff (the project's rows segment_post_skew_* and segment_leg_skew_*, limit ±3 ps). On transistors at ss (`make best-k-ss`, before the offset table, code 23) the eye is 115.1 mV and 0.857 UI at the model's best k = 5, against 86.4 mV and 0.705 UI at k = 4 and 108.1 mV and 0.822 UI at k = 6 (doc/records/best_k_ss.txt).
 
 ### Crossed corners
 
@@ -118,6 +118,16 @@ A calibration step lasts 2·H·P word clocks for a half period H and P settle pe
 
 The logic bench (`python3 benches/logic.py`) measures the model's blocks at tt, ss and ff and runs the RTL in Icarus, with the test bench answering each strobe from the model's decision table: matched lines with the crossing at x.1 and x.9 of a code at each corner (with and without an offset table), an open line, a shorted line and 25 Ω, ±130 mV of comparator offset, idle and wake at both rates, and the reset test. Wake is counted from the write that clears idle to the end of the first 16-bit word at the model's far-end pad after which every compared bit is right (2,048 line bits at each rate), the cable's 9 ns included.
 
+## Faults
+
+Each [[fault]] in signoff/tutla.toml is a patch in tests/faults/ that signoff applies to a copy of the project; its first lines say that it is a deliberate test bug. Each was run once on a patched copy with the command in the table (one corner; the logic bench measures its own three) before it went in; signoff runs it at every corner of its row.
+
+| Fault | Slip | Row that must fail | Run on a patched copy |
+|---|---|---|---|
+| post_gate_on_main | the gates of the segment's post tristate wired to main, so the post tap sends main inverted | model_eye_height (model) | `benches/lane.py model --corner ss`: eye −9.43 mV at best k 7, post skew −62.5 ps |
+| post_tristate_one_fin | the post tristate drawn at 1 fin a device instead of 3 | segment_post_skew_rise | `benches/segment_paths.py --corner ss`: post − main 20.6 ps rising, 26.1 ps falling |
+| chopper_sense_not_inverted | the sequencer reads the comparator in chopper phase 1 with phase 0's sense | logic_failures | `benches/logic.py`: failures = 47; every matched-line case ends with cal_range and code 9 |
+
 ## Set-up and use
 
 The project needs Python 3.11 with the packages in `requirements.txt`, ngspice 45 with OSDI, xschem, Icarus Verilog, Yosys, the ASAP7 kit under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off tool. On a fresh machine two commands do everything:
@@ -146,10 +156,11 @@ make test    # installs the Python packages, unit tests, the RTL bit-order and r
 | `make offset-table` | the CAL_CONFIG offset table from the driver's V–I |
 | `make calibration` | the whole-slice transistor calibration (one decision costs more than 25 CPU minutes; not run to its end) |
 
-Figures that come from longer runs are kept in `doc/records/`, each written by its make target with the commands that made it: `make strongarm-record`, `make serialiser-window`, `make k-scan`, `make ppdet-record`, `make refdiv-record`, `make frontend-record`, `make lane-pair`, `make best-k-ss`, `make offset-table` and `make crossed-corners`.
+Figures that come from longer runs are kept in `doc/records/`, each written by its make target with the commands that made it: `make strongarm-record`, `make serialiser-window`, `make k-scan`, `make ppdet-record`, `make refdiv-record`, `make frontend-record`, `make lane-pair`, `make best-k-ss`, `make offset-table`, `make crossed-corners`, `make wire-loads` (`wire-loads-lane`, `wire-loads-zcal`, `wire-loads-energy` and `bathtub-ss`). `make serialiser-window` has not been run to a record yet.
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet: ports, registers, modes and characteristics at each corner, with the run behind each figure.
 - `doc/design_review.rst`: the reviews of the plan and of the first lane, with the run that covers each finding.
 - `doc/failures.rst`: design failures and their fixes.
 - `doc/trim_table.csv`: the trim decode and its impedance steps per corner (generated by `tutla/trimtable.py`).
