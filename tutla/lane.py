@@ -275,7 +275,7 @@ def plot_eye(times, volts, centre, path, title, found=None):
         index += 1
     axes.set_xlabel("time (UI)")
     axes.set_ylabel("far-end differential (mV)")
-    axes.set_title(title, fontsize=8)
+    axes.set_title("\n".join(textwrap.wrap(title, 90)), fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(path, dpi=110)
