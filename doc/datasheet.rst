@@ -190,7 +190,7 @@ Lane
 The lane carries PRBS7 at 16 Gb/s through the transistor serialiser, driver, pads and channel, at the code that the
 RTL loaded after calibrating on the model and at the model's best k. The best k is 5 at tt, ss and ff
 (``doc/records/wire_loads_zcal.txt``). The figures are schematic, from the signoff run of bench lane (CI). At ss the
-same figures are recorded in ``doc/records/bathtub_ss.txt`` (``make bathtub-ss``, revision 1e8ba8c).
+same figures are recorded in ``doc/records/bathtub_ss.txt`` (``make bathtub-ss``, revision 2e7ebe6).
 
 ===============================  =========  =========  =========  ==============================
 Figure                           tt         ss         ff         Limit
@@ -216,12 +216,12 @@ for the cable alone and 14.40 dB with the pads, against a target of 14.0 ± 0.2 
 
 .. figure:: plots/eye_tt.png
 
-   Far-end eye at tt, schematic, from ``make lane`` at tt. The plot was drawn at trim code 14, before the code offset
-   table, and its title says so. The signoff run now loads code 18.
+   Far-end eye at tt, schematic, k = 5 and trim code 18, from ``make lane`` at tt at revision 2e7ebe6 (0 errors in
+   304 bits, 134.54 mV, 0.852 UI).
 
 .. figure:: plots/eye_ss.png
 
-   Far-end eye at ss, schematic, k = 5 and trim code 26, from the run of ``make bathtub-ss`` at revision 1e8ba8c.
+   Far-end eye at ss, schematic, k = 5 and trim code 26, from the run of ``make bathtub-ss`` at revision 2e7ebe6.
 
 Model
 ~~~~~
@@ -365,7 +365,7 @@ windows. The calibration codes do not move at tt and ss. At ff three seeds at a 
 Margin at ss
 ~~~~~~~~~~~~
 
-``make bathtub-ss`` (revision 1e8ba8c) runs the lane at ss and draws the model's estimated error rate against
+``make bathtub-ss`` (revision 2e7ebe6) runs the lane at ss and draws the model's estimated error rate against
 sampling phase beside the transistor eye's opening over the 304 compared bits. At trim code 26 and k = 5 the model's
 bathtub is 0.635 UI wide at 1e-12, and the estimate at its centre is 10^-291.8. This is an estimate with 1 mV rms noise
 and 1 ps rms random jitter, which are the specification's assumptions and not measured figures. The transistor eye
@@ -374,7 +374,7 @@ opens over 0.857 UI, and the model's superposition eye follows it within about 4
 .. figure:: plots/bathtub_ss.png
 
    Model bathtub (estimate) and transistor eye opening against phase at ss, from ``make bathtub-ss`` at revision
-   1e8ba8c. Model and schematic.
+   2e7ebe6. Model and schematic.
 
 Crossed corners
 ~~~~~~~~~~~~~~~
