@@ -166,3 +166,8 @@ wire-loads-energy: netlist
 bathtub-ss: requirements netlist
 	$(PYTHON) -m tutla.record doc/records/bathtub_ss.txt --target $@ \
 		--run "env SIGNOFF_DIR=build/runs/bathtub_ss $(PYTHON) benches/lane.py lane --corner ss --bathtub doc/plots/bathtub_ss.png --plots"
+
+# tutla_logic through the kit's stock OpenROAD flow to a routed design, timed at the slow and fast corners
+.PHONY: flow
+flow:
+	$(PYTHON) benches/flow.py

@@ -416,40 +416,38 @@ wake at 8 Gb/s                       14 word clocks                      at most
 Logic implementation
 ~~~~~~~~~~~~~~~~~~~~
 
-The logic goes through the kit's OpenROAD flow at the slow and fast corners with a 5% derate (bench flow).
+The logic goes through the kit's stock OpenROAD flow for ASAP7 (``flow/run.sh``, bench flow): clk_word at 1 GHz and
+ck2 at 2 GHz from one source, synthesis on the slow Liberty, repair at the slow and fast corners, and each corner timed
+on its own Liberty with a 5% derate. The ser_* output delays come from the serialiser window at ss (−1 to 489 ps after
+the ck2 edge), which stands in for the fast corner until its window is measured. Figures from ``signoff sim
+signoff/tutla.toml flow`` on the routed layout with the flow's extracted parasitics.
 
 =================================================  ==================================  ===============
 Row                                                Figure                              Limit
 =================================================  ==================================  ===============
-flow_setup_slack, worst setup slack                see the README's Results table      at least 0 ps
-flow_hold_slack, worst hold slack                  see the README's Results table      at least 0 ps
-flow_violations, detailed-route violations         see the README's Results table      0
+flow_setup_slack, worst setup slack                +52.1 ps (slow corner)              at least 0 ps
+flow_hold_slack, worst hold slack                  +16.4 ps (fast corner)              at least 0 ps
+flow_violations, detailed-route violations         0                                   0
+ser_* arrival after ck2                            188 to 228 ps slow, 93 to 109 fast  (window −1 to 489)
 =================================================  ==================================  ===============
 
 What is not met
 ---------------
 
-Every row below stands in ``signoff/pending``, and no release is cut while one does.
+Every row below stands in ``signoff/pending``, and no release is cut while one does. Each is one of the
+project's own limits; every row of the specification is met.
 
 ====================================  ==========================================================================================
 Row                                   Reason
 ====================================  ==========================================================================================
-tutla:spec:flow_setup_slack           No OpenROAD flow script yet.
-tutla:spec:flow_hold_slack            No OpenROAD flow script yet.
-tutla:spec:flow_violations            No OpenROAD flow script yet.
-flow                                  tutla_logic through the kit's OpenROAD flow at the slow and fast corners with a 5% derate is not built yet.
-fault-circuit-model                   A circuit fault that moves a model row is not built yet.
-fault-circuit                         A second circuit fault is not built yet.
-fault-logic                           A logic fault is not built yet.
-fault-layout                          A fault in the routed logic's layout is not built yet.
-trim-step                             The trim decode steps up to 1.38, 1.31 and 1.28 Ω in the 45 to 55 Ω band at tt, ss and ff against 1 Ω, and 1.61 and 1.55 Ω at the crossed corners ss-cold and ff-rc-high. Seven binary fingers and 32 codes have not held it (``doc/failures.rst``).
-ser-arrival                           The lane runs with ser_* arriving 250 ps after the ck2 edge only, not at both limits of the serialiser window (``make serialiser-window``), and the flow has no output delay yet.
-cmp-trim-step                         The StrongARM's largest trim step referred to the pad is 7.0, 7.5 and 7.3 mV at tt, ss and ff against two driver codes at the crossing of 7.1, 7.3 and 7.4 mV, and 9.88 and 7.69 mV against 5.26 and 5.27 mV at the crossed corners ss-rc-low and ff-hot-low. No attempt yet.
-cmp-cover                             The StrongARM's offset trim covers 151 mV at the crossed corner ff-rc-high against 4 σ (160 mV), because the resistor trim's range falls as rscale rises.
-refdiv-shift                          The reference sits 0.58, 0.59 and 0.26 of a code above the 50 Ω point at tt, ss and ff (``doc/records/refdiv.txt``), and 0.33 of a code below it at the crossed corner ff-hot-low, against half a code. The replica's own resistance does not scale with rscale.
-ppdet-droop                           The detectors' held levels droop 1.49 mV over a step at ff, and 1.73 and 1.08 mV at the crossed corners ff-hot-low and ff-rc-high, against 1 mV. The two detectors droop alike (0.21 mV apart at ff-hot-low).
-crossed-straddle                      At the crossed corner ff-hot-low the logic's phase codes on the model are 4 and 8, and the averaged code and its upper neighbour do not straddle the crossing (``make crossed-frontend-ff-hot-low``). The transistor front end agrees with the model on every decision.
-zcal-cpu                              The zcal bench costs about 2,800 CPU s at tt and 2,500 at ss for 16 seeds, against the lane's 1,200 a corner. The detector and driver benches of each seed take most of it.
-zcal-fallback                         The zcal bench's seed decks fall back from source stepping to ngspice's own order when the first attempt fails or runs past 200 s of wall time. The switch must be made by count.
-offset-record                         ``doc/records/offset_table.txt`` was made from the leaf netlists with the segment before its post path was matched (the legs are the same), and ``make offset-table`` is to be rerun.
+trim-step                             The trim decode steps up to 1.38, 1.31 and 1.28 Ω in the 45 to 55 Ω band at tt, ss and ff against 1 Ω, and 1.61 and 1.55 Ω at the crossed corners ss-cold and ff-rc-high (doc/records/crossed_corners.txt); seven binary fingers and 32 codes have not held it (doc/failures.rst).
+serialiser-window                     No record doc/records/serialiser_window.txt yet: make serialiser-window costs about 84 min a corner at two ngspice processes; the ss window (-1 to 489 ps after the ck2 edge) comes from its command alone (python3 -m tutla.serialiser_check --corner ss --window --jobs 2 --set k=5), and the flow's fast corner uses the ss window until the ff window is measured.
+ser-arrival                           The lane runs with ser_* arriving 250 ps after the ck2 edge only, not at the routed logic's arrival limits (188 to 228 ps at the slow corner, 93 to 109 ps at the fast, from the flow bench).
+cmp-trim-step                         The StrongARM's largest trim step referred to the pad is 7.0, 7.5 and 7.3 mV at tt, ss and ff against two driver codes at the crossing of 7.1, 7.3 and 7.4 mV (doc/records/ppdet.txt, doc/records/strongarm.txt), and 9.88 and 7.69 mV against 5.26 and 5.27 mV at the crossed corners ss-rc-low and ff-hot-low; no attempt yet.
+cmp-cover                             The StrongARM's offset trim covers 151 mV at the crossed corner ff-rc-high against 4 sigma (160 mV); the resistor trim's range falls as rscale rises.
+refdiv-shift                          The reference sits 0.58, 0.59 and 0.26 of a code above the 50 Ω point at tt, ss and ff (doc/records/refdiv.txt), and 0.33 of a code below it at the crossed corner ff-hot-low, against half a code; the replica's own resistance does not scale with rscale.
+ppdet-droop                           The detectors' held levels droop 1.49 mV over a step at ff, and 1.73 and 1.08 mV at the crossed corners ff-hot-low and ff-rc-high, against 1 mV; the two detectors droop alike (0.21 mV apart at ff-hot-low).
+crossed-straddle                      At the crossed corner ff-hot-low the logic's phase codes on the model are 4 and 8, and the averaged code and its upper neighbour do not straddle the crossing (make crossed-frontend-ff-hot-low); the transistor front end agrees with the model on every decision.
+zcal-cpu                              The zcal bench costs about 2,800 CPU s at tt and 2,500 at ss for 16 seeds, against the lane's 1,200 a corner; the detector and driver benches of each seed take most of it.
+zcal-fallback                         The zcal bench's seed decks fall back from source stepping to ngspice's own order when the first attempt fails or runs past 200 s of wall time; the switch must be made by count.
 ====================================  ==========================================================================================

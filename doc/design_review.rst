@@ -112,8 +112,12 @@ exercises the case yet.
        output delay, and the lane is to run at both of its limits.
      - The serialiser bench (``benches/serialiser_tb.sp``, schematic) puts the
        window at 2.1 to 493.3 ps after the ck2 edge over tt, ss and ff, and
-       the lane runs at 250 ps. The flow's output delay and the lane at both
-       limits are not yet covered.
+       the lane runs at 250 ps. The flow bench (``benches/flow.py``) takes the
+       ss window (−1 to 489 ps, ``python3 -m tutla.serialiser_check --corner
+       ss --window``) as the ser_* output delays at both corners, and the
+       routed logic's ser_* arrive 188 to 228 ps after ck2 at the slow corner
+       and 93 to 109 ps at the fast. The ff window and the lane at the routed
+       arrival limits are not yet covered.
    * - DR11
      - Calibration matches the large-signal ratio V/I to 50 Ω, but reflections
        see the slope dV/dI, which is higher where the trim devices carry a

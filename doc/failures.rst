@@ -530,6 +530,36 @@ Transition level depends on the time step
    edge's tail at the transition bit's centre. The bench keeps the lane's 2 ps,
    which reads about 0.02 dB pessimistic and costs half of a 1 ps run.
 
+Logic flow
+----------
+
+Sequencer missed 1 GHz at the slow corner on regular-threshold cells
+   With every cell regular-threshold (the flow's default), the routed logic
+   had a worst setup slack of −335 ps at the slow corner (0.63 V, 100 °C)
+   and 56 failing endpoints, all in clk_word. The path runs from CAL_CONFIG's
+   half period through the subtraction for the last tick, the tick
+   comparison, read_point, the sequencer's next state and code_next, and
+   through the trim decode table into trim_fingers: 1,458 ps against 1,123 ps
+   available after the clock tree (``flow/run.sh`` with a placeholder
+   serialiser window, flow reports 4_cts_final.rpt and 6_finish.rpt). That
+   run repaired without the derate after synthesis (next entry). Fix: the
+   flow loads the super-low threshold libraries beside the regular ones
+   (ASAP7_USE_VT = RVT SLVT), so that synthesis and timing repair can use
+   the faster cells on the long paths: +52 ps setup at the slow corner and
+   +16 ps hold at the fast corner, both with the 5 % derate, with 244 of
+   1,873 cells super-low (``signoff sim signoff/tutla.toml flow``). Adding
+   the low threshold as well gave +50 ps and cost about 2 more minutes of
+   library loading. A change in the RTL would remove the path itself:
+   last_tick and track_start depend only on registers, so they can be
+   registered, and read_point can be taken from the tick one clock early.
+
+Flow dropped the derate after synthesis
+   The stock flow writes the SDC back after each step, and the written SDC
+   has no set_timing_derate, so every repair after synthesis ran without the
+   5 % derate. Fix: the derate is set again in the file that every step
+   sources for the layer RC (LAYER_PARASITICS_FILE, flow/derate.tcl), and
+   the timing of each corner reads the project's own SDC.
+
 Simulation
 ----------
 

@@ -36,7 +36,7 @@ Each row of the specification with the figure that the project has for it. "Sche
 | deemphasis_range, deemphasis_error | 8.5 dB, ±0.5 dB at ss | 17.77 dB at k = 7, worst error 0.306 dB (k = 4) | met | schematic |
 | launch_swing | 0.38 Vppd at ss | 0.678 Vppd | met | schematic |
 | energy | at most 0.6 pJ/bit at tt | 0.338 pJ/bit (driver 0.320, serialiser 0.012, clock buffers 0.003, idle replica 0.003) over 127 bits in 8 windows | met | schematic |
-| flow_setup_slack, flow_hold_slack, flow_violations | OpenROAD flow | no flow yet | pending | |
+| flow_setup_slack, flow_hold_slack, flow_violations | no negative slack at the slow and fast corners with a 5% derate, no route violation | +52.1 ps setup (slow), +16.4 ps hold (fast), 0 violations | met | routed logic, OpenROAD |
 
 The lane drives 320 bits a run. The first 16 are warm-up and are not counted, and the stop time carries every driven bit across the line, so 304 bits are compared at the far-end pad. No transient noise is simulated, so these runs show no error rate. The lane's driver is written as two segment instances of 16 − k and k copies (exact without mismatch; `make lane-pair` compares it with the 16 instances), and a lane bench costs about 1,200 CPU s a corner, of which the model's block benches take about 260 s. The error rate of the model is an estimate over the 508-bit PRBS7 period at its best phase, and shows only that the eye is wide against 1 mV of noise and 1 ps of jitter.
 
@@ -116,21 +116,24 @@ The training trace (`python3 benches/logic.py --plots`, logic on the model at tt
 
 A calibration step lasts 2·H·P word clocks for a half period H and P settle periods. det_sample and the strobe take the previous step's held swings in its first 14 word clocks, the next code, chopper state and cmp_trim are applied at word clock 16, the detectors are reset from 20 to 28, and they track in the last eighth of every half period (det_track, with det_high in the high half). If the offset null finds cmp_out high at cmp_trim 0 or never high by 63, or the first decision of a phase is not above, the sequencer raises cal_range; a phase that reaches code 0 or the time-out raises cal_timeout; either keeps the previous trim. Electrical idle drives eight segments on each stream with constant data and keeps every code.
 
+The flow bench (`python3 benches/flow.py`, `make flow`) takes tutla_logic through the kit's stock OpenROAD flow for ASAP7 by one short script (`flow/run.sh`, `flow/config.mk`, `flow/constraint.sdc`): clk_word at 1 GHz and ck2 at 2 GHz from one source, synthesis on the slow Liberty, repair at the slow and fast corners, and each corner then timed on its own Liberty with the 5 % derate (`flow/timing.tcl`). The ser_* output delays come from the serialiser window at ss (−1 to 489 ps after the ck2 edge, so 11 ps max and 1 ps min), which stands in for the fast corner too until its window is measured. On the routed layout with the flow's extracted parasitics: +52.1 ps setup at the slow corner, +16.4 ps hold at the fast, 0 route violations, and ser_* arriving 188 to 228 ps (slow) and 93 to 109 ps (fast) after ck2, from `signoff sim signoff/tutla.toml flow` (729 s wall, 1,237 CPU s). The 1 GHz paths needed the super-low threshold cells beside the regular ones (244 of 1,873 cells; doc/failures.rst, Logic flow).
+
 The logic bench (`python3 benches/logic.py`) measures the model's blocks at tt, ss and ff and runs the RTL in Icarus, with the test bench answering each strobe from the model's decision table: matched lines with the crossing at x.1 and x.9 of a code at each corner (with and without an offset table), an open line, a shorted line and 25 Ω, ±130 mV of comparator offset, idle and wake at both rates, and the reset test. Wake is counted from the write that clears idle to the end of the first 16-bit word at the model's far-end pad after which every compared bit is right (2,048 line bits at each rate), the cable's 9 ns included.
 
 ## Faults
 
-Each [[fault]] in signoff/tutla.toml is a patch in tests/faults/ that signoff applies to a copy of the project; its first lines say that it is a deliberate test bug. Each was run once on a patched copy with the command in the table (one corner; the logic bench measures its own three) before it went in; signoff runs it at every corner of its row.
+Each [[fault]] in signoff/tutla.toml is a patch in tests/faults/ that signoff applies to a copy of the project; its first lines say that it is a deliberate test bug. Each was run once on a patched copy with the command in the table (one corner; the logic bench measures its own three, and the flow bench times both of its own) before it went in; signoff runs it at every corner of its row.
 
 | Fault | Slip | Row that must fail | Run on a patched copy |
 |---|---|---|---|
 | post_gate_on_main | the gates of the segment's post tristate wired to main, so the post tap sends main inverted | model_eye_height (model) | `benches/lane.py model --corner ss`: eye −9.43 mV at best k 7, post skew −62.5 ps |
 | post_tristate_one_fin | the post tristate drawn at 1 fin a device instead of 3 | segment_post_skew_rise | `benches/segment_paths.py --corner ss`: post − main 20.6 ps rising, 26.1 ps falling |
 | chopper_sense_not_inverted | the sequencer reads the comparator in chopper phase 1 with phase 0's sense | logic_failures | `benches/logic.py`: failures = 47; every matched-line case ends with cal_range and code 9 |
+| output_delay_latest | the ser_* max output delay set to the window's latest arrival (489 ps) instead of the ck2 period less it (11 ps) | flow_setup_slack | `benches/flow.py`: setup slack −150.4 ps, hold +15.0 ps, 0 violations |
 
 ## Set-up and use
 
-The project needs Python 3.11 with the packages in `requirements.txt`, ngspice 45 with OSDI, xschem, Icarus Verilog, Yosys, the ASAP7 kit under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off tool. On a fresh machine two commands do everything:
+The project needs Python 3.11 with the packages in `requirements.txt`, ngspice 45 with OSDI, xschem, Icarus Verilog, Yosys, OpenROAD with the kit's ORFS flow under /opt/orfs/flow, KLayout, the ASAP7 kit under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off tool. On a fresh machine two commands do everything:
 
 ```
 make lane    # installs the Python packages, netlists the schematics, runs the typical-corner lane bench, writes doc/plots/eye_tt.png
@@ -146,6 +149,7 @@ make test    # installs the Python packages, unit tests, the RTL bit-order and r
 | `make logic` | the logic bench, and doc/plots/training_trace.png |
 | `make frontend CORNER=C` | the transistor front end against the model |
 | `make synth` | tutla_logic through Yosys |
+| `make flow` | tutla_logic through the kit's OpenROAD flow, timed at the slow and fast corners |
 | `make channel` | the channel bench and doc/plots/channel_loss.png |
 | `make trim-table` | the segment DC sweep at tt, ss and ff and the generated decode |
 | `make bench-NAME CORNER=C` | a deck `benches/NAME_tb.sp` (ppdet, refdiv, mux4_drive, serialiser and others) |
