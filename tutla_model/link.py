@@ -275,26 +275,17 @@ class Bathtub(NamedTuple):
 
 
 def width_at(phases_ui, ber_log10, level):
-    """Span (UI) of the phases about the lowest error rate where log10 of the rate is at or below level, its edges
-    interpolated between phases; zero where even the lowest lies above it. The span must close inside the phases."""
+    """Span (UI) of the phases about the lowest error rate where log10 of the rate lies below level, its edges
+    interpolated between phases; zero where even the lowest does not. The phases must rise in equal steps, and the span
+    must close inside them. It is eye_opening's width with level - log10(rate) as the opening."""
     phases, rates = np.asarray(phases_ui, float), np.asarray(ber_log10, float)
     if phases.ndim != 1 or phases.shape != rates.shape or len(phases) < 3:
         raise ModelError("a bathtub needs matching phases and rates, at least three of each")
-    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(rates)) and np.all(np.diff(phases) > 0)):
-        raise ModelError("a bathtub's phases must rise and its rates be finite")
-    centre = int(np.argmin(rates))
-    if rates[centre] > level:
-        return 0.0
-    left, right = centre, centre
-    while left > 0 and rates[left - 1] <= level:
-        left -= 1
-    while right < len(rates) - 1 and rates[right + 1] <= level:
-        right += 1
-    if left == 0 or right == len(rates) - 1:
-        raise ModelError(f"the bathtub stays below 1e{level:g} to the end of its phases")
-    start = np.interp(level, [rates[left], rates[left - 1]], [phases[left], phases[left - 1]])
-    stop = np.interp(level, [rates[right], rates[right + 1]], [phases[right], phases[right + 1]])
-    return float(stop - start)
+    steps = np.diff(phases)
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(rates)) and np.all(steps > 0)
+            and np.allclose(steps, steps[0], rtol=1e-6, atol=0)):
+        raise ModelError("a bathtub's phases must rise in equal steps and its rates be finite")
+    return eye_opening(level - rates, float(steps[0]))[2]
 
 
 def bathtub(params, k, fingers=None, noise=NOISE_V, jitter=JITTER_S):
