@@ -10,8 +10,8 @@ proc arrival {port delay} {
 foreach library $::env([string toupper $corner]_LIB_FILES) {
   read_liberty $library
 }
-read_db $::env(RESULTS_DIR)/6_final.odb
-read_spef $::env(RESULTS_DIR)/6_final.spef
+read_db $::env(RESULTS_DIR)/5_2_route.odb
+read_spef $::env(RESULTS_DIR)/5_2_route.spef
 read_sdc $::env(SDC_FILE)
 set_propagated_clock [all_clocks]
 

@@ -111,3 +111,14 @@ def test_flow_without_reports_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(flow, "SCRIPT", Path("/bin/true"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert flow.main([]) == 1
+
+
+@pytest.mark.parametrize("argv, cores", [([], "1"), (["--cores", "3"], "3")])
+def test_openroad_threads(tmp_path, monkeypatch, argv, cores):
+    script = tmp_path / "run.sh"
+    script.write_text('#!/bin/sh\necho "$NUM_CORES" > "$1/cores"\n')
+    script.chmod(0o755)
+    monkeypatch.setattr(flow, "SCRIPT", script)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    assert flow.main(argv) == 1
+    assert (tmp_path / "run/cores").read_text() == f"{cores}\n"
