@@ -171,3 +171,20 @@ bathtub-ss: requirements netlist
 .PHONY: flow
 flow:
 	$(PYTHON) benches/flow.py
+
+# records of a whole signoff run, read from its folder without rerunning anything: the CPU and wall time of every
+# bench and fault run, and every figure with the revision
+SIGNOFF_RUN ?= build/signoff/tutla
+.PHONY: ci-cost signoff-figures
+ci-cost:
+	$(PYTHON) -m tutla.cost $(SIGNOFF_RUN) --out doc/records/ci_cost.txt
+
+signoff-figures:
+	$(PYTHON) -m tutla.figures $(SIGNOFF_RUN) --out doc/records/signoff_figures.txt
+
+# the model's eye at ss against the skew of ck4[1] and the duty-cycle error of all four 4 GHz phases, with the
+# transistor launch bench and lane at ss with ck4[1] 10 ps late beside it (about 25 CPU minutes, one ngspice)
+.PHONY: phase-margin-ss
+phase-margin-ss: requirements netlist
+	$(PYTHON) -m tutla.record doc/records/phase_margin_ss.txt --target $@ \
+		--run "$(PYTHON) -m tutla.phase_margin --corner ss --out build/runs/phase_margin_ss --plot doc/plots/phase_margin_ss.png --transistor"

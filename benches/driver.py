@@ -12,7 +12,6 @@ against the model at the corner, offset table included, as in the lane.
 
 import argparse
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -20,7 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import tutla_model  # noqa: E402
-from tutla import lane, levels, logicsim, measure, spice, stimulus, trimcode  # noqa: E402
+from tutla import cost, lane, levels, logicsim, measure, spice, stimulus, trimcode  # noqa: E402
 from tutla_model.netlist import subcircuit  # noqa: E402
 
 UI = stimulus.UI
@@ -138,9 +137,9 @@ def run_code(folder, vdd, fingers, k, max_step=MAX_STEP):
 
 def model_code(folder, corner):
     """Trim and finger code that the logic loads after calibrating against the model on a matched line, from the
-    corner's block benches, as the lane runs."""
+    corner's calibration-only block benches, as the lane runs."""
     params = tutla_model.measure_blocks(folder / "model", str(folder / "header.spice"), str(folder / "cells.spice"),
-                                        corner, jobs=1)
+                                        corner, jobs=1, calibration_only=True)
     table = tutla_model.decision_table(params, tutla_model.Line.matched())
     code, fingers, _ = logicsim.data_code(folder / "logic", table)
     return code, fingers
@@ -206,7 +205,7 @@ def main(argv=None):
     print(f"k0_step_db = {max(levels.errors_db(found[0], 0), key=abs):.4f}")
     print(f"k0_settled_one_mv = {means[1][1] * 1e3:.3f}")
     print(f"k0_settled_zero_mv = {means[0][1] * 1e3:.3f}")
-    print(f"cpu_seconds = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
+    cost.show()
     return 0
 
 

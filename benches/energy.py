@@ -10,7 +10,6 @@ import argparse
 import math
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -20,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 import tutla_model  # noqa: E402
-from tutla import energy, lane, logicsim, measure, spice, stimulus, trimcode, vectors  # noqa: E402
+from tutla import cost, energy, lane, logicsim, measure, spice, stimulus, trimcode, vectors  # noqa: E402
 from tutla_model.netlist import subcircuit  # noqa: E402
 
 UI = stimulus.UI
@@ -203,7 +202,7 @@ def main(argv=None):
     print(f"ffe_k = {k}")
     print(f"trim_code = {code}")
     print(f"trim_fingers = {fingers}")
-    print(f"cpu_seconds = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
+    cost.show()
     return 0
 
 

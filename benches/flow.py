@@ -12,6 +12,10 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tutla import cost  # noqa: E402
+
 SCRIPT = ROOT / "flow/run.sh"
 CORNERS = ("slow", "fast")
 SERIAL_PORTS = [f"ser_{stream}[{bit}]" for stream in ("main", "post") for bit in range(8)]
@@ -102,7 +106,7 @@ def read(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="run the OpenROAD flow on tutla_logic and print its slack")
-    parser.add_argument("--cores", type=int, default=3, help="threads for OpenROAD")
+    parser.add_argument("--cores", type=int, default=1, help="threads for OpenROAD")
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/runs/flow").resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -125,6 +129,7 @@ def main(argv=None):
         print(f"{name} = {value:g}" if isinstance(value, int) else f"{name} = {value:.3f}")
     print(f"flow_wall_s = {wall:.0f}")
     print(f"flow_cpu_s = {used.ru_utime + used.ru_stime:.0f}")
+    cost.show()
     return 0
 
 

@@ -4,7 +4,6 @@
 import argparse
 import math
 import os
-import resource
 import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -15,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from tutla import calibration, spice, trimcode  # noqa: E402
+from tutla import calibration, cost, spice, trimcode  # noqa: E402
 from tutla.calibration import PHASE0, PHASE1  # noqa: E402
 
 FLIP = 5e-3
@@ -31,7 +30,8 @@ def run_model(folder, header, netlist, corner, jobs):
     from tutla_model import driver
     from tutla_model.line import Line, resistance
 
-    params = tutla_model.measure_blocks(folder / "model", header, netlist, corner, jobs=min(jobs, 2))
+    params = tutla_model.measure_blocks(folder / "model", header, netlist, corner, jobs=min(jobs, 2),
+                                        calibration_only=True)
     line = Line.matched()
     result = logicsim.calibrate(folder / "logic", tutla_model.decision_table(params, line))
     if not result.cal_done or result.cal_timeout or result.cal_range:
@@ -168,9 +168,9 @@ def main(argv=None):
     figures |= gains(searched)
     figures["decisions"] = front.runs
     figures["retries"] = front.retries
-    figures["cpu_seconds"] = sum(resource.getrusage(who).ru_utime for who in (resource.RUSAGE_CHILDREN, resource.RUSAGE_SELF))
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    cost.show()
     return 0
 
 

@@ -2,14 +2,14 @@
 """The model and lane command benches.
 
 `model` runs the block benches at the corner and prints the model's eye at its best de-emphasis code and at the code
-its own reading of the calibration loads. `lane` does the same, has the sequencer RTL calibrate against the model's
-comparator on a matched line, runs PRBS7 through the transistor lane at the code the logic loaded and the model's
-best k, and prints the model's disagreement with the transistor eye. The two share nothing.
+its own reading of the calibration loads, which must be the code that the sequencer RTL loads on the same decisions.
+`lane` does the same, has the sequencer RTL calibrate against the model's comparator on a matched line, runs PRBS7
+through the transistor lane at the code the logic loaded and the model's best k, and prints the model's disagreement
+with the transistor eye. The two share nothing.
 """
 
 import argparse
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 import tutla_model  # noqa: E402
 from tutla import logicsim, measure, spice, trimcode, vectors  # noqa: E402
-from tutla import record  # noqa: E402
+from tutla import cost, record  # noqa: E402
 from tutla.lane import UI, corner_vdd, opening_about_centre, plot_bathtub, plot_eye, prbs_run  # noqa: E402
 from tutla_model import driver  # noqa: E402
 
@@ -48,6 +48,8 @@ def eye_figures(params):
     k = tutla_model.best_k(params)
     eye = tutla_model.eye(params, k)
     shifts = params.edge_shifts
+    # each window's launch, midway between its opening and the closing of the window before
+    launch = (params.window_rise + params.window_fall[[-1, 0, 1, 2]]) / 2
     return k, {
         "eye_height_mv": eye.height_v * 1e3,
         "eye_width_ui": eye.width_ui,
@@ -55,17 +57,28 @@ def eye_figures(params):
         "pd_eye_width_ui": eye.pd_width_ui,
         "ber_log10": eye.ber_log10,
         "best_k": k,
+        "trim_code": params.notes["calibration"]["trim"],
         "latency_ns": params.latency_s * 1e9,
         "post_skew_ps": (shifts[1].mean() - shifts[0].mean()) * 1e12,
         "rise_minus_fall_ps": (shifts[0, 1].mean() - shifts[0, 0].mean()) * 1e12,
         "single_bit_shift_ps": (shifts[:, :, 1].mean() - shifts[:, :, 0].mean()) * 1e12,
-        "window_spread_ps": (params.window_offsets.max() - params.window_offsets.min()) * 1e12,
+        "window_spread_ps": (launch.max() - launch.min()) * 1e12,
     }
 
 
 def model_figures(params):
     k, figures = eye_figures(params)
     return k, figures | front_figures(params)
+
+
+def same_code(params, code, fingers, result):
+    """The RTL's loaded code, which must be the one the model's rows were taken at."""
+    model = params.notes["calibration"]
+    if (code, fingers) != (model["trim"], params.data_fingers):
+        raise BenchError(f"the RTL loads code {code} (fingers {fingers}) from phase codes {result.code0} and "
+                         f"{result.code1}, but the model's rows were taken at code {model['trim']} (fingers "
+                         f"{params.data_fingers}) from {model['code0']} and {model['code1']}")
+    return code
 
 
 def leg_impedance(params, fingers):
@@ -101,8 +114,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("command", nargs="?", default="lane", choices=["model", "lane"])
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--bits", type=int, default=320)
-    parser.add_argument("--jobs", type=int, default=2, help="block benches side by side (1 or 2)")
+    parser.add_argument("--bits", type=int, default=288)
+    parser.add_argument("--jobs", type=int, default=1, help="block benches side by side (1 or 2)")
     parser.add_argument("--arrival", type=float, default=250e-12, help="ser_* change after the ck2 source edge")
     parser.add_argument("--behavioural", action="store_true", help="ideal 50 ohm driver in place of the IP (debugging)")
     parser.add_argument("--k", type=int, help="FFE code in place of the model's best k (a scan about it)")
@@ -135,17 +148,20 @@ def main(argv=None):
     params = tutla_model.measure_blocks(blocks, header=str(folder / "header.spice"),
                                         netlist=str(folder / "cells.spice"), corner=args.corner, jobs=args.jobs)
     params.save(folder / "model_parameters.json")
+    table = tutla_model.decision_table(params, tutla_model.Line.matched())
     if args.command == "model":
+        logic_code = same_code(params, *logicsim.data_code(folder / "logic", table))
         show(front_figures(params))
         show(eye_figures(params)[1])
-        print(f"cpu_seconds = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
+        print(f"logic_trim_code = {logic_code}")
+        cost.show()
         return 0
     best, figures = model_figures(params)
     k = best if args.k is None else args.k
 
     # the sequencer RTL calibrates against the model's comparator on a matched line
-    table = tutla_model.decision_table(params, tutla_model.Line.matched())
     code, fingers, result = logicsim.data_code(folder / "logic", table)
+    same_code(params, code, fingers, result)
     model_eye = tutla_model.eye(params, k, fingers)
     show({f"model_{name}": value for name, value in figures.items() if not name.startswith("model_")})
     print(f"model_eye_height_at_code_mv = {model_eye.height_v * 1e3:.3f}")
@@ -160,7 +176,7 @@ def main(argv=None):
     print(f"errors = {found.errors}")
     print(f"eye_height_mv = {eye.height * 1e3:.2f}")
     print(f"eye_width_ui = {eye.width:.3f}")
-    print(f"model_eye_error_pct = {abs(model_eye.height_v - eye.height) / eye.height * 100:.2f}")
+    print(f"model_eye_error_pct = {measure.model_error_pct(model_eye.height_v, eye.height):.2f}")
     print(f"model_minus_lane_eye_mv = {(model_eye.height_v - eye.height) * 1e3:.2f}")
     if getattr(found, "latency_s", None) is not None:
         print(f"latency_ns = {found.latency_s * 1e9:.4f}")
@@ -170,13 +186,13 @@ def main(argv=None):
     print(f"trim_code = {code}")
     print(f"ffe_k = {k}")
     show({name: round(value, 2) for name, value in leg_impedance(params, fingers).items()})
-    print(f"cpu_seconds = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
     if args.bathtub:
         bathtub(args, params, k, code, fingers, run)
     if args.plots:
         plot_eye(times, volts, centre, ROOT / "doc/plots" / f"eye_{args.corner}.png",
                  f"far-end pad, PRBS7 16 Gb/s, k={k}, trim code {code} (logic on the model), {args.corner}, schematic "
                  f"({' '.join(['benches/lane.py', *sys.argv[1:]])})")
+    cost.show()
     return 0
 
 

@@ -3,16 +3,15 @@
 
 The model's blocks are measured at tt, ss and ff from the cells netlist, and Icarus reads the model's comparator
 decisions for each line from a table. The wake cases send the RTL's own half words through the model's channel to
-the far-end pad. Every calibration case runs at the default CAL_CONFIG timing except the wake cases, whose
-calibration only sets the codes that must be kept through idle and runs with a 64 word clock half period and one
-settle period.
+the far-end pad, so only tt runs the launch and the far channel; ss and ff run the calibration-only block set. Every
+calibration case runs at the default CAL_CONFIG timing except the wake cases, whose calibration only sets the codes
+that must be kept through idle and runs with a 64 word clock half period and one settle period.
 """
 
 import argparse
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -22,9 +21,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import tutla_model  # noqa: E402
-from tutla import logicsim, spice, trimcode  # noqa: E402
+from tutla import cost, logicsim, spice, trimcode  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
+LAUNCH_CORNERS = ("tt",)
 FRACTIONS = (0.1, 0.9)
 OFFSETS = [2, -1, 1, -2]
 PREVIOUS = 9
@@ -51,16 +51,17 @@ class Checks:
         return good
 
 
-def measure(folder, netlist):
-    """Block parameters at each corner, the three corners side by side on one ngspice thread each."""
+def measure(folder, netlist, jobs=1):
+    """Block parameters at each corner, at most `jobs` corners side by side on one ngspice thread each."""
     def one(corner):
         place = folder / f"blocks_{corner}"
         place.mkdir(parents=True, exist_ok=True)
         header = place / "header.spice"
         header.write_text(spice.header(corner))
-        return tutla_model.measure_blocks(place, header=str(header), netlist=str(netlist), corner=corner, jobs=1)
+        return tutla_model.measure_blocks(place, header=str(header), netlist=str(netlist), corner=corner, jobs=1,
+                                          calibration_only=corner not in LAUNCH_CORNERS)
 
-    with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(CORNERS)))) as pool:
         found = dict(zip(CORNERS, pool.map(one, CORNERS)))
     return found
 
@@ -172,6 +173,9 @@ def wake_case(checks, folder, params, half_rate):
     checks.expect(f"{name}_calibrated", result.cal_done and result.trim == outcome.trim,
                   f"flags {result.flags}, trim {result.trim}, protocol gives {outcome.trim}")
     checks.expect(f"{name}_codes_kept", result.codes_kept, "trim_fingers or cmp_trim moved through data, idle and wake")
+    # the far-end samples and the latency are the model's at its own code
+    checks.expect(f"{name}_model_code", result.fingers == params.data_fingers,
+                  f"the RTL drives fingers {result.fingers}, the model's eye centre is taken at {params.data_fingers}")
     drive = logicsim.line_drive(result.launches)
     samples = tutla_model.far_end_samples(params, drive)
     try:
@@ -214,6 +218,7 @@ def plot_trace(result, path, title):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--plots", action="store_true")
+    parser.add_argument("--jobs", type=int, default=1, help="corners' block benches side by side (1 to 3)")
     args = parser.parse_args(argv)
 
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/runs/logic")
@@ -229,8 +234,8 @@ def main(argv=None):
     print(f"reset_samples = {samples}")
     print(f"reset_unknown_outputs = {unknown}")
 
-    params = measure(folder, netlist)
-    for corner in CORNERS:
+    params = measure(folder, netlist, args.jobs)
+    for corner in LAUNCH_CORNERS:
         if math.isfinite(params[corner].latency_s):
             print(f"latency_{corner}_ns = {params[corner].latency_s * 1e9:.3f}")
         else:
@@ -247,12 +252,12 @@ def main(argv=None):
 
     print(f"open_line_timeout = {timeouts}")
     print(f"failures = {len(checks.failed)}")
-    print(f"cpu_seconds = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
     if args.plots:
         result, crossing = traced
         plot_trace(result, ROOT / "doc/plots/training_trace.png",
                    f"calibration by the RTL under Icarus on the model at tt, crossing at code {crossing:.2f}\n"
                    f"({' '.join(['python3 benches/logic.py', *sys.argv[1:]])})")
+    cost.show()
     return 0
 
 

@@ -16,7 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tutla import spice  # noqa: E402
+from tutla import cost, spice  # noqa: E402
 
 DECK = ROOT / "benches/segment_paths_tb.sp"
 CODES = ("weak", "strong")
@@ -89,6 +89,7 @@ def main(argv=None):
         return 1
     for name, value in found.items():
         print(f"{name} = {value:.4f}")
+    cost.show()
     return 0
 
 

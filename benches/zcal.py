@@ -168,6 +168,8 @@ def run_seed(folder, nominal_path, seed, k):
     fingers = trimcode.fingers(result.trim)
     if result.fingers != fingers:
         raise BenchError(f"seed {seed}: the RTL drives finger code {result.fingers} at code {result.trim}")
+    if result.cal_done:
+        seeds.check_measured(params, result.code0, result.code1)
 
     zout = {}
     for state, level in STATES:

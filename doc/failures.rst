@@ -266,6 +266,53 @@ mux4 output stage too weak for main
    the ck4 edge to main fell from 84 to 56 ps at ss despite the two added
    stages.
 
+Window edges from the mux4 output alone
+   The first per-edge window timing took each window's opening and closing
+   from the mux4 output's transitions with the mean of all eight edges taken
+   out. The output's rises come 0.6 to 0.8 ps after its falls at every
+   boundary, which edges alone cannot tell from a real gap, and with each
+   direction's mean taken out separately the nominal eye at ss still moved
+   +1.9 mV and +0.012 UI. Fix: the openings and closings come from the pads'
+   transitions after single bits, as the window offsets did, and the
+   direction means stay in the edge shifts (within 0.6 mV and 0.003 UI of the
+   old model at tt and ss, ``python3 benches/lane.py model --corner C``).
+
+Model eye too high with one 4 GHz phase late
+   With ck4[1] 10 ps late at ss (``make phase-margin-ss``,
+   doc/records/phase_margin_ss.txt) the transistor lane gives 74.96 mV and
+   0.624 UI over 272 bits without error and the model 87.62 mV and
+   0.635 UI, 16.9 % apart against the 10 % that the check allows; with no
+   skew they are 121.32 and 126.37 mV (4.2 %). The window edges at the mux4
+   output move within 0.27 ps of the model's. At the pads a transition after
+   a bit that the skew shortened comes 2.3 to 2.4 ps early on transistors
+   and one after a lengthened bit 0.4 to 1.0 ps late, while the model's
+   shifts, measured on bits one UI long, do not move: the driver's delay
+   depends on how long the bit before lasted. Three attempts at a shift that
+   follows the previous bit's width, none kept:
+
+   1. An exponential in the width with a 12 ps time constant, fitted to the
+      check's own pad data: 66 mV at the 10 ps skew (12 % below the lane),
+      and the nominal eye at ss moved −1.7 mV.
+   2. The single-bit part of each shift scaled by the swing the launch edge
+      still had to make when the bit ended, from the launch bench's own edge:
+      68.17 mV (9.1 % below the lane), but the nominal eye moved −1.51 mV at
+      ss and −0.62 mV at tt, because the window edges, read from the same
+      single-bit transitions, already carry that part.
+   3. The window edges and single-bit shifts solved together over four
+      passes: 71.81 mV (4.2 %) with the nominal eye within 0.9 mV, but the
+      solution refuses any edge that settles within a UI and no longer reads
+      the synthetic launches of the unit tests. Counting the edge's remaining
+      swing down to 1 ‰ of it gave 74.85 mV, a floor chosen after the first
+      figure was seen, and a known-answer launch with a planted width
+      dependence came back with closings 0.3 ps off. It was not run through
+      the transistor check.
+
+   The model stays as it was before the attempts and the check stands as
+   missed (phase-margin-check). A skewed burst in the launch bench (0xAA as
+   a ninth word, ck4[1] and ck4[3] 12 ps late in one period and early in the
+   next, about 10 % more launch time) would give the dependence from a block
+   bench rather than from the edge's shape.
+
 Comparator
 ----------
 
@@ -389,6 +436,39 @@ Launch at ss: main net does not follow 16 Gb/s
    lane at ss is expected to fail as well. Fix: the mux4 output buffer
    (Serialiser); the model bench at ss then gives an eye of 120.8 mV and
    0.836 UI at k = 5 (``python3 benches/lane.py model --corner ss``).
+
+Model calibrated at a code the product never loads
+   The model's own calibration loaded the mean of its two phase codes with no
+   offset, while the RTL adds CAL_CONFIG's table entry, so the model rows, the
+   best k, the eye centre and the wake samples were taken at code 14 at tt,
+   23 at ss and 4 at ff against the RTL's 18, 26 and 8. Fix: the model
+   applies the product's generated offset table as the RTL does, and the
+   model bench checks its code against the RTL's on the same decision table
+   (``python3 benches/lane.py model --corner C``, model). At ss the eye moved
+   from 121.47 to 125.82 mV, best k stayed 5 and the centre did not move.
+
+Eye search missed the eye on a lossier line
+   The eye search spanned two UI either side of the far-end step's middle.
+   On the tt line's transfer squared the eyes at k = 4 to 7 were read at the
+   wrong alignment, and at k = 0 to 3 the peak-distortion search was handed
+   an empty phase slice and raised a numpy error, so best k failed. Fix: the
+   search spans two UI either side of the phases where the one-UI pulse
+   response is at least half its peak, a closed eye is a height at or below
+   zero, and best k takes the least-closed k when every eye is closed (k = 7,
+   21.5 mV, 4.36 UI before the step's middle on the squared line). A
+   fractional power of the complex transfer gave no usable lossier line,
+   because its phase wraps, so the unit tests use a synthetic skin-loss line.
+
+Source stepping lost the operating point at ss
+   ``.options noopiter gminsteps=0`` halved the model's DC sweep at tt and ff
+   (37.1 to 15.9 and 47.1 to 24.5 CPU s, currents within 0.08 %, codes and
+   eye unchanged), but at ss it found no operating point at finger code 12
+   (node xhigh.selb), nor did the transient fallback. ``.options gminsteps=0``
+   failed at 20 codes, ``srcsteps=20`` at every code, and one nested sweep
+   over code and pad voltage fell back to gmin stepping 124 times at ss and
+   failed at tt. Fix: source stepping at tt and ff only; ss keeps gmin
+   stepping, which costs 23 CPU s there. Source stepping in the detector and
+   comparator decks saved nothing and was not kept.
 
 Impedance after calibration
 ---------------------------
@@ -559,6 +639,18 @@ Flow dropped the derate after synthesis
    5 % derate. Fix: the derate is set again in the file that every step
    sources for the layer RC (LAYER_PARASITICS_FILE, flow/derate.tcl), and
    the timing of each corner reads the project's own SDC.
+
+One OpenROAD session moved the placement
+   To stop each step reloading both corners' Liberty (about 9 s each, 16
+   times), every step from synthesis to extraction ran in one session. The
+   design matched the stock flow up to pin placement and differed from global
+   placement on: still legal, but +56.7 ps setup and +17.8 ps hold against
+   +52.1 and +16.4. Global placement changes when the floorplan ran earlier in
+   the same session, and detailed route when global route did (a few wires
+   moved by 36 nm). Fix: three sessions, split after the floorplan and before
+   detailed route (``flow/steps.tcl``), whose every .odb equals the stock
+   flow's, one thread, and nothing after detailed route but extraction: 391
+   against 650 CPU s with the same figures (``python3 benches/flow.py``).
 
 Simulation
 ----------

@@ -51,3 +51,22 @@ def test_slice_leaves_out_only_the_idle_detectors():
     assert "ppdet" not in cells_kept and "strongarm" not in cells_kept
     assert {"segment_main11", "segment_post5", "segment", "refdiv", "chopper", "mux2", "mux4", "clkbuf"} <= set(cells_kept)
     assert cells_kept.count("mux2") == 8
+
+
+def test_code_comes_from_the_calibration_only_blocks(tmp_path, monkeypatch):
+    from test_model import synthetic
+
+    asked = {}
+
+    def measure_blocks(folder, header, netlist, corner, jobs, **options):
+        asked.update(options, jobs=jobs, corner=corner)
+        return synthetic(has_launch=False, trip=[0.0105 - 0.021 * code / 63 for code in range(64)])
+
+    def data_code(folder, table):
+        asked["table"] = table.shape
+        return 13, 52, None
+
+    monkeypatch.setattr(bench.tutla_model, "measure_blocks", measure_blocks)
+    monkeypatch.setattr(bench.logicsim, "data_code", data_code)
+    assert bench.model_code(tmp_path, "ss") == (13, 52)
+    assert asked == {"calibration_only": True, "jobs": 1, "corner": "ss", "table": (128, 3, 64)}

@@ -128,3 +128,20 @@ def test_a_swapped_pair_reads_a_negative_gain():
 
 def test_one_point_gives_no_gain():
     assert bench.gains([comparing(PHASE0, 1e-3, 0.97)]) == {}
+
+
+class Stop(Exception):
+    pass
+
+
+def test_the_model_comes_from_the_calibration_only_blocks(tmp_path, monkeypatch):
+    asked = {}
+
+    def measure_blocks(folder, header, netlist, corner, jobs, **options):
+        asked.update(options, jobs=jobs, corner=corner)
+        raise Stop
+
+    monkeypatch.setattr("tutla_model.measure_blocks", measure_blocks)
+    with pytest.raises(Stop):
+        bench.run_model(tmp_path, None, None, "ff", 3)
+    assert asked == {"calibration_only": True, "jobs": 2, "corner": "ff"}

@@ -209,10 +209,10 @@ def fake_streams(words, folder, half_rate=False):
     return vectors.LaneStreams(values, values, vectors.line_bits(values), vectors.line_bits(values))
 
 
-def fake_run(cut):
+def fake_run(cut, words=29):
     def run(deck, folder):
         stop = float(re.search(r"^\.tran \S+ (\S+)", Path(deck).read_text(), re.M)[1])
-        bits = vectors.line_bits(fake_streams(29, folder).ser_main)
+        bits = vectors.line_bits(fake_streams(words, folder).ser_main)
         times, volts = far_end(bits, lane.START + 250e-12 + 9.6e-9)
         times, volts = np.append(times, stop), np.append(volts, volts[-1])
         end = stop - cut
@@ -231,6 +231,16 @@ def test_whole_run_counts_every_driven_bit(tmp_path, monkeypatch):
     assert (found.driven, found.warmup, found.in_flight) == (464, 16, 0)
     assert (found.bits, found.errors) == (448, 0)
     assert eye.height == pytest.approx(0.14, abs=1e-3)
+
+
+def test_lane_benchs_288_driven_bits_give_272_compared(tmp_path, monkeypatch):
+    monkeypatch.setattr(vectors, "lane_streams", fake_streams)
+    monkeypatch.setattr(spice, "run", fake_run(0.0, words=18))
+    result = lane.prbs_run(tmp_path, 0.7, 64, 5, 288, 250e-12)
+    found = result.found
+    assert result.stop == pytest.approx(lane.stop_time(36, 250e-12, 9e-9))
+    assert (found.driven, found.warmup, found.in_flight) == (288, 16, 0)
+    assert (found.bits, found.errors) == (272, 0)
 
 
 def test_whole_run_that_stops_early_fails(tmp_path, monkeypatch):
@@ -294,3 +304,51 @@ def test_opening_about_the_centre_needs_the_sent_bits():
     run.sent = None
     with pytest.raises(measure.MeasureError):
         lane.opening_about_centre(run)
+
+
+def narrow_line(bits, delay=DELAY, level=0.1, ramp=0.3, late=0.6):
+    """A line whose edges after a single bit start `late` UI after the bit's start and every other edge on time,
+    each a ramp of `ramp` UI crossing zero at its middle: the eye is open from late + ramp / 2 to 1 + ramp / 2 UI
+    after each bit's start, 0.4 UI wide about 0.95 UI."""
+    bits = np.asarray(bits)
+    levels = level * (2 * bits - 1)
+    rest = -level
+    times, volts = [0.0], [rest]
+    for index, (before, after) in enumerate(zip(np.concatenate([[rest], levels[:-1]]), levels)):
+        single = index >= 2 and bits[index - 1] != bits[index - 2]
+        start = delay + (index + (late if single else 0.0)) * UI
+        times += [start, start + ramp * UI]
+        volts += [before, after]
+    times += [delay + len(bits) * UI, delay + (len(bits) + 0.5) * UI]
+    volts += [levels[-1], levels[-1]]
+    return np.array(times), np.array(volts)
+
+
+def test_errors_are_counted_in_the_middle_of_a_narrow_eye():
+    bits = prbs7(COUNT)
+    times, volts = narrow_line(bits)
+    symbols = 2 * np.array(bits) - 1
+    counted = np.arange(FIRST, LAST + 1)
+
+    # the eye's open phases straight from the waveform, a thousandth of a UI apart
+    phases = np.arange(0.0, 2.0, 0.001)
+    worst = np.array([np.min(np.interp(DELAY + (counted + phase) * UI, times, volts) * symbols[counted])
+                      for phase in phases])
+    open_phases = phases[worst > 0]
+    assert 0.38 < open_phases[-1] - open_phases[0] < 0.42
+    middle = DELAY + (open_phases[0] + open_phases[-1]) / 2 * UI
+    assert middle == pytest.approx(DELAY + 0.95 * UI, abs=0.005 * UI)
+
+    found, eye, centre = lane.measure_lane(times, volts, bits)
+    assert found.errors == 0 and found.bits == LAST - FIRST + 1
+    assert eye.width == pytest.approx(0.4, abs=0.03)
+    assert abs(centre - middle) < 0.05 * UI
+
+
+def test_a_narrow_eye_sampled_off_its_middle_shows_errors():
+    bits = prbs7(COUNT)
+    times, volts = narrow_line(bits)
+    _, _, centre = lane.measure_lane(times, volts, bits)
+    counted = np.arange(FIRST, LAST + 1)
+    off = measure.sample_waveform(times, volts, UI, centre + UI / 2 + counted[0] * UI, len(counted))
+    assert np.count_nonzero((off > 0) != (np.array(bits)[counted] == 1)) > 10

@@ -2,9 +2,13 @@ import math
 
 import numpy as np
 import pytest
+from test_model import synthetic
 
+import tutla_model
 from tutla import logicsim, trimcode
 from tutla.logicsim import LogicSimError
+from tutla.offset_table import OFFSETS
+from tutla_model import Line, frontend
 
 ROOT = logicsim.ROOT
 DECODE = trimcode.table()
@@ -83,6 +87,7 @@ def test_mean_is_rounded_down(tmp_path, crossing, loaded):
 def test_offset_table_by_region(tmp_path, crossing, offsets, loaded):
     result = logicsim.calibrate(tmp_path, crossing_table(crossing, crossing, 2), offset_table=offsets, **SHORT)
     assert result.trim == loaded == logicsim.loaded_code(result.code0, result.code1, offsets)
+    assert result.trim == frontend.loaded_code(result.code0, result.code1, offsets)
     assert result.cal_done
 
 
@@ -375,6 +380,39 @@ def test_data_code_is_the_offset_loaded_mean(tmp_path):
                                                **SHORT)
     assert (code, fingers) == (23, DECODE[23])
     assert (result.code0, result.code1) == (20, 21)
+
+
+@pytest.mark.parametrize("ohm, offsets, mean", [
+    (59.5, None, 2),
+    (58.0, None, 9),
+    (56.0, None, 15),
+    (53.0, None, 20),
+    (48.0, None, 25),
+    (42.0, None, 29),
+    (59.5, (-8, 7, 7, 7), 2),
+    (53.0, (0, 0, -6, 0), 20),
+])
+def test_model_calibration_loads_the_rtl_code(tmp_path, ohm, offsets, mean):
+    # the synthetic model's decisions put the averaged code in each quarter of the range, and past both ends with the
+    # offset added
+    params = synthetic(trip=np.linspace(0.0105, -0.0105, 64), trim_table=np.array(DECODE))
+    table = offsets or OFFSETS
+    model = tutla_model.calibrate(params, Line(ohm), table)
+    code, fingers, result = logicsim.data_code(tmp_path, tutla_model.decision_table(params, Line(ohm)),
+                                               offset_table=table, **SHORT)
+    assert model.done and (model.code0 + model.code1) // 2 == mean
+    assert (model.cmp_trim, model.code0, model.code1) == (result.cmp_trim, result.code0, result.code1)
+    assert model.trim == code == min(max(mean + table[mean // 8], 0), 31)
+    assert fingers == DECODE[model.trim]
+
+
+def test_model_calibration_follows_the_table_it_is_given(tmp_path):
+    params = synthetic(trip=np.linspace(0.0105, -0.0105, 64), trim_table=np.array(DECODE))
+    table = tutla_model.decision_table(params, Line(56.0))
+    code, _, _ = logicsim.data_code(tmp_path, table, **SHORT)
+    shifted = [value - 1 for value in OFFSETS]
+    assert tutla_model.calibrate(params, Line(56.0), shifted).trim == code - 1
+    assert tutla_model.calibrate(params, Line(56.0)).trim == code
 
 
 def test_data_code_without_a_code_fails(tmp_path):

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from tutla import measure
 from tutla.measure import (MINIMUM_EVIDENCE, MeasureError, align_bits, eye_opening, find_latency, leg_resistance,
                            opening_by_phase, output_impedance, sample_waveform)
 
@@ -391,3 +392,19 @@ def test_fold_span_must_be_sane():
             opening_by_phase(times, volts, UI, bits, 2 * UI, 64, span)
     grid, _ = opening_by_phase(times, volts, UI, bits, 2 * UI, 64, 1.5)
     assert len(grid) == 96 and grid[-1] == pytest.approx(95 / 64)
+
+
+@pytest.mark.parametrize("model, lane_eye", [(0.110, 0.100), (0.090, 0.100)])
+def test_model_error_is_a_share_of_the_lane_eye(model, lane_eye):
+    assert measure.model_error_pct(model, lane_eye) == pytest.approx(10.0, abs=1e-9)
+
+
+def test_model_error_of_unequal_eyes_depends_on_which_is_the_lane():
+    assert measure.model_error_pct(0.100, 0.080) == pytest.approx(25.0)
+    assert measure.model_error_pct(0.080, 0.100) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("model, lane_eye", [(0.1, 0.0), (0.1, -0.01), (0.1, float("nan")), (None, 0.1), ("0.1", 0.1)])
+def test_model_error_refuses_a_closed_lane_eye_or_garbage(model, lane_eye):
+    with pytest.raises(measure.MeasureError):
+        measure.model_error_pct(model, lane_eye)

@@ -6,6 +6,7 @@ import pytest
 from scipy.special import log_ndtr, ndtr
 
 import tutla_model
+from tutla.offset_table import OFFSETS
 from tutla_model import Line, ModelError, Parameters, driver, frontend, line, link
 
 VDD = 0.7
@@ -34,7 +35,7 @@ def delayed(shape, delay=DELAY):
 
 
 def synthetic(transfer=None, trip=None, offsets=(0.0, 0.0, 0.0), gains=(1.0, 1.0), common=0.0,
-              window_offsets=(0.0, 0.0, 0.0, 0.0), shifts=None, **changes):
+              window_rise=(0.0, 0.0, 0.0, 0.0), window_fall=(0.0, 0.0, 0.0, 0.0), shifts=None, **changes):
     volts = np.linspace(0, VDD, POINTS)
     pull_up = (VDD - volts)[None, :] * conductance(np.arange(128))[:, None]
     pull_down = -volts[None, :] * conductance(np.arange(128))[:, None]
@@ -49,7 +50,7 @@ def synthetic(transfer=None, trip=None, offsets=(0.0, 0.0, 0.0), gains=(1.0, 1.0
         corner="synthetic", vdd=VDD, pad_volts=volts, pull_up=pull_up, pull_down=pull_down,
         rep_volts=rep, rep_current=(rep - ref) / 25e3, ref_volts=ref, vcm=VDD / 4,
         edge_times=np.array([-0.5e-12, 0.5e-12]), edge=np.array([0.0, 1.0]), pad_time_constant=0.0,
-        window_offsets=np.array(window_offsets),
+        window_rise=np.array(window_rise), window_fall=np.array(window_fall),
         edge_shifts=np.zeros((2, 2, 2)) if shifts is None else np.asarray(shifts),
         launch_delay=0.6e-9, launch_fingers=64,
         far_frequencies=frequencies, far_transfer=transfer(frequencies), far_dc=float(np.real(transfer(0.0))),
@@ -296,10 +297,46 @@ def test_calibration_lands_on_the_crossing_and_flags_bad_lines():
     # pad less reference swing is -0.99 mV at code 13 (51.95 ohm) and +1.23 mV at code 14 (51.28 ohm): phase 0 keeps
     # the first code not above, phase 1 the last code above
     assert (result.code0, result.code1) == (13, 14)
-    assert result.trim == 13
+    # mean 13 lies in the second quarter of the codes, so the product's table adds its second entry
+    assert result.trim == 13 + OFFSETS[1]
+    assert tutla_model.calibrate(params, Line.matched(), (0, 0, 0, 0)).trim == 13
+    assert tutla_model.calibrate(params, Line.matched(), (0, -5, 7, 7)).trim == 8
     assert tutla_model.calibrate(params, Line.short()).range_flag
     assert tutla_model.calibrate(params, Line(25.0)).range_flag
     assert tutla_model.calibrate(params, Line.open()).timeout
+
+
+@pytest.mark.parametrize("code0, code1, offsets, loaded", [
+    (13, 16, (4, 4, 3, 3), 18),
+    (13, 16, (0, 0, 0, 0), 14),
+    (6, 9, (-1, 5, 0, 0), 6),
+    (8, 8, (-1, 5, 0, 0), 13),
+    (23, 24, (0, 0, 2, -6), 25),
+    (24, 25, (0, 0, 2, -6), 18),
+    (1, 4, (-8, 7, 7, 7), 0),
+    (29, 31, (-8, -8, -8, 7), 31),
+    (16, 15, (0, -1, 0, 0), 14),
+])
+def test_loaded_code_takes_the_offset_of_the_means_quarter(code0, code1, offsets, loaded):
+    assert frontend.loaded_code(code0, code1, offsets) == loaded
+
+
+def test_loaded_code_reads_the_products_table():
+    assert frontend.loaded_code(13, 16) == 14 + OFFSETS[1]
+    assert frontend.loaded_code(26, 27) == min(26 + OFFSETS[3], 31)
+
+
+@pytest.mark.parametrize("code0, code1, offsets", [
+    (13, 16, (4, 4, 3)),
+    (13, 16, (4, 4, 3, 8)),
+    (13, 16, (4, 4.0, 3, 3)),
+    (13, 16, (4, True, 3, 3)),
+    (13, 32, (4, 4, 3, 3)),
+    (-1, 16, (4, 4, 3, 3)),
+])
+def test_loaded_code_refuses_a_garbled_table_or_code(code0, code1, offsets):
+    with pytest.raises(ModelError):
+        frontend.loaded_code(code0, code1, offsets)
 
 
 # channel, eye and error rate
@@ -353,9 +390,11 @@ def test_eye_of_a_single_pole_against_peak_distortion():
     assert found.pd_height_v <= found.height_v
 
 
-def test_window_offsets_close_the_eye_by_their_spread():
+def test_window_boundaries_close_the_eye_by_their_spread():
     even = tutla_model.eye(synthetic(), 0)
-    skewed = tutla_model.eye(synthetic(window_offsets=(-4e-12, 4e-12, -4e-12, 4e-12)), 0)
+    # each boundary moved whole: window j opens and window j - 1 closes at the same time
+    boundaries = np.array([-4e-12, 4e-12, -4e-12, 4e-12])
+    skewed = tutla_model.eye(synthetic(window_rise=boundaries, window_fall=np.roll(boundaries, -1)), 0)
     assert skewed.width_ui == pytest.approx(even.width_ui - 8e-12 / UI, abs=0.02)
 
 
@@ -394,6 +433,99 @@ def test_best_k_against_a_lossy_channel():
     assert tutla_model.best_k(params) == int(np.argmax(heights))
     assert tutla_model.best_k(params) > 0
     assert tutla_model.best_k(synthetic()) == 0
+
+
+def skin(loss_db, at_hz=8e9):
+    """Skin-effect loss exp(-sqrt(j w tau)) of loss_db at at_hz: its step creeps up long after its pulse has passed."""
+    tau = 2 * (loss_db / (20 / math.log(10))) ** 2 / (2 * math.pi * at_hz)
+    return lambda f: np.exp(-np.sqrt(2j * np.pi * np.asarray(f, complex) * tau)) * gaussian(40e9)(f)
+
+
+def step_middle(params):
+    step = link.step_response(params)
+    return np.nonzero(step >= params.far_dc / 2)[0][0] * UI / link.STEPS
+
+
+def prbs_opening(params, k, phase):
+    """Lowest one less highest zero of repeated PRBS7 at one phase after each bit's launch, summed directly from the
+    step response: the level of the last bit launched before the sample at dc, and the level changes of that bit and
+    of 16 periods before it by the step's departure from dc."""
+    bits = link.prbs7()
+    levels = np.array([driver.level(params, 64, bit, old, k) for bit, old in zip(bits, np.roll(bits, 1))])
+    changes = levels - np.roll(levels, 1)
+    ahead = int(math.ceil(phase / UI))
+    history = np.arange(-ahead, 16 * len(bits))
+    response = link.step_at(params, phase + history * UI) - params.far_dc
+    samples = np.array([levels[(bit + ahead) % len(bits)] * params.far_dc
+                        + np.sum(changes[(bit - history) % len(bits)] * response) for bit in range(len(bits))])
+    return samples[bits == 1].min() - samples[bits == 0].max()
+
+
+def test_pulse_span_of_a_gaussian_line_is_its_unit_interval():
+    # the pulse of a Gaussian line with sigma 11.25 ps is at half its peak within 0.002 ps of its launch and its end
+    params = synthetic()
+    first, last = link.pulse_span(params)
+    assert first * UI / link.STEPS == pytest.approx(DELAY, abs=UI / link.STEPS)
+    assert last * UI / link.STEPS == pytest.approx(DELAY + UI, abs=UI / link.STEPS)
+    assert first * UI / link.STEPS >= DELAY - 1e-15 and last * UI / link.STEPS <= DELAY + UI + 1e-15
+
+
+def test_nominal_eye_centre_is_the_middle_of_the_bit():
+    found, centre = link.eye_and_centre(synthetic(), 0)
+    assert centre == pytest.approx(DELAY + UI / 2, abs=0.5 * UI / link.STEPS)
+    assert found.height_v == pytest.approx(VDD, rel=0.02)
+
+
+@pytest.fixture(scope="module")
+def lossier():
+    """25 dB of skin loss at 8 GHz: the step reaches its middle 5.8 UI after the line's delay, its pulse peaks 1.6 UI
+    after it."""
+    return synthetic(transfer=delayed(skin(25.0)))
+
+
+@pytest.fixture(scope="module")
+def lossier_k(lossier):
+    return tutla_model.best_k(lossier)
+
+
+def test_lossier_line_eye_lies_over_two_ui_before_the_step_middle(lossier, lossier_k):
+    k = lossier_k
+    found, centre = link.eye_and_centre(lossier, k)
+    assert found.height_v > 0.03 and 0.5 < found.width_ui < 1
+    assert step_middle(lossier) - centre > 2 * UI
+    assert found.pd_height_v <= found.height_v
+    # the same opening summed directly from the step response, open at the centre and shut a UI either side
+    assert prbs_opening(lossier, k, centre) == pytest.approx(found.height_v, abs=5e-4)
+    assert prbs_opening(lossier, k, centre - UI) < 0 and prbs_opening(lossier, k, centre + UI) < 0
+
+
+def test_lossier_line_closed_eye_is_a_height_at_most_zero(lossier, lossier_k):
+    closed, centre = link.eye_and_centre(lossier, 0)
+    assert closed.height_v <= 0 and closed.width_ui == 0 and closed.pd_width_ui == 0
+    assert closed.pd_height_v <= closed.height_v
+    assert prbs_opening(lossier, 0, centre) == pytest.approx(closed.height_v, abs=5e-4)
+    # the eye opens only with the heaviest de-emphasis (4 mV at k = 5, 32 mV at 6, 43 mV at 7)
+    assert lossier_k == 7 and tutla_model.eye(lossier, 5).height_v > 0
+
+
+def test_a_line_closed_at_every_k_takes_the_least_closed():
+    params = synthetic(transfer=delayed(skin(40.0)))
+    heights = [link.bathtub(params, k).height_v for k in range(8)]
+    assert max(heights) <= 0
+    k = tutla_model.best_k(params)
+    assert k == int(np.argmax(heights))
+    assert tutla_model.eye(params, k).height_v == heights[k]
+
+
+def test_a_closed_eye_at_the_first_phase_searched_keeps_its_height(monkeypatch):
+    params = synthetic()
+    tub = link.bathtub(params, 0)
+    opening = np.linspace(-0.01, -0.05, len(tub.opening_v))
+    monkeypatch.setattr(link, "bathtub", lambda *args, **kwargs: tub._replace(opening_v=opening, centre=0,
+                                                                              height_v=-0.01, width_ui=0.0))
+    found, centre = link.eye_and_centre(params, 0)
+    assert found.height_v == -0.01 and found.width_ui == 0 and centre == tub.phases_s[0]
+    assert found.pd_height_v <= 0 and found.pd_width_ui == 0
 
 
 def test_gaussian_tail_at_a_known_q():

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 from pathlib import Path
 
@@ -5,7 +6,8 @@ import numpy as np
 import pytest
 from test_model import VDD, synthetic
 
-from tutla_model import ModelError, blocks, netlist
+import tutla_model
+from tutla_model import ModelError, Parameters, blocks, netlist
 
 CASES = Path(__file__).resolve().parent / "cases"
 UI = blocks.UI
@@ -158,9 +160,12 @@ def test_launch_recovers_offsets_classes_delay_and_edge(tmp_path):
     # the post pads carry the inverted post stream; its classes go by the post stream's own bits
     inverted = [1 - bit for bit in post_bits]
     post = pad_wave(inverted, origin, offsets, 8e-12, times, shifts=post_shifts[::-1])
-    np.savetxt(tmp_path / "model_launch.txt", np.column_stack([times, main, post]))
+    # the mux4 output, 0.3 ns ahead of the pads: window j opens and window j - 1 closes at offsets[j]
+    mux = pad_wave(main_bits, origin - 0.3e-9, offsets, 3e-12, times)
+    np.savetxt(tmp_path / "model_launch.txt", np.column_stack([times, main, post, mux]))
     found = blocks.read_launch(tmp_path, 5e-12)
-    assert found["window_offsets"] == pytest.approx(offsets - offsets.mean(), abs=0.05e-12)
+    assert found["window_rise"] == pytest.approx(offsets - offsets.mean(), abs=0.05e-12)
+    assert found["window_fall"] == pytest.approx(np.roll(offsets, -1) - offsets.mean(), abs=0.05e-12)
     assert found["edge_shifts"][0] == pytest.approx(main_shifts, abs=0.05e-12)
     assert found["edge_shifts"][1] == pytest.approx(post_shifts, abs=0.05e-12)
     assert found["launch_delay"] == pytest.approx(0.85e-9 + offsets.mean(), abs=0.05e-12)
@@ -177,7 +182,8 @@ def test_launch_that_misses_a_bit_fails(tmp_path):
     times = np.arange(0, origin + len(main_bits) * UI + 1e-9, 0.5e-12)
     main = pad_wave(wrong, origin, np.zeros(4), 8e-12, times)
     post = pad_wave([1 - bit for bit in post_bits], origin, np.zeros(4), 8e-12, times)
-    np.savetxt(tmp_path / "model_launch.txt", np.column_stack([times, main, post]))
+    mux = pad_wave(main_bits, origin - 0.3e-9, np.zeros(4), 3e-12, times)
+    np.savetxt(tmp_path / "model_launch.txt", np.column_stack([times, main, post, mux]))
     with pytest.raises(ModelError):
         blocks.read_launch(tmp_path, 5e-12)
 
@@ -278,6 +284,34 @@ def load_bench():
     return module
 
 
+class Stop(Exception):
+    pass
+
+
+def test_lane_bench_drives_288_bits_and_runs_one_block_bench_at_a_time(tmp_path, monkeypatch):
+    bench = load_bench()
+    seen = {}
+
+    def prbs_run(folder, vdd, fingers, k, bits, arrival, **options):
+        seen["bits"] = bits
+        raise Stop
+
+    def measure_blocks(folder, jobs, **options):
+        seen["jobs"] = jobs
+        raise Stop
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(bench.spice, "prepare", lambda *args: None)
+    monkeypatch.setattr(bench, "corner_vdd", lambda name: VDD)
+    monkeypatch.setattr(bench, "prbs_run", prbs_run)
+    monkeypatch.setattr(bench.tutla_model, "measure_blocks", measure_blocks)
+    with pytest.raises(Stop):
+        bench.main(["lane", "--corner", "tt", "--behavioural"])
+    with pytest.raises(Stop):
+        bench.main(["lane", "--corner", "tt"])
+    assert seen == {"bits": 288, "jobs": 1}
+
+
 def test_bench_prints_the_model_rows_and_the_leg_impedance():
     bench = load_bench()
     params = synthetic()
@@ -294,3 +328,156 @@ def test_bench_prints_the_model_rows_and_the_leg_impedance():
     impedance = bench.leg_impedance(params, 64)
     assert impedance == {"zout_padp_high_ohm": pytest.approx(50.0), "zout_padn_low_ohm": pytest.approx(50.0)}
     assert bench.leg_impedance(params, 0)["zout_padp_high_ohm"] == pytest.approx(62.5)
+
+
+# the whole set and the calibration-only set, with the runs replaced by known parameters
+
+PPDET = ".subckt ppdet in reset track high sample vcm en out vdd vss\n.ends\n"
+LAUNCH_FIELDS = {"edge_times", "edge", "pad_time_constant", "window_rise", "window_fall", "edge_shifts", "launch_delay"}
+
+
+def fake_blocks(monkeypatch, params):
+    """measure_blocks on known parameters: every deck run is recorded and every reader answers from params; the
+    detector's reference levels are the ones measure_blocks placed, so the reference shift is zero."""
+    ran = []
+
+    def prepare(folder, corner=None, header=None, netlist=None):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "cells.spice").write_text(PPDET + CELL.replace("cell", "segment"))
+
+    def detector(log):
+        words = (ran[-1][1] / "model_detector_params.spice").read_text().split()
+        placed = {word.split("=")[0]: float(word.split("=")[1]) for word in words if "=" in word}
+        return dict(detector_gain=params.detector_gain, detector_offset=params.detector_offset,
+                    detector_common_mode=params.detector_common_mode, detector_level=params.detector_level,
+                    window_ref=(placed["ref_hi"], placed["ref_lo"]), strobes={})
+
+    def comparator(folder, level, vdd):
+        ran.append(("model_comparator", Path(folder)))
+        return params.trip
+
+    launch = {item.name: getattr(params, item.name) for item in dataclasses.fields(params)
+              if item.name in LAUNCH_FIELDS}
+    monkeypatch.setattr(blocks.spice, "prepare", prepare)
+    monkeypatch.setattr(blocks.trimcode, "table", lambda: list(params.trim_table))
+    monkeypatch.setattr(blocks, "run",
+                        lambda folder, deck, text=None, timeout=3600: ran.append((deck, Path(folder))) or "")
+    monkeypatch.setattr(blocks, "read_dc",
+                        lambda folder: (params.vdd, params.pad_volts, params.pull_up, params.pull_down))
+    monkeypatch.setattr(blocks, "read_refdiv",
+                        lambda folder: (params.rep_volts, params.rep_current, params.ref_volts, params.vcm))
+    monkeypatch.setattr(blocks, "read_far",
+                        lambda folder, log: (params.far_frequencies, params.far_transfer, params.far_dc))
+    monkeypatch.setattr(blocks, "read_near", lambda folder, half: (params.terminations, params.window_ohm))
+    monkeypatch.setattr(blocks, "read_detector", detector)
+    monkeypatch.setattr(blocks, "comparator_trips", comparator)
+    monkeypatch.setattr(blocks, "read_launch", lambda folder, tau: launch)
+    monkeypatch.setattr(blocks, "check_driver",
+                        lambda folder, cells, found, fingers: {"check_deemphasis_error_mv": 0.0})
+    # one eye instead of the eight of the search
+    monkeypatch.setattr(blocks.link, "best_k", lambda found: 5)
+    return ran
+
+
+def known():
+    return synthetic(trip=np.linspace(0.0105, -0.0105, 64))
+
+
+def test_calibration_only_set_runs_no_launch_far_channel_or_check(tmp_path, monkeypatch):
+    ran = fake_blocks(monkeypatch, known())
+    params = blocks.measure_blocks(tmp_path, corner="tt", calibration_only=True)
+    assert [deck for deck, _ in ran] == ["model_dc", "model_channel_near", "model_detector", "model_comparator"]
+    assert params.has_launch is False and params.launch_fingers == -1
+    assert math.isnan(params.latency_s) and math.isnan(params.centre_s) and "best_k" not in params.notes
+    assert params.notes["calibration"]["code0"] == 13 and params.notes["calibration"]["code1"] == 14
+
+
+def test_whole_set_runs_every_bench(tmp_path, monkeypatch):
+    ran = fake_blocks(monkeypatch, known())
+    params = blocks.measure_blocks(tmp_path, corner="tt")
+    assert sorted(deck for deck, _ in ran) == ["model_channel_far", "model_channel_near", "model_comparator",
+                                               "model_dc", "model_detector", "model_launch"]
+    assert params.has_launch is True and "launch_failure" not in params.notes
+    assert params.notes["best_k"] == 5 and math.isfinite(params.latency_s)
+
+
+def test_calibration_only_set_gives_the_whole_sets_decisions(tmp_path, monkeypatch):
+    fake_blocks(monkeypatch, known())
+    whole = blocks.measure_blocks(tmp_path / "whole", corner="tt")
+    short = blocks.measure_blocks(tmp_path / "short", corner="tt", calibration_only=True)
+    assert short.notes["calibration"] == whole.notes["calibration"]
+    assert short.data_fingers == whole.data_fingers
+    line = tutla_model.Line.matched()
+    assert np.array_equal(tutla_model.decision_table(short, line), tutla_model.decision_table(whole, line))
+    assert tutla_model.crossing_code(short, line) == tutla_model.crossing_code(whole, line)
+
+
+def test_calibration_only_set_refuses_the_eye(tmp_path, monkeypatch):
+    fake_blocks(monkeypatch, known())
+    params = blocks.measure_blocks(tmp_path, corner="tt", calibration_only=True)
+    for params in (params, Parameters.from_json(params.to_json())):
+        assert params.has_launch is False
+        with pytest.raises(ModelError, match="calibration-only"):
+            tutla_model.eye(params, 5)
+        with pytest.raises(ModelError, match="calibration-only"):
+            tutla_model.best_k(params)
+        with pytest.raises(ModelError, match="calibration-only"):
+            tutla_model.bathtub(params, 5)
+        with pytest.raises(ModelError, match="calibration-only"):
+            tutla_model.far_end_samples(params, [1.0, -1.0])
+
+
+def test_a_set_without_a_launch_refuses_a_latency_or_a_garbled_flag():
+    params = synthetic(has_launch=False)
+    assert "calibration-only" in params.notes["launch_failure"]
+    with pytest.raises(ModelError):
+        synthetic(has_launch=False, latency_s=2.6e-9)
+    with pytest.raises(ModelError):
+        synthetic(has_launch=False, centre_s=1e-9)
+    with pytest.raises(ModelError):
+        synthetic(has_launch="no")
+    assert synthetic().has_launch is True and "launch_failure" not in synthetic().notes
+
+
+# the dc sweeps' options
+
+def fake_spice(monkeypatch, failures=0):
+    """spice.run that keeps every deck it was given and finds no operating point in the first `failures` runs."""
+    decks = []
+
+    def run(deck, folder, timeout=3600):
+        decks.append(Path(deck).read_text().splitlines())
+        if len(decks) <= failures:
+            (Path(folder) / f"{Path(deck).stem}.log").write_text(
+                "Error: The operating point could not be simulated successfully.\n")
+            raise blocks.spice.SpiceError("ngspice on model_dc.sp: Error")
+        return ""
+
+    monkeypatch.setattr(blocks.spice, "run", run)
+    return decks
+
+
+@pytest.mark.parametrize("corner, stepped", [("tt", True), ("ff", True), ("ss", False), (None, False)])
+def test_dc_sweeps_start_by_source_stepping_at_tt_and_ff(tmp_path, monkeypatch, corner, stepped):
+    decks = fake_spice(monkeypatch)
+    blocks.sweep_dc(tmp_path, corner)
+    assert len(decks) == 1
+    deck = decks[0]
+    control = deck.index(".control")
+    assert (blocks.SOURCE_STEPPING in deck[:control]) == stepped
+    assert ".options rshunt=1e9" in deck[:control]
+    assert deck[0].startswith("* model dc")
+
+
+def test_dc_sweeps_fall_back_to_gmin_stepping_once(tmp_path, monkeypatch):
+    decks = fake_spice(monkeypatch, failures=1)
+    blocks.sweep_dc(tmp_path, "tt")
+    assert [blocks.SOURCE_STEPPING in deck for deck in decks] == [True, False]
+    decks = fake_spice(monkeypatch, failures=2)
+    with pytest.raises(blocks.spice.SpiceError):
+        blocks.sweep_dc(tmp_path, "tt")
+    assert len(decks) == 2
+    decks = fake_spice(monkeypatch, failures=1)
+    with pytest.raises(blocks.spice.SpiceError):
+        blocks.sweep_dc(tmp_path, "ss")
+    assert len(decks) == 1

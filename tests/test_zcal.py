@@ -1,4 +1,6 @@
 import importlib.util
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -178,3 +180,10 @@ def test_cells_are_replaced_once_each_or_the_deck_fails():
     detector = seeds.detector_text(3)
     for name in ("refdiv_s3", "chopper_s3", "ppdet_s3_a", "ppdet_s3_b", "strongarm_s3"):
         assert detector.count(f" {name}\n") == 1
+
+
+def test_cpu_counts_a_child_that_ended():
+    burn = "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end:\n    pass\n"
+    before = bench.cpu_now()
+    subprocess.run([sys.executable, "-c", burn], check=True)
+    assert 0.25 <= bench.cpu_now() - before <= 0.55

@@ -332,3 +332,12 @@ def _point(point):
     except (TypeError, ValueError):
         raise MeasureError(f"an operating point is (voltage, current), not {point!r}") from None
     return _number(voltage, "voltage"), _number(current, "current")
+
+
+def model_error_pct(model_height, lane_height):
+    """The model's eye height against the transistor lane's, in percent of the lane's. A lane eye at or below zero
+    gives no disagreement to speak of, so it is refused."""
+    model_height, lane_height = _number(model_height, "model eye height"), _number(lane_height, "lane eye height")
+    if lane_height <= 0:
+        raise MeasureError(f"the lane's eye is closed ({lane_height * 1e3:.2f} mV), so no disagreement is defined")
+    return abs(model_height - lane_height) / lane_height * 100

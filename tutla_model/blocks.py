@@ -15,7 +15,7 @@ from tutla import spice, stimulus, trimcode
 
 from . import driver, frontend, line, link
 from . import netlist as netlists
-from .parameters import FINGER_CODES, ModelError, Parameters
+from .parameters import FINGER_CODES, WINDOWS, ModelError, Parameters
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -26,8 +26,9 @@ START = 200e-12
 ARRIVAL = 250e-12
 UI = stimulus.UI
 HALF_WORD = stimulus.CK2_PERIOD
-# the last word only holds the line low after the last transition; its bits need not reach the pads
-LAUNCH_WORDS = [0x00, 0xF0, 0x0F, 0x00, 0xAA, 0x55, 0x00]
+# the steps, then both directions into every mux4 window after a single bit and after a longer run; the last word
+# only holds the line low after the last transition, so its bits need not reach the pads
+LAUNCH_WORDS = [0x00, 0xF0, 0x0F, 0x00, 0xB6, 0xA9, 0x54, 0x00]
 LAUNCH_TAIL = 1.0e-9
 # the rising and the falling step, each after a run long enough to settle the pad
 STEP_BITS = (12, 20)
@@ -48,6 +49,9 @@ COMPARATOR_CODES = (0, 32, 63)
 COMPARATOR_BRACKETS = ((0.06, 0.38), (-0.04, 0.04), (-0.38, -0.06))
 COMPARATOR_RUNS = 7
 SOURCE_STEPPING = ".options noopiter gminsteps=0"
+# the dc sweeps start by source stepping where it converges at every finger code and gives gmin stepping's codes and
+# eye in about half the time; at ss it finds no operating point at finger code 12
+SOURCE_STEPPING_CORNERS = ("tt", "ff")
 NEAR_NAME = re.compile(r"^v\(n(short|open|\d+(?:\.\d+)?)_p\)$")
 PPDET_PORTS = ["in", "reset", "track", "high", "sample", "vcm", "en", "out", "vdd", "vss"]
 
@@ -67,23 +71,36 @@ def run(folder, deck, text=None, timeout=3600):
     return spice.run(folder / f"{deck}.sp", folder, timeout)
 
 
-def run_stepped(folder, deck, text=None, first=None, then=SOURCE_STEPPING, timeout=3600):
-    """run with the options line `first` (none: ngspice's own order, gmin stepping before source stepping) and, where
-    no operating point was found or the run hung, once more with `then`."""
+def run_stepped(folder, deck, text=None, first=None, then=SOURCE_STEPPING, timeout=3600, retry=None):
+    """run with the operating point methods of the order `first` and, only where the log says that no operating
+    point was found, once more as {deck}_retry with the order `then`. An order is a line or a tuple of lines: an
+    options line goes after the title, any other line (an optran line) first into the control block. None is
+    ngspice's own order, gmin stepping before source stepping. retry, where given, turns the first log into the text
+    of the second deck (only the points that failed, say). The logs of both runs are returned, the first before the
+    second. The timeout only guards against a hang: a run that passes it fails and never selects an order."""
+    folder = Path(folder)
     text = text if text is not None else (BENCHES / f"{deck}.sp").read_text()
 
-    def with_options(options):
-        lines = text.splitlines()
-        return "\n".join(lines[:1] + ([options] if options else []) + lines[1:]) + "\n"
+    def with_order(deck_text, order):
+        lines = deck_text.splitlines()
+        order = (order,) if isinstance(order, str) else tuple(order or ())
+        control = [line for line in order if not line.startswith(".")]
+        lines = lines[:1] + [line for line in order if line.startswith(".")] + lines[1:]
+        if control:
+            starts = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+            if not starts:
+                raise ModelError(f"{deck}: {', '.join(control)} needs a control block, and the deck has none")
+            lines = lines[:starts[0] + 1] + control + lines[starts[0] + 1:]
+        return "\n".join(lines) + "\n"
 
     try:
-        return run(folder, deck, with_options(first), timeout)
+        return run(folder, deck, with_order(text, first), timeout)
     except spice.SpiceError as error:
-        log = Path(folder) / f"{deck}.log"
-        failed = log.exists() and "operating point could not be simulated" in log.read_text()
-        if not (failed or "ran past" in str(error)):
+        log = folder / f"{deck}.log"
+        failed = log.read_text() if log.exists() else ""
+        if "ran past" in str(error) or "operating point could not be simulated" not in failed:
             raise
-    return run(folder, deck, with_options(then))
+    return failed + run(folder, f"{deck}_retry", with_order(retry(failed) if retry else text, then), timeout)
 
 
 def logged(log, names):
@@ -111,6 +128,14 @@ def read_rows(path, names):
 
 
 # driver and refdiv
+
+def sweep_dc(folder, corner):
+    """The segment and refdiv sweeps, by source stepping at the corners that allow it and, should that find no
+    operating point, once more in ngspice's own order."""
+    if corner in SOURCE_STEPPING_CORNERS:
+        return run_stepped(folder, "model_dc", first=SOURCE_STEPPING, then=None)
+    return run(folder, "model_dc")
+
 
 def read_dc(folder):
     rows = read_rows(Path(folder) / "model_dc.txt", ["v-sweep", "code", "padp_high", "padn_low", "supply"])
@@ -212,7 +237,8 @@ def launch_deck(vdd, fingers, top_text):
                   f"cload_{pad} {pad} 0 {PAD_FARAD * count / 16:.6g}"]
     lines += [f".tran 0.5p {stop:.6e} 0 {LAUNCH_STEP:.3e} uic", ".control", "run", "set wr_singlescale",
               "let pad_main = v(main_p) - v(main_n)", "let pad_post = v(post_p) - v(post_n)",
-              "wrdata model_launch.txt pad_main pad_post", "rusage", ".endc", ".end"]
+              "let mux_main = v(main) - v(vdd) / 2",
+              "wrdata model_launch.txt pad_main pad_post mux_main", "rusage", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -224,7 +250,7 @@ def crossings(times, values):
     return times[index] + fraction * (times[index + 1] - times[index]), np.where(sign[index + 1], 1, -1)
 
 
-def match_transitions(times, values, bits, first):
+def match_transitions(times, values, bits, first, place="pad"):
     """Crossing time of each transition of bits from index first on, found as the one run of crossings whose
     directions and spacing follow the bits."""
     wanted = [index for index in range(max(first, 1), len(bits)) if bits[index] != bits[index - 1]]
@@ -238,8 +264,8 @@ def match_transitions(times, values, bits, first):
         last = start + len(wanted) == len(found) or found[start + len(wanted)] - chosen[-1] > UI
         if np.all(np.abs(spacing) < UI / 3) and last:
             return np.array(wanted), chosen
-    raise ModelError(f"the launched pad waveform does not follow the sent bits: {len(wanted)} transitions sent from "
-                     f"bit {first}, {len(found)} crossings at the pads, none in the sent order and spacing")
+    raise ModelError(f"the launched {place} waveform does not follow the sent bits: {len(wanted)} transitions sent "
+                     f"from bit {first}, {len(found)} crossings at the {place}, none in the sent order and spacing")
 
 
 def after_single(bits, indices):
@@ -260,40 +286,90 @@ def class_means(values, windows, bits_after, single):
     return found
 
 
-def read_launch(folder, pad_time_constant):
-    """Edge, window offsets, transition timing classes and delay from the launch bench's pads.
+def window_edges(indices, relative, bits_after, single):
+    """Opening and closing time of each mux4 window from the pads' transitions after a single bit, relative to their
+    bits' slots.
 
-    Transitions after a single bit reach every mux4 window in both directions and give the windows' offsets. The
-    launch time is the mean of the rising and falling transitions after longer runs; each path's transitions are
-    then grouped by direction and by whether a single bit came before, and each group's mean is its shift.
+    A rise into a bit of window j is window j opening, a fall into it window j - 1 closing. The mean of each direction
+    is taken out, so the windows abut on average and the direction's delay stays with the pads' shifts; the mux4
+    output, whose runs of ones do not dip, shows no gap to place between them.
     """
-    rows = np.array(spice.read_table(Path(folder) / "model_launch.txt"))
-    if rows.shape[1] != 3:
-        raise ModelError("model_launch.txt is garbled")
+    rise, fall = np.zeros(WINDOWS), np.zeros(WINDOWS)
+    for window in range(WINDOWS):
+        for bit, edges, place in ((1, rise, window), (0, fall, (window - 1) % WINDOWS)):
+            chosen = (indices % WINDOWS == window) & (bits_after == bit) & single
+            if not np.any(chosen):
+                raise ModelError(f"the launch bench holds no {'rise' if bit else 'fall'} into mux4 window {window} "
+                                 "after a single bit")
+            edges[place] = relative[chosen].mean()
+    return rise - rise.mean(), fall - fall.mean()
+
+
+def check_runs(times, mux, bits, indices, mux_times):
+    """Refuse a run of ones that dips at the mux4 output where two of its bits meet to less than half the output's
+    high level above half the supply: the windows would leave a gap that their edges cannot place."""
+    origin = float(np.mean(mux_times - np.asarray(indices) * UI))
+    after = times > mux_times[0]
+    high = float(np.median(mux[after & (mux > 0)])) if np.any(after & (mux > 0)) else 0.0
+    for bit in range(max(indices[0], 2), len(bits)):
+        if not bits[bit] == bits[bit - 1] == 1:
+            continue
+        inside = (times > origin + (bit - 0.3) * UI) & (times < origin + (bit + 0.3) * UI)
+        if not np.any(inside):
+            raise ModelError(f"the launch bench holds no mux4 output about bit {bit}")
+        if mux[inside].min() < high / 2:
+            raise ModelError(f"a run of ones dips to {mux[inside].min() / high * 100:.0f} % of its level at the mux4 "
+                             f"output into bit {bit} (window {bit % WINDOWS}): the windows leave a gap that their "
+                             "edges cannot place")
+
+
+def edge_of(rise, fall, indices, bits_after):
+    """The window edge that launches each transition: the opening of its bit's window for a rise, the closing of the
+    window before for a fall."""
+    windows = np.asarray(indices) % WINDOWS
+    return np.where(np.asarray(bits_after) == 1, rise[windows], fall[(windows - 1) % WINDOWS])
+
+
+def read_launch(folder, pad_time_constant):
+    """Edge, mux4 window edges, transition timing classes and delay from the launch bench.
+
+    Transitions after a single bit reach every mux4 window in both directions and give the time at which each window
+    opens and closes. Every pad transition is taken relative to its window edge; the launch time is the mean of the
+    rising and falling transitions after longer runs, and each path's transitions are grouped by direction and by
+    whether a single bit came before, each group's mean being its shift. The mux4 output must follow the bits, and
+    its runs of ones must not dip.
+    """
+    path = Path(folder) / "model_launch.txt"
+    if not path.exists():
+        raise ModelError(f"{path} was not written")
+    try:
+        rows = np.array(spice.read_table(path))
+    except (spice.SpiceError, ValueError):
+        raise ModelError(f"{path} is garbled") from None
+    if rows.ndim != 2 or rows.shape[1] != 4:
+        raise ModelError(f"{path} has {rows.shape[-1]} columns, not time, both pads and the mux4 output")
     keep = np.concatenate([[True], np.diff(rows[:, 0]) > 0])
-    times, main, post = rows[keep, 0], rows[keep, 1], rows[keep, 2]
+    times, main, post, mux = rows[keep, 0], rows[keep, 1], rows[keep, 2], rows[keep, 3]
     _, _, main_bits, post_bits = launch_streams()
     first = STEP_BITS[0]
     indices, main_times = match_transitions(times, main, main_bits, first)
-    single = after_single(main_bits, indices)
-    relative = main_times - indices * UI
-
-    means = []
-    for window in range(4):
-        chosen = single & (indices % 4 == window)
-        if not np.any(chosen):
-            raise ModelError(f"the launch bench holds no transition after a single bit in mux4 window {window}")
-        means.append(relative[chosen].mean())
-    offsets = np.array(means) - np.mean(means)
     bits_after = np.array(main_bits)[indices]
-    main_classes = class_means(relative - offsets[indices % 4], indices, bits_after, single)
+    single = after_single(main_bits, indices)
+    mux_indices, mux_times = match_transitions(times, mux, main_bits, first, "mux4 output")
+    check_runs(times, mux, main_bits, mux_indices, mux_times)
+    rise, fall = window_edges(indices, main_times - indices * UI, bits_after, single)
+
+    relative = main_times - indices * UI - edge_of(rise, fall, indices, bits_after)
+    main_classes = class_means(relative, indices, bits_after, single)
     origin = float(main_classes[:, 0].mean())
 
-    # the post segments drive the inverted post stream, which is the main stream one bit later
+    # the post segments drive the inverted post stream, which is the main stream one bit later through a mux4 on the
+    # same clocks
     inverted = [1 - bit for bit in post_bits]
     post_indices, post_times = match_transitions(times, post, inverted, first + 1)
-    post_classes = class_means(post_times - post_indices * UI - offsets[post_indices % 4], post_indices,
-                               np.array(post_bits)[post_indices], after_single(post_bits, post_indices))
+    post_after = np.array(post_bits)[post_indices]
+    post_classes = class_means(post_times - post_indices * UI - edge_of(rise, fall, post_indices, post_after),
+                               post_indices, post_after, after_single(post_bits, post_indices))
     shifts = np.array([main_classes, post_classes]) - origin
 
     # the edge, normalised and averaged over the steps after the long runs, each about its own class's time
@@ -303,7 +379,7 @@ def read_launch(folder, pad_time_constant):
         position = np.nonzero(indices == bit)[0]
         if not len(position):
             raise ModelError(f"no transition at launch bit {bit}")
-        centre = origin + bit * UI + offsets[bit % 4] + shifts[0, main_bits[bit], 0]
+        centre = origin + bit * UI + edge_of(rise, fall, [bit], [main_bits[bit]])[0] + shifts[0, main_bits[bit], 0]
         before = np.mean(np.interp(centre + np.linspace(-250e-12, EDGE_SPAN[0], 21), times, main))
         after = np.mean(np.interp(centre + np.linspace(EDGE_SPAN[1], EDGE_SPAN[1] + 80e-12, 21), times, main))
         shapes.append((np.interp(centre + grid, times, main) - before) / (after - before))
@@ -311,8 +387,8 @@ def read_launch(folder, pad_time_constant):
     edge[0], edge[-1] = 0.0, 1.0
     if np.any(edge < -0.1) or np.any(edge > 1.1):
         raise ModelError("the launch edge over- or undershoots by more than 10 %")
-    return dict(edge_times=grid, edge=edge, window_offsets=offsets, edge_shifts=shifts, launch_delay=origin - START,
-                pad_time_constant=pad_time_constant)
+    return dict(edge_times=grid, edge=edge, window_rise=rise, window_fall=fall, edge_shifts=shifts,
+                launch_delay=origin - START, pad_time_constant=pad_time_constant)
 
 
 # detector pair and comparator
@@ -416,10 +492,14 @@ def check_driver(folder, cells, params, fingers, k=CHECK_K):
 
 # all blocks
 
-def measure_blocks(folder, header=None, netlist=None, corner=None, jobs=1):
+def measure_blocks(folder, header=None, netlist=None, corner=None, jobs=1, calibration_only=False):
     """Run the block benches in folder, at most `jobs` (1 or 2) ngspice runs at once, and read the parameters of one
     corner. header and netlist are files ($SIGNOFF_HEADER, $SIGNOFF_NETLIST); without them the corner's header and
-    the leaf netlists of build/netlist are used."""
+    the leaf netlists of build/netlist are used.
+
+    calibration_only runs only what the calibration reads: the segment's dc sweep and refdiv, the near channel, the
+    detector pair and the comparator. The parameters then have no launch (has_launch false), and the eye, best k and
+    latency refuse to run on them."""
     folder = Path(folder)
     if header is None and corner is None:
         raise ModelError("neither a corner header nor a corner name")
@@ -432,13 +512,17 @@ def measure_blocks(folder, header=None, netlist=None, corner=None, jobs=1):
     jobs = max(1, min(int(jobs), 2))
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        dc_job = pool.submit(run, folder, "model_dc")
-        far_job = pool.submit(run, folder, "model_channel_far")
+        dc_job = pool.submit(sweep_dc, folder, corner)
+        far_job = None if calibration_only else pool.submit(run, folder, "model_channel_far")
         near_job = pool.submit(run, folder, "model_channel_near")
         dc_job.result()
         vdd, pad_volts, pull_up, pull_down = read_dc(folder)
         rep_volts, rep_current, ref_volts, vcm = read_refdiv(folder)
-        far_frequencies, far_transfer, far_dc = read_far(folder, far_job.result())
+        if far_job is not None:
+            far_frequencies, far_transfer, far_dc = read_far(folder, far_job.result())
+        else:
+            # stand-ins that has_launch false keeps from every eye function
+            far_frequencies, far_transfer, far_dc = np.zeros(1), np.zeros(1, complex), 0.0
         near_job.result()
         terminations, window_ohm = read_near(folder, half_period)
 
@@ -446,7 +530,8 @@ def measure_blocks(folder, header=None, netlist=None, corner=None, jobs=1):
         base = dict(corner=corner or "signoff", vdd=vdd, pad_volts=pad_volts, pull_up=pull_up, pull_down=pull_down,
                     rep_volts=rep_volts, rep_current=rep_current, ref_volts=ref_volts, vcm=vcm,
                     edge_times=np.array([0.0, 1e-12]), edge=np.array([0.0, 1.0]), pad_time_constant=0.0,
-                    window_offsets=np.zeros(4), edge_shifts=np.zeros((2, 2, 2)), launch_delay=0.0, launch_fingers=0,
+                    window_rise=np.zeros(4), window_fall=np.zeros(4), edge_shifts=np.zeros((2, 2, 2)),
+                    launch_delay=0.0, launch_fingers=0,
                     far_frequencies=far_frequencies, far_transfer=far_transfer, far_dc=far_dc,
                     terminations=terminations, window_ohm=window_ohm, half_period=half_period,
                     detector_gain=np.ones(2), detector_common_mode=0.0, detector_offset=np.zeros(3),
@@ -456,9 +541,11 @@ def measure_blocks(folder, header=None, netlist=None, corner=None, jobs=1):
         fingers = int(table[min(max(int(math.floor(crossing + 0.5)), 0), len(table) - 1)])
         rep_high, rep_low, ref_high, ref_low = driver.replica(rough, fingers)
 
-        (folder / "model_segments.spice").write_text(
-            segment_text(cells, {"segment_main": 16 - LAUNCH_POST, "segment_post": LAUNCH_POST}))
-        launch_job = pool.submit(run, folder, "model_launch", launch_deck(vdd, fingers, top_text))
+        launch_job = None
+        if not calibration_only:
+            (folder / "model_segments.spice").write_text(
+                segment_text(cells, {"segment_main": 16 - LAUNCH_POST, "segment_post": LAUNCH_POST}))
+            launch_job = pool.submit(run, folder, "model_launch", launch_deck(vdd, fingers, top_text))
         (folder / "model_detector_params.spice").write_text(
             f".param rep_hi={rep_high:.6f} rep_lo={rep_low:.6f} ref_hi={ref_high:.6f} ref_lo={ref_low:.6f} "
             f"delta={DETECTOR_DELTA:g} shift={DETECTOR_SHIFT:g}\n")
@@ -467,7 +554,14 @@ def measure_blocks(folder, header=None, netlist=None, corner=None, jobs=1):
         strobes = detector.pop("strobes")
         detector["reference_shift"] = np.array([window_high - ref_high, window_low - ref_low])
         trip = pool.submit(comparator_trips, folder, detector["detector_level"], vdd).result()
-        launch_job.result()
+        if launch_job is not None:
+            launch_job.result()
+
+    if calibration_only:
+        params = Parameters(**(base | detector | dict(trip=trip, launch_fingers=-1, has_launch=False)))
+        params.notes["check"] = {"check_strobes": check_strobes(strobes, trip[32], vdd)}
+        params.notes["launch_crossing"] = crossing
+        return finish(params)
 
     # the pads' pole: 200 fF across a leg and its 50 ohm load, whatever share of the segments drives them
     leg = (driver.slope_ohm(rough, fingers, 0.75 * vdd, True) + driver.slope_ohm(rough, fingers, 0.25 * vdd, False)) / 2
@@ -493,7 +587,7 @@ def finish(params):
     params.data_fingers = int(params.trim_table[result.trim])
     params.notes["calibration"] = dict(cmp_trim=result.cmp_trim, code0=result.code0, code1=result.code1,
                                        trim=result.trim)
-    if "launch_failure" in params.notes:
+    if not params.has_launch or "launch_failure" in params.notes:
         return params
     best = link.best_k(params)
     _, centre = link.eye_and_centre(params, best)

@@ -11,6 +11,8 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq
 
+from tutla.offset_table import OFFSETS
+
 from . import driver
 from .line import Line, resistance
 from .parameters import CMP_CODES, CODES, FINGER_CODES, ModelError
@@ -186,10 +188,24 @@ class Calibration:
     range_flag: bool
 
 
-def calibrate(params, line, offset=0, extra_offset_v=0.0):
+def loaded_code(code0, code1, offsets=OFFSETS):
+    """The code that the sequencer loads: the mean of the phase codes rounded down, plus the offset of its quarter of
+    the code range, held to 0 to 31."""
+    offsets = list(offsets)
+    if len(offsets) != 4 or any(isinstance(value, bool) or not isinstance(value, (int, np.integer))
+                                or not -8 <= value <= 7 for value in offsets):
+        raise ModelError(f"an offset table is four whole numbers from -8 to 7, not {offsets!r}")
+    if any(isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < CODES
+           for code in (code0, code1)):
+        raise ModelError(f"phase codes {code0!r} and {code1!r} are not both codes from 0 to {CODES - 1}")
+    mean = (code0 + code1) // 2
+    return min(max(mean + int(offsets[mean // (CODES // len(offsets))]), 0), CODES - 1)
+
+
+def calibrate(params, line, offsets=OFFSETS, extra_offset_v=0.0):
     """The calibration protocol read straight off the decisions: offset null, both chopper phases from code 31 down,
-    and the mean of the two codes rounded down plus a code offset. The logic's own run is the reference; this serves
-    the model bench, which runs no logic."""
+    and the code that the sequencer loads from the two (loaded_code, with the product's offset table unless another
+    is given). The logic's own run is the reference; the model's figures are taken at this code."""
     table = decision_table(params, line, extra_offset_v)
     codes = params.trim_table
     nulls = [trim for trim in range(CMP_CODES) if table[codes[-1], ZERO, trim]]
@@ -209,5 +225,5 @@ def calibrate(params, line, offset=0, extra_offset_v=0.0):
         if not below:
             return Calibration(cmp_trim, -1, -1, -1, False, True, False)
         found[state] = below[0] if state == PHASE0 else below[0] + 1
-    trim = min(max((found[PHASE0] + found[PHASE1]) // 2 + offset, 0), CODES - 1)
+    trim = loaded_code(found[PHASE0], found[PHASE1], offsets)
     return Calibration(cmp_trim, found[PHASE0], found[PHASE1], trim, True, False, False)

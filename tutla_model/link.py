@@ -2,10 +2,12 @@
 
 The far-end differential voltage is the channel's response to the driver's level sequence,
 v(t) = sum_i (D_i - D_i-1) y(t - tau_i), where D_i is bit i's differential level into 50 ohm a leg from the
-driver's V-I, tau_i its launch time in its mux4 window (shifted by the path, main or post, the direction and whether the
-run before it is a single bit, as measured), and y the far-end response to a unit level step:
-the channel's transfer G(f) behind 50 ohm a leg, times the driver's edge w(t). The edge is the launch step u(t) into
-the pads' 200 fF with the pads' own pole taken out, w = u + tau_pad du/dt, because the channel holds its pads.
+driver's V-I, tau_i its launch time: the opening of its mux4 window for a rise, the closing of the window before for a
+fall, shifted by the path (main or post), the direction and whether the run before it is a single bit, as measured.
+Where a window opens after the one before has closed, no input is selected and a run of ones falls for the gap. y is
+the far-end response to a unit level step: the channel's transfer G(f) behind 50 ohm a leg, times the driver's edge
+w(t). The edge is the launch step u(t) into the pads' 200 fF with the pads' own pole taken out, w = u + tau_pad du/dt,
+because the channel holds its pads.
 """
 
 import math
@@ -126,10 +128,19 @@ def step_at(params, times):
     return np.where(place < 0, 0.0, np.where(place > len(step) - 1, params.far_dc, values))
 
 
+def window_gaps(params):
+    """Time from each mux4 window's opening back to the closing of the window before: a gap where positive, in which
+    no input is selected, and an overlap where negative."""
+    return params.window_rise - np.roll(params.window_fall, 1)
+
+
 def launch_times(params, count, start=0):
-    """Nominal launch time of line bits start .. start + count - 1, bit 0 in mux4 window 0."""
+    """Launch time of line bits start .. start + count - 1, bit 0 in mux4 window 0: the middle of the opening of the
+    bit's window and the closing of the window before. A rise into the bit comes half their gap later, a fall half
+    of it earlier."""
     index = np.arange(start, start + count)
-    return index * UI + params.window_offsets[index % WINDOWS]
+    window = index % WINDOWS
+    return index * UI + (params.window_rise[window] + params.window_fall[(window - 1) % WINDOWS]) / 2
 
 
 def shift(params, path, bit, single):
@@ -142,19 +153,33 @@ def transitions(params, bits, states, times, history):
     """(time, level change) at each boundary of a sequence of main bits, whose post bit is the main bit before.
 
     At boundary i the main segments move the level from D(m_i-1, m_i-2) to D(m_i, m_i-2) and the post segments on
-    to D(m_i, m_i-1), each at tau_i plus its own shift. history holds the three main bits before bits[0], latest
-    first.
+    to D(m_i, m_i-1), each at tau_i (times, from launch_times, bits[0] in mux4 window 0) moved by half the window gap,
+    later for a rise and earlier for a fall, plus its own shift. A stream that stays high through a gap falls at the
+    closing with its shift and rises the gap later: the pads' shifts after a single bit are those of a swing that a
+    bit left unfinished, which a dip shorter than a bit does not make. history holds the three main bits before
+    bits[0], latest first.
     """
+    gaps = window_gaps(params)
     full = list(reversed(history)) + list(bits)
     found = []
     for index, time in enumerate(times):
         now, one, two, three = full[index + 3], full[index + 2], full[index + 1], full[index]
+        gap = gaps[index % WINDOWS]
+        edge = (time - gap / 2, time + gap / 2)
         main = states[(now, two)] - states[(one, two)]
         post = states[(now, one)] - states[(now, two)]
+        main_dip = states[(0, two)] - states[(1, two)] if now == one == 1 and gap > 0 else 0.0
+        post_dip = states[(now, 0)] - states[(now, 1)] if one == two == 1 and gap > 0 else 0.0
         if main:
-            found.append((time + shift(params, 0, now, one != two), main))
+            found.append((edge[now] + shift(params, 0, now, one != two), main))
+        if main_dip:
+            found += [(edge[0] + shift(params, 0, 0, one != two), main_dip),
+                      (edge[1] + shift(params, 0, 0, one != two), -main_dip)]
         if post:
-            found.append((time + shift(params, 1, one, two != three), post))
+            found.append((edge[one] + shift(params, 1, one, two != three), post))
+        if post_dip:
+            found += [(edge[0] + shift(params, 1, 0, two != three), post_dip),
+                      (edge[1] + shift(params, 1, 0, two != three), -post_dip)]
     return found
 
 
@@ -198,22 +223,29 @@ def _fingers(params, fingers):
     return fingers
 
 
-def arrival(params):
-    """Time from a bit's nominal launch to the middle of the far-end step."""
+def pulse_span(params):
+    """First and last grid points (STEPS a UI after a bit's nominal launch) of the run about the peak of the far-end
+    response to a one-UI pulse in which that response is at least half its peak."""
     step = step_response(params)
-    crossing = np.nonzero(step >= params.far_dc / 2)[0]
-    if not len(crossing):
-        raise ModelError("the far-end step never reaches half its final value")
-    return crossing[0] * UI / STEPS
+    pulse = step - np.concatenate([np.zeros(STEPS), step[:-STEPS]])
+    peak = int(np.argmax(pulse))
+    if not pulse[peak] > 0:
+        raise ModelError("the far-end response to a one-UI pulse never rises above zero")
+    low = pulse < pulse[peak] / 2
+    before = np.nonzero(low[:peak])[0]
+    after = np.nonzero(low[peak:])[0]
+    first = before[-1] + 1 if len(before) else 0
+    last = peak + after[0] - 1 if len(after) else len(pulse) - 1
+    return int(first), int(last)
 
 
 def peak_distortion(params, fingers, k, phases):
     """Worst-case eye over every bit pattern at each sampling phase (s after the cursor's slot on the bit clock).
 
-    A boundary's level change and timing depend on the four main bits up to it (its level states, and each
-    stream's direction and whether its run before is a single bit), so the sample is a sum of terms in consecutive
-    bits. The lowest one and the highest zero are found exactly by dynamic programming over the three latest bits,
-    the cursor in each of the four mux4 windows.
+    A boundary's level change and timing depend on the four main bits up to it (its level states, each stream's
+    direction and whether its run before is a single bit, and a stream's dip where it stays high through a window
+    gap), so the sample is a sum of terms in consecutive bits. The lowest one and the highest zero are found exactly by
+    dynamic programming over the three latest bits, the cursor in each of the four mux4 windows.
     """
     states = {(main, old): driver.level(params, fingers, main, old, k) for main in (0, 1) for old in (0, 1)}
     level = np.array([[states[(main, old)] for old in (0, 1)] for main in (0, 1)])
@@ -221,31 +253,42 @@ def peak_distortion(params, fingers, k, phases):
     now, one, two, three = np.meshgrid(bit, bit, bit, bit, indexing="ij")
     main = level[now, two] - level[one, two]
     post = level[now, one] - level[now, two]
+    main_dip = np.where((now == 1) & (one == 1), level[0, two] - level[1, two], 0.0)
+    post_dip = np.where((one == 1) & (two == 1), level[now, 0] - level[now, 1], 0.0)
+    main_single, post_single = (one != two).astype(int), (two != three).astype(int)
     phases = np.asarray(phases, float)
     past = len(step_response(params)) // STEPS + 1
     slots = np.arange(-past, int(math.ceil(phases.max() / UI)) + 3)
-    windows = np.arange(WINDOWS)
+    windows = (np.arange(WINDOWS)[:, None] + slots[None, :]) % WINDOWS
 
-    # rows are (cursor window, phase); the level before the first slot is D(m_-1, m_-2) at dc
-    launch = slots[None, :] * UI + params.window_offsets[(windows[:, None] + slots[None, :]) % WINDOWS]
-    delay = (phases[None, :, None] - launch[:, None, :]).reshape(-1, len(slots))
-    responses = np.array([[[step_at(params, delay - params.edge_shifts[path, new, single]) for single in (0, 1)]
+    # rows are (cursor window, phase); a fall leaves at the closing of the window before, a rise at the opening of
+    # its own; the level before the first slot is D(m_-1, m_-2) at dc
+    edges = (params.window_fall[(windows - 1) % WINDOWS], params.window_rise[windows])
+    delays = [(phases[None, :, None] - (slots * UI + edge)[:, None, :]).reshape(-1, len(slots)) for edge in edges]
+    responses = np.array([[[step_at(params, delays[new] - params.edge_shifts[path, new, single]) for single in (0, 1)]
                            for new in (0, 1)] for path in (0, 1)])
-    main_index = (now, (one != two).astype(int))
-    post_index = (one, (two != three).astype(int))
-    start = np.broadcast_to(level[:, :, None] * params.far_dc, (len(delay), 2, 2, 2))
+    # a dip ends the gap after it began, with its beginning's shift
+    dip_ends = np.array([[step_at(params, delays[1] - params.edge_shifts[path, 0, single]) for single in (0, 1)]
+                         for path in (0, 1)])
+    gapped = np.repeat(window_gaps(params)[windows] > 0, len(phases), axis=0)
+    start = np.broadcast_to(level[:, :, None] * params.far_dc, (len(delays[0]), 2, 2, 2))
     lowest, highest = start.copy(), start.copy()
     for column, slot in enumerate(slots):
-        here = responses[..., column]
-        main_step = np.moveaxis(here[0][main_index], -1, 0)
-        post_step = np.moveaxis(here[1][post_index], -1, 0)
+        here, ends = responses[..., column], dip_ends[..., column]
+        main_step = np.moveaxis(here[0][now, main_single], -1, 0)
+        post_step = np.moveaxis(here[1][one, post_single], -1, 0)
         term = main[None] * main_step + post[None] * post_step
+        if gapped[:, column].any():
+            main_pulse = np.moveaxis(here[0, 0][main_single] - ends[0][main_single], -1, 0)
+            post_pulse = np.moveaxis(here[1, 0][post_single] - ends[1][post_single], -1, 0)
+            dips = main_dip[None] * main_pulse + post_dip[None] * post_pulse
+            term = term + np.where(gapped[:, column][:, None, None, None, None], dips, 0.0)
         low = np.min(lowest[:, None] + term, axis=-1)
         high = np.max(highest[:, None] + term, axis=-1)
         if slot == 0:
             low[:, 0], high[:, 1] = np.inf, -np.inf
         lowest, highest = low, high
-    opening = lowest.reshape(len(delay), -1).min(axis=1) - highest.reshape(len(delay), -1).max(axis=1)
+    opening = lowest.reshape(len(delays[0]), -1).min(axis=1) - highest.reshape(len(delays[0]), -1).max(axis=1)
     return opening.reshape(WINDOWS, len(phases)).min(axis=0)
 
 
@@ -290,8 +333,9 @@ def width_at(phases_ui, ber_log10, level):
 
 def bathtub(params, k, fingers=None, noise=NOISE_V, jitter=JITTER_S):
     """Superposition eye opening and estimated error rate of PRBS7 at the far-end pad at each sampling phase (s after
-    a bit's nominal launch, a 64th of a UI apart over two UI either side of the step's middle), at the data code
-    unless fingers is given; noise (V rms) and jitter (s rms) are those error_rate takes."""
+    a bit's nominal launch, a 64th of a UI apart over the pulse response's upper half and two UI either side), at the
+    data code unless fingers is given; noise (V rms) and jitter (s rms) are those error_rate takes. A closed eye has
+    its height (at most zero) at its best phase and no width."""
     if k not in FFE_CODES:
         raise ModelError(f"FFE code {k} is outside 0 to 7")
     fingers = _fingers(params, fingers)
@@ -304,10 +348,11 @@ def bathtub(params, k, fingers=None, noise=NOISE_V, jitter=JITTER_S):
     wave = periodic_waveform(params, changes, mean_level, PERIOD_BITS)
     slope = np.gradient(wave, UI / STEPS)
 
-    # phases two UI either side of the step's middle, on the waveform's grid; only the right alignment of bits and
-    # samples opens an eye, so the best phase over the span is the eye centre
-    first = int(round(arrival(params) / UI * STEPS)) - SEARCH_UI * STEPS
-    offsets = np.arange(first, first + 2 * SEARCH_UI * STEPS)
+    # phases from two UI before to two UI after the pulse response's upper half, on the waveform's grid. An open eye
+    # needs its cursor to be the pulse's largest sample, so its centre lies there however late a lossy line's step
+    # reaches its middle; only the right alignment of bits and samples opens an eye, so the best phase is the centre
+    first, last = pulse_span(params)
+    offsets = np.arange(first - SEARCH_UI * STEPS, last + SEARCH_UI * STEPS + 1)
     index = (np.arange(PERIOD_BITS)[:, None] * STEPS + offsets[None, :]) % len(wave)
     folded, slopes = wave[index], slope[index]
     ones = bits == 1
@@ -325,23 +370,23 @@ def eye_and_centre(params, k, fingers=None):
     tub = bathtub(params, k, fingers)
     phases, opening, centre, height = tub.phases_s, tub.opening_v, tub.centre, tub.height_v
 
-    # the worst case lies inside the PRBS eye, so its phases are those of the open eye and two either side
+    # the worst case lies inside the PRBS eye, so its phases are those of the open eye and two either side; a closed
+    # eye takes its best phase and two either side, as far as the phases searched go
+    left, right = centre, centre
     if height > 0:
-        left, right = centre, centre
         while opening[left - 1] > 0:
             left -= 1
         while opening[right + 1] > 0:
             right += 1
-        inner = slice(left - 2, right + 3)
-    else:
-        inner = slice(centre - 2, centre + 3)
+    inner = slice(max(left - 2, 0), right + 3)
     distortion = peak_distortion(params, _fingers(params, fingers), k, phases[inner])
     pd_height, _, pd_width = eye_opening(distortion, 1 / STEPS)
     return Eye(height, tub.width_ui, pd_height, pd_width, float(tub.ber_log10.min())), phases[centre]
 
 
 def best_k(params, fingers=None):
-    """The FFE code with the highest superposition eye (the wider eye on a tie)."""
+    """The FFE code with the highest superposition eye (the wider eye on a tie). A closed eye counts by its height,
+    at most zero, so where every eye is closed the least closed one is taken."""
     found = {k: eye(params, k, fingers) for k in FFE_CODES}
     return max(FFE_CODES, key=lambda k: (round(found[k].height_v, 9), round(found[k].width_ui, 6), -k))
 
@@ -350,8 +395,11 @@ def far_end_samples(params, drive, fingers=None):
     """Far-end differential voltage at each line bit's eye centre for a sequence of normalised leg levels.
 
     drive[0] is the first line bit of a half word (mux4 window 0); the line rests at drive[0]'s level before it.
-    A bit's main bit is the sign of its drive; its whole level change takes the main segments' timing. Transitions
-    older than the computed step response count at the dc response.
+    A bit's main bit is the sign of its drive; its whole level change takes the main segments' timing, at the opening
+    of its window where the main bit is one and the closing of the window before where it is zero. Where a main bit
+    of one follows another through a window gap, the whole level falls to that of the opposite drive for the gap,
+    which is exact at k = 0 and deeper than the main segments alone take it otherwise. Transitions older than the
+    computed step response count at the dc response.
     """
     drive = np.asarray(drive, float)
     if drive.ndim != 1 or len(drive) < 1:
@@ -364,21 +412,35 @@ def far_end_samples(params, drive, fingers=None):
     main = (drive > 0).astype(int)
     single = np.zeros(len(drive), int)
     single[2:] = main[1:-1] != main[:-2]
+    held = np.zeros(len(drive), bool)
+    held[1:] = (main[1:] == 1) & (main[:-1] == 1)
+    depth = driver.levels_of(params, fingers, -drive) - levels
     step = step_response(params)
     span = len(step) // STEPS
     before = int(math.ceil(params.centre_s / UI)) + 2
     slot = np.arange(-before, span)
     samples = np.full(len(drive), levels[0] * params.far_dc)
     index = np.arange(len(drive))
+    gaps = window_gaps(params)
+
+    def add(moved, edge, path_bit, run):
+        nonlocal samples
+        if not moved.any():
+            return
+        delay = slot * UI + params.centre_s - edge - shift(params, 0, path_bit, run)
+        kernel = step_at(params, delay) - params.far_dc
+        full = fftconvolve(moved, kernel)[before:before + len(drive)]
+        reached = np.cumsum(np.concatenate([moved, np.zeros(before)]))[before:before + len(drive)]
+        samples = samples + full + params.far_dc * reached
+
     for window in range(WINDOWS):
+        here = index % WINDOWS == window
+        edges = (params.window_fall[(window - 1) % WINDOWS], params.window_rise[window])
         for new in (0, 1):
             for run in (0, 1):
-                moved = np.where((index % WINDOWS == window) & (main == new) & (single == run), changes, 0.0)
-                if not moved.any():
-                    continue
-                delay = slot * UI + params.centre_s - params.window_offsets[window] - shift(params, 0, new, run)
-                kernel = step_at(params, delay) - params.far_dc
-                full = fftconvolve(moved, kernel)[before:before + len(drive)]
-                reached = np.cumsum(np.concatenate([moved, np.zeros(before)]))[before:before + len(drive)]
-                samples += full + params.far_dc * reached
+                add(np.where(here & (main == new) & (single == run), changes, 0.0), edges[new], new, run)
+        if gaps[window] > 0:
+            for run in (0, 1):
+                add(np.where(here & held & (single == run), depth, 0.0), edges[0], 0, run)
+                add(np.where(here & held & (single == run), -depth, 0.0), edges[1], 0, run)
     return samples

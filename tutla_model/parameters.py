@@ -10,7 +10,9 @@ import numpy as np
 FINGER_CODES = 128
 CODES = 32
 WINDOWS = 4
+UI = 62.5e-12
 CMP_CODES = 64
+NO_LAUNCH = "the calibration-only block set runs no launch bench and no far channel"
 
 
 class ModelError(Exception):
@@ -35,13 +37,16 @@ class Parameters:
     ref_volts: np.ndarray
     vcm: float
 
-    # launch: the differential edge at the pad about its nominal time, and the serialiser's timing. edge_shifts holds a
-    # transition's time after its nominal launch, [path (main, post)][stream bit after it (0, 1)][run before it is a
-    # single bit (no, yes)]
+    # launch: the differential edge at the pad about its nominal time, and the serialiser's timing. window_rise[j] is
+    # the time at which mux4 window j opens (ck4[j] rising) after j UI, window_fall[j] the time at which it closes
+    # (ck4[j-1] falling) after j + 1 UI, each about its own mean, as the pads show them. edge_shifts holds a
+    # transition's time at the pads after its window edge, [path (main, post)][stream bit after it (0, 1)][run before
+    # it is a single bit (no, yes)]
     edge_times: np.ndarray
     edge: np.ndarray
     pad_time_constant: float
-    window_offsets: np.ndarray
+    window_rise: np.ndarray
+    window_fall: np.ndarray
     edge_shifts: np.ndarray
     launch_delay: float
     launch_fingers: int
@@ -67,6 +72,9 @@ class Parameters:
     data_fingers: int = -1
     latency_s: float = math.nan
     centre_s: float = math.nan
+    # false for the calibration-only block set: no launch bench or far channel ran, so their fields above hold
+    # stand-ins and every eye function refuses to run
+    has_launch: bool = True
     notes: dict = dataclasses.field(default_factory=dict)
 
     def __post_init__(self):
@@ -124,7 +132,8 @@ class Parameters:
 SHAPES = {
     "pad_volts": ("points",), "pull_up": (FINGER_CODES, "points"), "pull_down": (FINGER_CODES, "points"),
     "rep_volts": ("refdiv",), "rep_current": ("refdiv",), "ref_volts": ("refdiv",),
-    "edge_times": ("edge",), "edge": ("edge",), "window_offsets": (WINDOWS,), "edge_shifts": (2, 2, 2),
+    "edge_times": ("edge",), "edge": ("edge",), "window_rise": (WINDOWS,), "window_fall": (WINDOWS,),
+    "edge_shifts": (2, 2, 2),
     "far_frequencies": ("far",), "far_transfer": ("far",),
     "terminations": ("lines",), "window_ohm": ("lines",),
     "detector_gain": (2,), "detector_offset": (3,), "trip": (CMP_CODES,), "trim_table": (CODES,),
@@ -168,6 +177,9 @@ def check(params):
         raise ModelError("pad voltages do not rise")
     if np.any(np.diff(params.edge_times) <= 0) or np.any(np.diff(params.far_frequencies) <= 0):
         raise ModelError("edge times or far-end frequencies do not rise")
+    open_s = UI + params.window_fall - params.window_rise
+    if np.any(open_s <= 0) or np.any(open_s >= 2 * UI):
+        raise ModelError(f"mux4 windows open for {np.round(open_s * 1e12, 2).tolist()} ps, not between 0 and 2 UI")
     if np.any(np.diff(params.terminations) <= 0):
         raise ModelError("terminations do not rise")
     if np.any(params.detector_gain <= 0):
@@ -183,3 +195,9 @@ def check(params):
         setattr(params, name, int(value))
     if not isinstance(params.corner, str) or not params.corner:
         raise ModelError("the corner has no name")
+    if not isinstance(params.has_launch, bool):
+        raise ModelError(f"has_launch is not true or false: {params.has_launch!r}")
+    if not params.has_launch:
+        if not (math.isnan(params.latency_s) and math.isnan(params.centre_s)):
+            raise ModelError("a parameter set without a launch holds a latency or an eye centre")
+        params.notes.setdefault("launch_failure", NO_LAUNCH)

@@ -1,20 +1,19 @@
 """The calibration front end of one mismatch seed, from block benches on that seed's own copies of the cells.
 
-Only what the calibration reads is measured: the leg currents of the 16 mismatched segments at the decoded finger
-codes in both data states, near the levels that the matched line gives; the replica and refdiv reference in both
-states; the detector pair and the comparator through the corner's own detector and comparator benches, with the
-seed's copies in place of the cells. Everything the mismatch does not change (the line in the track window, the trim
-decode, vdd) comes from the corner's nominal parameters.
+Only what the calibration reads is measured: the leg currents of the 16 mismatched segments in both data states, near
+the levels that the matched line gives, and the replica and refdiv reference in both states, at the codes where the
+seed's decisions turn; the detector pair up to its read and the comparator, through the corner's own detector and
+comparator benches with the seed's copies in place of the cells. Everything the mismatch does not change (the line
+in the track window, the trim decode, vdd) comes from the corner's nominal parameters.
 """
 
 import dataclasses
 import re
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from tutla import mismatch, spice
+from tutla import logicsim, mismatch, spice
 
 from . import blocks, driver, frontend
 from .line import Line, resistance
@@ -22,20 +21,24 @@ from .parameters import CMP_CODES, CODES, FINGER_CODES, ModelError, Parameters
 
 SEGMENTS = driver.SEGMENTS
 CURVES = ("p_high", "n_high", "p_low", "n_low")
-# codes measured on the seed either side of the nominal crossing; a seed moves its crossing by about a code
-WINDOW = 4
+# rounds of driver runs after the first, each at the codes whose decisions the last one left unsimulated
+ROUNDS = 3
 FRONT_CELLS = {"xrefdiv": "refdiv", "xchopper": "chopper", "xdetector_a": "ppdet_a", "xdetector_b": "ppdet_b",
                "xstrongarm": "strongarm"}
 # a seed's comparator offset moves its trip points by tens of millivolts, so each search starts from the nominal
 # trip point with this much room either side
 TRIP_ROOM = 0.12
 TRIP_RUNS = 6
-# source stepping finds the operating point of the 16 segments in a quarter of the time of gmin stepping. Without
-# a shunt it failed at one code of three seeds of 16, and every other method after it failed too (a node held only
-# by devices that are off); 1 Gohm from every node finds them, and moves a leg current by under 1 uA in 3 mA. A deck
-# that still fails, or hangs in the transient operating point, runs again in ngspice's own order.
-OPERATING_POINT = blocks.SOURCE_STEPPING + " rshunt=1e9"
-FIRST_TIMEOUT = 200
+# the detector bench's run, and where the seed's copy of it ends: 50 ps after the read, before the strobe
+DETECTOR_STOP = (".tran 10p {stop} 0 0.5n", ".tran 10p {read+50p} 0 0.5n")
+# operating points by count: direct Newton, then source stepping, with neither gmin stepping nor an operating point
+# by transient (ff seed 16's driver deck ran 17 minutes through source stepping and the transient operating point
+# and failed). 1 Gohm from every node lets source stepping converge where a node is held only by devices that are
+# off, and moves a leg current by under 1 uA in 3 mA. KLU takes a fifth to a half off the driver and zout decks
+# against Sparse 1.3, which spends seconds reordering after each singular first iteration; a point whose source
+# stepping still fails under KLU (two codes of ff seed 9) runs once more alone under Sparse 1.3, which finds it.
+COUNTED = (".options rshunt=1e9 klu", "optran 1 0 1 0 0 0")
+RETRY = (".options rshunt=1e9 sparse", "optran 1 0 1 0 0 0")
 
 
 def names(seed):
@@ -62,21 +65,36 @@ def nominal_legs(nominal, fingers, volts):
     return np.array(found)
 
 
-def window(nominal):
-    """The 5-bit codes measured on a seed: the nominal crossing's nearest code and WINDOW either side."""
+def centre_code(nominal):
+    """The 5-bit code nearest the nominal crossing on the matched line, where the detector bench is set up."""
     crossing = frontend.crossing_code(nominal, Line.matched())
-    centre = int(np.floor(crossing + 0.5))
-    low = min(max(centre - WINDOW, 0), CODES - 1 - 2 * WINDOW)
-    return list(range(low, low + 2 * WINDOW + 1))
+    return min(max(int(np.floor(crossing + 0.5)), 0), CODES - 1)
+
+
+def deciding_codes(params):
+    """The codes whose decisions set the calibration, as the protocol reads the seed's table: code0 and the code above
+    it, where phase 0 turns, and code1 and the code below it, where phase 1 turns. The decisions move monotonically
+    with the code, so these four settle the outcome whatever the codes between them give."""
+    outcome = logicsim.protocol(frontend.decision_table(params, Line.matched()))
+    turns = (outcome.code0, outcome.code0 + 1, outcome.code1 - 1, outcome.code1)
+    return sorted({code for code in turns if 0 <= code < CODES})
+
+
+def check_measured(params, code0, code1):
+    """The RTL's code0 and code1 must turn between codes simulated on the seed, not between estimated ones."""
+    wanted = {code for code in (code0, code0 + 1, code1 - 1, code1) if 0 <= code < CODES}
+    if missing := sorted(wanted - set(np.nonzero(params.measured)[0].tolist())):
+        raise ModelError(f"seed {params.seed}: the decisions turn at codes {code0} and {code1}, but code "
+                         f"{', '.join(map(str, missing))} was not simulated")
 
 
 # driver, replica and refdiv
 
-def driver_deck(seed, vdd, fingers_list, levels):
+def driver_deck(seed, vdd, fingers_list, levels, numbers=None):
     """The 16 segment copies as one driver in both data states, every pad held at its nominal level on the matched
     line, and the replica copy into the refdiv copy in both states, one operating point per finger code. An
     operating point from scratch at each code costs less than a sweep across codes, whose steps end in gmin
-    stepping whenever a trim inverter flips."""
+    stepping whenever a trim inverter flips. numbers name the points (0 onwards by default)."""
     cells = names(seed)
     trims = " ".join(f"trim{bit}" for bit in range(7))
     lines = [f"* seed {seed} driver: 16 segments in both data states and the replica into refdiv, at each finger code",
@@ -90,7 +108,8 @@ def driver_deck(seed, vdd, fingers_list, levels):
                   f"xrefdiv_{state} rep_{state} one ref_{state} vcm_{state} vdd 0 {cells['refdiv']}"]
     lines += [f"vforce_{curve} pad_{curve[0]}_{curve[2:]} 0 0" for curve in CURVES]
     lines += [".control"]
-    for number, (fingers, level) in enumerate(zip(fingers_list, levels)):
+    numbers = range(len(fingers_list)) if numbers is None else numbers
+    for number, fingers, level in zip(numbers, fingers_list, levels, strict=True):
         lines += [f"alter vtrim{bit} dc = {vdd * ((fingers >> bit) & 1):.6f}" for bit in range(7)]
         lines += [f"alter vforce_{curve} dc = {value:.6f}" for curve, value in zip(CURVES, level)]
         lines += ["op"]
@@ -102,6 +121,46 @@ def driver_deck(seed, vdd, fingers_list, levels):
 
 
 REFERENCE = ("rep_high", "ref_high", "rep_low", "ref_low", "vcm_high")
+
+
+def missing_points(log, count):
+    """The driver points whose values the log does not hold (an operating point that failed)."""
+    found = spice.values(log)
+    return [number for number in range(count) if any(f"{name}_{number}" not in found for name in (*CURVES, *REFERENCE))]
+
+
+def run_driver(folder, deck, seed, vdd, fingers_list, levels):
+    """The driver deck; the points whose operating point failed run once more, alone, in the second order."""
+    def failed(log):
+        numbers = missing_points(log, len(fingers_list))
+        return driver_deck(seed, vdd, [fingers_list[number] for number in numbers],
+                           [levels[number] for number in numbers], numbers)
+
+    return read_driver(run_stepped(folder, deck, driver_deck(seed, vdd, fingers_list, levels), failed),
+                       len(fingers_list))
+
+
+def settle(points, parameters, measure):
+    """Rounds of measure(round, codes) at the deciding codes of parameters(points) that points lacks, until it lacks
+    none; the last parameters. A round can move the turns onto codes not yet simulated, so the rounds are counted."""
+    for round_number in range(1, ROUNDS + 2):
+        found = parameters(points)
+        wanted = [code for code in deciding_codes(found) if code not in points]
+        if not wanted:
+            return found
+        if round_number > ROUNDS:
+            raise ModelError(f"after {ROUNDS} rounds the decisions still turn at codes {', '.join(map(str, wanted))}, "
+                             "which were not simulated")
+        measure(round_number, wanted)
+
+
+def measure_codes(folder, round_number, seed, nominal, codes, points):
+    """The driver at the given 5-bit codes, into points ({code: (currents, reference)})."""
+    fingers = [int(nominal.trim_table[code]) for code in codes]
+    levels = [centres(nominal, value) for value in fingers]
+    currents, reference = run_driver(folder, f"seed_driver{round_number}", seed, nominal.vdd, fingers, levels)
+    for number, code in enumerate(codes):
+        points[code] = (currents[number], reference[number])
 
 
 def read_driver(log, count):
@@ -184,8 +243,7 @@ class SeedParameters:
 
 def seed_legs(nominal, codes, currents, reference):
     """Every code's leg points and reference: the measured codes as simulated, each other code at its nominal level
-    plus the seed's departure from nominal at the nearest measured code (those codes lie beyond the crossing by more
-    than the window, where only the sign of the decision counts)."""
+    plus the seed's departure from nominal at the nearest measured code (only the sign of their decisions counts)."""
     legs = np.zeros((CODES, 4, 3))
     refs = np.zeros((CODES, len(REFERENCE)))
     nominal_refs = np.zeros((CODES, len(REFERENCE)))
@@ -211,10 +269,9 @@ def seed_legs(nominal, codes, currents, reference):
     return legs, refs, measured
 
 
-def run_stepped(folder, deck, text):
-    """A deck of many operating points: source stepping first, ngspice's own order where that fails."""
-    return blocks.run_stepped(folder, deck, text, first=OPERATING_POINT, then=".options rshunt=1e9",
-                              timeout=FIRST_TIMEOUT)
+def run_stepped(folder, deck, text, retry=None):
+    """A deck of operating points in the counted order, and once more under Sparse 1.3 where one failed."""
+    return blocks.run_stepped(folder, deck, text, first=COUNTED, then=RETRY, retry=retry)
 
 
 # detector pair and comparator
@@ -242,16 +299,22 @@ def with_cells(text, replacements, scope=None):
 
 
 def detector_text(seed):
+    """The corner's detector bench on the seed's copies, under KLU and run only to the read. The strobes after the
+    read check the comparator bench against the front ends' own decisions, which the nominal set does at every
+    corner; the calibration reads none of them, and the strobe is where the step stalled (ff seeds 5, 10 and 15)."""
     cells = names(seed)
     replacements = {instance: (cell.split("_")[0], cells[cell]) for instance, cell in FRONT_CELLS.items()}
     text = (blocks.BENCHES / "model_detector.sp").read_text()
     text = text.replace(".include parts.spice", ".include parts.spice\n.include seed_cells.spice", 1)
-    return with_cells(text, replacements, scope="front")
+    if text.count(DETECTOR_STOP[0]) != 1:
+        raise ModelError(f"the detector bench does not hold {DETECTOR_STOP[0]} once")
+    text = text.replace(DETECTOR_STOP[0], ".options klu\n" + DETECTOR_STOP[1])
+    lines = [line for line in text.splitlines() if not re.match(r"\.meas tran \w+_out ", line)]
+    return with_cells("\n".join(lines) + "\n", replacements, scope="front")
 
 
 def run_detector(folder, seed):
-    """The corner's detector bench on the seed's copies. A seed whose StrongARM stalls the step at the strobe
-    (seed 5 at ff: timestep too small 0.1 ns into the strobe) runs again with a 0.1 ns maximum step and the guide
+    """The seed's detector bench. Should the step stall, it runs again with a 0.1 ns maximum step and the guide
     ringing twice as fast, as in the comparator bench."""
     text = detector_text(seed)
     try:
@@ -259,11 +322,35 @@ def run_detector(folder, seed):
     except spice.SpiceError as error:
         if "Timestep too small" not in str(error):
             raise
-    finer = text.replace(".tran 10p {stop} 0 0.5n", ".tran 10p {stop} 0 0.1n").replace("sin(1e11*time)",
-                                                                                      "sin(2e11*time)")
+    finer = text.replace(DETECTOR_STOP[1], DETECTOR_STOP[1].replace("0.5n", "0.1n")).replace("sin(1e11*time)",
+                                                                                              "sin(2e11*time)")
     if finer == text:
         raise ModelError("the detector bench has no step to refine")
-    return blocks.run(folder, "model_detector", finer)
+    return blocks.run(folder, "model_detector_finer", finer)
+
+
+def read_detector(log):
+    """The detector pair's parameters as blocks.read_detector reads them, from a run that ends at the read."""
+    cases = ("zero", "plus0", "minus0", "shift0", "plus1")
+    names = [f"{case}_{item}" for case in cases for item in ("a", "b", "pad_high", "pad_low", "ref_high", "ref_low")]
+    values = blocks.logged(log, names + ["vcm_level"])
+    difference, swing, common = {}, {}, {}
+    for case in cases:
+        difference[case] = values[f"{case}_a"] - values[f"{case}_b"]
+        swing[case] = (values[f"{case}_pad_high"] - values[f"{case}_pad_low"]
+                       - values[f"{case}_ref_high"] + values[f"{case}_ref_low"])
+        common[case] = (values[f"{case}_pad_high"] + values[f"{case}_pad_low"]
+                        - values[f"{case}_ref_high"] - values[f"{case}_ref_low"]) / 2
+    phase0 = ("plus0", "minus0", "shift0")
+    system = np.array([[swing[case], common[case], 1.0] for case in phase0])
+    if abs(np.linalg.det(system)) < 1e-12:
+        raise ModelError("the phase 0 front ends do not separate gain, common mode and offset")
+    gain, sensitivity, offset0 = np.linalg.solve(system, [difference[case] for case in phase0])
+    offset1 = difference["plus1"] + gain * swing["plus1"] + sensitivity * common["plus1"]
+    level = float(np.mean([values[f"{case}_{side}"] for case in cases for side in "ab"]))
+    return dict(detector_gain=np.array([gain, gain]), detector_offset=np.array([offset0, offset1, difference["zero"]]),
+                detector_common_mode=float(sensitivity), detector_level=level,
+                window_ref=(values["plus0_ref_high"], values["plus0_ref_low"]))
 
 
 def comparator_text(seed):
@@ -273,39 +360,49 @@ def comparator_text(seed):
     return with_cells(text, {f"xcmp{index}": ("strongarm", cells["strongarm"]) for index in range(3)})
 
 
-def measure_seed(folder, nominal, seed, seed_cells, jobs=1):
+def measure_seed(folder, nominal, seed, seed_cells):
     """The seed's parameters from its block benches in folder, which holds header.spice, cells.spice and
-    parts.spice; seed_cells is the text of the seed's copies (tutla.mismatch.netlist of slice_plan)."""
+    parts.spice; seed_cells is the text of the seed's copies (tutla.mismatch.netlist of slice_plan).
+
+    The driver runs first at the nominal crossing's code, which sets up the detector bench as in the corner's own.
+    With the detector pair and the comparator known, each round simulates the codes whose decisions set the
+    calibration and that no round has simulated yet, each other code taking the departure of the nearest one."""
     folder = Path(folder)
     for part in ("header.spice", "cells.spice", "parts.spice"):
         if not (folder / part).exists():
             raise ModelError(f"{folder / part} is missing")
     (folder / "seed_cells.spice").write_text(seed_cells)
     vdd = nominal.vdd
-    codes = window(nominal)
-    fingers = [int(nominal.trim_table[code]) for code in codes]
-    levels = [centres(nominal, value) for value in fingers]
+    place = centre_code(nominal)
+    points = {}
+    measure_codes(folder, 0, seed, nominal, [place], points)
 
-    # the detector bench sits at the nominal crossing's code, as in the corner's own
-    place = codes[WINDOW]
-    with ThreadPoolExecutor(max_workers=max(1, min(int(jobs), 2))) as pool:
-        driver_job = pool.submit(run_stepped, folder, "seed_driver", driver_deck(seed, vdd, fingers, levels))
-        currents, reference = read_driver(driver_job.result(), len(codes))
-        rep_high, ref_high, rep_low, ref_low, _ = reference[WINDOW]
-        (folder / "model_detector_params.spice").write_text(
-            f".param rep_hi={rep_high:.6f} rep_lo={rep_low:.6f} ref_hi={ref_high:.6f} ref_lo={ref_low:.6f} "
-            f"delta={blocks.DETECTOR_DELTA:g} shift={blocks.DETECTOR_SHIFT:g}\n")
-        detector = blocks.read_detector(run_detector(folder, seed))
-        nominal_trips = nominal.trip[list(blocks.COMPARATOR_CODES)]
-        searches = [(trip - TRIP_ROOM, trip + TRIP_ROOM) for trip in nominal_trips]
-        trip = blocks.comparator_trips(folder, detector["detector_level"], vdd, text=comparator_text(seed),
-                                       searches=searches, runs=TRIP_RUNS)
+    rep_high, ref_high, rep_low, ref_low, _ = points[place][1]
+    (folder / "model_detector_params.spice").write_text(
+        f".param rep_hi={rep_high:.6f} rep_lo={rep_low:.6f} ref_hi={ref_high:.6f} ref_lo={ref_low:.6f} "
+        f"delta={blocks.DETECTOR_DELTA:g} shift={blocks.DETECTOR_SHIFT:g}\n")
+    detector = read_detector(run_detector(folder, seed))
+    nominal_trips = nominal.trip[list(blocks.COMPARATOR_CODES)]
+    searches = [(trip - TRIP_ROOM, trip + TRIP_ROOM) for trip in nominal_trips]
+    trip = blocks.comparator_trips(folder, detector["detector_level"], vdd, text=comparator_text(seed),
+                                   searches=searches, runs=TRIP_RUNS)
     window_high, window_low = detector.pop("window_ref")
-    strobes = detector.pop("strobes")
-    legs, refs, measured = seed_legs(nominal, codes, currents, reference)
-    found = SeedParameters(seed=seed, nominal=nominal, legs=legs, reference=refs, measured=measured, trip=trip,
-                           reference_shift=np.array([window_high - ref_high, window_low - ref_low]), **detector)
-    found.notes["check_strobes"] = blocks.check_strobes(strobes, trip[32], vdd)
+    shift = np.array([window_high - ref_high, window_low - ref_low])
+
+    def parameters(points):
+        codes = sorted(points)
+        legs, refs, measured = seed_legs(nominal, codes, [points[code][0] for code in codes],
+                                         [points[code][1] for code in codes])
+        return SeedParameters(seed=seed, nominal=nominal, legs=legs, reference=refs, measured=measured, trip=trip,
+                              reference_shift=shift, **detector)
+
+    try:
+        found = settle(points, parameters, lambda number, codes: measure_codes(folder, number, seed, nominal, codes,
+                                                                               points))
+    except ModelError as error:
+        raise ModelError(f"seed {seed}: {error}") from None
+    codes = sorted(points)
+    found.notes["measured"] = codes
     found.notes["window"] = (codes[0], codes[-1])
     found.notes["place"] = place
     return found

@@ -14,9 +14,11 @@ inverted post stream is the loop of both legs into 50 Ω a leg, so the tap level
 departure from (16 - 2k)/16, come from the curves themselves.
 
 The far-end voltage is the superposition v(t) = Σ (D_i − D_i−1) y(t − τ_i). τ_i is bit i's launch time: its
-nominal slot, plus the offset of its mux4 window, plus a shift that depends on the path (the main segments move the
-level first, the post segments next), the direction of that path's bit, and whether the run before it is a single
-bit. The serialiser and pre-drivers make those shifts: at tt a falling main transition after a single one comes
+nominal slot, plus the opening of its mux4 window for a rise or the closing of the window before for a fall, plus a
+shift that depends on the path (the main segments move the level first, the post segments next), the direction of
+that path's bit, and whether the run before it is a single bit. A window opens on its phase's rising edge and closes
+on the previous phase's falling edge, so a skew or duty error of the 4 GHz phases moves the two apart; where one
+window closes before the next opens, a stream that stays high dips for the gap. The serialiser and pre-drivers make those shifts: at tt a falling main transition after a single one comes
 12 ps early, and without the shifts the model's eye lay far above the transistor lane's (doc/failures.rst).
 y is the far-end response to a unit level step: the channel's transfer G(f) from a source behind 50 Ω a leg,
 simulated in ngspice as an ac analysis of `channel/channel.sp`, times the driver's edge w(t). The edge is the
@@ -26,6 +28,10 @@ leg within 45 to 55 Ω.
 
 PRBS7 is repeated over four periods so that each bit meets each mux4 window, and the waveform of that 508-bit period
 is computed exactly on the lines of its period. The eye is folded on a uniform bit clock, as the lane measures it.
+The phases searched run from two UI before to two UI after the span in which the far-end response to a one-UI pulse
+is at least half its peak. An eye opens only where its cursor is the pulse's largest sample, so it lies in that span
+even on a lossy line whose step reaches its middle several UI after the pulse's peak. A closed eye has its height
+(zero or below) at its best phase and no width.
 
 | Figure | Definition |
 |---|---|
@@ -35,9 +41,9 @@ is computed exactly on the lines of its period. The eye is folded on a uniform b
 
 A boundary's level change and timing depend on the four main bits up to it, so the far-end sample is a sum of terms
 in consecutive bits, and the peak-distortion search carries the lowest one and the highest zero through the 8
-states of three bits. best_k is the FFE code with the highest superposition eye. far_end_samples gives the far-end
-voltage at each line bit's eye centre for any sequence of normalised leg levels; transitions older than 127 ns count
-at their dc response.
+states of three bits. best_k is the FFE code with the highest superposition eye, a closed eye counting by its height,
+so a line closed at every k gives the least closed one. far_end_samples gives the far-end voltage at each line bit's
+eye centre for any sequence of normalised leg levels; transitions older than 127 ns count at their dc response.
 
 ## Calibration front end
 
@@ -60,6 +66,13 @@ detector bench measures that shift.
 cmp_out is 1 when out_A − out_B plus any extra offset lies above the comparator's trip point at cmp_trim. The trip
 point is measured at cmp_trim 0, 32 and 63 and taken on straight lines between them.
 
+The model's own calibration reads the protocol off these decisions (offset null, then both chopper phases from code
+31 down) and loads the code that the sequencer loads. That code is the mean of the two phase codes rounded down, plus
+the offset table's entry for the mean's quarter of the code range (mean // 8), held to 0 to 31. The table is read
+from tutla/offset_table.py, which the offset generator writes, so the data code, best k, eye centre and latency are
+those of the logic's code. The model bench runs the sequencer RTL on the same decision table and fails where the two
+codes differ.
+
 ## Block benches
 
 | Deck | Circuit | Parameters |
@@ -67,13 +80,18 @@ point is measured at cmp_trim 0, 32 and 63 and taken on straight lines between t
 | benches/model_dc.sp | one segment, pads swept 0 to vdd at each finger code; refdiv against its input | V-I of both directions, reference against replica level, vcm |
 | benches/model_channel_far.sp | channel behind 50 Ω a leg, ac to 32 GHz on the lines of a 127 ns period | G(f), dc gain |
 | benches/model_channel_near.sp | channel with 12 far-end terminations, ac at the square wave's odd harmonics | line resistance in the track window |
-| launch, generated | the serialiser's clock buffers, 2:1 and 4:1 of both paths from the analog top, 11 segments on main and 5 on post as in the lane at k = 5, each group into its share of 50 Ω and 200 fF a leg | edge, window offsets, the shift of each transition class, delay from the ck2 edge |
+| launch, generated | the serialiser's clock buffers, 2:1 and 4:1 of both paths from the analog top, 11 segments on main and 5 on post as in the lane at k = 5, each group into its share of 50 Ω and 200 fF a leg | edge, each window's opening and closing, the shift of each transition class, delay from the ck2 edge; the mux4 output must follow the bits without a dip |
 | benches/model_detector.sp | five front ends (refdiv, chopper, two ppdet, StrongARM) through one compressed calibration step | g, c, offsets, reference shift; strobes checked against the trip |
 | benches/model_comparator.sp | StrongARM at three trim codes, seven bisection runs | trip point against cmp_trim |
 | benches/model_check.sp | 16 − k and k segments fighting, and all 16 pulling pad P down, into 50 Ω a leg | the model's levels within 1 mV, or the run fails |
 
-The benches took 232 CPU s at tt and 293 CPU s at ff (`python3 benches/lane.py model --corner C --jobs 1`); the
-launch bench is the largest part. When the launched pads do not follow the sent bits (at ss the main net does not
+The DC sweep finds its operating points by source stepping (`.options noopiter gminsteps=0`) at tt and ff, which
+halves it with currents within 0.08 %; at ss source stepping finds no point at one code, so ss keeps gmin stepping
+(doc/failures.rst, Model). The whole set takes about 190 CPU s at tt and 210 at ff, of which the launch bench is the
+largest part. Benches that need only the code the logic loads (frontend, deemph, swing, and the logic bench at ss and
+ff) run the calibration-only set, `measure_blocks(..., calibration_only=True)`: the DC sweep, the near channel, the
+detector pair and the comparator, about 100 CPU s. Its parameters carry no launch, and every eye function refuses
+them. When the launched pads do not follow the sent bits (at ss the main net does not
 swing rail to rail for alternating bits), the front end's parameters are still returned and every eye function
 refuses to run. The latency from the ck2 edge that launches a half word to the far-end eye centre of its first bit
 is the launch delay plus the eye centre.
