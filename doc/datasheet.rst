@@ -188,22 +188,22 @@ Lane
 ~~~~
 
 The lane carries PRBS7 at 16 Gb/s through the transistor serialiser, driver, pads and channel, at the code that the
-RTL loaded after calibrating on the model and at the model's best k. The best k is 5 at tt, ss and ff
-(``doc/records/wire_loads_zcal.txt``). The figures are schematic, from the signoff run of bench lane (CI). At ss the
-same figures are recorded in ``doc/records/bathtub_ss.txt`` (``make bathtub-ss``, revision 2e7ebe6).
+RTL loaded after calibrating on the model and at the model's best k, which is 5 at tt, ss and ff. The figures are
+schematic, from the signoff run at revision 45d9383 recorded in ``doc/records/signoff_figures.txt``.
 
 ===============================  =========  =========  =========  ==============================
 Figure                           tt         ss         ff         Limit
 ===============================  =========  =========  =========  ==============================
 errors at the far-end pad        0          0          0          0
-bits counted                     304        304        304        at least 254
+bits counted                     272        272        272        at least 254
 eye height                       134.5 mV   121.3 mV   137.3 mV   at least 40 mV at ss
 eye width                        0.852 UI   0.857 UI   0.854 UI   at least 0.45 UI at ss
-model against transistor eye     4.5 %      3.7 %      6.3 %      within 20 %
+model against transistor eye     4.5 %      4.2 %      6.3 %      within 20 %
 ===============================  =========  =========  =========  ==============================
 
-The lane drives 320 bits. The first 16 are warm-up, and the stop time carries every driven bit across the line, so
-304 bits are compared. These runs show no error rate. A lane run costs about 1,200 CPU s a corner.
+The lane drives 288 bits. The first 16 are warm-up, and the stop time carries every driven bit across the line, so
+272 bits are compared. These runs show no error rate. A lane run costs 841 to 886 CPU s a corner
+(``doc/records/ci_cost.txt``).
 
 The channel is the project's own model of a 2 m twinax, and no compliance with a standard is claimed. ``make channel``
 (the netlist in ngspice against the telegrapher's equations in Python) gives 14.04 dB of differential loss at 8 GHz
@@ -227,26 +227,28 @@ Model
 ~~~~~
 
 These figures come from the model, whose parameters come from block benches at the same corner (bench model,
-``python3 benches/lane.py model --corner C``). The lane bench prints the same figures, as ``doc/records/bathtub_ss.txt``
-shows at ss. The error rate is an estimate over the 508-bit PRBS7 period at its best phase, with 1 mV rms noise and
+``python3 benches/lane.py model --corner C``), in the signoff run of ``doc/records/signoff_figures.txt``. They are
+taken at the code that the logic loads (18, 26 and 8), which the model's own calibration reproduces and the bench
+checks against the RTL. The error rate is an estimate over the 508-bit PRBS7 period at its best phase, with 1 mV rms noise and
 1 ps rms random jitter, and shows only that the eye is wide against them.
 
 ===============================  ===========  ===========  ===========  ===================
 Figure                           tt           ss           ff           Limit
 ===============================  ===========  ===========  ===========  ===================
-superposition eye height         134.4 mV     121.5 mV     140.6 mV     at least 40 mV
-superposition eye width          0.854 UI     0.841 UI     0.855 UI     at least 0.45 UI
-peak-distortion eye height       69.1 mV      58.9 mV      73.2 mV      printed
-peak-distortion eye width        0.564 UI     0.543 UI     0.563 UI     printed
-estimated error rate (log10)     −378         −325         −342         at most −12 (stretch)
+superposition eye height         140.6 mV     126.4 mV     145.9 mV     at least 40 mV
+superposition eye width          0.854 UI     0.844 UI     0.856 UI     at least 0.45 UI
+peak-distortion eye height       72.7 mV      62.2 mV      75.9 mV      printed
+peak-distortion eye width        0.566 UI     0.549 UI     0.564 UI     printed
+estimated error rate (log10)     −386         −342         −359         at most −12 (stretch)
 ===============================  ===========  ===========  ===========  ===================
 
 Calibration codes
 ~~~~~~~~~~~~~~~~~
 
-These are the codes that the RTL found on the model (logic on the model) in the signoff run of bench lane (CI). The
-leg impedance at the loaded code is the slope dV/dI of the model's DC sweep of one segment in the aligned state
-(schematic). The last column is the code at which the leg crosses 50 Ω.
+These are the codes that the RTL found on the model (logic on the model) in the signoff run of bench lane recorded in
+``doc/records/signoff_figures.txt``. The leg impedance at the loaded code is the slope dV/dI of the model's DC sweep
+of one segment in the aligned state (schematic). The last column is the code at which the calibration's comparison
+balances on the matched line, the cable's resistance included; it is not the leg's 50 Ω point.
 
 ======  =====  =====  ========  ===========  ===========  ==========  ========
 Corner  code0  code1  cmp_trim  Loaded code  zout P high  zout N low  Crossing
@@ -275,20 +277,19 @@ Sixteen fixed seeds (1 to 16) of delvtrand with σ = 15 mV are placed on every d
 refdiv, the chopper, both detectors and the StrongARM. Each seed's block benches give its model, the RTL calibrates
 on it, and dV/dI of both legs at both levels is measured on that seed's transistors at the loaded code, in the
 aligned state and the de-emphasised state at k = 5.
-The loaded codes come from the 0.15 fF runs of ``make wire-loads-zcal`` (``doc/records/wire_loads_zcal.txt``,
-revision 5ec3db1), whose extremes are the ones below.
+The figures and codes come from the signoff run of ``doc/records/signoff_figures.txt``.
 
 ======  ========  ========  =====  ============  ================================
 Corner  zout min  zout max  Seeds  cal_done      Loaded code
 ======  ========  ========  =====  ============  ================================
-tt      47.57 Ω   51.26 Ω   16     every seed    18 on every seed
+tt      47.57 Ω   51.22 Ω   16     every seed    18 on every seed
 ss      47.94 Ω   51.38 Ω   16     every seed    26 on every seed
 ff      48.21 Ω   51.76 Ω   16     every seed    8 on 11 seeds, 9 on 5 seeds
 ======  ========  ========  =====  ============  ================================
 
 The specification's limit is 45 to 55 Ω. The de-emphasised state reads 2.1 to 2.9 Ω above the aligned state, which
-dominates the spread, and mismatch spreads a leg by 0.04 Ω σ at tt and 0.36 Ω σ at ff. The bench costs about 2,500
-to 3,400 CPU s a corner.
+dominates the spread, and mismatch spreads a leg by 0.04 Ω σ at tt and 0.36 Ω σ at ff. The bench costs 1,276 to
+1,431 CPU s a corner (``doc/records/ci_cost.txt``).
 
 De-emphasis
 ~~~~~~~~~~~
@@ -311,21 +312,22 @@ k    Ideal dB  Ones dB  Zeros dB  Worst error dB
 ===  ========  =======  ========  ===============
 
 The range is 17.77 dB at k = 7 against the specification's 8.5 dB, and the worst error over all eight values of k is
-0.306 dB (k = 4) against ±0.5 dB. The error at every k is the transition bit reaching about 96.5% of its level at its
+0.306 dB (k = 4) against ±0.5 dB; the signoff run of ``doc/records/signoff_figures.txt`` gives the same two figures. The error at every k is the transition bit reaching about 96.5% of its level at its
 centre.
 
 Swing, energy and segment paths
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-All figures here are schematic. The energy bench runs PRBS7 at k = 5 and trim code 18 into the near-end load of the
-matched line with the detectors off, each group on its own supply, over 127 bits in 8 windows. The skew limits are
+All figures here are schematic, from the signoff run of ``doc/records/signoff_figures.txt``. The energy bench runs
+PRBS7 at k = 5 and trim code 18 into the near-end load of the matched line with the detectors off, each group on its
+own supply, over 127 bits in 8 windows. The skew limits are
 the project's own rows (segment_post_skew and segment_leg_skew), not the specification's.
 
 ==============================  ===============  ==================  ===================================================
 Figure                          Value            Limit               Run
 ==============================  ===============  ==================  ===================================================
-launch swing at ss, FFE off     0.678 Vppd       at least 0.38 Vppd  ``make swing CORNER=ss``
-energy at tt                    0.3376 pJ/bit    at most 0.6 pJ/bit  ``make wire-loads-energy``, revision ee530a1
+launch swing at ss, FFE off     0.678 Vppd       at least 0.38 Vppd  bench swing
+energy at tt                    0.3376 pJ/bit    at most 0.6 pJ/bit  bench energy
 of which driver                 0.3198 pJ/bit                        same run
 of which serialiser             0.0122 pJ/bit                        same run
 of which clock buffers          0.0030 pJ/bit                        same run
@@ -376,11 +378,39 @@ opens over 0.857 UI, and the model's superposition eye follows it within about 4
    Model bathtub (estimate) and transistor eye opening against phase at ss, from ``make bathtub-ss`` at revision
    2e7ebe6. Model and schematic.
 
+Quarter-rate clock margin
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A mux4 window opens on its 4 GHz phase's rising edge and closes on the previous phase's falling edge. The model takes
+each window's opening and closing from the launch bench, and a gap between windows dips a run of ones.
+``make phase-margin-ss`` sweeps the model at ss, trim code 26 and k = 5 (``doc/records/phase_margin_ss.txt``,
+revision 45d9383, model).
+
+=====================================  =====================  =====================
+Sweep                                  Eye height 40 mV at    Eye width 0.45 UI at
+=====================================  =====================  =====================
+skew of ck4[1], early                  −21.35 ps              −20.98 ps
+skew of ck4[1], late                   +18.45 ps              +16.90 ps
+duty error of all four, short high     −18.01 % (−45.0 ps)    −22.82 % (−57.1 ps)
+duty error of all four, long high      +15.30 % (+38.3 ps)    +19.28 % (+48.2 ps)
+=====================================  =====================  =====================
+
+With ck4[1] 10 ps late the transistor lane at ss (schematic, 272 bits, 0 errors) gives 74.96 mV and 0.624 UI against
+the model's 87.62 mV and 0.635 UI. The window edges at the mux4 output agree within 0.27 ps, but the eye heights are
+16.9 % apart against the check's 10 %, because a transition after a shortened bit comes about 2.4 ps early on
+transistors and the model does not follow it. The margins in the table are therefore optimistic, and the check stands
+as phase-margin-check.
+
+.. figure:: plots/phase_margin_ss.png
+
+   Model eye height and width at ss against the skew of ck4[1] and the duty error of all four 4 GHz phases, from
+   ``make phase-margin-ss`` at revision 45d9383. Model.
+
 Crossed corners
 ~~~~~~~~~~~~~~~
 
 ``make crossed-corners`` runs each block's shortest bench once at four crossed corners (schematic,
-``doc/records/crossed_corners.txt``, revision 40f8565 with uncommitted changes). The limits are the design's own,
+``doc/records/crossed_corners.txt``, revision abd153f). The limits are the design's own,
 not the specification's, and the record ends in a failure because some are missed. The clock buffers and the mux4
 meet theirs at every crossing.
 
@@ -388,7 +418,7 @@ meet theirs at every crossing.
 Crossing    Conditions                              Results
 ==========  ======================================  ====================================================================
 ss-cold     ss, 0 °C, 0.665 V, R and C ×1.15        Trim step in the band 1.612 Ω misses 1.4 Ω. The rest meets, and the front end straddles at averaged code 21.
-ff-hot-low  ff, 100 °C, 0.665 V, R and C ×0.85      Reference shift −0.329 code misses 0.1 to 0.9, detector droop 1.73 mV misses 1 mV, comparator trim step at the pad 7.69 mV misses 5.27 mV, and the front end does not straddle at averaged code 6.
+ff-hot-low  ff, 100 °C, 0.665 V, R and C ×0.85      Reference shift −0.333 code misses 0.1 to 0.9, detector droop 1.73 mV misses 1 mV, comparator trim step at the pad 7.69 mV misses 5.27 mV, and the front end does not straddle at averaged code 6.
 ss-rc-low   ss, 100 °C, 0.665 V, R and C ×0.85      Comparator trim step at the pad 9.88 mV misses 5.26 mV. The rest meets. No front-end run.
 ff-rc-high  ff, 0 °C, 0.735 V, R and C ×1.15        Trim step in the band 1.554 Ω misses 1.4 Ω, detector droop 1.085 mV misses 1 mV, and the comparator trim covers 151.2 mV against 160 mV. No front-end run.
 ==========  ======================================  ====================================================================
@@ -396,7 +426,8 @@ ff-rc-high  ff, 0 °C, 0.735 V, R and C ×1.15        Trim step in the band 1.55
 Logic bench
 ~~~~~~~~~~~
 
-These figures come from the logic on the model, in bench logic (``python3 benches/logic.py``). The bench measures the
+These figures come from the logic on the model, in bench logic (``python3 benches/logic.py``), in the signoff run of
+``doc/records/signoff_figures.txt``. The bench measures the
 model's blocks at tt, ss and ff and runs the RTL in Icarus against the model's decisions: matched lines with the
 crossing at x.1 and x.9 of a code at each corner, with and without an offset table, an open line, a shorted line,
 25 Ω, ±130 mV of comparator offset, idle and wake at both rates, and the reset test. Wake is counted from the write
@@ -416,11 +447,12 @@ wake at 8 Gb/s                       14 word clocks                      at most
 Logic implementation
 ~~~~~~~~~~~~~~~~~~~~
 
-The logic goes through the kit's stock OpenROAD flow for ASAP7 (``flow/run.sh``, bench flow): clk_word at 1 GHz and
-ck2 at 2 GHz from one source, synthesis on the slow Liberty, repair at the slow and fast corners, and each corner timed
-on its own Liberty with a 5% derate. The ser_* output delays come from the serialiser window at ss (−1 to 489 ps after
-the ck2 edge), which stands in for the fast corner until its window is measured. Figures from ``signoff sim
-signoff/tutla.toml flow`` on the routed layout with the flow's extracted parasitics.
+The logic goes through the kit's stock OpenROAD step scripts for ASAP7 from synthesis to detailed route
+(``flow/run.sh``, bench flow): clk_word at 1 GHz and ck2 at 2 GHz from one source, synthesis on the slow Liberty,
+repair at the slow and fast corners, extraction of the routed design with the kit's OpenRCX rules, and each corner
+timed on its own Liberty with a 5% derate. The ser_* output delays come from the serialiser window at ss (−1 to
+489 ps after the ck2 edge), which stands in for the fast corner until its window is measured. Figures from the
+signoff run of ``doc/records/signoff_figures.txt`` (436 CPU s).
 
 =================================================  ==================================  ===============
 Row                                                Figure                              Limit
@@ -448,6 +480,5 @@ cmp-cover                             The StrongARM's offset trim covers 151 mV 
 refdiv-shift                          The reference sits 0.58, 0.59 and 0.26 of a code above the 50 Ω point at tt, ss and ff (doc/records/refdiv.txt), and 0.33 of a code below it at the crossed corner ff-hot-low, against half a code; the replica's own resistance does not scale with rscale.
 ppdet-droop                           The detectors' held levels droop 1.49 mV over a step at ff, and 1.73 and 1.08 mV at the crossed corners ff-hot-low and ff-rc-high, against 1 mV; the two detectors droop alike (0.21 mV apart at ff-hot-low).
 crossed-straddle                      At the crossed corner ff-hot-low the logic's phase codes on the model are 4 and 8, and the averaged code and its upper neighbour do not straddle the crossing (make crossed-frontend-ff-hot-low); the transistor front end agrees with the model on every decision.
-zcal-cpu                              The zcal bench costs about 2,800 CPU s at tt and 2,500 at ss for 16 seeds, against the lane's 1,200 a corner; the detector and driver benches of each seed take most of it.
-zcal-fallback                         The zcal bench's seed decks fall back from source stepping to ngspice's own order when the first attempt fails or runs past 200 s of wall time; the switch must be made by count.
+phase-margin-check                    With ck4[1] 10 ps late at ss the model's eye is 87.62 mV against the transistor lane's 74.96 mV over 272 bits, 16.9 % apart against 10 % (doc/records/phase_margin_ss.txt); the window edges agree within 0.27 ps; three attempts at an edge shift that follows the previous bit's width are in doc/failures.rst (Serialiser).
 ====================================  ==========================================================================================

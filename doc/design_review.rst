@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had only the
 specification, the plan and the limits, working by hand from the ASAP7 model
 cards. Each finding below is a failing case that they could show, with the fix
 now in the design and the run that covers it. A second reading of the plan
-added DR10 to DR12, and later reviews DR13 to DR27. "Not yet covered" means that no test or run of the project
+added DR10 to DR12, and later reviews DR13 to DR47. "Not yet covered" means that no test or run of the project
 exercises the case yet.
 
 .. list-table::
@@ -71,7 +71,7 @@ exercises the case yet.
        fewer than the 254 bits that the bit rows need.
      - serious
      - Warm-up is not counted, and the stop time carries every driven bit
-       across the line, so about 300 of 320 driven bits are compared.
+       across the line, so 272 of 288 driven bits are compared.
      - The lane bench's ``bits`` figure at every corner.
    * - DR7
      - A far-end termination that scaled with rscale would sit at 57.5 Ω at ss
@@ -320,3 +320,161 @@ was read against the specification by one reviewer with no part in it.
      - The deemph bench (``benches/driver.py deemph``, schematic) at ss:
        17.77 dB at k = 7 and a worst error of 0.306 dB over k = 0 to 7, at
        the logic's code 26 (``make deemph CORNER=ss``).
+
+Review of the landed brief
+--------------------------
+
+The project at its first SIGNOFF PASS was reviewed on its netlists, records, code and short single-block runs at
+one corner, with the impedance run over 16 seeds at two of the four crossings of the specification's ranges that the
+locked corners do not hold. The seven PVT points are tt, ss and ff with ss at 0 °C (ss-cold), ff at 100 °C and
+0.665 V (ff-hot-low), ss with the passives at 0.85 (ss-rc-low) and ff with the passives at 1.15 (ff-rc-high).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR28
+     - The offset table is indexed by the averaged code, which shows the corner only while the passives follow the
+       transistors. At ss-rc-low it loads code 16, whose de-emphasised high leg reads 53.9 Ω nominal, and zcal over
+       the 16 seeds reads 49.20 to 54.26 Ω there; at ff-rc-high 47.28 to 49.45 Ω.
+     - serious
+     - More linear legs (no power-down devices in the data segments, the linear share in the trim bank), and the
+       decode and offset derived over the seven points.
+     - Not yet covered (crossed bench; zcal over 16 seeds at the four crossings).
+   * - DR29
+     - The StrongARM's resistor-fed trim spreads 1.77 times over PVT against the input pair's gm: its step at the
+       pad is 9.88 mV at ss-rc-low and 7.69 mV at ff-hot-low against two driver codes of 5.26 and 5.27 mV, and its
+       cover is 151 mV at ff-rc-high against 160 mV.
+     - serious
+     - Trim currents as binary fractions of the comparator's own tail, with thermometer-coded top bits.
+     - Not yet covered. ``make crossed-corners`` (``doc/records/crossed_corners.txt``, revision abd153f) records
+       the misses, listed as cmp-trim-step and cmp-cover.
+   * - DR30
+     - The reference's shift moves with temperature, not with rscale: 1.6 mV between ss-cold and ss at code 6. It
+       is behind the missed straddle at ff-hot-low.
+     - moderate
+     - Measure the replica's off-device currents at 100 °C; judge the reference against pad P (see DR47).
+     - Not yet covered. ``make crossed-corners`` records a shift of −0.333 of a code at ff-hot-low and the missed
+       straddle (refdiv-shift, crossed-straddle).
+   * - DR31
+     - Every data segment carries the replica's power-down devices, 61 % of its fins, an rvt device in series with
+       every leg and the reason for the 96 wire loads on main and post.
+     - moderate
+     - The enable stays in the replica only.
+     - Not yet covered.
+   * - DR32
+     - The decode was derived at the locked corners, so its in-band step is 1.61 and 1.55 Ω at ss-cold and
+       ff-rc-high, and codes 30 and 31 are 0.04 to 0.06 Ω apart.
+     - minor
+     - Derive the decode over the seven points, with code 31 a step of its own.
+     - Not yet covered. ``make crossed-corners`` records 1.612 and 1.554 Ω (trim-step).
+   * - DR33
+     - The replica's buffers follow main in data mode: 0.0026 pJ/bit and a 17th load on main.
+     - minor
+     - The replica selects its grounded input while cal_en is low.
+     - Not yet covered.
+   * - DR34
+     - No figure says how much skew or duty error of the four 4 GHz phases the serialiser tolerates; the model's
+       window offsets moved whole windows and could show neither.
+     - moderate
+     - The model takes each mux4 window's opening and closing from the launch bench, and a gap between windows
+       dips a run of ones. A margin scan at ss sweeps the skew of one phase and the duty error of all four.
+     - ``make phase-margin-ss`` (``doc/records/phase_margin_ss.txt``, ``doc/plots/phase_margin_ss.png``, model):
+       the eye holds 40 mV and 0.45 UI for ck4[1] from about −21 to +17 ps and duty errors from about −18 to
+       +15 % of the period. The transistor lane with ck4[1] 10 ps late moves the window edges within 0.27 ps of
+       the model, but its eye is 16.9 % below the model's against 10 % (phase-margin-check, three attempts in
+       doc/failures.rst).
+   * - DR35
+     - model_eye_error_pct, behind the locked row model_agreement, was computed inline in the lane bench, and
+       dividing by the model's eye passed every test.
+     - serious
+     - ``tutla.measure.model_error_pct`` with known-answer tests (110 and 90 mV against 100 mV each give 10 %;
+       a lane eye at or below zero is refused).
+     - Unit tests in ``tests/test_measure.py``. On a copy with the model's eye as the denominator three of them
+       fail.
+   * - DR36
+     - No test pinned the instant at which lane errors are counted: counting half a UI after the centre passed,
+       because the test line's eye was 0.9 UI wide.
+     - moderate
+     - A known line whose eye is 0.4 UI wide about 0.95 UI after each bit's start.
+     - ``tests/test_lane_measure.py``: the centre lies within 0.05 UI of the eye's middle and no bit is in error.
+       On a copy that counts half a UI after the centre the test fails.
+   * - DR37
+     - The model's own calibration loaded the mean with no offset, so the model rows, best k, eye centre and the
+       wake bench's far-end samples were taken at a code the product never loads (tt 14 against 18).
+     - moderate
+     - The model applies the product's generated offset table as the RTL does, and the model bench checks its
+       code against the RTL's on the same decision table and prints it beside its rows.
+     - Model and lane benches at every corner (the signoff run of ``doc/records/signoff_figures.txt``); the logic
+       bench's wake cases check the RTL's fingers against the model's. The eye search on a lossier line is covered
+       by ``tests/test_model.py``.
+   * - DR38
+     - Figures in the README and datasheet named no record or revision, and the crossed-corner record was a failed
+       run on an older netlist with uncommitted changes. The "crossing of the 50 Ω point" was the calibration
+       crossing on the matched line.
+     - minor
+     - Figures of the signoff run are recorded with their revision by ``make signoff-figures``; the crossed-corner
+       record is rerun on a committed revision; the column is named for what it is.
+     - ``doc/records/signoff_figures.txt``, ``doc/records/crossed_corners.txt`` (revision abd153f).
+   * - DR39
+     - The zcal seed decks switched method after 200 s of wall time, so the method followed the machine's load,
+       and outlier seeds cost four times the median.
+     - serious
+     - A bounded order (``optran 1 0 1 0 0 0``, KLU), a retry of only the failed points when the log shows a
+       failed operating point, and no switch on time.
+     - zcal at every corner in the signoff run, with each seed's CPU seconds printed.
+   * - DR40
+     - CI ran 63 to 65 minutes and about 396 CPU minutes against its 30-minute aim.
+     - serious
+     - Source stepping in the model's DC sweep at tt and ff, count-bounded and smaller seed decks, 288 driven lane
+       bits, a calibration-only block set, one ngspice process for the lane, model and logic benches, and a flow
+       bench on one thread that stops after detailed route.
+     - ``doc/records/ci_cost.txt``, written by ``make ci-cost`` from the signoff run.
+   * - DR41
+     - A larger series resistor cannot buy the linearity: at ss the strongest code caps it near 584 Ω, and 540 Ω
+       takes the energy to about 0.62 to 0.71 pJ/bit and the de-emphasis error past 0.5 dB.
+     - serious
+     - Every trim finger a resistor behind a small static switch, the data switch sized for edge rate.
+     - Not yet covered.
+   * - DR42
+     - The impedance budget did not close with every term at its limit, and omitted the reference's tolerance, the
+       detectors' common mode and the table's residue at the crossings.
+     - serious
+     - The budget restated at each point: systematic terms against 47 to 53 Ω, random ones in the 2 Ω left.
+     - Not yet covered (crossed bench; recorded zcal at the crossings).
+   * - DR43
+     - One table of whole codes cannot serve the seven points: a code is 0.56 Ω at ff-hot-low and 1.1 Ω at ff in
+       one table region.
+     - serious
+     - The common part of the correction goes into refdiv's ratio; the table keeps the sub-code part.
+     - Not yet covered.
+   * - DR44
+     - With six bits the StrongARM trim has no room at the hot crossings: a 160 mV cover needs a mean step of
+       5.0 mV against two driver codes of 5.26 mV.
+     - serious
+     - A 7-bit cmp_trim of about 2.5 mV a step and an offset null by successive approximation.
+     - Not yet covered.
+   * - DR45
+     - The measures of DR40 alone give back about 60 of the 174 CPU minutes needed.
+     - serious
+     - The calibration-only block set, smaller seed decks, and a budget per bench from recorded CPU.
+     - ``doc/records/ci_cost.txt`` gives each bench run's CPU and wall seconds.
+   * - DR46
+     - A crossed bench holding only a nominal zout would pass a crossing whose comparator step, cover, droop or
+       in-band step fails, or whose zout sits one code of residue from its limit.
+     - moderate
+     - Rows at each crossing for those figures, and the calibration repeated with one trim step of residue in each
+       sense.
+     - Not yet covered.
+   * - DR47
+     - Raising the divider current cannot remove the replica's leakage at 100 °C, which the 16 data segments leak
+       alike into pad P.
+     - moderate
+     - Judge the reference against pad P at the loaded code with the 16 segments and the line's settled load at
+       the seven points; set the divider current by its loading error.
+     - Not yet covered.

@@ -524,6 +524,33 @@ Seed detector bench stalled at the strobe at ff
    bench that ends so runs again with a 0.1 ns maximum step and the step guide
    at 2e11 rad/s, as in the comparator bench; seed 5 then ran in 110 CPU s.
 
+Seed decks switched method on wall time
+   The seed decks ran source stepping and, after 200 s of wall time or a
+   failure, ngspice's own order, so the method depended on the machine's
+   load, and outlier seeds cost four times the median (ff seed 16: 505 CPU s
+   in its driver deck). ``optran 1 0 1 0 0 0`` under Sparse 1.3 converged
+   that deck in 111 s but slowed the ordinary seeds (ff seed 2: 72 against
+   22 s), mostly reordering the matrix after singular first iterations, and
+   KLU's source stepping alone missed points (2 of 9 codes at ff seed 9).
+   Fix: the bounded order under KLU, and only the points whose operating
+   point failed once more under Sparse 1.3; no method is chosen by time.
+   With the driver simulated only at the codes where a seed's decisions
+   turn and the seed's detector bench stopped at the read, zcal cost 1,406,
+   1,273 and 1,510 CPU s at tt, ss and ff against 1,895, 1,735 and 2,764 on
+   the same machine, with every seed's codes unchanged and the extremes
+   within 0.04 Ω (``python3 benches/zcal.py --corner C --jobs 3``,
+   schematic). The one move, tt seed 10's de-emphasised low leg (51.259 to
+   51.221 Ω), was an error of the old run: its first sweep point had landed
+   on an operating point 38 mV low (50.744 and 51.187 Ω at reltol 1e-4).
+   Tried and not kept: one DC sweep across codes (E sources failed, B
+   sources cost 2.7 times the iterations and failed at ff seeds 2 and 16),
+   nodesets from the centre code (no gain), a 2 ns largest step in the
+   detector bench (9 % fewer iterations), one comparator instance a run
+   (a third of the cost, but the shared strobe inverter's load moved the
+   trips), three front ends with the nominal gain and common mode (up to
+   8 µV at the input against a smallest decision margin of 9 µV), and
+   reltol 1e-6 in the zout decks (no operating point).
+
 Crossed corners
 ---------------
 

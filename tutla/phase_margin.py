@@ -190,17 +190,10 @@ def late_clock(text, phase, seconds, vdd, stop, start):
 
 
 def launch_table(folder):
-    path = Path(folder) / "model_launch.txt"
-    if not path.exists():
-        raise MarginError(f"{path} was not written")
     try:
-        rows = np.array(spice.read_table(path))
-    except (spice.SpiceError, ValueError):
-        raise MarginError(f"{path} is garbled") from None
-    if rows.ndim != 2 or rows.shape[1] != 4:
-        raise MarginError(f"{path} does not hold time, both pads and the mux4 output")
-    keep = np.concatenate([[True], np.diff(rows[:, 0]) > 0])
-    return rows[keep]
+        return blocks.launch_rows(folder)
+    except ModelError as error:
+        raise MarginError(str(error)) from None
 
 
 def nearest_crossings(times, values, guesses, directions):

@@ -330,15 +330,8 @@ def edge_of(rise, fall, indices, bits_after):
     return np.where(np.asarray(bits_after) == 1, rise[windows], fall[(windows - 1) % WINDOWS])
 
 
-def read_launch(folder, pad_time_constant):
-    """Edge, mux4 window edges, transition timing classes and delay from the launch bench.
-
-    Transitions after a single bit reach every mux4 window in both directions and give the time at which each window
-    opens and closes. Every pad transition is taken relative to its window edge; the launch time is the mean of the
-    rising and falling transitions after longer runs, and each path's transitions are grouped by direction and by
-    whether a single bit came before, each group's mean being its shift. The mux4 output must follow the bits, and
-    its runs of ones must not dip.
-    """
+def launch_rows(folder):
+    """The launch bench's time, pad main, pad post and mux4 output columns, with repeated time points dropped."""
     path = Path(folder) / "model_launch.txt"
     if not path.exists():
         raise ModelError(f"{path} was not written")
@@ -349,7 +342,20 @@ def read_launch(folder, pad_time_constant):
     if rows.ndim != 2 or rows.shape[1] != 4:
         raise ModelError(f"{path} has {rows.shape[-1]} columns, not time, both pads and the mux4 output")
     keep = np.concatenate([[True], np.diff(rows[:, 0]) > 0])
-    times, main, post, mux = rows[keep, 0], rows[keep, 1], rows[keep, 2], rows[keep, 3]
+    return rows[keep]
+
+
+def read_launch(folder, pad_time_constant):
+    """Edge, mux4 window edges, transition timing classes and delay from the launch bench.
+
+    Transitions after a single bit reach every mux4 window in both directions and give the time at which each window
+    opens and closes. Every pad transition is taken relative to its window edge; the launch time is the mean of the
+    rising and falling transitions after longer runs, and each path's transitions are grouped by direction and by
+    whether a single bit came before, each group's mean being its shift. The mux4 output must follow the bits, and
+    its runs of ones must not dip.
+    """
+    rows = launch_rows(folder)
+    times, main, post, mux = rows[:, 0], rows[:, 1], rows[:, 2], rows[:, 3]
     _, _, main_bits, post_bits = launch_streams()
     first = STEP_BITS[0]
     indices, main_times = match_transitions(times, main, main_bits, first)
@@ -400,7 +406,7 @@ def check_ppdet(cells):
         raise ModelError(f"ppdet has ports {ports}, the detector bench needs {PPDET_PORTS}")
 
 
-def read_detector(log):
+def read_detector(log, strobes=True):
     """Gain, common-mode sensitivity and offsets of out_A - out_B against the pad and reference levels that the
     front ends held at the ends of their track windows, and the reference's high and low level in phase 0.
 
@@ -424,11 +430,13 @@ def read_detector(log):
     gain, sensitivity, offset0 = np.linalg.solve(system, [difference[case] for case in phase0])
     offset1 = difference["plus1"] + gain * swing["plus1"] + sensitivity * common["plus1"]
     level = float(np.mean([values[f"{case}_{side}"] for case in cases for side in "ab"]))
+    found = dict(detector_gain=np.array([gain, gain]), detector_offset=np.array([offset0, offset1, difference["zero"]]),
+                 detector_common_mode=float(sensitivity), detector_level=level,
+                 window_ref=(values["plus0_ref_high"], values["plus0_ref_low"]))
+    if not strobes:
+        return found
     decisions = logged(log, [f"{case}_out" for case in cases])
-    return dict(detector_gain=np.array([gain, gain]), detector_offset=np.array([offset0, offset1, difference["zero"]]),
-                detector_common_mode=float(sensitivity), detector_level=level,
-                window_ref=(values["plus0_ref_high"], values["plus0_ref_low"]),
-                strobes={case: (difference[case], decisions[f"{case}_out"]) for case in cases})
+    return found | dict(strobes={case: (difference[case], decisions[f"{case}_out"]) for case in cases})
 
 
 def check_strobes(strobes, trip, vdd, margin=STROBE_MARGIN_V):

@@ -331,26 +331,7 @@ def run_detector(folder, seed):
 
 def read_detector(log):
     """The detector pair's parameters as blocks.read_detector reads them, from a run that ends at the read."""
-    cases = ("zero", "plus0", "minus0", "shift0", "plus1")
-    names = [f"{case}_{item}" for case in cases for item in ("a", "b", "pad_high", "pad_low", "ref_high", "ref_low")]
-    values = blocks.logged(log, names + ["vcm_level"])
-    difference, swing, common = {}, {}, {}
-    for case in cases:
-        difference[case] = values[f"{case}_a"] - values[f"{case}_b"]
-        swing[case] = (values[f"{case}_pad_high"] - values[f"{case}_pad_low"]
-                       - values[f"{case}_ref_high"] + values[f"{case}_ref_low"])
-        common[case] = (values[f"{case}_pad_high"] + values[f"{case}_pad_low"]
-                        - values[f"{case}_ref_high"] - values[f"{case}_ref_low"]) / 2
-    phase0 = ("plus0", "minus0", "shift0")
-    system = np.array([[swing[case], common[case], 1.0] for case in phase0])
-    if abs(np.linalg.det(system)) < 1e-12:
-        raise ModelError("the phase 0 front ends do not separate gain, common mode and offset")
-    gain, sensitivity, offset0 = np.linalg.solve(system, [difference[case] for case in phase0])
-    offset1 = difference["plus1"] + gain * swing["plus1"] + sensitivity * common["plus1"]
-    level = float(np.mean([values[f"{case}_{side}"] for case in cases for side in "ab"]))
-    return dict(detector_gain=np.array([gain, gain]), detector_offset=np.array([offset0, offset1, difference["zero"]]),
-                detector_common_mode=float(sensitivity), detector_level=level,
-                window_ref=(values["plus0_ref_high"], values["plus0_ref_low"]))
+    return blocks.read_detector(log, strobes=False)
 
 
 def comparator_text(seed):

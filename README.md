@@ -15,52 +15,52 @@ The leaf cells are xschem schematics in `cells/`. The analog top `spice/tutla_tx
 
 ## Results
 
-Each row of the specification with the figure that the project has for it. "Schematic" means transistors from the xschem netlists in ngspice (nothing analog is drawn on ASAP7); "model" means the Python model of `tutla_model/`, whose parameters come from block benches run on the same netlists at the same corner; "logic" means the sequencer RTL under Icarus with its loops closed around the model. The lane figures come from `python3 benches/lane.py lane --corner C`, the command that signoff runs as bench `lane`: the model's block benches, the RTL's calibration on the model, then PRBS7 through the transistor lane at the code that the RTL loaded and the model's best k. Only a SIGNOFF PASS from `signoff run signoff/tutla.toml` is signed off; every row that is not met stands in `signoff/pending` with its reason.
+Each row of the specification with the figure that the project has for it. "Schematic" means transistors from the xschem netlists in ngspice (nothing analog is drawn on ASAP7); "model" means the Python model of `tutla_model/`, whose parameters come from block benches run on the same netlists at the same corner; "logic" means the sequencer RTL under Icarus with its loops closed around the model. The lane figures come from `python3 benches/lane.py lane --corner C`, the command that signoff runs as bench `lane`: the model's block benches, the RTL's calibration on the model, then PRBS7 through the transistor lane at the code that the RTL loaded and the model's best k. Only a SIGNOFF PASS from `signoff run signoff/tutla.toml` is signed off; every row that is not met stands in `signoff/pending` with its reason. Every figure in the table comes from one whole signoff run at revision 45d9383 (CI's `.ci/run` on a clean clone, SIGNOFF PASS), recorded with every figure that each bench printed in doc/records/signoff_figures.txt by `make signoff-figures`.
 
 | Row | Limit | Figure | Status | Source |
 |---|---|---|---|---|
-| prbs_typical, prbs_typical_bits | 0 errors in at least 254 bits at tt | 0 errors in 304 bits | met | schematic |
-| prbs, prbs_bits | 0 errors in at least 254 bits, every corner | 0 in 304 at tt, ss and ff | met | schematic |
-| eye_height | at least 40 mV at ss | 121.3 mV (tt 134.5, ff 137.3) | met | schematic |
+| prbs_typical, prbs_typical_bits | 0 errors in at least 254 bits at tt | 0 errors in 272 bits | met | schematic |
+| prbs, prbs_bits | 0 errors in at least 254 bits, every corner | 0 in 272 at tt, ss and ff | met | schematic |
+| eye_height | at least 40 mV at ss | 121.32 mV (tt 134.54, ff 137.25) | met | schematic |
 | eye_width | at least 0.45 UI at ss | 0.857 UI (tt 0.852, ff 0.854) | met | schematic |
-| model_agreement | within 20 % | 4.5 % (tt), 3.7 % (ss), 6.3 % (ff) | met | model against schematic |
-| model_eye_height | at least 40 mV | 134.4 mV (tt), 121.5 mV (ss), 140.6 mV (ff) | met | model |
-| model_eye_width | at least 0.45 UI | 0.854 UI (tt), 0.841 UI (ss), 0.855 UI (ff) | met | model |
-| peak_distortion_voltage, peak_distortion_timing | printed (stretch) | 69.1 mV, 0.564 UI (tt); 58.9 mV, 0.543 UI (ss); 73.2 mV, 0.563 UI (ff) | printed | model |
-| error_rate_estimate | at most 1e-12 (stretch) | 10^-378 (tt), 10^-325 (ss), 10^-342 (ff), an estimate with 1 mV rms noise and 1 ps rms random jitter | printed | model |
+| model_agreement | within 20 % | 4.50 % (tt), 4.16 % (ss), 6.33 % (ff) | met | model against schematic |
+| model_eye_height | at least 40 mV | 140.6 mV (tt), 126.4 mV (ss), 145.9 mV (ff), at the logic's codes 18, 26 and 8 | met | model |
+| model_eye_width | at least 0.45 UI | 0.854 UI (tt), 0.844 UI (ss), 0.856 UI (ff) | met | model |
+| peak_distortion_voltage, peak_distortion_timing | printed (stretch) | 72.7 mV, 0.566 UI (tt); 62.2 mV, 0.549 UI (ss); 75.9 mV, 0.564 UI (ff) | printed | model |
+| error_rate_estimate | at most 1e-12 (stretch) | 10^-386 (tt), 10^-342 (ss), 10^-359 (ff), an estimate with 1 mV rms noise and 1 ps rms random jitter | printed | model |
 | logic_failures | 0 | 0 | met | logic |
 | open_line_timeout | at least 1 | 1 | met | logic |
 | reset_unknowns | 0 | 0 output bits unknown in 14,673 samples | met | logic |
 | wake_full_rate, wake_half_rate | at most 64 word clocks | 14 and 14 | met | logic |
-| zout_low, zout_high, zout_seeds | 45 to 55 Ω after calibration, 16 seeds | 47.57 to 51.26 Ω (tt), 47.94 to 51.38 Ω (ss), 48.21 to 51.76 Ω (ff), 16 seeds each | met | schematic, with mismatch |
+| zout_low, zout_high, zout_seeds | 45 to 55 Ω after calibration, 16 seeds | 47.57 to 51.22 Ω (tt), 47.94 to 51.38 Ω (ss), 48.21 to 51.76 Ω (ff), 16 seeds each | met | schematic, with mismatch |
 | deemphasis_range, deemphasis_error | 8.5 dB, ±0.5 dB at ss | 17.77 dB at k = 7, worst error 0.306 dB (k = 4) | met | schematic |
 | launch_swing | 0.38 Vppd at ss | 0.678 Vppd | met | schematic |
 | energy | at most 0.6 pJ/bit at tt | 0.338 pJ/bit (driver 0.320, serialiser 0.012, clock buffers 0.003, idle replica 0.003) over 127 bits in 8 windows | met | schematic |
 | flow_setup_slack, flow_hold_slack, flow_violations | no negative slack at the slow and fast corners with a 5% derate, no route violation | +52.1 ps setup (slow), +16.4 ps hold (fast), 0 violations | met | routed logic, OpenROAD |
 
-The lane drives 320 bits a run. The first 16 are warm-up and are not counted, and the stop time carries every driven bit across the line, so 304 bits are compared at the far-end pad. No transient noise is simulated, so these runs show no error rate. The lane's driver is written as two segment instances of 16 − k and k copies (exact without mismatch; `make lane-pair` compares it with the 16 instances), and a lane bench costs about 1,200 CPU s a corner, of which the model's block benches take about 260 s. The error rate of the model is an estimate over the 508-bit PRBS7 period at its best phase, and shows only that the eye is wide against 1 mV of noise and 1 ps of jitter.
+The lane drives 288 bits a run. The first 16 are warm-up and are not counted, and the stop time carries every driven bit across the line, so 272 bits are compared at the far-end pad; the eye at ss is the same 121.32 mV and 0.857 UI as over 304 bits. No transient noise is simulated, so these runs show no error rate. The lane's driver is written as two segment instances of 16 − k and k copies (exact without mismatch; `make lane-pair` compares it with the 16 instances), and a lane bench costs 841 to 886 CPU s a corner, of which the model's block benches take about 170 s (doc/records/ci_cost.txt). The error rate of the model is an estimate over the 508-bit PRBS7 period at its best phase, and shows only that the eye is wide against 1 mV of noise and 1 ps of jitter.
 
 ### Calibration at each corner
 
-The sequencer nulls the comparator's offset in the chopper's zero state, steps each chopper phase down from code 31, and loads the mean of the two phase codes rounded down plus the offset of CAL_CONFIG's table for that mean's quarter of the range. The table (4, 4, 3, 3 codes, reset value 0x3344) is generated by `make offset-table` from the driver's V–I at tt, ss and ff: it moves the large-signal ratio that calibration matches to the mean of the slope dV/dI in the aligned and the de-emphasised (k = 5) states, with the cable's resistance (doc/records/offset_table.txt). These are the codes that the RTL found on the model in the lane bench, with the leg impedance at that code from the model's DC sweep of one segment (slope, aligned state, schematic), from the signoff run of the lane.
+The sequencer nulls the comparator's offset in the chopper's zero state, steps each chopper phase down from code 31, and loads the mean of the two phase codes rounded down plus the offset of CAL_CONFIG's table for that mean's quarter of the range. The table (4, 4, 3, 3 codes, reset value 0x3344) is generated by `make offset-table` from the driver's V–I at tt, ss and ff: it moves the large-signal ratio that calibration matches to the mean of the slope dV/dI in the aligned and the de-emphasised (k = 5) states, with the cable's resistance (doc/records/offset_table.txt). These are the codes that the RTL found on the model in the lane bench, with the leg impedance at that code from the model's DC sweep of one segment (slope, aligned state, schematic), from the signoff run of doc/records/signoff_figures.txt. The model's own calibration loads the same code, and the model and lane benches fail where the two differ. The last column is the code at which the calibration's own comparison balances on the matched line, the cable's resistance included, not the leg's 50 Ω point.
 
-| Corner | code0 | code1 | cmp_trim | Loaded code | zout P high | zout N low | Crossing of the 50 Ω point |
+| Corner | code0 | code1 | cmp_trim | Loaded code | zout P high | zout N low | Calibration crossing on the matched line |
 |---|---|---|---|---|---|---|---|
 | tt | 13 | 16 | 32 | 18 | 48.37 Ω | 47.71 Ω | 13.81 |
 | ss | 22 | 25 | 32 | 26 | 49.42 Ω | 47.94 Ω | 22.49 |
 | ff | 3 | 6 | 32 | 8 | 49.22 Ω | 49.16 Ω | 4.41 |
 
-The impedance rows come from the zcal bench (`python3 benches/zcal.py --corner C`, schematic): 16 fixed seeds (1 to 16) of delvtrand with σ = 15 mV on every device of the 16 segments, the replica, refdiv, chopper, both detectors and the StrongARM; each seed's block benches give its model, the RTL calibrates on it, and dV/dI of both legs at both levels in the aligned and the de-emphasised state at the best k is measured on that seed's transistors at the loaded code. Every seed ended with cal_done at every corner. The spread between the aligned and the de-emphasised state (2.1 to 2.9 Ω) dominates; mismatch spreads a leg by 0.04 Ω σ at tt and 0.36 Ω at ff. The bench costs about 2,500 to 3,400 CPU s a corner, over the lane's 1,200 (listed as zcal-cpu).
+The impedance rows come from the zcal bench (`python3 benches/zcal.py --corner C`, schematic): 16 fixed seeds (1 to 16) of delvtrand with σ = 15 mV on every device of the 16 segments, the replica, refdiv, chopper, both detectors and the StrongARM; each seed's block benches give its model, the RTL calibrates on it, and dV/dI of both legs at both levels in the aligned and the de-emphasised state at the best k is measured on that seed's transistors at the loaded code. Every seed ended with cal_done at every corner, on code 18 at tt, 26 at ss, and 8 (11 seeds) or 9 (5 seeds) at ff. The spread between the aligned and the de-emphasised state (2.1 to 2.9 Ω) dominates; mismatch spreads a leg by 0.04 Ω σ at tt and 0.36 Ω at ff. A seed simulates its driver only at the codes where its decisions turn, and its operating points are found in a bounded order with a retry only of the points that failed (tutla_model/README.md, Mismatch seeds); the bench costs 1,276 to 1,431 CPU s a corner with three seeds side by side (doc/records/ci_cost.txt).
 
 The frontend bench (`python3 benches/frontend.py --corner C`, schematic against the model) confirms the decisions on transistors: ±5 mV of pad swing about the reference flips the comparator in both chopper phases, the chopped mean of the bisected thresholds lies within ±1.7 mV of the model's, the decisions at the averaged code and its upper neighbour straddle the crossing as the model says, and an open line reads above at code 0.
 
 ### Driver
 
-The de-emphasis and swing benches (`python3 benches/driver.py deemph|swing --corner ss`) drive the serialiser and the driver into 200 fF and 50 Ω a leg to a decoupled centre tap and read the near pad at each bit centre. The error at every k (−0.27 to −0.31 dB) is the transition bit reaching about 96.5 % of its level at its centre. The energy bench (`python3 benches/energy.py --corner tt`) runs PRBS7 at k = 5 into the near-end load of the matched line with the detectors off, each group on its own supply. All three run at the code that the logic loads after calibrating on the model, as the lane does (26 at ss, 18 at tt); the figures here come from `make deemph CORNER=ss`, `make swing CORNER=ss` and `make wire-loads-energy` on this revision's benches. The segment_paths bench (`python3 benches/segment_paths.py --corner C`) crosses one edge through a main and a post segment: post lands within 0.31 ps of main and pad P within 0.92 ps of pad N at tt, ss and ff (the project's rows segment_post_skew_* and segment_leg_skew_*, limit ±3 ps). On transistors at ss (`make best-k-ss`, before the offset table, code 23) the eye is 115.1 mV and 0.857 UI at the model's best k = 5, against 86.4 mV and 0.705 UI at k = 4 and 108.1 mV and 0.822 UI at k = 6 (doc/records/best_k_ss.txt).
+The de-emphasis and swing benches (`python3 benches/driver.py deemph|swing --corner ss`) drive the serialiser and the driver into 200 fF and 50 Ω a leg to a decoupled centre tap and read the near pad at each bit centre. The error at every k (−0.27 to −0.31 dB) is the transition bit reaching about 96.5 % of its level at its centre. The energy bench (`python3 benches/energy.py --corner tt`) runs PRBS7 at k = 5 into the near-end load of the matched line with the detectors off, each group on its own supply. All three run at the code that the logic loads after calibrating on the model, as the lane does (26 at ss, 18 at tt), deemph and swing from the calibration-only block set and energy from the whole set, which it needs for the best k; the figures here come from the signoff run of doc/records/signoff_figures.txt. The segment_paths bench (`python3 benches/segment_paths.py --corner C`) crosses one edge through a main and a post segment: post lands within 0.31 ps of main and pad P within 0.92 ps of pad N at tt, ss and ff (the project's rows segment_post_skew_* and segment_leg_skew_*, limit ±3 ps). On transistors at ss (`make best-k-ss`, before the offset table, code 23) the eye is 115.1 mV and 0.857 UI at the model's best k = 5, against 86.4 mV and 0.705 UI at k = 4 and 108.1 mV and 0.822 UI at k = 6 (doc/records/best_k_ss.txt).
 
 ### Crossed corners
 
-`make crossed-corners` runs each block's shortest bench once at ss and 0 °C, at ff, 100 °C and 0.665 V, and at ss and ff with the passives at the other end of their spread (doc/records/crossed_corners.txt, schematic). The trim step in the band (1.61 and 1.55 Ω), the reference's shift (−0.33 of a code at ff, 100 °C, 0.665 V), the detectors' droop on ff (up to 1.73 mV), the StrongARM's trim step and cover, and the front end's straddle at ff, 100 °C, 0.665 V miss the design's own limits there, and are listed in signoff/pending.
+`make crossed-corners` runs each block's shortest bench once at ss and 0 °C, at ff, 100 °C and 0.665 V, and at ss and ff with the passives at the other end of their spread (doc/records/crossed_corners.txt, schematic, revision abd153f). The trim step in the band (1.61 and 1.55 Ω), the reference's shift (−0.33 of a code at ff, 100 °C, 0.665 V), the detectors' droop on ff (up to 1.73 mV), the StrongARM's trim step and cover, and the front end's straddle at ff, 100 °C, 0.665 V miss the design's own limits there, and are listed in signoff/pending.
 
 ### Wire loads doubled
 
@@ -93,6 +93,14 @@ The eye at ss comes from the same run of `make bathtub-ss`, and the eye at tt fr
 
 ![far-end eye at ss](doc/plots/eye_ss.png)
 
+### Quarter-rate clock margin
+
+A mux4 window opens on its 4 GHz phase's rising edge and closes on the previous phase's falling edge, so the model takes each window's opening and closing from the launch bench and lets a gap between windows dip a run of ones. `make phase-margin-ss` measures the blocks at ss once and sweeps on the model the skew of ck4[1] and the duty error of all four phases, at the logic's code 26 and k = 5 (doc/records/phase_margin_ss.txt, revision 45d9383, model). The eye keeps 40 mV and 0.45 UI for ck4[1] from −20.98 to +16.90 ps (the width sets both ends) and for a duty error from −18.01 to +15.30 % of the 250 ps period (−45 to +38 ps of high time, the height sets both ends).
+
+The same target runs the transistor lane at ss with ck4[1] 10 ps late. The launch transitions at the mux4 output move within 0.27 ps of the model's window edges, but the eye is 74.96 mV and 0.624 UI over 272 bits without error against the model's 87.62 mV and 0.635 UI, 16.9 % apart against the 10 % that the check allows, so the record ends FAILED and phase-margin-check stands in signoff/pending. At the pads a transition after a bit that the skew shortened comes about 2.4 ps early on transistors, which the model's shifts, measured on bits one UI long, do not follow; three attempts at a width-dependent shift are in doc/failures.rst (Serialiser). The model's margins above are therefore optimistic by roughly that much.
+
+![phase margin at ss](doc/plots/phase_margin_ss.png)
+
 The channel (`make channel`, the netlist in ngspice against the telegrapher's equations in Python) loses 14.04 dB differentially at 8 GHz for the cable alone and 14.40 dB with the pads, against a target of 14.0 ± 0.2 dB.
 
 ![channel loss](doc/plots/channel_loss.png)
@@ -116,20 +124,20 @@ The training trace (`python3 benches/logic.py --plots`, logic on the model at tt
 
 A calibration step lasts 2·H·P word clocks for a half period H and P settle periods. det_sample and the strobe take the previous step's held swings in its first 14 word clocks, the next code, chopper state and cmp_trim are applied at word clock 16, the detectors are reset from 20 to 28, and they track in the last eighth of every half period (det_track, with det_high in the high half). If the offset null finds cmp_out high at cmp_trim 0 or never high by 63, or the first decision of a phase is not above, the sequencer raises cal_range; a phase that reaches code 0 or the time-out raises cal_timeout; either keeps the previous trim. Electrical idle drives eight segments on each stream with constant data and keeps every code.
 
-The flow bench (`python3 benches/flow.py`, `make flow`) takes tutla_logic through the kit's stock OpenROAD flow for ASAP7 by one short script (`flow/run.sh`, `flow/config.mk`, `flow/constraint.sdc`): clk_word at 1 GHz and ck2 at 2 GHz from one source, synthesis on the slow Liberty, repair at the slow and fast corners, and each corner then timed on its own Liberty with the 5 % derate (`flow/timing.tcl`). The ser_* output delays come from the serialiser window at ss (−1 to 489 ps after the ck2 edge, so 11 ps max and 1 ps min), which stands in for the fast corner too until its window is measured. On the routed layout with the flow's extracted parasitics: +52.1 ps setup at the slow corner, +16.4 ps hold at the fast, 0 route violations, and ser_* arriving 188 to 228 ps (slow) and 93 to 109 ps (fast) after ck2, from `signoff sim signoff/tutla.toml flow` (729 s wall, 1,237 CPU s). The 1 GHz paths needed the super-low threshold cells beside the regular ones (244 of 1,873 cells; doc/failures.rst, Logic flow).
+The flow bench (`python3 benches/flow.py`, `make flow`) takes tutla_logic through the kit's stock OpenROAD step scripts for ASAP7, from synthesis to detailed route (`flow/run.sh`, `flow/config.mk`, `flow/constraint.sdc`): clk_word at 1 GHz and ck2 at 2 GHz from one source, synthesis on the slow Liberty, repair at the slow and fast corners, and each corner then timed on its own Liberty with the 5 % derate (`flow/timing.tcl`). The steps run on one thread and several share an OpenROAD session (`flow/steps.tcl`), so the Liberty of both corners is read three times instead of sixteen, and the routed design is the one that the stock `make finish` gives, database for database. Nothing after detailed route runs (fill cells, metal fill, final report, GDS), and the routed design's parasitics are extracted with the kit's OpenRCX rules (`flow/extract.tcl`). The ser_* output delays come from the serialiser window at ss (−1 to 489 ps after the ck2 edge, so 11 ps max and 1 ps min), which stands in for the fast corner too until its window is measured. On the routed layout with the extracted parasitics: +52.1 ps setup at the slow corner, +16.4 ps hold at the fast, 0 route violations, and ser_* arriving 188 to 228 ps (slow) and 93 to 109 ps (fast) after ck2, in 436 CPU s, from the signoff run of doc/records/signoff_figures.txt. The 1 GHz paths needed the super-low threshold cells beside the regular ones (244 of 1,873 cells; doc/failures.rst, Logic flow).
 
-The logic bench (`python3 benches/logic.py`) measures the model's blocks at tt, ss and ff and runs the RTL in Icarus, with the test bench answering each strobe from the model's decision table: matched lines with the crossing at x.1 and x.9 of a code at each corner (with and without an offset table), an open line, a shorted line and 25 Ω, ±130 mV of comparator offset, idle and wake at both rates, and the reset test. Wake is counted from the write that clears idle to the end of the first 16-bit word at the model's far-end pad after which every compared bit is right (2,048 line bits at each rate), the cable's 9 ns included.
+The logic bench (`python3 benches/logic.py`) measures the model's blocks at tt (the whole set, since the wake cases need the launch and the far channel) and at ss and ff (the calibration-only set) and runs the RTL in Icarus, with the test bench answering each strobe from the model's decision table: matched lines with the crossing at x.1 and x.9 of a code at each corner (with and without an offset table), an open line, a shorted line and 25 Ω, ±130 mV of comparator offset, idle and wake at both rates, and the reset test. Wake is counted from the write that clears idle to the end of the first 16-bit word at the model's far-end pad after which every compared bit is right (2,048 line bits at each rate), the cable's 9 ns included.
 
 ## Faults
 
-Each [[fault]] in signoff/tutla.toml is a patch in tests/faults/ that signoff applies to a copy of the project; its first lines say that it is a deliberate test bug. Each was run once on a patched copy with the command in the table (one corner; the logic bench measures its own three, and the flow bench times both of its own) before it went in; signoff runs it at every corner of its row.
+Each [[fault]] in signoff/tutla.toml is a patch in tests/faults/ that signoff applies to a copy of the project; its first lines say that it is a deliberate test bug. Each was run once on a patched copy before it went in; signoff runs it at every corner of its row. The figures below are those of the patched copies in the signoff run of doc/records/signoff_figures.txt (build/signoff/tutla/faults/NAME/run), where every fault was caught.
 
-| Fault | Slip | Row that must fail | Run on a patched copy |
+| Fault | Slip | Row that must fail | Figure on the patched copy |
 |---|---|---|---|
-| post_gate_on_main | the gates of the segment's post tristate wired to main, so the post tap sends main inverted | model_eye_height (model) | `benches/lane.py model --corner ss`: eye −9.43 mV at best k 7, post skew −62.5 ps |
-| post_tristate_one_fin | the post tristate drawn at 1 fin a device instead of 3 | segment_post_skew_rise | `benches/segment_paths.py --corner ss`: post − main 20.6 ps rising, 26.1 ps falling |
-| chopper_sense_not_inverted | the sequencer reads the comparator in chopper phase 1 with phase 0's sense | logic_failures | `benches/logic.py`: failures = 47; every matched-line case ends with cal_range and code 9 |
-| output_delay_latest | the ser_* max output delay set to the window's latest arrival (489 ps) instead of the ck2 period less it (11 ps) | flow_setup_slack | `benches/flow.py`: setup slack −150.4 ps, hold +15.0 ps, 0 violations |
+| post_gate_on_main | the gates of the segment's post tristate wired to main, so the post tap sends main inverted | model_eye_height (model) | model eye −4.86, −9.40 and −4.84 mV at tt, ss and ff (best k 2, 7 and 3), post skew −62.5 ps |
+| post_tristate_one_fin | the post tristate drawn at 1 fin a device instead of 3 | segment_post_skew_rise | post − main 15.4, 20.6 and 12.3 ps rising at tt, ss and ff (26.1 ps falling at ss) |
+| chopper_sense_not_inverted | the sequencer reads the comparator in chopper phase 1 with phase 0's sense | logic_failures | failures = 49: every matched-line case ends with cal_range and the previous code 9, and both wake cases miss their calibration. The logic bench is the shortest that counts it: frontend, deemph, swing and the lane get no code from the logic and stop, which is no catch |
+| output_delay_latest | the ser_* max output delay set to the window's latest arrival (489 ps) instead of the ck2 period less it (11 ps) | flow_setup_slack | setup slack −150.4 ps, hold +15.0 ps, 0 violations |
 
 ## Set-up and use
 
@@ -140,7 +148,7 @@ make lane    # installs the Python packages, netlists the schematics, runs the t
 make test    # installs the Python packages, unit tests, the RTL bit-order and reset tests, synthesis, and signoff run signoff/tutla.toml, whole
 ```
 
-`.ci/run` installs the Python packages, checks that every tool is present and runs `make test`.
+`.ci/run` installs the Python packages, checks that every tool is present and runs `make test`. On 8 cores it took 36 minutes of wall time and 207 CPU minutes on a clean clone of revision 45d9383, of which the signoff run's benches and faults took 203.8 CPU minutes (doc/records/ci_cost.txt, written by `make ci-cost` from that run's folder): zcal 67.8, the lanes 43.3, the front end 15.7, the flow 7.3 and its fault 11.2, the model 8.6 and its fault 9.4. The specification aims at 30 minutes of wall time, which this does not meet; the CI cost budget of at most 240 CPU minutes is met. Each command bench prints its own cpu_seconds (its process and every child it waited for) and wall_seconds as its last lines, which is what the record reads.
 
 | Target | What it runs |
 |---|---|
@@ -159,8 +167,10 @@ make test    # installs the Python packages, unit tests, the RTL bit-order and r
 | `make segment-paths` | the segment's main and post paths at tt, ss and ff |
 | `make offset-table` | the CAL_CONFIG offset table from the driver's V–I |
 | `make calibration` | the whole-slice transistor calibration (one decision costs more than 25 CPU minutes; not run to its end) |
+| `make ci-cost`, `make signoff-figures` | doc/records/ci_cost.txt and doc/records/signoff_figures.txt from the folder of a whole signoff run (SIGNOFF_RUN, default build/signoff/tutla), with nothing rerun |
+| `make phase-margin-ss` | the model's eye at ss against the skew of one 4 GHz phase and the duty error of all four, and the transistor lane with ck4[1] 10 ps late |
 
-Figures that come from longer runs are kept in `doc/records/`, each written by its make target with the commands that made it: `make strongarm-record`, `make serialiser-window`, `make k-scan`, `make ppdet-record`, `make refdiv-record`, `make frontend-record`, `make lane-pair`, `make best-k-ss`, `make offset-table`, `make crossed-corners`, `make wire-loads` (`wire-loads-lane`, `wire-loads-zcal`, `wire-loads-energy` and `bathtub-ss`). `make serialiser-window` has not been run to a record yet.
+Figures that come from longer runs are kept in `doc/records/`, each written by its make target with the commands that made it: `make strongarm-record`, `make serialiser-window`, `make k-scan`, `make ppdet-record`, `make refdiv-record`, `make frontend-record`, `make lane-pair`, `make best-k-ss`, `make offset-table`, `make crossed-corners`, `make wire-loads` (`wire-loads-lane`, `wire-loads-zcal`, `wire-loads-energy` and `bathtub-ss`), `make phase-margin-ss`. `make serialiser-window` has not been run to a record yet.
 
 ## Documents
 

@@ -105,16 +105,23 @@ changes (the line in the track window, the trim decode, the best k) comes from t
 | Deck | Circuit | Parameters |
 |---|---|---|
 | seed_driver, generated | the 16 segment copies in both data states with every pad held at its nominal level on the matched line, and the replica copy into the refdiv copy, one operating point per code | each leg's current at its level, the replica, reference and vcm |
-| benches/model_detector.sp | the seed's refdiv, chopper, detectors and StrongARM in place of the cells | g, c, offsets, reference shift |
+| benches/model_detector.sp | the seed's refdiv, chopper, detectors and StrongARM in place of the cells, stopped 50 ps after the read | g, c, offsets, reference shift |
 | benches/model_comparator.sp | the seed's StrongARM, six bisection runs from the nominal trip ±120 mV | trip point against cmp_trim |
 
-The driver is simulated at the nominal crossing's code and four codes either side. A leg is a straight line
-through its measured point with the nominal slope (a seed moves the level by a few millivolts, over which the slope
-changes by parts per million of the current). Codes outside the window take the nominal levels plus the seed's
-departure at the nearest simulated code; there only the sign of the decision counts. The decision table holds the
-decode's finger codes; a finger code that the decode never drives takes the row of the nearest decoded one.
+The driver is simulated first at the nominal crossing's code, which also places the detector bench, and then only at
+the codes where the seed's protocol turns: code0 and the code above it, code1 and the code below it. A turn that
+lands on a code not yet simulated adds a round, at most three, and a seed whose turns are still not simulated fails.
+A leg is a straight line through its measured point with the nominal slope (a seed moves the level by a few
+millivolts, over which the slope changes by parts per million of the current). Other codes take the nominal levels
+plus the seed's departure at the nearest simulated code; there only the sign of the decision counts. The decision
+table holds the decode's finger codes; a finger code that the decode never drives takes the row of the nearest
+decoded one. The seed's detector bench ends before the strobe, whose step stalled some seeds at ff; the nominal set
+still checks the strobes at every corner.
 
-The seed's many-point decks find each operating point by source stepping with 1 GΩ from every node to ground, a
-quarter of the time of gmin stepping on the 16 segments. Without the shunt one code of three seeds of 16 found no
-operating point by any method. The shunt moves a leg current by under 1 µA in 3 mA. Where a deck still fails, or
-hangs in the transient operating point, it runs again in ngspice's own order.
+The seed's operating points are found in a bounded order, `optran 1 0 1 0 0 0` in the control block (direct
+Newton, then source stepping, no gmin stepping and no transient operating point), with KLU and 1 GΩ from every node
+to ground. Without the shunt one code of three seeds of 16 found no operating point by any method; it moves a leg
+current by under 1 µA in 3 mA. Where the log says that an operating point was not found, only the failed points run
+once more under Sparse 1.3, which finds the few that KLU's source stepping misses. Nothing is chosen by time; a
+time-out only fails a run that hangs. A seed costs about 51 to 150 CPU s (detector about 25 to 30 s, comparator
+about 15 s, driver 7 to 14 s, zout 5 to 7 s).
