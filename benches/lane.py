@@ -48,8 +48,7 @@ def eye_figures(params):
     k = tutla_model.best_k(params)
     eye = tutla_model.eye(params, k)
     shifts = params.edge_shifts
-    # each window's launch, midway between its opening and the closing of the window before
-    launch = (params.window_rise + params.window_fall[[-1, 0, 1, 2]]) / 2
+    launch = tutla_model.link.window_launches(params)
     return k, {
         "eye_height_mv": eye.height_v * 1e3,
         "eye_width_ui": eye.width_ui,

@@ -134,13 +134,16 @@ def window_gaps(params):
     return params.window_rise - np.roll(params.window_fall, 1)
 
 
+def window_launches(params):
+    """Each mux4 window's launch about its slot: the middle of its opening and the closing of the window before."""
+    return (params.window_rise + np.roll(params.window_fall, 1)) / 2
+
+
 def launch_times(params, count, start=0):
-    """Launch time of line bits start .. start + count - 1, bit 0 in mux4 window 0: the middle of the opening of the
-    bit's window and the closing of the window before. A rise into the bit comes half their gap later, a fall half
-    of it earlier."""
+    """Launch time of line bits start .. start + count - 1, bit 0 in mux4 window 0, at its window's launch. A rise
+    into the bit comes half the window's gap later, a fall half of it earlier."""
     index = np.arange(start, start + count)
-    window = index % WINDOWS
-    return index * UI + (params.window_rise[window] + params.window_fall[(window - 1) % WINDOWS]) / 2
+    return index * UI + window_launches(params)[index % WINDOWS]
 
 
 def shift(params, path, bit, single):

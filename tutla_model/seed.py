@@ -71,19 +71,21 @@ def centre_code(nominal):
     return min(max(int(np.floor(crossing + 0.5)), 0), CODES - 1)
 
 
+def turn_codes(code0, code1):
+    """code0 and the code above it, where phase 0 turns, and code1 and the code below it, where phase 1 turns."""
+    return sorted({code for code in (code0, code0 + 1, code1 - 1, code1) if 0 <= code < CODES})
+
+
 def deciding_codes(params):
-    """The codes whose decisions set the calibration, as the protocol reads the seed's table: code0 and the code above
-    it, where phase 0 turns, and code1 and the code below it, where phase 1 turns. The decisions move monotonically
-    with the code, so these four settle the outcome whatever the codes between them give."""
+    """The codes whose decisions set the calibration, as the protocol reads the seed's table. The decisions move
+    monotonically with the code, so the four turn codes settle the outcome whatever the codes between them give."""
     outcome = logicsim.protocol(frontend.decision_table(params, Line.matched()))
-    turns = (outcome.code0, outcome.code0 + 1, outcome.code1 - 1, outcome.code1)
-    return sorted({code for code in turns if 0 <= code < CODES})
+    return turn_codes(outcome.code0, outcome.code1)
 
 
 def check_measured(params, code0, code1):
     """The RTL's code0 and code1 must turn between codes simulated on the seed, not between estimated ones."""
-    wanted = {code for code in (code0, code0 + 1, code1 - 1, code1) if 0 <= code < CODES}
-    if missing := sorted(wanted - set(np.nonzero(params.measured)[0].tolist())):
+    if missing := sorted(set(turn_codes(code0, code1)) - set(np.nonzero(params.measured)[0].tolist())):
         raise ModelError(f"seed {params.seed}: the decisions turn at codes {code0} and {code1}, but code "
                          f"{', '.join(map(str, missing))} was not simulated")
 
