@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CORNER ?= tt
-CELLS := mux2 mux4 clkbuf segment refdiv chopper ppdet strongarm
+CELLS := mux2 mux4 clkbuf segment replica refdiv chopper ppdet strongarm
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LOGIC_SOURCES := rtl/tutla_prbs7.sv rtl/tutla_serialiser.sv rtl/tutla_trim_decode.sv rtl/tutla_registers.sv rtl/tutla_sequencer.sv rtl/tutla_logic.sv
 
@@ -89,6 +89,12 @@ best-k-ss: requirements netlist
 .PHONY: crossed-corners
 crossed-corners: netlist
 	$(PYTHON) -m tutla.record doc/records/crossed_corners.txt --target $@ --run "$(PYTHON) -m tutla.crossed all --frontend ss-cold,ff-hot-low --out build/runs/X/crossed"
+
+# zcal over the 16 mismatch seeds at each crossing, one crossing at a time with three seeds side by side (about
+# 1,400 CPU s a crossing)
+.PHONY: zcal-crossed
+zcal-crossed: requirements netlist
+	$(PYTHON) -m tutla.record doc/records/zcal_crossed.txt --target $@ --run "$(PYTHON) -m tutla.crossed zcal --out build/runs/zcal_crossed"
 
 # the cases that miss a limit or stop at a crossing, each on its own (block-crossing)
 CROSSED_MISSES := segment-ss-cold segment-ff-rc-high refdiv-ff-hot-low refdiv-ff-rc-high ppdet-ff-hot-low \

@@ -37,10 +37,10 @@ PAD_FARAD = 200e-15
 LEG_OHM = 50
 TAP_FARAD = 100e-12
 
-# the replica's en gates only its rail switches, so its buffer chain follows main in data mode; it is measured on a
-# supply of its own and counted
+# the replica grounds its own input while cal_en is low, so it should draw leakage only in data mode; it is
+# measured on a supply of its own and counted
 GROUPS = ("serialiser", "clock", "driver", "replica")
-CELL_GROUPS = {"mux2": "serialiser", "mux4": "serialiser", "clkbuf": "clock", "segment": "replica", "refdiv": "replica"}
+CELL_GROUPS = {"mux2": "serialiser", "mux4": "serialiser", "clkbuf": "clock", "replica": "replica", "refdiv": "replica"}
 DRIVER_CELL = re.compile(r"segment_(main|post)\d+$")
 # in data mode cal_en is low and every input of these is static, so they draw leakage only; their one tie to the data
 # path is the chopper's open switch on pad P

@@ -18,13 +18,13 @@ vtrim6 trim6 0 {vdd*f6}
 vone one 0 {vdd}
 
 * main = 1 and post = 1: 16 - k segments pull pad P up, the k on the inverted post pull it down
-xmain one one 0 one trim0 trim1 trim2 trim3 trim4 trim5 trim6 fight_p fight_n vdd 0 segment_main
-xpost one one one one trim0 trim1 trim2 trim3 trim4 trim5 trim6 fight_p fight_n vdd 0 segment_post
+xmain one one 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 fight_p fight_n vdd 0 segment_main
+xpost one one one trim0 trim1 trim2 trim3 trim4 trim5 trim6 fight_p fight_n vdd 0 segment_post
 rfight_p fight_p fight_tap 50
 rfight_n fight_n fight_tap 50
 
 * main = 0 with every segment on main: pad P pulls down, pad N up
-xall 0 0 0 one trim0 trim1 trim2 trim3 trim4 trim5 trim6 low_p low_n vdd 0 segment_all
+xall 0 0 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 low_p low_n vdd 0 segment_all
 rlow_p low_p low_tap 50
 rlow_n low_n low_tap 50
 

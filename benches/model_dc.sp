@@ -27,7 +27,7 @@ ven en 0 {vdd}
 
 * main=1: padp pulls up and padn pulls down. The two legs are mirror images (one trim bank each way, shared by both
 * pads), so this one state holds both directions; the model's check deck takes the other state directly.
-xhigh main_high post sel en trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp_high padn_low vdd 0 segment
+xhigh main_high post sel trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp_high padn_low vdd 0 segment
 
 * pad p swept over the whole range, pad n mirrored about mid-rail; each leg's current depends on its own pad only
 vfraction fraction 0 0

@@ -101,23 +101,23 @@ rtrim3 0 trim3 2k
 rtrim4 trim_high trim4 2k
 rtrim5 0 trim5 2k
 rtrim6 0 trim6 2k
-xseg0 main post 0 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
-xseg1 main post 0 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
-xseg2 main post 0 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
-xseg3 main post 0 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
-xseg4 main post 0 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
-xseg5 main post 0 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
-xseg6 main post 0 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
-xseg7 main post 0 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
-xseg8 main post 0 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
-xseg9 main post 0 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
-xseg10 main post 0 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
-xseg11 main post 0 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
-xseg12 main post 0 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
-xseg13 main post 0 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
-xseg14 main post 0 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
-xseg15 main post 0 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
-xreplica main 0 0 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 rep rep_n vdd_seg 0 segment
+xseg0 main post 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+xseg1 main post 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+xseg2 main post 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+xseg3 main post 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+xseg4 main post 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+xseg5 main post 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+xseg6 main post 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+xseg7 main post 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+xseg8 main post 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+xseg9 main post 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+xseg10 main post 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+xseg11 main post 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+xseg12 main post 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+xseg13 main post 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+xseg14 main post 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+xseg15 main post 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+xreplica main 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 rep vdd_seg 0 replica
 vmid mid 0 {vdd/2}
 rpadp padp mid 50
 cpadp padp 0 200f
@@ -142,7 +142,6 @@ cw_qp3 q_post3 0 {cwire*cscale}
 cw_main main 0 {96*cwire*cscale}
 cw_post post 0 {96*cwire*cscale}
 cw_rep rep 0 {cwire*cscale}
-cw_rep_n rep_n 0 {cwire*cscale}
 
 * every node starts at 0 V with the supplies on, as in the serialiser bench (the latches' operating point needs
 * source stepping)

@@ -74,12 +74,12 @@ xsstrim5 0 vdd ss_trim_source5 ss_trim5 INVx1_ASAP7_75t_R
 xsstrim6 0 vdd ss_trim_source6 ss_trim6 INVx1_ASAP7_75t_R
 
 * replica (padn left open) and divider, one pair a half period at code 16, and the slow one at codes 6 and 24
-xreplica_fast main_fast post sel en trim0 trim1 trim2 trim3 trim4 trim5 trim6 rep_fast open_fast vdd 0 segment
-xreplica_slow main_slow post sel en trim0 trim1 trim2 trim3 trim4 trim5 trim6 rep_slow open_slow vdd 0 segment
+xreplica_fast main_fast en trim0 trim1 trim2 trim3 trim4 trim5 trim6 rep_fast vdd 0 replica
+xreplica_slow main_slow en trim0 trim1 trim2 trim3 trim4 trim5 trim6 rep_slow vdd 0 replica
 xdivider_fast rep_fast en ref_fast vcm_fast vdd_fast 0 refdiv
 xdivider_slow rep_slow en ref_slow vcm_slow vdd_slow 0 refdiv
-xreplica_ff main_ff post sel en ff_trim0 ff_trim1 ff_trim2 ff_trim3 ff_trim4 ff_trim5 ff_trim6 rep_ff open_ff vdd 0 segment
-xreplica_ss main_ss post sel en ss_trim0 ss_trim1 ss_trim2 ss_trim3 ss_trim4 ss_trim5 ss_trim6 rep_ss open_ss vdd 0 segment
+xreplica_ff main_ff en ff_trim0 ff_trim1 ff_trim2 ff_trim3 ff_trim4 ff_trim5 ff_trim6 rep_ff vdd 0 replica
+xreplica_ss main_ss en ss_trim0 ss_trim1 ss_trim2 ss_trim3 ss_trim4 ss_trim5 ss_trim6 rep_ss vdd 0 replica
 xdivider_ff rep_ff en ref_ff vcm_ff vdd_ff 0 refdiv
 xdivider_ss rep_ss en ref_ss vcm_ss vdd_ss 0 refdiv
 

@@ -28,8 +28,8 @@ vsel sel 0 0
 ven en 0 {vdd}
 
 * one copy a state: main=1 drives padp high and padn low, main=0 the reverse
-xhigh main_high post sel en trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp_high padn_low vdd 0 segment
-xlow main_low post sel en trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp_low padn_high vdd 0 segment
+xhigh main_high post sel trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp_high padn_low vdd 0 segment
+xlow main_low post sel trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp_low padn_high vdd 0 segment
 
 * pads held at the settled levels of a matched line, then moved 10 mV for the slope
 vstep step 0 0

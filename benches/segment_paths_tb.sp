@@ -55,25 +55,25 @@ rrest6 0 rest6 2k
 
 * segments under test, on main and on post at each code, each leg into a 16th of the pad load
 rsel_main_weak 0 sel_main_weak 2k
-xmain_weak main post sel_main_weak vdd weak0 weak1 weak2 weak3 weak4 weak5 weak6 main_weak_p main_weak_n vdd 0 segment
+xmain_weak main post sel_main_weak weak0 weak1 weak2 weak3 weak4 weak5 weak6 main_weak_p main_weak_n vdd 0 segment
 rmain_weak_p main_weak_p mid 800
 cmain_weak_p main_weak_p 0 12.5f
 rmain_weak_n main_weak_n mid 800
 cmain_weak_n main_weak_n 0 12.5f
 rsel_post_weak high sel_post_weak 2k
-xpost_weak main post sel_post_weak vdd weak0 weak1 weak2 weak3 weak4 weak5 weak6 post_weak_p post_weak_n vdd 0 segment
+xpost_weak main post sel_post_weak weak0 weak1 weak2 weak3 weak4 weak5 weak6 post_weak_p post_weak_n vdd 0 segment
 rpost_weak_p post_weak_p mid 800
 cpost_weak_p post_weak_p 0 12.5f
 rpost_weak_n post_weak_n mid 800
 cpost_weak_n post_weak_n 0 12.5f
 rsel_main_strong 0 sel_main_strong 2k
-xmain_strong main post sel_main_strong vdd strong0 strong1 strong2 strong3 strong4 strong5 strong6 main_strong_p main_strong_n vdd 0 segment
+xmain_strong main post sel_main_strong strong0 strong1 strong2 strong3 strong4 strong5 strong6 main_strong_p main_strong_n vdd 0 segment
 rmain_strong_p main_strong_p mid 800
 cmain_strong_p main_strong_p 0 12.5f
 rmain_strong_n main_strong_n mid 800
 cmain_strong_n main_strong_n 0 12.5f
 rsel_post_strong high sel_post_strong 2k
-xpost_strong main post sel_post_strong vdd strong0 strong1 strong2 strong3 strong4 strong5 strong6 post_strong_p post_strong_n vdd 0 segment
+xpost_strong main post sel_post_strong strong0 strong1 strong2 strong3 strong4 strong5 strong6 post_strong_p post_strong_n vdd 0 segment
 rpost_strong_p post_strong_p mid 800
 cpost_strong_p post_strong_p 0 12.5f
 rpost_strong_n post_strong_n mid 800
@@ -82,40 +82,39 @@ cpost_strong_n post_strong_n 0 12.5f
 * the rest of the lane at k = 5: nine more segments on main and three on post, each group into its share,
 * and the replica, whose driver is off in data mode
 rsel_rest_main0 0 sel_rest_main0 2k
-xrest_main0 main post sel_rest_main0 vdd rest0 rest1 rest2 rest3 rest4 rest5 rest6 rest_main_p rest_main_n vdd 0 segment
+xrest_main0 main post sel_rest_main0 rest0 rest1 rest2 rest3 rest4 rest5 rest6 rest_main_p rest_main_n vdd 0 segment
 rsel_rest_main1 0 sel_rest_main1 2k
-xrest_main1 main post sel_rest_main1 vdd rest0 rest1 rest2 rest3 rest4 rest5 rest6 rest_main_p rest_main_n vdd 0 segment
+xrest_main1 main post sel_rest_main1 rest0 rest1 rest2 rest3 rest4 rest5 rest6 rest_main_p rest_main_n vdd 0 segment
 rsel_rest_main2 0 sel_rest_main2 2k
-xrest_main2 main post sel_rest_main2 vdd rest0 rest1 rest2 rest3 rest4 rest5 rest6 rest_main_p rest_main_n vdd 0 segment
+xrest_main2 main post sel_rest_main2 rest0 rest1 rest2 rest3 rest4 rest5 rest6 rest_main_p rest_main_n vdd 0 segment
 rsel_rest_main3 0 sel_rest_main3 2k
-xrest_main3 main post sel_rest_main3 vdd rest0 rest1 rest2 rest3 rest4 rest5 rest6 rest_main_p rest_main_n vdd 0 segment
+xrest_main3 main post sel_rest_main3 rest0 rest1 rest2 rest3 rest4 rest5 rest6 rest_main_p rest_main_n vdd 0 segment
 rsel_rest_main4 0 sel_rest_main4 2k
-xrest_main4 main post sel_rest_main4 vdd rest0 rest1 rest2 rest3 rest4 rest5 rest6 rest_main_p rest_main_n vdd 0 segment
+xrest_main4 main post sel_rest_main4 rest0 rest1 rest2 rest3 rest4 rest5 rest6 rest_main_p rest_main_n vdd 0 segment
 rsel_rest_main5 0 sel_rest_main5 2k
-xrest_main5 main post sel_rest_main5 vdd rest0 rest1 rest2 rest3 rest4 rest5 rest6 rest_main_p rest_main_n vdd 0 segment
+xrest_main5 main post sel_rest_main5 rest0 rest1 rest2 rest3 rest4 rest5 rest6 rest_main_p rest_main_n vdd 0 segment
 rsel_rest_main6 0 sel_rest_main6 2k
-xrest_main6 main post sel_rest_main6 vdd rest0 rest1 rest2 rest3 rest4 rest5 rest6 rest_main_p rest_main_n vdd 0 segment
+xrest_main6 main post sel_rest_main6 rest0 rest1 rest2 rest3 rest4 rest5 rest6 rest_main_p rest_main_n vdd 0 segment
 rsel_rest_main7 0 sel_rest_main7 2k
-xrest_main7 main post sel_rest_main7 vdd rest0 rest1 rest2 rest3 rest4 rest5 rest6 rest_main_p rest_main_n vdd 0 segment
+xrest_main7 main post sel_rest_main7 rest0 rest1 rest2 rest3 rest4 rest5 rest6 rest_main_p rest_main_n vdd 0 segment
 rsel_rest_main8 0 sel_rest_main8 2k
-xrest_main8 main post sel_rest_main8 vdd rest0 rest1 rest2 rest3 rest4 rest5 rest6 rest_main_p rest_main_n vdd 0 segment
+xrest_main8 main post sel_rest_main8 rest0 rest1 rest2 rest3 rest4 rest5 rest6 rest_main_p rest_main_n vdd 0 segment
 rrest_main_p rest_main_p mid {800/9}
 crest_main_p rest_main_p 0 {9*12.5f}
 rrest_main_n rest_main_n mid {800/9}
 crest_main_n rest_main_n 0 {9*12.5f}
 rsel_rest_post0 high sel_rest_post0 2k
-xrest_post0 main post sel_rest_post0 vdd rest0 rest1 rest2 rest3 rest4 rest5 rest6 rest_post_p rest_post_n vdd 0 segment
+xrest_post0 main post sel_rest_post0 rest0 rest1 rest2 rest3 rest4 rest5 rest6 rest_post_p rest_post_n vdd 0 segment
 rsel_rest_post1 high sel_rest_post1 2k
-xrest_post1 main post sel_rest_post1 vdd rest0 rest1 rest2 rest3 rest4 rest5 rest6 rest_post_p rest_post_n vdd 0 segment
+xrest_post1 main post sel_rest_post1 rest0 rest1 rest2 rest3 rest4 rest5 rest6 rest_post_p rest_post_n vdd 0 segment
 rsel_rest_post2 high sel_rest_post2 2k
-xrest_post2 main post sel_rest_post2 vdd rest0 rest1 rest2 rest3 rest4 rest5 rest6 rest_post_p rest_post_n vdd 0 segment
+xrest_post2 main post sel_rest_post2 rest0 rest1 rest2 rest3 rest4 rest5 rest6 rest_post_p rest_post_n vdd 0 segment
 rrest_post_p rest_post_p mid {800/3}
 crest_post_p rest_post_p 0 {3*12.5f}
 rrest_post_n rest_post_n mid {800/3}
 crest_post_n rest_post_n 0 {3*12.5f}
-xreplica main 0 0 cal_en rest0 rest1 rest2 rest3 rest4 rest5 rest6 rep rep_n vdd 0 segment
+xreplica main cal_en rest0 rest1 rest2 rest3 rest4 rest5 rest6 rep vdd 0 replica
 cw_rep rep 0 {cwire*cscale}
-cw_rep_n rep_n 0 {cwire*cscale}
 
 .tran 0.1p 1.3n 0 0.5p
 

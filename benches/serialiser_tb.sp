@@ -108,55 +108,55 @@ vtrim6 trim6_src 0 0
 rtrim6 trim6_src trim6 2k
 vsel0 sel0_src 0 {k > 0 ? vdd : 0}
 rsel0 sel0_src sel0 2k
-xseg0 main post sel0 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+xseg0 main post sel0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
 vsel1 sel1_src 0 {k > 1 ? vdd : 0}
 rsel1 sel1_src sel1 2k
-xseg1 main post sel1 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+xseg1 main post sel1 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
 vsel2 sel2_src 0 {k > 2 ? vdd : 0}
 rsel2 sel2_src sel2 2k
-xseg2 main post sel2 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+xseg2 main post sel2 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
 vsel3 sel3_src 0 {k > 3 ? vdd : 0}
 rsel3 sel3_src sel3 2k
-xseg3 main post sel3 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+xseg3 main post sel3 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
 vsel4 sel4_src 0 {k > 4 ? vdd : 0}
 rsel4 sel4_src sel4 2k
-xseg4 main post sel4 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+xseg4 main post sel4 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
 vsel5 sel5_src 0 {k > 5 ? vdd : 0}
 rsel5 sel5_src sel5 2k
-xseg5 main post sel5 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+xseg5 main post sel5 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
 vsel6 sel6_src 0 {k > 6 ? vdd : 0}
 rsel6 sel6_src sel6 2k
-xseg6 main post sel6 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+xseg6 main post sel6 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
 vsel7 sel7_src 0 {k > 7 ? vdd : 0}
 rsel7 sel7_src sel7 2k
-xseg7 main post sel7 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+xseg7 main post sel7 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
 vsel8 sel8_src 0 {k > 8 ? vdd : 0}
 rsel8 sel8_src sel8 2k
-xseg8 main post sel8 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+xseg8 main post sel8 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
 vsel9 sel9_src 0 {k > 9 ? vdd : 0}
 rsel9 sel9_src sel9 2k
-xseg9 main post sel9 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+xseg9 main post sel9 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
 vsel10 sel10_src 0 {k > 10 ? vdd : 0}
 rsel10 sel10_src sel10 2k
-xseg10 main post sel10 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+xseg10 main post sel10 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
 vsel11 sel11_src 0 {k > 11 ? vdd : 0}
 rsel11 sel11_src sel11 2k
-xseg11 main post sel11 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+xseg11 main post sel11 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
 vsel12 sel12_src 0 {k > 12 ? vdd : 0}
 rsel12 sel12_src sel12 2k
-xseg12 main post sel12 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+xseg12 main post sel12 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
 vsel13 sel13_src 0 {k > 13 ? vdd : 0}
 rsel13 sel13_src sel13 2k
-xseg13 main post sel13 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+xseg13 main post sel13 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
 vsel14 sel14_src 0 {k > 14 ? vdd : 0}
 rsel14 sel14_src sel14 2k
-xseg14 main post sel14 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+xseg14 main post sel14 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
 vsel15 sel15_src 0 {k > 15 ? vdd : 0}
 rsel15 sel15_src sel15 2k
-xseg15 main post sel15 vdd_seg trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
+xseg15 main post sel15 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd_seg 0 segment
 vcal cal_src 0 0
 rcal cal_src cal_en 2k
-xreplica main 0 0 cal_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 rep rep_n vdd_seg 0 segment
+xreplica main cal_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 rep vdd_seg 0 replica
 xline padp padn farp farn channel
 
 * wire load of the nets between blocks
@@ -194,7 +194,6 @@ cw_pq3 pq3 0 {cwire*cscale}
 cw_main main 0 {96*cwire*cscale}
 cw_post post 0 {96*cwire*cscale}
 cw_rep rep 0 {cwire*cscale}
-cw_rep_n rep_n 0 {cwire*cscale}
 
 * every node starts at 0 V with the supplies on, because the DC solution of the 44 latches
 * needed source stepping and failed after small edits of the deck

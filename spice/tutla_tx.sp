@@ -34,25 +34,25 @@ xmux2_post3 ser_post3 ser_post7 ck2_buf ck2b_buf q_post3 vdd vss mux2
 xmux4_post q_post0 q_post1 q_post2 q_post3 ck4_buf0 ck4_buf1 ck4_buf2 ck4_buf3 post vdd vss mux4
 
 * driver segments, always enabled
-xseg0 main post post_sel0 vdd trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd vss segment
-xseg1 main post post_sel1 vdd trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd vss segment
-xseg2 main post post_sel2 vdd trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd vss segment
-xseg3 main post post_sel3 vdd trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd vss segment
-xseg4 main post post_sel4 vdd trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd vss segment
-xseg5 main post post_sel5 vdd trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd vss segment
-xseg6 main post post_sel6 vdd trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd vss segment
-xseg7 main post post_sel7 vdd trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd vss segment
-xseg8 main post post_sel8 vdd trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd vss segment
-xseg9 main post post_sel9 vdd trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd vss segment
-xseg10 main post post_sel10 vdd trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd vss segment
-xseg11 main post post_sel11 vdd trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd vss segment
-xseg12 main post post_sel12 vdd trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd vss segment
-xseg13 main post post_sel13 vdd trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd vss segment
-xseg14 main post post_sel14 vdd trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd vss segment
-xseg15 main post post_sel15 vdd trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd vss segment
+xseg0 main post post_sel0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd vss segment
+xseg1 main post post_sel1 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd vss segment
+xseg2 main post post_sel2 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd vss segment
+xseg3 main post post_sel3 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd vss segment
+xseg4 main post post_sel4 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd vss segment
+xseg5 main post post_sel5 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd vss segment
+xseg6 main post post_sel6 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd vss segment
+xseg7 main post post_sel7 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd vss segment
+xseg8 main post post_sel8 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd vss segment
+xseg9 main post post_sel9 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd vss segment
+xseg10 main post post_sel10 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd vss segment
+xseg11 main post post_sel11 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd vss segment
+xseg12 main post post_sel12 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd vss segment
+xseg13 main post post_sel13 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd vss segment
+xseg14 main post post_sel14 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd vss segment
+xseg15 main post post_sel15 trim0 trim1 trim2 trim3 trim4 trim5 trim6 padp padn vdd vss segment
 
-* replica and reference; the replica's post input is tied low because sel holds main
-xreplica main vss vss cal_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 rep rep_n vdd vss segment
+* replica and reference
+xreplica main cal_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 rep vdd vss replica
 xrefdiv rep cal_en ref vcm vdd vss refdiv
 
 * detectors and comparator
@@ -82,7 +82,6 @@ cwire_qp3 q_post3 0 {cwire*cscale}
 cwire_main main 0 {96*cwire*cscale}
 cwire_post post 0 {96*cwire*cscale}
 cwire_rep rep 0 {cwire*cscale}
-cwire_rep_n rep_n 0 {cwire*cscale}
 cwire_ref ref 0 {cwire*cscale}
 cwire_vcm vcm 0 {cwire*cscale}
 cwire_det_a det_a 0 {cwire*cscale}

@@ -305,3 +305,44 @@ def test_a_run_that_cannot_start_is_a_failed_case(tmp_path, monkeypatch):
     case = crossed.run_case("clkbuf", "ss-cold", {}, tmp_path)
     assert case.failure.startswith("SpiceError") and not case.passed()
     assert crossed.main(["clkbuf", "--crossing", "ss-cold", "--out", str(tmp_path)]) == 1
+
+
+# zcal's per-seed table at a crossing
+
+def zcal_row(seed, low, high, loaded, flags="cal_done"):
+    row = {"seed": str(seed), "loaded": str(loaded), "flags": flags}
+    values = [low, high] + [(low + high) / 2] * 6
+    for index, value in enumerate(values):
+        row[f"state{index}_slope_ohm"] = f"{value:.3f}"
+        row[f"state{index}_ratio_ohm"] = "99.0"
+    return row
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_zcal_summary_finds_the_worst_seeds_in_either_order(order):
+    rows = [zcal_row(1, 48.0, 50.0, 17), zcal_row(2, 46.5, 51.0, 18), zcal_row(3, 47.0, 53.25, 16)][::order]
+    found = crossed.zcal_summary(rows)
+    assert found["zout_min_ohm"] == pytest.approx(46.5)
+    assert found["zout_min_seed"] == 2
+    assert found["zout_max_ohm"] == pytest.approx(53.25)
+    assert found["zout_max_seed"] == 3
+    assert found["spread_ohm"] == pytest.approx(6.75)
+    assert (found["code_low"], found["code_high"], found["codes"]) == (16, 18, 3)
+    assert (found["seeds"], found["seeds_cal_done"]) == (3, 3)
+
+
+def test_zcal_summary_counts_a_flagged_seed_and_misses_the_band():
+    rows = [zcal_row(1, 44.0, 50.0, 17), zcal_row(2, 48.0, 56.0, 31, flags="cal_done+cal_range")]
+    found = crossed.zcal_summary(rows)
+    assert found["seeds_cal_done"] == 1
+    checks = {check.name: check.ok for check in crossed.zcal_checks(found)}
+    assert checks == {"zout_min_ohm": False, "zout_max_ohm": False, "seeds": False, "seeds_cal_done": False}
+
+
+def test_zcal_summary_refuses_a_short_or_empty_table():
+    row = zcal_row(1, 48.0, 50.0, 17)
+    del row["state7_slope_ohm"]
+    with pytest.raises(crossed.CrossedError, match="7 impedances"):
+        crossed.zcal_summary([row])
+    with pytest.raises(crossed.CrossedError, match="no seed"):
+        crossed.zcal_summary([])

@@ -49,7 +49,7 @@ def test_slice_leaves_out_only_the_idle_detectors():
     kept = bench.slice_lines(text)
     cells_kept = [line.split()[-1] for line in kept if line.startswith("x")]
     assert "ppdet" not in cells_kept and "strongarm" not in cells_kept
-    assert {"segment_main11", "segment_post5", "segment", "refdiv", "chopper", "mux2", "mux4", "clkbuf"} <= set(cells_kept)
+    assert {"segment_main11", "segment_post5", "replica", "refdiv", "chopper", "mux2", "mux4", "clkbuf"} <= set(cells_kept)
     assert cells_kept.count("mux2") == 8
 
 

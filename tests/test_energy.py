@@ -147,13 +147,13 @@ PAIRED = """\
 xck2 ck2 ck2_buf vdd vss clkbuf
 xmux2_main0 ser_main0 ser_main4 ck2_buf ck2b_buf q_main0 vdd vss mux2
 xmux4_main q_main0 q_main1 q_main2 q_main3 ck4_buf0 ck4_buf1 ck4_buf2 ck4_buf3 main vdd vss mux4
-xreplica main vss vss cal_en trim0 rep rep_n vdd vss segment
+xreplica main cal_en trim0 rep vdd vss replica
 xrefdiv rep cal_en ref vcm vdd vss refdiv
 xchopper padp ref chop0 chop1 det_track cal_en det_a det_b vdd vss chopper
 cwire_main main 0 {96*cwire*cscale}
 cwire_det_a det_a 0 {cwire*cscale}
-xseg_main main post post_sel15 vdd trim0 padp padn vdd vss segment_main11
-xseg_post main post post_sel0 vdd trim0 padp padn vdd vss segment_post5
+xseg_main main post post_sel15 trim0 padp padn vdd vss segment_main11
+xseg_post main post post_sel0 trim0 padp padn vdd vss segment_post5
 .ends tutla_tx_paired
 """
 
@@ -162,8 +162,8 @@ def test_circuit_groups():
     lines = bench.circuit(PAIRED)
     assert "xck2 ck2 ck2_buf vdd_clock vss clkbuf" in lines
     assert "xmux4_main q_main0 q_main1 q_main2 q_main3 ck4_buf0 ck4_buf1 ck4_buf2 ck4_buf3 main vdd_serialiser vss mux4" in lines
-    assert "xreplica main vss vss cal_en trim0 rep rep_n vdd_replica vss segment" in lines
-    assert "xseg_post main post post_sel0 vdd_driver trim0 padp padn vdd_driver vss segment_post5" in lines
+    assert "xreplica main cal_en trim0 rep vdd_replica vss replica" in lines
+    assert "xseg_post main post post_sel0 trim0 padp padn vdd_driver vss segment_post5" in lines
     assert "cwire_main main 0 {96*cwire*cscale}" in lines
     assert not any(line.startswith(("xchopper", "cwire_det_a")) for line in lines)
     assert not any(" vdd " in f" {line} " for line in lines)

@@ -52,7 +52,7 @@ def test_netlist_holds_every_copy_of_the_slice():
     plan = mismatch.slice_plan(5)
     names = [name for _, name in plan]
     assert names[:2] == ["segment_s5_0", "segment_s5_1"] and len(names) == 22
-    assert {"segment_s5_replica", "refdiv_s5", "chopper_s5", "ppdet_s5_a", "ppdet_s5_b", "strongarm_s5"} < set(names)
+    assert {"replica_s5", "refdiv_s5", "chopper_s5", "ppdet_s5_a", "ppdet_s5_b", "strongarm_s5"} < set(names)
     text, values = mismatch.netlist(CELL, [("cell", "one"), ("cell", "two")], 5)
     assert text.count(".subckt one ") == 1 and text.count(".subckt two ") == 1
     assert values["one"]["Nup"] != values["two"]["Nup"]

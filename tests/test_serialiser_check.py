@@ -205,8 +205,9 @@ def test_deck_carries_the_segment_load():
     lines = load_lines()
     for line in lines:
         assert line in text
-    segments = [line for line in lines if line.split()[-1] == "segment"]
+    segments = [line for line in lines if line.split()[-1] in ("segment", "replica")]
     assert len(segments) == 17
+    assert sum(line.split()[-1] == "replica" for line in segments) == 1
     assert all(line.split()[1] == "main" for line in segments)
     assert sum(line.split()[2] == "post" for line in segments) == 16
     assert "cmain main 0 6.8f" not in text

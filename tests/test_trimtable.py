@@ -194,7 +194,7 @@ def test_main_fails_when_the_simulation_cannot_run(tmp_path, monkeypatch):
 
 
 def test_main_reports_every_corner(tmp_path, capsys):
-    scale = {"tt": 1.0, "ss": 1.1, "ff": 0.9}
+    scale = {"tt": 1.0, "ss": 1.1, "ff": 0.9, "ss-cold": 1.08, "ff-hot-low": 0.92, "ss-rc-low": 0.98, "ff-rc-high": 1.02}
     for corner, factor in scale.items():
         folder = tmp_path / f"segment_dc_{corner}"
         folder.mkdir()
@@ -204,6 +204,7 @@ def test_main_reports_every_corner(tmp_path, capsys):
     found = spice.values(capsys.readouterr().out)
     assert status in (0, 2)
     for corner in scale:
-        assert found[f"largest_step_band_ohm_{corner}"] > 0
-        assert found[f"spare_codes_weak_{corner}"] >= 3
-        assert found[f"monotonic_{corner}"] == 1
+        name = corner.replace("-", "_")
+        assert found[f"largest_step_band_ohm_{name}"] > 0
+        assert found[f"spare_codes_weak_{name}"] >= 3
+        assert found[f"monotonic_{name}"] == 1

@@ -238,7 +238,7 @@ def calibrate(folder, corner, vdd, guess, line="channel", jobs=8):
 # and the replica, refdiv, chopper, detectors and comparator as tutla_tx instantiates them
 
 FRONT_BLOCKS = ("xreplica", "xrefdiv", "xchopper", "xppdet_a", "xppdet_b", "xstrongarm")
-FRONT_NETS = ("main", "post", "rep", "rep_n", "ref", "vcm", "det_a", "det_b", "swing_a", "swing_b")
+FRONT_NETS = ("main", "post", "rep", "ref", "vcm", "det_a", "det_b", "swing_a", "swing_b")
 SEGMENTS = 16
 SEGMENT_COPY = f"segment_x{SEGMENTS}"
 PAD_FARAD = 200e-15

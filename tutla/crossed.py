@@ -2,6 +2,7 @@
 locked ones, held to the block's own limits."""
 
 import argparse
+import csv
 import dataclasses
 import math
 import os
@@ -42,6 +43,8 @@ FRONTEND_AGREEMENT_MV = 1.7
 FRONTEND_BRACKET_MV = 0.5
 LOAD_OHM = 50.0
 BUDGET_STEP_OHM = 1.4
+ZOUT_OHM = (45.0, 55.0)
+ZCAL_SEEDS = 16
 
 # the StrongARM's largest trim step is the MSB change between codes 31 and 32 at every locked corner
 COMPARATOR_CODES = [0, 31, 32, 33, 63]
@@ -403,9 +406,64 @@ def frontend(case, folder, context):
     case.checks = frontend_checks(case.figures)
 
 
+def zcal_summary(rows):
+    """Worst seeds, spread, codes and flags of zcal's per-seed table (rows as csv.DictReader gives them)."""
+    slopes = {}
+    for row in rows:
+        found = [float(value) for key, value in row.items() if key.endswith("_slope_ohm")]
+        if len(found) != 8:
+            raise CrossedError(f"seed {row.get('seed')} carries {len(found)} impedances, expected 8")
+        slopes[int(row["seed"])] = (min(found), max(found))
+    if not slopes:
+        raise CrossedError("the zcal table holds no seed")
+    low_seed = min(slopes, key=lambda seed: (slopes[seed][0], seed))
+    high_seed = max(slopes, key=lambda seed: (slopes[seed][1], -seed))
+    codes = sorted({int(row["loaded"]) for row in rows})
+    done = sum(row["flags"] == "cal_done" for row in rows)
+    return {"zout_min_ohm": slopes[low_seed][0], "zout_min_seed": low_seed, "zout_max_ohm": slopes[high_seed][1],
+            "zout_max_seed": high_seed, "spread_ohm": slopes[high_seed][1] - slopes[low_seed][0],
+            "code_low": codes[0], "code_high": codes[-1], "codes": len(codes), "seeds": len(rows),
+            "seeds_cal_done": done}
+
+
+def zcal_checks(figures):
+    return [within("zout_min_ohm", figures["zout_min_ohm"], *ZOUT_OHM, " ohm"),
+            within("zout_max_ohm", figures["zout_max_ohm"], *ZOUT_OHM, " ohm"),
+            at_least("seeds", figures["seeds"], ZCAL_SEEDS),
+            at_least("seeds_cal_done", figures["seeds_cal_done"], ZCAL_SEEDS)]
+
+
+def zcal(case, folder, context):
+    """The signed-off zcal bench over the 16 seeds at the crossing; only `make zcal-crossed` asks for it."""
+    folder = prepare(folder, case.crossing)
+    corner = setting(case.crossing)
+    environment = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_DIR=str(folder),
+                       SIGNOFF_VDD=str(corner["vdd"]), SIGNOFF_TEMP=str(corner["temp"]),
+                       SIGNOFF_CORNER=case.crossing)
+    environment.pop("SIGNOFF_NETLIST", None)
+    done = subprocess.run([sys.executable, str(BENCHES / "zcal.py"), "--corner", corner["base"], "--jobs", "3"],
+                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=8 * 3600)
+    (folder / "zcal.out").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise CrossedError(f"zcal.py exited with {done.returncode}: {done.stderr.strip()[-400:]}")
+    table = folder / "zcal_seeds.csv"
+    if not table.exists():
+        raise CrossedError(f"zcal.py wrote no {table}")
+    with open(table) as source:
+        rows = list(csv.DictReader(line for line in source if not line.startswith("#")))
+    case.figures = zcal_summary(rows)
+    printed = need(spice.values(done.stdout), ["zout_min_ohm", "zout_max_ohm", "best_k"], "zcal.py")
+    if abs(printed["zout_min_ohm"] - case.figures["zout_min_ohm"]) > 2e-3 or \
+            abs(printed["zout_max_ohm"] - case.figures["zout_max_ohm"]) > 2e-3:
+        raise CrossedError("zcal.py's printed extremes differ from its own table")
+    case.figures["best_k"] = printed["best_k"]
+    case.checks = zcal_checks(case.figures)
+
+
 RUNNERS = {"clkbuf": (clkbuf, "clkbuf_tb.sp"), "mux": (mux, "mux4_drive_tb.sp"), "segment": (segment, "segment_dc.sp"),
            "refdiv": (refdiv, "refdiv_tb.sp"), "ppdet": (ppdet, "ppdet_tb.sp"),
-           "strongarm": (strongarm, "strongarm_tb.sp"), "frontend": (frontend, "frontend.py")}
+           "strongarm": (strongarm, "strongarm_tb.sp"), "frontend": (frontend, "frontend.py"),
+           "zcal": (zcal, "zcal.py")}
 
 # figures shown in the table, the rest are printed above it
 SHOWN = {"clkbuf": ("delay_ps",),
@@ -420,7 +478,9 @@ SHOWN = {"clkbuf": ("delay_ps",),
          "strongarm": ("null_offset_mv", "step_max_mv", "step_at_pad_mv", "two_codes_mv", "cover_mv",
                        "resolution_right"),
          "frontend": ("flips_phase0", "flips_phase1", "threshold_error_mv", "straddle_ok", "open_line_above",
-                      "averaged_code")}
+                      "averaged_code"),
+         "zcal": ("zout_min_ohm", "zout_min_seed", "zout_max_ohm", "zout_max_seed", "spread_ohm", "code_low",
+                  "code_high", "seeds_cal_done", "best_k")}
 
 
 def cpu_seconds():
@@ -476,7 +536,7 @@ def crossing_lines():
 def main(argv=None):
     parser = argparse.ArgumentParser(description="blocks at the crossed corners; exits 2 when a case misses a limit "
                                      "and 1 when a run fails")
-    parser.add_argument("blocks", nargs="+", help=f"all, or any of {', '.join(BLOCKS)}")
+    parser.add_argument("blocks", nargs="+", help=f"all ({', '.join(BLOCKS)}), or any of them, or zcal")
     parser.add_argument("--crossing", action="append", help="one crossing (repeatable); every crossing by default")
     parser.add_argument("--frontend", help="comma list of the crossings at which the front end runs (default every)")
     parser.add_argument("--out", default=str(RUNS))

@@ -100,6 +100,6 @@ def slice_plan(seed, segments=16):
     """Every mismatched instance of the driver and calibration front end: the segments, the replica, refdiv, the
     chopper, both detectors and the StrongARM."""
     plan = [("segment", segment_name(seed, index)) for index in range(segments)]
-    plan += [("segment", f"segment_s{seed}_replica"), ("refdiv", f"refdiv_s{seed}"), ("chopper", f"chopper_s{seed}"),
+    plan += [("replica", f"replica_s{seed}"), ("refdiv", f"refdiv_s{seed}"), ("chopper", f"chopper_s{seed}"),
              ("ppdet", f"ppdet_s{seed}_a"), ("ppdet", f"ppdet_s{seed}_b"), ("strongarm", f"strongarm_s{seed}")]
     return plan

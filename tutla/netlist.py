@@ -10,7 +10,7 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["mux2", "mux4", "clkbuf", "segment", "refdiv", "chopper", "ppdet", "strongarm"]
+CELLS = ["mux2", "mux4", "clkbuf", "segment", "replica", "refdiv", "chopper", "ppdet", "strongarm"]
 KIT_CELLS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R", "BUFx2_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"]
 KIT_NETLIST = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/netlist/asap7sc7p5t_28_R.sp"
 KIT_CDL = KIT_NETLIST.with_suffix(".cdl")

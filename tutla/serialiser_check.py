@@ -55,7 +55,7 @@ def load_lines(segments=16, trim_fingers=21):
     """main and post drive what they drive in tutla_tx: the 16 segments into the channel, and the replica on main.
 
     Segment s selects post when s < k (a .param of the deck), so k = 0 is the heaviest load on main; post drives the
-    post inverters of all 16 at every k. The replica holds main (sel low) with its driver off (cal_en low in data).
+    post inverters of all 16 at every k. The replica holds main with its input grounded (cal_en low in data).
     """
     trim = " ".join(f"trim{bit}" for bit in range(7))
     lines = ["vseg vdd_seg 0 {vdd}"]
@@ -65,9 +65,9 @@ def load_lines(segments=16, trim_fingers=21):
     for segment in range(segments):
         lines += [f"vsel{segment} sel{segment}_src 0 {{k > {segment} ? vdd : 0}}",
                   f"rsel{segment} sel{segment}_src sel{segment} 2k",
-                  f"xseg{segment} main post sel{segment} vdd_seg {trim} padp padn vdd_seg 0 segment"]
+                  f"xseg{segment} main post sel{segment} {trim} padp padn vdd_seg 0 segment"]
     lines += ["vcal cal_src 0 0", "rcal cal_src cal_en 2k",
-              f"xreplica main 0 0 cal_en {trim} rep rep_n vdd_seg 0 segment",
+              f"xreplica main cal_en {trim} rep vdd_seg 0 replica",
               "xline padp padn farp farn channel"]
     return lines
 

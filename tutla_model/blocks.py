@@ -226,9 +226,9 @@ def launch_deck(vdd, fingers, top_text):
     lines += stimulus.static("sel_main", 0, vdd) + stimulus.static("sel_post", 1, vdd)
     lines += stimulus.static("cal_en", 0, vdd)
     trims = " ".join(f"trim{bit}" for bit in range(7))
-    lines += [f"xdrive_main main post sel_main vdd {trims} main_p main_n vdd vss segment_main",
-              f"xdrive_post main post sel_post vdd {trims} post_p post_n vdd vss segment_post",
-              f"xreplica main vss vss cal_en {trims} rep rep_n vdd vss segment",
+    lines += [f"xdrive_main main post sel_main {trims} main_p main_n vdd vss segment_main",
+              f"xdrive_post main post sel_post {trims} post_p post_n vdd vss segment_post",
+              f"xreplica main cal_en {trims} rep vdd vss replica",
               "xrefdiv rep cal_en ref vcm vdd vss refdiv",
               "vmid mid 0 {vdd/2}"]
     for pad, count in (("main_p", 16 - LAUNCH_POST), ("main_n", 16 - LAUNCH_POST), ("post_p", LAUNCH_POST),

@@ -151,7 +151,10 @@ def slope_ohm(params, fingers, volts, pulling_up, step=5e-3):
 
 
 def replica(params, fingers):
-    """Replica output and reference in the high and low data states: the replica segment's pad P into refdiv."""
+    """Replica output and reference in the high and low data states: the segment's pad P leg into refdiv.
+
+    The replica cell is that leg with its power-down devices (768 and 384 fins) in series with the trim banks; the
+    model leaves them out, since they carry only refdiv's current."""
     up, down = curves(params, fingers)
     load = CubicSpline(params.rep_volts, params.rep_current)
     low, high = params.rep_volts[0], params.rep_volts[-1]

@@ -44,7 +44,7 @@ RETRY = (".options rshunt=1e9 sparse", "optran 1 0 1 0 0 0")
 def names(seed):
     """The seed's copy of each mismatched cell, as tutla.mismatch.slice_plan names them."""
     return {"segments": [mismatch.segment_name(seed, index) for index in range(SEGMENTS)],
-            "replica": f"segment_s{seed}_replica", "refdiv": f"refdiv_s{seed}", "chopper": f"chopper_s{seed}",
+            "replica": f"replica_s{seed}", "refdiv": f"refdiv_s{seed}", "chopper": f"chopper_s{seed}",
             "ppdet_a": f"ppdet_s{seed}_a", "ppdet_b": f"ppdet_s{seed}_b", "strongarm": f"strongarm_s{seed}"}
 
 
@@ -105,8 +105,8 @@ def driver_deck(seed, vdd, fingers_list, levels, numbers=None):
     lines += [f"vtrim{bit} trim{bit} 0 0" for bit in range(7)]
     for state, data in (("high", "one"), ("low", "zero")):
         for index, cell in enumerate(cells["segments"]):
-            lines.append(f"x{state}{index} {data} zero zero one {trims} pad_p_{state} pad_n_{state} vdd 0 {cell}")
-        lines += [f"xreplica_{state} {data} zero zero one {trims} rep_{state} rep_n_{state} vdd 0 {cells['replica']}",
+            lines.append(f"x{state}{index} {data} zero zero {trims} pad_p_{state} pad_n_{state} vdd 0 {cell}")
+        lines += [f"xreplica_{state} {data} one {trims} rep_{state} vdd 0 {cells['replica']}",
                   f"xrefdiv_{state} rep_{state} one ref_{state} vcm_{state} vdd 0 {cells['refdiv']}"]
     lines += [f"vforce_{curve} pad_{curve[0]}_{curve[2:]} 0 0" for curve in CURVES]
     lines += [".control"]
