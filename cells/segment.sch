@@ -190,271 +190,356 @@ C {lab_pin.sym} 1180 380 0 0 {name=l110 lab=y}
 C {lab_pin.sym} 1220 410 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 1220 380 0 1 {name=l112 lab=vss}
 T {6 fins: the stacked pull-down keeps pace with the pass gate's rise} 1140 420 0 0 0.2 0.2 {}
-T {one data switch per pad and direction, in series with the shared trim bank and the pad resistor} 0 620 0 0 0.3 0.3 {}
-C {tutla/pfet.sym} 0 680 0 0 {name=Nup_p model=pmos_slvt l=20n nfin=144}
-C {lab_pin.sym} 20 650 0 1 {name=l113 lab=out_p}
+T {pad P: the data switches drive x_p from the rails, then the trim bank and the pad resistor, all linear, into the pad} 0 620 0 0 0.3 0.3 {}
+C {tutla/pfet.sym} 0 680 0 0 {name=Nup_p model=pmos_slvt l=20n nfin=128}
+C {lab_pin.sym} 20 650 0 1 {name=l113 lab=x_p}
 C {lab_pin.sym} -20 680 0 0 {name=l114 lab=gate_p}
-C {lab_pin.sym} 20 710 0 1 {name=l115 lab=up_rail}
+C {lab_pin.sym} 20 710 0 1 {name=l115 lab=vdd}
 C {lab_pin.sym} 20 680 0 1 {name=l116 lab=vdd}
-T {144 fins: 45 ohm at tt and 66 ohm at ss, sized for the edge; the only large nonlinear part of the leg} -60 720 0 0 0.2 0.2 {}
+T {128 fins: 51 ohm at tt and 74 ohm at ss, sized for the edge; the only nonlinear part of the leg} -60 720 0 0 0.2 0.2 {}
 C {tutla/nfet.sym} 240 680 0 0 {name=Ndown_p model=nmos_slvt l=20n nfin=96}
-C {lab_pin.sym} 260 650 0 1 {name=l117 lab=out_p}
+C {lab_pin.sym} 260 650 0 1 {name=l117 lab=x_p}
 C {lab_pin.sym} 220 680 0 0 {name=l118 lab=gate_p}
-C {lab_pin.sym} 260 710 0 1 {name=l119 lab=down_rail}
+C {lab_pin.sym} 260 710 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 260 680 0 1 {name=l120 lab=vss}
-T {96 fins: 51 ohm at tt and 68 ohm at ss; pull-up and pull-down legs agree within 0.4 ohm at the pad at every PVT point} 180 720 0 0 0.2 0.2 {}
-C {tutla/pfet.sym} 480 680 0 0 {name=Nup_n model=pmos_slvt l=20n nfin=144}
-C {lab_pin.sym} 500 650 0 1 {name=l121 lab=out_n}
-C {lab_pin.sym} 460 680 0 0 {name=l122 lab=gate_n}
-C {lab_pin.sym} 500 710 0 1 {name=l123 lab=up_rail}
-C {lab_pin.sym} 500 680 0 1 {name=l124 lab=vdd}
-T {144 fins: 45 ohm at tt and 66 ohm at ss, sized for the edge; the only large nonlinear part of the leg} 420 720 0 0 0.2 0.2 {}
-C {tutla/nfet.sym} 720 680 0 0 {name=Ndown_n model=nmos_slvt l=20n nfin=96}
-C {lab_pin.sym} 740 650 0 1 {name=l125 lab=out_n}
-C {lab_pin.sym} 700 680 0 0 {name=l126 lab=gate_n}
-C {lab_pin.sym} 740 710 0 1 {name=l127 lab=down_rail}
-C {lab_pin.sym} 740 680 0 1 {name=l128 lab=vss}
-T {96 fins: 51 ohm at tt and 68 ohm at ss; pull-up and pull-down legs agree within 0.4 ohm at the pad at every PVT point} 660 720 0 0 0.2 0.2 {}
-C {tutla/res.sym} 960 680 0 0 {name=Rpad_p value=200}
-C {lab_pin.sym} 960 650 0 1 {name=l129 lab=out_p}
-C {lab_pin.sym} 960 710 0 1 {name=l130 lab=padp}
-T {200 ohm: the rest of the series resistance is in the trim bank, where the code steps stay even} 900 720 0 0 0.2 0.2 {}
-C {tutla/res.sym} 1200 680 0 0 {name=Rpad_n value=200}
-C {lab_pin.sym} 1200 650 0 1 {name=l131 lab=out_n}
-C {lab_pin.sym} 1200 710 0 1 {name=l132 lab=padn}
-T {200 ohm: the rest of the series resistance is in the trim bank, where the code steps stay even} 1140 720 0 0 0.2 0.2 {}
-T {pull-up trim bank, shared by both pads: a resistor base and seven binary fingers, each a resistor behind a small static switch} 0 980 0 0 0.3 0.3 {}
-C {tutla/pfet.sym} 0 1040 0 0 {name=Ntrim_up0 model=pmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 20 1010 0 1 {name=l133 lab=up_finger0}
-C {lab_pin.sym} -20 1040 0 0 {name=l134 lab=trimb0}
-C {lab_pin.sym} 20 1070 0 1 {name=l135 lab=vdd}
-C {lab_pin.sym} 20 1040 0 1 {name=l136 lab=vdd}
-T {2 fins: 6 % of its finger at tt, under 13 % at ss} -60 1080 0 0 0.2 0.2 {}
-C {tutla/pfet.sym} 240 1040 0 0 {name=Ntrim_up1 model=pmos_slvt l=20n nfin=3}
-C {lab_pin.sym} 260 1010 0 1 {name=l137 lab=up_finger1}
-C {lab_pin.sym} 220 1040 0 0 {name=l138 lab=trimb1}
-C {lab_pin.sym} 260 1070 0 1 {name=l139 lab=vdd}
-C {lab_pin.sym} 260 1040 0 1 {name=l140 lab=vdd}
-T {3 fins: 8 % of its finger at tt, under 13 % at ss} 180 1080 0 0 0.2 0.2 {}
-C {tutla/pfet.sym} 480 1040 0 0 {name=Ntrim_up2 model=pmos_slvt l=20n nfin=7}
-C {lab_pin.sym} 500 1010 0 1 {name=l141 lab=up_finger2}
-C {lab_pin.sym} 460 1040 0 0 {name=l142 lab=trimb2}
-C {lab_pin.sym} 500 1070 0 1 {name=l143 lab=vdd}
-C {lab_pin.sym} 500 1040 0 1 {name=l144 lab=vdd}
-T {7 fins: 7 % of its finger at tt, under 13 % at ss} 420 1080 0 0 0.2 0.2 {}
-C {tutla/pfet.sym} 720 1040 0 0 {name=Ntrim_up3 model=pmos_slvt l=20n nfin=14}
-C {lab_pin.sym} 740 1010 0 1 {name=l145 lab=up_finger3}
-C {lab_pin.sym} 700 1040 0 0 {name=l146 lab=trimb3}
-C {lab_pin.sym} 740 1070 0 1 {name=l147 lab=vdd}
-C {lab_pin.sym} 740 1040 0 1 {name=l148 lab=vdd}
-T {14 fins: 7 % of its finger at tt, under 13 % at ss} 660 1080 0 0 0.2 0.2 {}
-C {tutla/pfet.sym} 960 1040 0 0 {name=Ntrim_up4 model=pmos_slvt l=20n nfin=27}
-C {lab_pin.sym} 980 1010 0 1 {name=l149 lab=up_finger4}
-C {lab_pin.sym} 940 1040 0 0 {name=l150 lab=trimb4}
-C {lab_pin.sym} 980 1070 0 1 {name=l151 lab=vdd}
-C {lab_pin.sym} 980 1040 0 1 {name=l152 lab=vdd}
-T {27 fins: 7 % of its finger at tt, under 13 % at ss} 900 1080 0 0 0.2 0.2 {}
-C {tutla/pfet.sym} 1200 1040 0 0 {name=Ntrim_up5 model=pmos_slvt l=20n nfin=54}
-C {lab_pin.sym} 1220 1010 0 1 {name=l153 lab=up_finger5}
-C {lab_pin.sym} 1180 1040 0 0 {name=l154 lab=trimb5}
-C {lab_pin.sym} 1220 1070 0 1 {name=l155 lab=vdd}
-C {lab_pin.sym} 1220 1040 0 1 {name=l156 lab=vdd}
-T {54 fins: 7 % of its finger at tt, under 13 % at ss} 1140 1080 0 0 0.2 0.2 {}
-C {tutla/pfet.sym} 1440 1040 0 0 {name=Ntrim_up6 model=pmos_slvt l=20n nfin=108}
-C {lab_pin.sym} 1460 1010 0 1 {name=l157 lab=up_finger6}
-C {lab_pin.sym} 1420 1040 0 0 {name=l158 lab=trimb6}
-C {lab_pin.sym} 1460 1070 0 1 {name=l159 lab=vdd}
-C {lab_pin.sym} 1460 1040 0 1 {name=l160 lab=vdd}
-T {108 fins: 7 % of its finger at tt, under 13 % at ss} 1380 1080 0 0 0.2 0.2 {}
-C {tutla/res.sym} 0 1240 0 0 {name=Rtrim_up0 value=51800}
-C {lab_pin.sym} 0 1210 0 1 {name=l161 lab=up_finger0}
-C {lab_pin.sym} 0 1270 0 1 {name=l162 lab=up_rail}
-T {51800 ohm: weight 1, the finest step at the weak end} -60 1280 0 0 0.2 0.2 {}
-C {tutla/res.sym} 240 1240 0 0 {name=Rtrim_up1 value=25900}
-C {lab_pin.sym} 240 1210 0 1 {name=l163 lab=up_finger1}
-C {lab_pin.sym} 240 1270 0 1 {name=l164 lab=up_rail}
-T {25900 ohm: weight 2} 180 1280 0 0 0.2 0.2 {}
-C {tutla/res.sym} 480 1240 0 0 {name=Rtrim_up2 value=12950}
-C {lab_pin.sym} 480 1210 0 1 {name=l165 lab=up_finger2}
-C {lab_pin.sym} 480 1270 0 1 {name=l166 lab=up_rail}
-T {12950 ohm: weight 4} 420 1280 0 0 0.2 0.2 {}
-C {tutla/res.sym} 720 1240 0 0 {name=Rtrim_up3 value=6475}
-C {lab_pin.sym} 720 1210 0 1 {name=l167 lab=up_finger3}
-C {lab_pin.sym} 720 1270 0 1 {name=l168 lab=up_rail}
-T {6475 ohm: weight 8} 660 1280 0 0 0.2 0.2 {}
-C {tutla/res.sym} 960 1240 0 0 {name=Rtrim_up4 value=3238}
-C {lab_pin.sym} 960 1210 0 1 {name=l169 lab=up_finger4}
-C {lab_pin.sym} 960 1270 0 1 {name=l170 lab=up_rail}
-T {3238 ohm: weight 16} 900 1280 0 0 0.2 0.2 {}
-C {tutla/res.sym} 1200 1240 0 0 {name=Rtrim_up5 value=1619}
-C {lab_pin.sym} 1200 1210 0 1 {name=l171 lab=up_finger5}
-C {lab_pin.sym} 1200 1270 0 1 {name=l172 lab=up_rail}
-T {1619 ohm: weight 32} 1140 1280 0 0 0.2 0.2 {}
-C {tutla/res.sym} 1440 1240 0 0 {name=Rtrim_up6 value=809}
-C {lab_pin.sym} 1440 1210 0 1 {name=l173 lab=up_finger6}
-C {lab_pin.sym} 1440 1270 0 1 {name=l174 lab=up_rail}
-T {809 ohm: weight 64} 1380 1280 0 0 0.2 0.2 {}
-C {tutla/res.sym} 1680 1240 0 0 {name=Rbase_up value=848}
-C {lab_pin.sym} 1680 1210 0 1 {name=l175 lab=vdd}
-C {lab_pin.sym} 1680 1270 0 1 {name=l176 lab=up_rail}
-T {848 ohm: code 0 stays above 55 ohm at ff for three spare codes} 1620 1280 0 0 0.2 0.2 {}
-T {pull-down trim bank, shared by both pads: a resistor base and seven binary fingers, each a resistor behind a small static switch} 0 1540 0 0 0.3 0.3 {}
-C {tutla/nfet.sym} 0 1600 0 0 {name=Ntrim_down0 model=nmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 20 1570 0 1 {name=l177 lab=down_finger0}
-C {lab_pin.sym} -20 1600 0 0 {name=l178 lab=trim0}
-C {lab_pin.sym} 20 1630 0 1 {name=l179 lab=vss}
-C {lab_pin.sym} 20 1600 0 1 {name=l180 lab=vss}
-T {2 fins: 5 % of its finger at tt, under 13 % at ss} -60 1640 0 0 0.2 0.2 {}
-C {tutla/nfet.sym} 240 1600 0 0 {name=Ntrim_down1 model=nmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 260 1570 0 1 {name=l181 lab=down_finger1}
-C {lab_pin.sym} 220 1600 0 0 {name=l182 lab=trim1}
-C {lab_pin.sym} 260 1630 0 1 {name=l183 lab=vss}
-C {lab_pin.sym} 260 1600 0 1 {name=l184 lab=vss}
-T {2 fins: 10 % of its finger at tt, under 13 % at ss} 180 1640 0 0 0.2 0.2 {}
-C {tutla/nfet.sym} 480 1600 0 0 {name=Ntrim_down2 model=nmos_slvt l=20n nfin=4}
-C {lab_pin.sym} 500 1570 0 1 {name=l185 lab=down_finger2}
-C {lab_pin.sym} 460 1600 0 0 {name=l186 lab=trim2}
-C {lab_pin.sym} 500 1630 0 1 {name=l187 lab=vss}
-C {lab_pin.sym} 500 1600 0 1 {name=l188 lab=vss}
-T {4 fins: 10 % of its finger at tt, under 13 % at ss} 420 1640 0 0 0.2 0.2 {}
-C {tutla/nfet.sym} 720 1600 0 0 {name=Ntrim_down3 model=nmos_slvt l=20n nfin=9}
-C {lab_pin.sym} 740 1570 0 1 {name=l189 lab=down_finger3}
-C {lab_pin.sym} 700 1600 0 0 {name=l190 lab=trim3}
-C {lab_pin.sym} 740 1630 0 1 {name=l191 lab=vss}
-C {lab_pin.sym} 740 1600 0 1 {name=l192 lab=vss}
-T {9 fins: 8 % of its finger at tt, under 13 % at ss} 660 1640 0 0 0.2 0.2 {}
-C {tutla/nfet.sym} 960 1600 0 0 {name=Ntrim_down4 model=nmos_slvt l=20n nfin=18}
-C {lab_pin.sym} 980 1570 0 1 {name=l193 lab=down_finger4}
-C {lab_pin.sym} 940 1600 0 0 {name=l194 lab=trim4}
-C {lab_pin.sym} 980 1630 0 1 {name=l195 lab=vss}
-C {lab_pin.sym} 980 1600 0 1 {name=l196 lab=vss}
-T {18 fins: 8 % of its finger at tt, under 13 % at ss} 900 1640 0 0 0.2 0.2 {}
-C {tutla/nfet.sym} 1200 1600 0 0 {name=Ntrim_down5 model=nmos_slvt l=20n nfin=36}
-C {lab_pin.sym} 1220 1570 0 1 {name=l197 lab=down_finger5}
-C {lab_pin.sym} 1180 1600 0 0 {name=l198 lab=trim5}
-C {lab_pin.sym} 1220 1630 0 1 {name=l199 lab=vss}
-C {lab_pin.sym} 1220 1600 0 1 {name=l200 lab=vss}
-T {36 fins: 8 % of its finger at tt, under 13 % at ss} 1140 1640 0 0 0.2 0.2 {}
-C {tutla/nfet.sym} 1440 1600 0 0 {name=Ntrim_down6 model=nmos_slvt l=20n nfin=72}
-C {lab_pin.sym} 1460 1570 0 1 {name=l201 lab=down_finger6}
-C {lab_pin.sym} 1420 1600 0 0 {name=l202 lab=trim6}
-C {lab_pin.sym} 1460 1630 0 1 {name=l203 lab=vss}
-C {lab_pin.sym} 1460 1600 0 1 {name=l204 lab=vss}
-T {72 fins: 8 % of its finger at tt, under 13 % at ss} 1380 1640 0 0 0.2 0.2 {}
-C {tutla/res.sym} 0 1800 0 0 {name=Rtrim_down0 value=51800}
-C {lab_pin.sym} 0 1770 0 1 {name=l205 lab=down_finger0}
-C {lab_pin.sym} 0 1830 0 1 {name=l206 lab=down_rail}
-T {51800 ohm: weight 1, the finest step at the weak end} -60 1840 0 0 0.2 0.2 {}
-C {tutla/res.sym} 240 1800 0 0 {name=Rtrim_down1 value=25900}
-C {lab_pin.sym} 240 1770 0 1 {name=l207 lab=down_finger1}
-C {lab_pin.sym} 240 1830 0 1 {name=l208 lab=down_rail}
-T {25900 ohm: weight 2} 180 1840 0 0 0.2 0.2 {}
-C {tutla/res.sym} 480 1800 0 0 {name=Rtrim_down2 value=12950}
-C {lab_pin.sym} 480 1770 0 1 {name=l209 lab=down_finger2}
-C {lab_pin.sym} 480 1830 0 1 {name=l210 lab=down_rail}
-T {12950 ohm: weight 4} 420 1840 0 0 0.2 0.2 {}
-C {tutla/res.sym} 720 1800 0 0 {name=Rtrim_down3 value=6475}
-C {lab_pin.sym} 720 1770 0 1 {name=l211 lab=down_finger3}
-C {lab_pin.sym} 720 1830 0 1 {name=l212 lab=down_rail}
-T {6475 ohm: weight 8} 660 1840 0 0 0.2 0.2 {}
-C {tutla/res.sym} 960 1800 0 0 {name=Rtrim_down4 value=3238}
-C {lab_pin.sym} 960 1770 0 1 {name=l213 lab=down_finger4}
-C {lab_pin.sym} 960 1830 0 1 {name=l214 lab=down_rail}
-T {3238 ohm: weight 16} 900 1840 0 0 0.2 0.2 {}
-C {tutla/res.sym} 1200 1800 0 0 {name=Rtrim_down5 value=1619}
-C {lab_pin.sym} 1200 1770 0 1 {name=l215 lab=down_finger5}
-C {lab_pin.sym} 1200 1830 0 1 {name=l216 lab=down_rail}
-T {1619 ohm: weight 32} 1140 1840 0 0 0.2 0.2 {}
-C {tutla/res.sym} 1440 1800 0 0 {name=Rtrim_down6 value=809}
-C {lab_pin.sym} 1440 1770 0 1 {name=l217 lab=down_finger6}
-C {lab_pin.sym} 1440 1830 0 1 {name=l218 lab=down_rail}
-T {809 ohm: weight 64} 1380 1840 0 0 0.2 0.2 {}
-C {tutla/res.sym} 1680 1800 0 0 {name=Rbase_down value=848}
-C {lab_pin.sym} 1680 1770 0 1 {name=l219 lab=vss}
-C {lab_pin.sym} 1680 1830 0 1 {name=l220 lab=down_rail}
-T {848 ohm: code 0 stays above 55 ohm at ff for three spare codes} 1620 1840 0 0 0.2 0.2 {}
-T {trim inverters for the pull-up bank} 0 2040 0 0 0.3 0.3 {}
-C {tutla/pfet.sym} 0 2100 0 0 {name=Ntrim_inv0_p model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 20 2070 0 1 {name=l221 lab=trimb0}
-C {lab_pin.sym} -20 2100 0 0 {name=l222 lab=trim0}
-C {lab_pin.sym} 20 2130 0 1 {name=l223 lab=vdd}
-C {lab_pin.sym} 20 2100 0 1 {name=l224 lab=vdd}
-T {1 fin: static, minimum} -60 2140 0 0 0.2 0.2 {}
-C {tutla/nfet.sym} 240 2100 0 0 {name=Ntrim_inv0_n model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 260 2070 0 1 {name=l225 lab=trimb0}
-C {lab_pin.sym} 220 2100 0 0 {name=l226 lab=trim0}
-C {lab_pin.sym} 260 2130 0 1 {name=l227 lab=vss}
-C {lab_pin.sym} 260 2100 0 1 {name=l228 lab=vss}
-T {1 fin: static, minimum} 180 2140 0 0 0.2 0.2 {}
-C {tutla/pfet.sym} 480 2100 0 0 {name=Ntrim_inv1_p model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 500 2070 0 1 {name=l229 lab=trimb1}
-C {lab_pin.sym} 460 2100 0 0 {name=l230 lab=trim1}
-C {lab_pin.sym} 500 2130 0 1 {name=l231 lab=vdd}
-C {lab_pin.sym} 500 2100 0 1 {name=l232 lab=vdd}
-T {1 fin: static, minimum} 420 2140 0 0 0.2 0.2 {}
-C {tutla/nfet.sym} 720 2100 0 0 {name=Ntrim_inv1_n model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 740 2070 0 1 {name=l233 lab=trimb1}
-C {lab_pin.sym} 700 2100 0 0 {name=l234 lab=trim1}
-C {lab_pin.sym} 740 2130 0 1 {name=l235 lab=vss}
-C {lab_pin.sym} 740 2100 0 1 {name=l236 lab=vss}
-T {1 fin: static, minimum} 660 2140 0 0 0.2 0.2 {}
-C {tutla/pfet.sym} 960 2100 0 0 {name=Ntrim_inv2_p model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 980 2070 0 1 {name=l237 lab=trimb2}
-C {lab_pin.sym} 940 2100 0 0 {name=l238 lab=trim2}
-C {lab_pin.sym} 980 2130 0 1 {name=l239 lab=vdd}
-C {lab_pin.sym} 980 2100 0 1 {name=l240 lab=vdd}
-T {1 fin: static, minimum} 900 2140 0 0 0.2 0.2 {}
-C {tutla/nfet.sym} 1200 2100 0 0 {name=Ntrim_inv2_n model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1220 2070 0 1 {name=l241 lab=trimb2}
-C {lab_pin.sym} 1180 2100 0 0 {name=l242 lab=trim2}
-C {lab_pin.sym} 1220 2130 0 1 {name=l243 lab=vss}
-C {lab_pin.sym} 1220 2100 0 1 {name=l244 lab=vss}
-T {1 fin: static, minimum} 1140 2140 0 0 0.2 0.2 {}
-C {tutla/pfet.sym} 1440 2100 0 0 {name=Ntrim_inv3_p model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1460 2070 0 1 {name=l245 lab=trimb3}
-C {lab_pin.sym} 1420 2100 0 0 {name=l246 lab=trim3}
-C {lab_pin.sym} 1460 2130 0 1 {name=l247 lab=vdd}
-C {lab_pin.sym} 1460 2100 0 1 {name=l248 lab=vdd}
-T {1 fin: static, minimum} 1380 2140 0 0 0.2 0.2 {}
-C {tutla/nfet.sym} 1680 2100 0 0 {name=Ntrim_inv3_n model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1700 2070 0 1 {name=l249 lab=trimb3}
-C {lab_pin.sym} 1660 2100 0 0 {name=l250 lab=trim3}
-C {lab_pin.sym} 1700 2130 0 1 {name=l251 lab=vss}
-C {lab_pin.sym} 1700 2100 0 1 {name=l252 lab=vss}
-T {1 fin: static, minimum} 1620 2140 0 0 0.2 0.2 {}
-C {tutla/pfet.sym} 0 2300 0 0 {name=Ntrim_inv4_p model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 20 2270 0 1 {name=l253 lab=trimb4}
-C {lab_pin.sym} -20 2300 0 0 {name=l254 lab=trim4}
-C {lab_pin.sym} 20 2330 0 1 {name=l255 lab=vdd}
-C {lab_pin.sym} 20 2300 0 1 {name=l256 lab=vdd}
-T {1 fin: static, minimum} -60 2340 0 0 0.2 0.2 {}
-C {tutla/nfet.sym} 240 2300 0 0 {name=Ntrim_inv4_n model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 260 2270 0 1 {name=l257 lab=trimb4}
-C {lab_pin.sym} 220 2300 0 0 {name=l258 lab=trim4}
-C {lab_pin.sym} 260 2330 0 1 {name=l259 lab=vss}
-C {lab_pin.sym} 260 2300 0 1 {name=l260 lab=vss}
-T {1 fin: static, minimum} 180 2340 0 0 0.2 0.2 {}
-C {tutla/pfet.sym} 480 2300 0 0 {name=Ntrim_inv5_p model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 500 2270 0 1 {name=l261 lab=trimb5}
-C {lab_pin.sym} 460 2300 0 0 {name=l262 lab=trim5}
-C {lab_pin.sym} 500 2330 0 1 {name=l263 lab=vdd}
-C {lab_pin.sym} 500 2300 0 1 {name=l264 lab=vdd}
-T {1 fin: static, minimum} 420 2340 0 0 0.2 0.2 {}
-C {tutla/nfet.sym} 720 2300 0 0 {name=Ntrim_inv5_n model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 740 2270 0 1 {name=l265 lab=trimb5}
-C {lab_pin.sym} 700 2300 0 0 {name=l266 lab=trim5}
-C {lab_pin.sym} 740 2330 0 1 {name=l267 lab=vss}
-C {lab_pin.sym} 740 2300 0 1 {name=l268 lab=vss}
-T {1 fin: static, minimum} 660 2340 0 0 0.2 0.2 {}
-C {tutla/pfet.sym} 960 2300 0 0 {name=Ntrim_inv6_p model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 980 2270 0 1 {name=l269 lab=trimb6}
-C {lab_pin.sym} 940 2300 0 0 {name=l270 lab=trim6}
-C {lab_pin.sym} 980 2330 0 1 {name=l271 lab=vdd}
-C {lab_pin.sym} 980 2300 0 1 {name=l272 lab=vdd}
-T {1 fin: static, minimum} 900 2340 0 0 0.2 0.2 {}
-C {tutla/nfet.sym} 1200 2300 0 0 {name=Ntrim_inv6_n model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1220 2270 0 1 {name=l273 lab=trimb6}
-C {lab_pin.sym} 1180 2300 0 0 {name=l274 lab=trim6}
-C {lab_pin.sym} 1220 2330 0 1 {name=l275 lab=vss}
-C {lab_pin.sym} 1220 2300 0 1 {name=l276 lab=vss}
-T {1 fin: static, minimum} 1140 2340 0 0 0.2 0.2 {}
+T {96 fins: 51 ohm at tt, as the pull-up} 180 720 0 0 0.2 0.2 {}
+C {tutla/res.sym} 480 680 0 0 {name=Rpad_p value=200}
+C {lab_pin.sym} 480 650 0 1 {name=l121 lab=out_p}
+C {lab_pin.sym} 480 710 0 1 {name=l122 lab=padp}
+T {200 ohm: the rest of the series resistance is in the bank, where the code steps stay even} 420 720 0 0 0.2 0.2 {}
+C {tutla/res.sym} 720 680 0 0 {name=Rbase_p value=848}
+C {lab_pin.sym} 720 650 0 1 {name=l123 lab=x_p}
+C {lab_pin.sym} 720 710 0 1 {name=l124 lab=out_p}
+T {848 ohm: code 0 stays above 55 ohm at ff for three spare codes} 660 720 0 0 0.2 0.2 {}
+T {trim bank of pad P: seven binary fingers, each a resistor behind a transmission gate at x, whose PMOS carries the high level and NMOS the low one} 0 920 0 0 0.3 0.3 {}
+C {tutla/pfet.sym} 0 980 0 0 {name=Ntrim_p_p0 model=pmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 20 950 0 1 {name=l125 lab=finger_p0}
+C {lab_pin.sym} -20 980 0 0 {name=l126 lab=trimb0}
+C {lab_pin.sym} 20 1010 0 1 {name=l127 lab=x_p}
+C {lab_pin.sym} 20 980 0 1 {name=l128 lab=vdd}
+T {2 fins: 6 % of its finger at tt, carrying the high level} -60 1020 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 240 980 0 0 {name=Ntrim_n_p0 model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 260 950 0 1 {name=l129 lab=finger_p0}
+C {lab_pin.sym} 220 980 0 0 {name=l130 lab=trim0}
+C {lab_pin.sym} 260 1010 0 1 {name=l131 lab=x_p}
+C {lab_pin.sym} 260 980 0 1 {name=l132 lab=vss}
+T {2 fins: 5 % of its finger at tt, carrying the low level} 180 1020 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 480 980 0 0 {name=Ntrim_p_p1 model=pmos_slvt l=20n nfin=3}
+C {lab_pin.sym} 500 950 0 1 {name=l133 lab=finger_p1}
+C {lab_pin.sym} 460 980 0 0 {name=l134 lab=trimb1}
+C {lab_pin.sym} 500 1010 0 1 {name=l135 lab=x_p}
+C {lab_pin.sym} 500 980 0 1 {name=l136 lab=vdd}
+T {3 fins: 8 % of its finger at tt, carrying the high level} 420 1020 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 720 980 0 0 {name=Ntrim_n_p1 model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 740 950 0 1 {name=l137 lab=finger_p1}
+C {lab_pin.sym} 700 980 0 0 {name=l138 lab=trim1}
+C {lab_pin.sym} 740 1010 0 1 {name=l139 lab=x_p}
+C {lab_pin.sym} 740 980 0 1 {name=l140 lab=vss}
+T {2 fins: 10 % of its finger at tt, carrying the low level} 660 1020 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 960 980 0 0 {name=Ntrim_p_p2 model=pmos_slvt l=20n nfin=6}
+C {lab_pin.sym} 980 950 0 1 {name=l141 lab=finger_p2}
+C {lab_pin.sym} 940 980 0 0 {name=l142 lab=trimb2}
+C {lab_pin.sym} 980 1010 0 1 {name=l143 lab=x_p}
+C {lab_pin.sym} 980 980 0 1 {name=l144 lab=vdd}
+T {6 fins: 8 % of its finger at tt, carrying the high level} 900 1020 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 1200 980 0 0 {name=Ntrim_n_p2 model=nmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 1220 950 0 1 {name=l145 lab=finger_p2}
+C {lab_pin.sym} 1180 980 0 0 {name=l146 lab=trim2}
+C {lab_pin.sym} 1220 1010 0 1 {name=l147 lab=x_p}
+C {lab_pin.sym} 1220 980 0 1 {name=l148 lab=vss}
+T {4 fins: 10 % of its finger at tt, carrying the low level} 1140 1020 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 1440 980 0 0 {name=Ntrim_p_p3 model=pmos_slvt l=20n nfin=12}
+C {lab_pin.sym} 1460 950 0 1 {name=l149 lab=finger_p3}
+C {lab_pin.sym} 1420 980 0 0 {name=l150 lab=trimb3}
+C {lab_pin.sym} 1460 1010 0 1 {name=l151 lab=x_p}
+C {lab_pin.sym} 1460 980 0 1 {name=l152 lab=vdd}
+T {12 fins: 8 % of its finger at tt, carrying the high level} 1380 1020 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 1680 980 0 0 {name=Ntrim_n_p3 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 1700 950 0 1 {name=l153 lab=finger_p3}
+C {lab_pin.sym} 1660 980 0 0 {name=l154 lab=trim3}
+C {lab_pin.sym} 1700 1010 0 1 {name=l155 lab=x_p}
+C {lab_pin.sym} 1700 980 0 1 {name=l156 lab=vss}
+T {8 fins: 10 % of its finger at tt, carrying the low level} 1620 1020 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 1920 980 0 0 {name=Ntrim_p_p4 model=pmos_slvt l=20n nfin=23}
+C {lab_pin.sym} 1940 950 0 1 {name=l157 lab=finger_p4}
+C {lab_pin.sym} 1900 980 0 0 {name=l158 lab=trimb4}
+C {lab_pin.sym} 1940 1010 0 1 {name=l159 lab=x_p}
+C {lab_pin.sym} 1940 980 0 1 {name=l160 lab=vdd}
+T {23 fins: 9 % of its finger at tt, carrying the high level} 1860 1020 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 2160 980 0 0 {name=Ntrim_n_p4 model=nmos_slvt l=20n nfin=15}
+C {lab_pin.sym} 2180 950 0 1 {name=l161 lab=finger_p4}
+C {lab_pin.sym} 2140 980 0 0 {name=l162 lab=trim4}
+C {lab_pin.sym} 2180 1010 0 1 {name=l163 lab=x_p}
+C {lab_pin.sym} 2180 980 0 1 {name=l164 lab=vss}
+T {15 fins: 10 % of its finger at tt, carrying the low level} 2100 1020 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 2400 980 0 0 {name=Ntrim_p_p5 model=pmos_slvt l=20n nfin=46}
+C {lab_pin.sym} 2420 950 0 1 {name=l165 lab=finger_p5}
+C {lab_pin.sym} 2380 980 0 0 {name=l166 lab=trimb5}
+C {lab_pin.sym} 2420 1010 0 1 {name=l167 lab=x_p}
+C {lab_pin.sym} 2420 980 0 1 {name=l168 lab=vdd}
+T {46 fins: 9 % of its finger at tt, carrying the high level} 2340 1020 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 2640 980 0 0 {name=Ntrim_n_p5 model=nmos_slvt l=20n nfin=30}
+C {lab_pin.sym} 2660 950 0 1 {name=l169 lab=finger_p5}
+C {lab_pin.sym} 2620 980 0 0 {name=l170 lab=trim5}
+C {lab_pin.sym} 2660 1010 0 1 {name=l171 lab=x_p}
+C {lab_pin.sym} 2660 980 0 1 {name=l172 lab=vss}
+T {30 fins: 10 % of its finger at tt, carrying the low level} 2580 1020 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 2880 980 0 0 {name=Ntrim_p_p6 model=pmos_slvt l=20n nfin=92}
+C {lab_pin.sym} 2900 950 0 1 {name=l173 lab=finger_p6}
+C {lab_pin.sym} 2860 980 0 0 {name=l174 lab=trimb6}
+C {lab_pin.sym} 2900 1010 0 1 {name=l175 lab=x_p}
+C {lab_pin.sym} 2900 980 0 1 {name=l176 lab=vdd}
+T {92 fins: 9 % of its finger at tt, carrying the high level} 2820 1020 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 3120 980 0 0 {name=Ntrim_n_p6 model=nmos_slvt l=20n nfin=60}
+C {lab_pin.sym} 3140 950 0 1 {name=l177 lab=finger_p6}
+C {lab_pin.sym} 3100 980 0 0 {name=l178 lab=trim6}
+C {lab_pin.sym} 3140 1010 0 1 {name=l179 lab=x_p}
+C {lab_pin.sym} 3140 980 0 1 {name=l180 lab=vss}
+T {60 fins: 10 % of its finger at tt, carrying the low level} 3060 1020 0 0 0.2 0.2 {}
+C {tutla/res.sym} 0 1180 0 0 {name=Rtrim_p0 value=51800}
+C {lab_pin.sym} 0 1150 0 1 {name=l181 lab=finger_p0}
+C {lab_pin.sym} 0 1210 0 1 {name=l182 lab=out_p}
+T {51800 ohm: weight 1, the finest step at the weak end} -60 1220 0 0 0.2 0.2 {}
+C {tutla/res.sym} 240 1180 0 0 {name=Rtrim_p1 value=25900}
+C {lab_pin.sym} 240 1150 0 1 {name=l183 lab=finger_p1}
+C {lab_pin.sym} 240 1210 0 1 {name=l184 lab=out_p}
+T {25900 ohm: weight 2} 180 1220 0 0 0.2 0.2 {}
+C {tutla/res.sym} 480 1180 0 0 {name=Rtrim_p2 value=12950}
+C {lab_pin.sym} 480 1150 0 1 {name=l185 lab=finger_p2}
+C {lab_pin.sym} 480 1210 0 1 {name=l186 lab=out_p}
+T {12950 ohm: weight 4} 420 1220 0 0 0.2 0.2 {}
+C {tutla/res.sym} 720 1180 0 0 {name=Rtrim_p3 value=6475}
+C {lab_pin.sym} 720 1150 0 1 {name=l187 lab=finger_p3}
+C {lab_pin.sym} 720 1210 0 1 {name=l188 lab=out_p}
+T {6475 ohm: weight 8} 660 1220 0 0 0.2 0.2 {}
+C {tutla/res.sym} 960 1180 0 0 {name=Rtrim_p4 value=3238}
+C {lab_pin.sym} 960 1150 0 1 {name=l189 lab=finger_p4}
+C {lab_pin.sym} 960 1210 0 1 {name=l190 lab=out_p}
+T {3238 ohm: weight 16} 900 1220 0 0 0.2 0.2 {}
+C {tutla/res.sym} 1200 1180 0 0 {name=Rtrim_p5 value=1619}
+C {lab_pin.sym} 1200 1150 0 1 {name=l191 lab=finger_p5}
+C {lab_pin.sym} 1200 1210 0 1 {name=l192 lab=out_p}
+T {1619 ohm: weight 32} 1140 1220 0 0 0.2 0.2 {}
+C {tutla/res.sym} 1440 1180 0 0 {name=Rtrim_p6 value=809}
+C {lab_pin.sym} 1440 1150 0 1 {name=l193 lab=finger_p6}
+C {lab_pin.sym} 1440 1210 0 1 {name=l194 lab=out_p}
+T {809 ohm: weight 64} 1380 1220 0 0 0.2 0.2 {}
+T {pad N: the data switches drive x_n from the rails, then the trim bank and the pad resistor, all linear, into the pad} 0 1520 0 0 0.3 0.3 {}
+C {tutla/pfet.sym} 0 1580 0 0 {name=Nup_n model=pmos_slvt l=20n nfin=128}
+C {lab_pin.sym} 20 1550 0 1 {name=l195 lab=x_n}
+C {lab_pin.sym} -20 1580 0 0 {name=l196 lab=gate_n}
+C {lab_pin.sym} 20 1610 0 1 {name=l197 lab=vdd}
+C {lab_pin.sym} 20 1580 0 1 {name=l198 lab=vdd}
+T {128 fins: 51 ohm at tt and 74 ohm at ss, sized for the edge; the only nonlinear part of the leg} -60 1620 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 240 1580 0 0 {name=Ndown_n model=nmos_slvt l=20n nfin=96}
+C {lab_pin.sym} 260 1550 0 1 {name=l199 lab=x_n}
+C {lab_pin.sym} 220 1580 0 0 {name=l200 lab=gate_n}
+C {lab_pin.sym} 260 1610 0 1 {name=l201 lab=vss}
+C {lab_pin.sym} 260 1580 0 1 {name=l202 lab=vss}
+T {96 fins: 51 ohm at tt, as the pull-up} 180 1620 0 0 0.2 0.2 {}
+C {tutla/res.sym} 480 1580 0 0 {name=Rpad_n value=200}
+C {lab_pin.sym} 480 1550 0 1 {name=l203 lab=out_n}
+C {lab_pin.sym} 480 1610 0 1 {name=l204 lab=padn}
+T {200 ohm: the rest of the series resistance is in the bank, where the code steps stay even} 420 1620 0 0 0.2 0.2 {}
+C {tutla/res.sym} 720 1580 0 0 {name=Rbase_n value=848}
+C {lab_pin.sym} 720 1550 0 1 {name=l205 lab=x_n}
+C {lab_pin.sym} 720 1610 0 1 {name=l206 lab=out_n}
+T {848 ohm: code 0 stays above 55 ohm at ff for three spare codes} 660 1620 0 0 0.2 0.2 {}
+T {trim bank of pad N: seven binary fingers, each a resistor behind a transmission gate at x, whose PMOS carries the high level and NMOS the low one} 0 1820 0 0 0.3 0.3 {}
+C {tutla/pfet.sym} 0 1880 0 0 {name=Ntrim_p_n0 model=pmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 20 1850 0 1 {name=l207 lab=finger_n0}
+C {lab_pin.sym} -20 1880 0 0 {name=l208 lab=trimb0}
+C {lab_pin.sym} 20 1910 0 1 {name=l209 lab=x_n}
+C {lab_pin.sym} 20 1880 0 1 {name=l210 lab=vdd}
+T {2 fins: 6 % of its finger at tt, carrying the high level} -60 1920 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 240 1880 0 0 {name=Ntrim_n_n0 model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 260 1850 0 1 {name=l211 lab=finger_n0}
+C {lab_pin.sym} 220 1880 0 0 {name=l212 lab=trim0}
+C {lab_pin.sym} 260 1910 0 1 {name=l213 lab=x_n}
+C {lab_pin.sym} 260 1880 0 1 {name=l214 lab=vss}
+T {2 fins: 5 % of its finger at tt, carrying the low level} 180 1920 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 480 1880 0 0 {name=Ntrim_p_n1 model=pmos_slvt l=20n nfin=3}
+C {lab_pin.sym} 500 1850 0 1 {name=l215 lab=finger_n1}
+C {lab_pin.sym} 460 1880 0 0 {name=l216 lab=trimb1}
+C {lab_pin.sym} 500 1910 0 1 {name=l217 lab=x_n}
+C {lab_pin.sym} 500 1880 0 1 {name=l218 lab=vdd}
+T {3 fins: 8 % of its finger at tt, carrying the high level} 420 1920 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 720 1880 0 0 {name=Ntrim_n_n1 model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 740 1850 0 1 {name=l219 lab=finger_n1}
+C {lab_pin.sym} 700 1880 0 0 {name=l220 lab=trim1}
+C {lab_pin.sym} 740 1910 0 1 {name=l221 lab=x_n}
+C {lab_pin.sym} 740 1880 0 1 {name=l222 lab=vss}
+T {2 fins: 10 % of its finger at tt, carrying the low level} 660 1920 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 960 1880 0 0 {name=Ntrim_p_n2 model=pmos_slvt l=20n nfin=6}
+C {lab_pin.sym} 980 1850 0 1 {name=l223 lab=finger_n2}
+C {lab_pin.sym} 940 1880 0 0 {name=l224 lab=trimb2}
+C {lab_pin.sym} 980 1910 0 1 {name=l225 lab=x_n}
+C {lab_pin.sym} 980 1880 0 1 {name=l226 lab=vdd}
+T {6 fins: 8 % of its finger at tt, carrying the high level} 900 1920 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 1200 1880 0 0 {name=Ntrim_n_n2 model=nmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 1220 1850 0 1 {name=l227 lab=finger_n2}
+C {lab_pin.sym} 1180 1880 0 0 {name=l228 lab=trim2}
+C {lab_pin.sym} 1220 1910 0 1 {name=l229 lab=x_n}
+C {lab_pin.sym} 1220 1880 0 1 {name=l230 lab=vss}
+T {4 fins: 10 % of its finger at tt, carrying the low level} 1140 1920 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 1440 1880 0 0 {name=Ntrim_p_n3 model=pmos_slvt l=20n nfin=12}
+C {lab_pin.sym} 1460 1850 0 1 {name=l231 lab=finger_n3}
+C {lab_pin.sym} 1420 1880 0 0 {name=l232 lab=trimb3}
+C {lab_pin.sym} 1460 1910 0 1 {name=l233 lab=x_n}
+C {lab_pin.sym} 1460 1880 0 1 {name=l234 lab=vdd}
+T {12 fins: 8 % of its finger at tt, carrying the high level} 1380 1920 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 1680 1880 0 0 {name=Ntrim_n_n3 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 1700 1850 0 1 {name=l235 lab=finger_n3}
+C {lab_pin.sym} 1660 1880 0 0 {name=l236 lab=trim3}
+C {lab_pin.sym} 1700 1910 0 1 {name=l237 lab=x_n}
+C {lab_pin.sym} 1700 1880 0 1 {name=l238 lab=vss}
+T {8 fins: 10 % of its finger at tt, carrying the low level} 1620 1920 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 1920 1880 0 0 {name=Ntrim_p_n4 model=pmos_slvt l=20n nfin=23}
+C {lab_pin.sym} 1940 1850 0 1 {name=l239 lab=finger_n4}
+C {lab_pin.sym} 1900 1880 0 0 {name=l240 lab=trimb4}
+C {lab_pin.sym} 1940 1910 0 1 {name=l241 lab=x_n}
+C {lab_pin.sym} 1940 1880 0 1 {name=l242 lab=vdd}
+T {23 fins: 9 % of its finger at tt, carrying the high level} 1860 1920 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 2160 1880 0 0 {name=Ntrim_n_n4 model=nmos_slvt l=20n nfin=15}
+C {lab_pin.sym} 2180 1850 0 1 {name=l243 lab=finger_n4}
+C {lab_pin.sym} 2140 1880 0 0 {name=l244 lab=trim4}
+C {lab_pin.sym} 2180 1910 0 1 {name=l245 lab=x_n}
+C {lab_pin.sym} 2180 1880 0 1 {name=l246 lab=vss}
+T {15 fins: 10 % of its finger at tt, carrying the low level} 2100 1920 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 2400 1880 0 0 {name=Ntrim_p_n5 model=pmos_slvt l=20n nfin=46}
+C {lab_pin.sym} 2420 1850 0 1 {name=l247 lab=finger_n5}
+C {lab_pin.sym} 2380 1880 0 0 {name=l248 lab=trimb5}
+C {lab_pin.sym} 2420 1910 0 1 {name=l249 lab=x_n}
+C {lab_pin.sym} 2420 1880 0 1 {name=l250 lab=vdd}
+T {46 fins: 9 % of its finger at tt, carrying the high level} 2340 1920 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 2640 1880 0 0 {name=Ntrim_n_n5 model=nmos_slvt l=20n nfin=30}
+C {lab_pin.sym} 2660 1850 0 1 {name=l251 lab=finger_n5}
+C {lab_pin.sym} 2620 1880 0 0 {name=l252 lab=trim5}
+C {lab_pin.sym} 2660 1910 0 1 {name=l253 lab=x_n}
+C {lab_pin.sym} 2660 1880 0 1 {name=l254 lab=vss}
+T {30 fins: 10 % of its finger at tt, carrying the low level} 2580 1920 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 2880 1880 0 0 {name=Ntrim_p_n6 model=pmos_slvt l=20n nfin=92}
+C {lab_pin.sym} 2900 1850 0 1 {name=l255 lab=finger_n6}
+C {lab_pin.sym} 2860 1880 0 0 {name=l256 lab=trimb6}
+C {lab_pin.sym} 2900 1910 0 1 {name=l257 lab=x_n}
+C {lab_pin.sym} 2900 1880 0 1 {name=l258 lab=vdd}
+T {92 fins: 9 % of its finger at tt, carrying the high level} 2820 1920 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 3120 1880 0 0 {name=Ntrim_n_n6 model=nmos_slvt l=20n nfin=60}
+C {lab_pin.sym} 3140 1850 0 1 {name=l259 lab=finger_n6}
+C {lab_pin.sym} 3100 1880 0 0 {name=l260 lab=trim6}
+C {lab_pin.sym} 3140 1910 0 1 {name=l261 lab=x_n}
+C {lab_pin.sym} 3140 1880 0 1 {name=l262 lab=vss}
+T {60 fins: 10 % of its finger at tt, carrying the low level} 3060 1920 0 0 0.2 0.2 {}
+C {tutla/res.sym} 0 2080 0 0 {name=Rtrim_n0 value=51800}
+C {lab_pin.sym} 0 2050 0 1 {name=l263 lab=finger_n0}
+C {lab_pin.sym} 0 2110 0 1 {name=l264 lab=out_n}
+T {51800 ohm: weight 1, the finest step at the weak end} -60 2120 0 0 0.2 0.2 {}
+C {tutla/res.sym} 240 2080 0 0 {name=Rtrim_n1 value=25900}
+C {lab_pin.sym} 240 2050 0 1 {name=l265 lab=finger_n1}
+C {lab_pin.sym} 240 2110 0 1 {name=l266 lab=out_n}
+T {25900 ohm: weight 2} 180 2120 0 0 0.2 0.2 {}
+C {tutla/res.sym} 480 2080 0 0 {name=Rtrim_n2 value=12950}
+C {lab_pin.sym} 480 2050 0 1 {name=l267 lab=finger_n2}
+C {lab_pin.sym} 480 2110 0 1 {name=l268 lab=out_n}
+T {12950 ohm: weight 4} 420 2120 0 0 0.2 0.2 {}
+C {tutla/res.sym} 720 2080 0 0 {name=Rtrim_n3 value=6475}
+C {lab_pin.sym} 720 2050 0 1 {name=l269 lab=finger_n3}
+C {lab_pin.sym} 720 2110 0 1 {name=l270 lab=out_n}
+T {6475 ohm: weight 8} 660 2120 0 0 0.2 0.2 {}
+C {tutla/res.sym} 960 2080 0 0 {name=Rtrim_n4 value=3238}
+C {lab_pin.sym} 960 2050 0 1 {name=l271 lab=finger_n4}
+C {lab_pin.sym} 960 2110 0 1 {name=l272 lab=out_n}
+T {3238 ohm: weight 16} 900 2120 0 0 0.2 0.2 {}
+C {tutla/res.sym} 1200 2080 0 0 {name=Rtrim_n5 value=1619}
+C {lab_pin.sym} 1200 2050 0 1 {name=l273 lab=finger_n5}
+C {lab_pin.sym} 1200 2110 0 1 {name=l274 lab=out_n}
+T {1619 ohm: weight 32} 1140 2120 0 0 0.2 0.2 {}
+C {tutla/res.sym} 1440 2080 0 0 {name=Rtrim_n6 value=809}
+C {lab_pin.sym} 1440 2050 0 1 {name=l275 lab=finger_n6}
+C {lab_pin.sym} 1440 2110 0 1 {name=l276 lab=out_n}
+T {809 ohm: weight 64} 1380 2120 0 0 0.2 0.2 {}
+T {trim inverters for the pull-up bank} 0 2720 0 0 0.3 0.3 {}
+C {tutla/pfet.sym} 0 2780 0 0 {name=Ntrim_inv0_p model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 20 2750 0 1 {name=l277 lab=trimb0}
+C {lab_pin.sym} -20 2780 0 0 {name=l278 lab=trim0}
+C {lab_pin.sym} 20 2810 0 1 {name=l279 lab=vdd}
+C {lab_pin.sym} 20 2780 0 1 {name=l280 lab=vdd}
+T {1 fin: static, minimum} -60 2820 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 240 2780 0 0 {name=Ntrim_inv0_n model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 260 2750 0 1 {name=l281 lab=trimb0}
+C {lab_pin.sym} 220 2780 0 0 {name=l282 lab=trim0}
+C {lab_pin.sym} 260 2810 0 1 {name=l283 lab=vss}
+C {lab_pin.sym} 260 2780 0 1 {name=l284 lab=vss}
+T {1 fin: static, minimum} 180 2820 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 480 2780 0 0 {name=Ntrim_inv1_p model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 500 2750 0 1 {name=l285 lab=trimb1}
+C {lab_pin.sym} 460 2780 0 0 {name=l286 lab=trim1}
+C {lab_pin.sym} 500 2810 0 1 {name=l287 lab=vdd}
+C {lab_pin.sym} 500 2780 0 1 {name=l288 lab=vdd}
+T {1 fin: static, minimum} 420 2820 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 720 2780 0 0 {name=Ntrim_inv1_n model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 740 2750 0 1 {name=l289 lab=trimb1}
+C {lab_pin.sym} 700 2780 0 0 {name=l290 lab=trim1}
+C {lab_pin.sym} 740 2810 0 1 {name=l291 lab=vss}
+C {lab_pin.sym} 740 2780 0 1 {name=l292 lab=vss}
+T {1 fin: static, minimum} 660 2820 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 960 2780 0 0 {name=Ntrim_inv2_p model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 980 2750 0 1 {name=l293 lab=trimb2}
+C {lab_pin.sym} 940 2780 0 0 {name=l294 lab=trim2}
+C {lab_pin.sym} 980 2810 0 1 {name=l295 lab=vdd}
+C {lab_pin.sym} 980 2780 0 1 {name=l296 lab=vdd}
+T {1 fin: static, minimum} 900 2820 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 1200 2780 0 0 {name=Ntrim_inv2_n model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1220 2750 0 1 {name=l297 lab=trimb2}
+C {lab_pin.sym} 1180 2780 0 0 {name=l298 lab=trim2}
+C {lab_pin.sym} 1220 2810 0 1 {name=l299 lab=vss}
+C {lab_pin.sym} 1220 2780 0 1 {name=l300 lab=vss}
+T {1 fin: static, minimum} 1140 2820 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 1440 2780 0 0 {name=Ntrim_inv3_p model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1460 2750 0 1 {name=l301 lab=trimb3}
+C {lab_pin.sym} 1420 2780 0 0 {name=l302 lab=trim3}
+C {lab_pin.sym} 1460 2810 0 1 {name=l303 lab=vdd}
+C {lab_pin.sym} 1460 2780 0 1 {name=l304 lab=vdd}
+T {1 fin: static, minimum} 1380 2820 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 1680 2780 0 0 {name=Ntrim_inv3_n model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1700 2750 0 1 {name=l305 lab=trimb3}
+C {lab_pin.sym} 1660 2780 0 0 {name=l306 lab=trim3}
+C {lab_pin.sym} 1700 2810 0 1 {name=l307 lab=vss}
+C {lab_pin.sym} 1700 2780 0 1 {name=l308 lab=vss}
+T {1 fin: static, minimum} 1620 2820 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 0 2980 0 0 {name=Ntrim_inv4_p model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 20 2950 0 1 {name=l309 lab=trimb4}
+C {lab_pin.sym} -20 2980 0 0 {name=l310 lab=trim4}
+C {lab_pin.sym} 20 3010 0 1 {name=l311 lab=vdd}
+C {lab_pin.sym} 20 2980 0 1 {name=l312 lab=vdd}
+T {1 fin: static, minimum} -60 3020 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 240 2980 0 0 {name=Ntrim_inv4_n model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 260 2950 0 1 {name=l313 lab=trimb4}
+C {lab_pin.sym} 220 2980 0 0 {name=l314 lab=trim4}
+C {lab_pin.sym} 260 3010 0 1 {name=l315 lab=vss}
+C {lab_pin.sym} 260 2980 0 1 {name=l316 lab=vss}
+T {1 fin: static, minimum} 180 3020 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 480 2980 0 0 {name=Ntrim_inv5_p model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 500 2950 0 1 {name=l317 lab=trimb5}
+C {lab_pin.sym} 460 2980 0 0 {name=l318 lab=trim5}
+C {lab_pin.sym} 500 3010 0 1 {name=l319 lab=vdd}
+C {lab_pin.sym} 500 2980 0 1 {name=l320 lab=vdd}
+T {1 fin: static, minimum} 420 3020 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 720 2980 0 0 {name=Ntrim_inv5_n model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 740 2950 0 1 {name=l321 lab=trimb5}
+C {lab_pin.sym} 700 2980 0 0 {name=l322 lab=trim5}
+C {lab_pin.sym} 740 3010 0 1 {name=l323 lab=vss}
+C {lab_pin.sym} 740 2980 0 1 {name=l324 lab=vss}
+T {1 fin: static, minimum} 660 3020 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 960 2980 0 0 {name=Ntrim_inv6_p model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 980 2950 0 1 {name=l325 lab=trimb6}
+C {lab_pin.sym} 940 2980 0 0 {name=l326 lab=trim6}
+C {lab_pin.sym} 980 3010 0 1 {name=l327 lab=vdd}
+C {lab_pin.sym} 980 2980 0 1 {name=l328 lab=vdd}
+T {1 fin: static, minimum} 900 3020 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 1200 2980 0 0 {name=Ntrim_inv6_n model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1220 2950 0 1 {name=l329 lab=trimb6}
+C {lab_pin.sym} 1180 2980 0 0 {name=l330 lab=trim6}
+C {lab_pin.sym} 1220 3010 0 1 {name=l331 lab=vss}
+C {lab_pin.sym} 1220 2980 0 1 {name=l332 lab=vss}
+T {1 fin: static, minimum} 1140 3020 0 0 0.2 0.2 {}

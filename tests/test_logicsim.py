@@ -383,14 +383,14 @@ def test_data_code_is_the_offset_loaded_mean(tmp_path):
 
 
 @pytest.mark.parametrize("ohm, offsets, mean", [
-    (59.5, None, 2),
-    (58.0, None, 9),
-    (56.0, None, 15),
-    (53.0, None, 20),
-    (48.0, None, 25),
-    (42.0, None, 29),
-    (59.5, (-8, 7, 7, 7), 2),
-    (53.0, (0, 0, -6, 0), 20),
+    (58.8, None, 2),
+    (56.0, None, 9),
+    (53.2, None, 15),
+    (50.7, None, 20),
+    (47.6, None, 25),
+    (44.4, None, 29),
+    (58.8, (-8, 7, 7, 7), 2),
+    (50.7, (0, 0, -6, 0), 20),
 ])
 def test_model_calibration_loads_the_rtl_code(tmp_path, ohm, offsets, mean):
     # the synthetic model's decisions put the averaged code in each quarter of the range, and past both ends with the

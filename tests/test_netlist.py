@@ -111,7 +111,7 @@ def test_every_device_line_carries_its_junctions(netlists):
 
 
 def test_a_known_segment_device_has_the_known_area(netlists):
-    line = next(line for line in netlists["segment"].splitlines() if line.startswith("Ntrim_down2 "))
+    line = next(line for line in netlists["segment"].splitlines() if line.startswith("Ntrim_n_p2 "))
     assert "nfin=4" in line
     found = values(line)
     # two fingers of two fins: both ends are source, the drain is the inner region
