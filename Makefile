@@ -84,6 +84,11 @@ k-scan:
 best-k-ss: requirements netlist
 	$(PYTHON) -m tutla.record doc/records/best_k_ss.txt --target $@ --jobs 3 --run "env SIGNOFF_DIR=build/runs/best_k_ss/best $(PYTHON) benches/lane.py lane --corner ss" $(foreach k,4 6,--run "env SIGNOFF_DIR=build/runs/best_k_ss/k$(k) $(PYTHON) benches/lane.py lane --corner ss --k $(k)")
 
+# the transistor lane at ss once, as signoff runs it
+.PHONY: lane-ss
+lane-ss: requirements netlist
+	$(PYTHON) -m tutla.record doc/records/lane_ss.txt --target $@ --run "env SIGNOFF_DIR=build/runs/lane_ss $(PYTHON) benches/lane.py lane --corner ss --jobs 1"
+
 # every block's shortest bench at the crossed corners, one ngspice run at a time; the front end (about 520 CPU s
 # a crossing) runs at the two crossings that stress it most, slow and cold, and fast and hot at the low supply
 .PHONY: crossed-corners
@@ -140,9 +145,10 @@ clean:
 zcal: netlist
 	$(PYTHON) benches/zcal.py --corner $(CORNER) --jobs 3
 
-# the CAL_CONFIG offset table from the driver's V-I at tt, ss and ff; writes tutla/offset_table.py and the reset value
+# the code offset from the driver's V-I at the seven PVT points, three at a time: the common part that refdiv's ratio
+# carries and the CAL_CONFIG table; writes tutla/offset_table.py and the reset value
 offset-table: netlist
-	$(PYTHON) -m tutla.record doc/records/offset_table.txt --target $@ --run "$(PYTHON) -m tutla.offsets --write --out build/runs/offset_table"
+	$(PYTHON) -m tutla.record doc/records/offset_table.txt --target $@ --run "$(PYTHON) -m tutla.offsets --write --jobs 3 --out build/runs/offset_table"
 
 # layout stand-in: the lane at ss, zcal at every corner and the energy at tt, each at the corner's own wire load
 # (0.15 fF a local net) and with every wire load doubled (cwire = 0.3 fF); the channel takes no cwire

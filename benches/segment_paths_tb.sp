@@ -26,31 +26,31 @@ xpost_out3 0 vdd post_pre post INVx4_ASAP7_75t_R
 cw_main main 0 {96*cwire*cscale}
 cw_post post 0 {96*cwire*cscale}
 
-* static pins through tie resistances, a select pin a segment as in tutla_tx, where en is tied to vdd
+* static pins through tie resistances, a select pin a segment as in tutla_tx
 vhigh high 0 {vdd}
 rcal_en 0 cal_en 2k
 
-* fingers 4 and 49 (the 50 ohm points at ff and ss) on the segments under test, 17 (tt) on the others
-rweak0 0 weak0 2k
-rweak1 0 weak1 2k
+* fingers 15 and 64 (the 50 ohm points at ff and ss) on the segments under test, 37 (tt) on the others
+rweak0 high weak0 2k
+rweak1 high weak1 2k
 rweak2 high weak2 2k
-rweak3 0 weak3 2k
+rweak3 high weak3 2k
 rweak4 0 weak4 2k
 rweak5 0 weak5 2k
 rweak6 0 weak6 2k
-rstrong0 high strong0 2k
+rstrong0 0 strong0 2k
 rstrong1 0 strong1 2k
 rstrong2 0 strong2 2k
 rstrong3 0 strong3 2k
-rstrong4 high strong4 2k
-rstrong5 high strong5 2k
-rstrong6 0 strong6 2k
+rstrong4 0 strong4 2k
+rstrong5 0 strong5 2k
+rstrong6 high strong6 2k
 rrest0 high rest0 2k
 rrest1 0 rest1 2k
-rrest2 0 rest2 2k
+rrest2 high rest2 2k
 rrest3 0 rest3 2k
-rrest4 high rest4 2k
-rrest5 0 rest5 2k
+rrest4 0 rest4 2k
+rrest5 high rest5 2k
 rrest6 0 rest6 2k
 
 * segments under test, on main and on post at each code, each leg into a 16th of the pad load

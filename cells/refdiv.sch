@@ -22,7 +22,7 @@ C {lab_pin.sym} -20 -180 0 0 {name=l12 lab=en}
 C {lab_pin.sym} 20 -150 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} 20 -180 0 1 {name=l14 lab=vss}
 T {1 fin: static, sram for low leakage} -60 -140 0 0 0.2 0.2 {}
-T {counting the replica's own 775 ohm at the divider current, ref swings about 0.503 of the replica's swing, about half a driver code of pad swing above VDD/2 (a code is 3.6 mV at the crossing)} 300 -420 0 0 0.3 0.3 {}
+T {ref swings 0.521 of the replica's swing about VDD/2 by ratio, not the 0.5 of (rep + VDD/2)/2: the rest carries the replica's loading error, half a driver code because the mean of the phase codes is rounded down, and the part of the code offset common to the seven PVT points (cable and creep, slope over ratio, half the state gap), about 1.9 ohm or 6.4 mV of pad swing (make offset-table, model)} 300 -420 0 0 0.3 0.3 {}
 C {tutla/pfet.sym} 400 -300 0 0 {name=Nref_top model=pmos_sram l=20n nfin=40}
 C {lab_pin.sym} 420 -330 0 1 {name=l15 lab=ref_top}
 C {lab_pin.sym} 380 -300 0 0 {name=l16 lab=enb}
@@ -33,10 +33,10 @@ C {tutla/res.sym} 420 -170 0 0 {name=Rref_top value=49750}
 C {lab_pin.sym} 420 -200 0 1 {name=l19 lab=ref_top}
 C {lab_pin.sym} 420 -140 0 1 {name=l20 lab=ref}
 T {rail branch less the switch} 360 -130 0 0 0.2 0.2 {}
-C {tutla/res.sym} 700 -170 0 0 {name=Rref_replica value=23900}
+C {tutla/res.sym} 700 -170 0 0 {name=Rref_replica value=23030}
 C {lab_pin.sym} 700 -200 0 1 {name=l21 lab=rep}
 C {lab_pin.sym} 700 -140 0 1 {name=l22 lab=ref}
-T {30 times the segment; set on the refdiv bench at the codes nearest 50 ohm at tt, ss and ff} 640 -130 0 0 0.2 0.2 {}
+T {29 times the segment; 1 / (1 + 2 x 23030 / 50000) = 0.521 against the rail branches with their switches} 640 -130 0 0 0.2 0.2 {}
 C {tutla/res.sym} 420 60 0 0 {name=Rref_bottom value=49750}
 C {lab_pin.sym} 420 30 0 1 {name=l23 lab=ref}
 C {lab_pin.sym} 420 90 0 1 {name=l24 lab=ref_bottom}

@@ -146,6 +146,43 @@ Study sweep lost its operating point at single codes
    study only: the sweep restarts after the failed code and that code is
    left out.
 
+A shared resistive bank degenerated the data switches
+   First attempt at the linear leg: the power-down devices gone, and each
+   direction's trim bank (an 848 Ω base and seven binary fingers, each a
+   resistor behind a static switch of about 7 % of it) left between the
+   rail and the sources of both pads' data switches, with 200 Ω to each pad.
+   The bank's current lifts the switch's source, so the switch's resistance
+   rises with the leg current: the model's aligned-to-de-emphasised gap
+   (k = 5) was 2.65 Ω at tt and 3.3 Ω at ss at the loaded code, no better
+   than the first cut, and 3.0 to 4.6 Ω at the crossings
+   (``python3 benches/lane.py model``, ``python3 benches/crossed.py``,
+   schematic). The rail node also slowed the edge: de-emphasis error 0.61 dB
+   at ss (``python3 benches/driver.py deemph --corner ss``, limit 0.5 dB).
+
+A bank per pad and direction left the switch's drain undriven
+   Second attempt: each data switch at its rail and a bank of its own between
+   its drain and the pad. The leg was linear (gap 0.11 Ω at tt, 0.0 Ω at
+   ss), but when a switch opened, its drain node and the finger switches on
+   it discharged through the bank into the pad. The transition bit reached
+   91 % of its level at its centre and the de-emphasis error was 0.85 dB at
+   ss; the model's eye fell to 119 mV at tt. Fix: both data switches of a pad
+   share one node, x, which one of them always drives from a rail, and one
+   linear bank per pad takes x to the pad resistor. Each finger's switch is a
+   transmission gate at x, whose PMOS carries the high level and NMOS the low
+   one, each at full gate drive. Gap 0.12 to 0.16 Ω at tt and under 0.1 Ω at
+   ss, de-emphasis error 0.15 dB at ss, model eye 144.5 mV at tt and
+   129.5 mV at ss (same benches, schematic, at the stale offset table).
+
+1 Ω step with linear legs
+   With resistive fingers the in-band step follows rscale alone, and the
+   table chosen over the seven PVT points steps at most 1.22 Ω (shared bank),
+   1.17 Ω (bank per pad and direction) and 1.18 Ω (bank per pad)
+   (``make trim-table``, schematic). The 45 to 55 Ω bands of the seven
+   points, taken in nominal resistance, span about 440 Ω a segment, and a
+   1 Ω step allows 13.9 Ω of nominal resistance a code where rscale is 1.15,
+   16 at tt and 18.8 where it is 0.85: about 27.7 codes, against the 25 that
+   three spare codes at each end leave. Still open (trim-step).
+
 Detectors
 ---------
 

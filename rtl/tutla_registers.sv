@@ -51,7 +51,7 @@ module tutla_registers (
       trim_code      <= 5'd16;
       half_period    <= 12'd256;
       settle_periods <= 4'd4;
-      offset_table   <= 16'h3344;
+      offset_table   <= 16'h0000;
       timeout        <= 20'hfffff;
     end else begin
       cal_start <= reg_write && reg_address == CTRL && reg_write_data[0];

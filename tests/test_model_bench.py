@@ -43,7 +43,7 @@ def figures(text):
 def test_model_rows_are_taken_at_the_code_the_rtl_loads(params, monkeypatch, tmp_path, capsys):
     calibration = params.notes["calibration"]
     mean = (calibration["code0"] + calibration["code1"]) // 2
-    assert calibration["trim"] == min(mean + OFFSETS[mean // 8], 31) != mean
+    assert calibration["trim"] == min(max(mean + OFFSETS[mean // 8], 0), 31)
     assert params.data_fingers == DECODE[calibration["trim"]]
 
     assert model_bench(monkeypatch, tmp_path, params).main(["model", "--corner", "tt"]) == 0
