@@ -56,7 +56,7 @@ def zout_deck(seed, vdd, fingers, k, state, level):
     lines += [f"vtrim{bit} trim{bit} 0 {vdd * ((fingers >> bit) & 1):.6f}" for bit in range(7)]
     for index, cell in enumerate(cells):
         select = "one" if state == "deemph" and index < k else "zero"
-        lines.append(f"x{index} {data} {data} {select} one {trims} pad_p pad_n vdd 0 {cell}")
+        lines.append(f"x{index} {data} {data} {select} {trims} pad_p pad_n vdd 0 {cell}")
     for leg in LEGS:
         lines += [f"binj_{leg} 0 pad_{leg} i=v(inject)", f"vsense_{leg} pad_{leg} meter_{leg} 0"]
     # opening pad P's link opens the loop through the far end's centre tap, so both legs show their open level
