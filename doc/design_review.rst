@@ -345,7 +345,9 @@ locked corners do not hold. The seven PVT points are tt, ss and ff with ss at 0 
      - serious
      - More linear legs (no power-down devices in the data segments, the linear share in the trim bank), and the
        decode and offset derived over the seven points.
-     - Not yet covered (crossed bench; zcal over 16 seeds at the four crossings).
+     - Bench crossed (``python3 benches/crossed.py``, model, rows crossed_*_zout_low and _high): 49.36 to 50.61 Ω
+       at the four crossings with no residue and with one comparator trim step of residue each way. zcal over the
+       16 seeds at the four crossings: ``make zcal-crossed`` (``doc/records/zcal_crossed.txt``, schematic).
    * - DR29
      - The StrongARM's resistor-fed trim spreads 1.77 times over PVT against the input pair's gm: its step at the
        pad is 9.88 mV at ss-rc-low and 7.69 mV at ff-hot-low against two driver codes of 5.26 and 5.27 mV, and its
@@ -366,18 +368,23 @@ locked corners do not hold. The seven PVT points are tt, ss and ff with ss at 0 
        every leg and the reason for the 96 wire loads on main and post.
      - moderate
      - The enable stays in the replica only.
-     - Not yet covered.
+     - The segment has no power-down device (1,230 fins against 1,902, ``cells/segment.sch``). Segment DC sweep at
+       the seven points (``make trim-table``, ``doc/trim_table.csv``); energy and lane in the signoff run of
+       ``doc/records/signoff_figures.txt``; the lane at ss in ``doc/records/lane_ss.txt``.
    * - DR32
      - The decode was derived at the locked corners, so its in-band step is 1.61 and 1.55 Ω at ss-cold and
        ff-rc-high, and codes 30 and 31 are 0.04 to 0.06 Ω apart.
      - minor
      - Derive the decode over the seven points, with code 31 a step of its own.
-     - Not yet covered. ``make crossed-corners`` records 1.612 and 1.554 Ω (trim-step).
+     - ``make trim-table`` (``doc/trim_table.csv``, schematic): the decode is chosen over the seven points, with at
+       least three spare codes at each end at every point, and code 31 is 1.18 to 1.60 Ω below code 30. The in-band
+       step is at most 1.18 Ω, still above the project's 1 Ω (trim-step).
    * - DR33
      - The replica's buffers follow main in data mode: 0.0026 pJ/bit and a 17th load on main.
      - minor
      - The replica selects its grounded input while cal_en is low.
-     - Not yet covered.
+     - The replica is a cell of its own (``cells/replica.sch``). The energy bench's replica group draws
+       0.0000 pJ/bit at tt (signoff run of ``doc/records/signoff_figures.txt``).
    * - DR34
      - No figure says how much skew or duty error of the four 4 GHz phases the serialiser tolerates; the model's
        window offsets moved whole windows and could show neither.
@@ -440,19 +447,26 @@ locked corners do not hold. The seven PVT points are tt, ss and ff with ss at 0 
        takes the energy to about 0.62 to 0.71 pJ/bit and the de-emphasis error past 0.5 dB.
      - serious
      - Every trim finger a resistor behind a small static switch, the data switch sized for edge rate.
-     - Not yet covered.
+     - Each pad's data switches drive one node from the rails and a bank of resistive fingers behind transmission
+       gates takes it to the pad. Two earlier layouts of the bank failed (doc/failures.rst, Driver). The model's
+       aligned-to-de-emphasised gap is at most 0.16 Ω at tt and ss and 0.28 Ω at the crossings (model and crossed benches); de-emphasis
+       error and energy in the signoff run of ``doc/records/signoff_figures.txt``.
    * - DR42
      - The impedance budget did not close with every term at its limit, and omitted the reference's tolerance, the
        detectors' common mode and the table's residue at the crossings.
      - serious
      - The budget restated at each point: systematic terms against 47 to 53 Ω, random ones in the 2 Ω left.
-     - Not yet covered (crossed bench; recorded zcal at the crossings).
+     - Bench crossed holds 47 to 53 Ω on the model at each crossing with a trim step of residue either way;
+       ``make zcal-crossed`` gives the seeds there (``doc/records/zcal_crossed.txt``). The terms against their
+       figures are in the datasheet (Impedance budget).
    * - DR43
      - One table of whole codes cannot serve the seven points: a code is 0.56 Ω at ff-hot-low and 1.1 Ω at ff in
        one table region.
      - serious
      - The common part of the correction goes into refdiv's ratio; the table keeps the sub-code part.
-     - Not yet covered.
+     - ``make offset-table`` (``doc/records/offset_table.txt``, model): +1.92 Ω (6.40 mV of pad swing) common to the
+       seven points is in refdiv's ratio (0.521); what differs between them is at most 0.28 Ω, so the table is
+       zero and prints each entry in ohms at the seven points.
    * - DR44
      - With six bits the StrongARM trim has no room at the hot crossings: a 160 mV cover needs a mean step of
        5.0 mV against two driver codes of 5.26 mV.

@@ -53,7 +53,9 @@ from the line's near-end response at the odd harmonics. The simulated terminatio
 25 to 200 Ω to an open line, and others are interpolated between them. Pad P's high and low levels are the loop of
 the two legs through that resistance, so the pad swing is read in the same window as the detectors read it.
 
-The replica is a segment whose pad P drives refdiv, taken from the same V-I and refdiv's own sweep. The reference in
+The replica is pad P's leg of a segment driving refdiv, taken from the same V-I and refdiv's own sweep. The replica
+cell adds power-down devices of 768 and 384 fins at its rails, which carry only refdiv's current and which the model
+leaves out. The reference in
 the window sits a fraction of a millivolt below its dc level because the chopper and detectors load it; the
 detector bench measures that shift.
 
