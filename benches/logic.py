@@ -30,6 +30,8 @@ OFFSETS = [2, -1, 1, -2]
 PREVIOUS = 9
 COMPARATOR_OFFSET_V = 0.130
 PLACEMENT = 0.02
+# refdiv's ratio puts the comparator's balance half a code above the code to load, since the mean is rounded down
+HALF_CODE = 0.5
 SHORT = {"half_period": 64, "settle_periods": 1}
 RESET_SOURCES = ["tests/rtl/tb_reset.sv", *logicsim.SOURCES]
 RESET_FIGURE = re.compile(r"^reset_unknown_outputs = (\d+)$", re.M)
@@ -103,20 +105,26 @@ def calibration_case(checks, name, folder, table, offsets=None, trace=False, **s
     return result
 
 
+def target_code(params, line):
+    """The fractional code that calibration aims at on a line: the comparator's balance less half a code."""
+    return tutla_model.balance_code(params, line) - HALF_CODE
+
+
 def matched_cases(checks, folder, corner, params):
-    """Crossings at x.1 and x.9 of a code near the corner's own matched crossing; the nearest code, plus its offset."""
-    natural = tutla_model.crossing_code(params, tutla_model.Line.matched())
+    """Targets at x.1 and x.9 of a code near the corner's own on the matched line; the nearest code, plus its
+    offset."""
+    natural = target_code(params, tutla_model.Line.matched())
     base = min(29, max(1, math.floor(natural)))
     traced = None
     for fraction in FRACTIONS:
         target = base + fraction
-        ohm = tutla_model.termination_for_crossing(params, target)
+        ohm = tutla_model.termination_for_crossing(params, target + HALF_CODE, balance=True)
         line = tutla_model.Line(ohm)
-        placed = tutla_model.crossing_code(params, line)
+        placed = target_code(params, line)
         tag = f"matched_{corner}_x{round(fraction * 10)}"
         print(f"{tag}_termination_ohm = {ohm:.3f}")
         print(f"{tag}_crossing = {placed:.3f}")
-        checks.expect(f"{tag}_placed", abs(placed - target) <= PLACEMENT, f"crossing {placed:.3f}, asked for {target:.2f}")
+        checks.expect(f"{tag}_placed", abs(placed - target) <= PLACEMENT, f"target {placed:.3f}, asked for {target:.2f}")
         nearest = math.floor(target + 0.5)
         table = tutla_model.decision_table(params, line)
         runs = [(tag, None)] + ([(f"{tag}_offset", OFFSETS)] if fraction == FRACTIONS[-1] else [])
@@ -157,7 +165,7 @@ def offset_cases(checks, folder, params, naturals):
             result = calibration_case(checks, name, folder, table)
             checks.expect(f"{name}_done", result.cal_done, f"flags {result.flags}")
             checks.expect(f"{name}_code", abs(result.trim - nearest) <= 1 and 1 <= result.trim <= 30,
-                          f"loaded {result.trim}, matched crossing {naturals[corner]:.2f}")
+                          f"loaded {result.trim}, matched target {naturals[corner]:.2f}")
 
 
 def wake_case(checks, folder, params, half_rate):
@@ -255,7 +263,7 @@ def main(argv=None):
     if args.plots:
         result, crossing = traced
         plot_trace(result, ROOT / "doc/plots/training_trace.png",
-                   f"calibration by the RTL under Icarus on the model at tt, crossing at code {crossing:.2f}\n"
+                   f"calibration by the RTL under Icarus on the model at tt, target at code {crossing:.2f}\n"
                    f"({' '.join(['python3 benches/logic.py', *sys.argv[1:]])})")
     cost.show()
     return 0

@@ -279,20 +279,88 @@ The impedance is measured on the schematic with mismatch by bench zcal (``python
 Sixteen fixed seeds (1 to 16) of delvtrand with σ = 15 mV are placed on every device of the 16 segments, the replica,
 refdiv, the chopper, both detectors and the StrongARM. Each seed's block benches give its model, the RTL calibrates
 on it, and dV/dI of both legs at both levels is measured on that seed's transistors at the loaded code, in the
-aligned state and the de-emphasised state at k = 5.
-The figures and codes come from the signoff run of ``doc/records/signoff_figures.txt``.
+aligned state and the de-emphasised state at k = 5. The locked corners come from the signoff run of
+``doc/records/signoff_figures.txt`` and the four crossings from ``make zcal-crossed``
+(``doc/records/zcal_crossed.txt``), which runs the same bench with each crossing's own header.
 
-======  ========  ========  =====  ============  ================================
-Corner  zout min  zout max  Seeds  cal_done      Loaded code
-======  ========  ========  =====  ============  ================================
-tt      47.57 Ω   51.22 Ω   16     every seed    18 on every seed
-ss      47.94 Ω   51.38 Ω   16     every seed    26 on every seed
-ff      48.21 Ω   51.76 Ω   16     every seed    8 on 11 seeds, 9 on 5 seeds
-======  ========  ========  =====  ============  ================================
+============  ========  ========  =====  ============  ==================================
+Point         zout min  zout max  Seeds  cal_done      Loaded code
+============  ========  ========  =====  ============  ==================================
+tt            @tt_min   @tt_max   16     every seed    @tt_codes
+ss            @ss_min   @ss_max   16     every seed    @ss_codes
+ff            @ff_min   @ff_max   16     every seed    @ff_codes
+ss-cold       49.43 Ω   49.63 Ω   16  every seed      24 on every seed
+ff-hot-low    49.61 Ω   50.62 Ω   16  every seed      7 or 8
+ss-rc-low     49.33 Ω   49.85 Ω   16  every seed      10 on every seed
+ff-rc-high    49.49 Ω   49.87 Ω   16  every seed      22 on every seed
+============  ========  ========  =====  ============  ==================================
 
-The specification's limit is 45 to 55 Ω. The de-emphasised state reads 2.1 to 2.9 Ω above the aligned state, which
-dominates the spread, and mismatch spreads a leg by 0.04 Ω σ at tt and 0.36 Ω σ at ff. The bench costs 1,276 to
-1,431 CPU s a corner (``doc/records/ci_cost.txt``).
+The specification's limit is 45 to 55 Ω. With linear legs the de-emphasised state reads within 0.3 Ω of the aligned
+one, and the spread at a point is mostly the code that a seed loads.
+
+On the nominal model the crossed bench (``python3 benches/crossed.py``, signoff run) calibrates at each crossing with
+no residue and with one comparator trim step of offset-null residue planted in each sense, and holds the legs within
+47 to 53 Ω, the share of the budget left to the systematic terms.
+
+============  ===================  ===================  =================
+Crossing      Codes (none, +, −)   zout min, max        Trim step at pad
+============  ===================  ===================  =================
+ss-cold       @xc_codes            @xc_range            @xc_step
+ff-hot-low    @xh_codes            @xh_range            @xh_step
+ss-rc-low     @xr_codes            @xr_range            @xr_step
+ff-rc-high    @xf_codes            @xf_range            @xf_step
+============  ===================  ===================  =================
+
+Impedance budget
+~~~~~~~~~~~~~~~~
+
+Each term of the budget at its limit, against the figure that the project has for it. The systematic terms are held
+to 47 to 53 Ω on the nominal model and the random ones share the 2 Ω left to 45 and 55 Ω.
+
+==========================================  ==========  ===========================================================
+Term                                        Budget      Measured
+==========================================  ==========  ===========================================================
+quantisation (half the in-band step)        ±0.75 Ω     ±0.59 Ω: the largest in-band step is 1.18 Ω at any of the seven points (``make trim-table``, schematic)
+reference against pad P                     ±0.4 Ω      not yet judged against pad P at the seven points (refdiv-shift)
+offset table's sub-code residue             ±0.4 Ω      at most 0.28 Ω, at ff-hot-low (``make offset-table``, model)
+half the aligned-to-de-emphasised gap       ±0.6 Ω      at most 0.14 Ω: the gap is 0.16 Ω at tt and up to 0.28 Ω at ss-rc-low (model, crossed bench)
+detectors' common mode                      ±0.4 Ω      inside the model's calibration and the crossed bench's figures, not taken apart
+pull-up against pull-down                   ±0.4 Ω      at most ±0.24 Ω: the legs are 0.47 Ω apart at ss-rc-low (``make trim-table``, schematic)
+mismatch                                    ±0.8 Ω      @mismatch
+front-end residue after chopping            ±0.5 Ω      one trim step of residue moves the loaded code by at most one (crossed bench, model)
+==========================================  ==========  ===========================================================
+
+Driver segment
+~~~~~~~~~~~~~~
+
+Each segment selects the main stream or the inverted post stream through like tristate inverters, so main and post
+see the same load whatever the select, buffers it, and drives the gates of each pad's two data switches. For each pad
+a 128-fin PMOS and a 96-fin NMOS switch (slvt) drive one node from the rails, and a trim bank and a 200 Ω resistor
+take that node to the pad. The bank is an 848 Ω base beside seven binary fingers of 51.8 kΩ down to 809 Ω, each
+behind a transmission gate at the switch node. The gate's PMOS carries the high level and its NMOS the low one, both
+at full gate drive, and each is 5 to 10 % of its finger at tt. The trim therefore moves resistance, which spreads only
+with rscale, and the one nonlinear part of a leg is its data switch, whose source sits at its rail. The data segments
+carry no power-down device. The replica (``cells/replica.sch``) is pad P's leg of a segment with the same switches and
+bank, power-down devices of 768 fins (PMOS) and 384 fins (NMOS, both rvt) between the rails and its data switches, and
+an input that takes main while cal_en is high and a grounded input otherwise.
+
+=================================  ===============  ===============  ===================================================
+Figure                             Before           Now              Run
+=================================  ===============  ===============  ===================================================
+devices in a segment               64               74               netlist of ``cells/segment.sch``
+fins in a segment                  1,902            1,230            same
+resistors in a segment             6                18               same
+in-band trim step, worst point     1.61 Ω           1.18 Ω           ``make trim-table`` (before: crossed-corner record)
+aligned-to-de-emphasised gap       2.1 to 2.9 Ω     @gap             zcal, signoff runs
+energy at tt                       0.3376 pJ/bit    @energy          bench energy, signoff runs
+de-emphasis error at ss            0.306 dB         @deemph          bench deemph, signoff runs
+replica in data mode               0.0026 pJ/bit    0.0000 pJ/bit    bench energy, signoff runs
+=================================  ===============  ===============  ===================================================
+
+The energy rises because the transmission gates of the trim fingers sit on the switch node, which swings from rail to
+rail at every transition. Two earlier layouts of the bank failed and are kept in ``doc/failures.rst`` (Driver): a bank
+shared by both pads at the switches' sources degenerated the switches, and a bank per pad and direction left each
+switch's drain undriven when it opened.
 
 De-emphasis
 ~~~~~~~~~~~
@@ -432,7 +500,8 @@ Logic bench
 These figures come from the logic on the model, in bench logic (``python3 benches/logic.py``), in the signoff run of
 ``doc/records/signoff_figures.txt``. The bench measures the
 model's blocks at tt, ss and ff and runs the RTL in Icarus against the model's decisions: matched lines with the
-crossing at x.1 and x.9 of a code at each corner, with and without an offset table, an open line, a shorted line,
+target code (the comparator's balance less the half code that refdiv's ratio adds) at x.1 and x.9 of a code at
+each corner, with and without an offset table, an open line, a shorted line,
 25 Ω, ±130 mV of comparator offset, idle and wake at both rates, and the reset test. Wake is counted from the write
 that clears idle to the end of the first word after which every compared bit at the model's far-end pad is right,
 over 2,048 line bits at each rate, with the cable's 9 ns.

@@ -287,9 +287,10 @@ was read against the specification by one reviewer with no part in it.
      - serious
      - refdiv's ratio raises the reference by about half a code of pad
        swing, so the loaded code is the nearest.
-     - Logic bench, model: crossings at x.1 and x.9 at tt, ss and ff load the
-       nearest code. ``make refdiv-record``: 0.58, 0.59 and 0.26 of a code at
-       tt, ss and ff, listed as refdiv-shift.
+     - Logic bench, model: with the comparator's balance half a code above
+       x.1 and x.9 at tt, ss and ff the RTL loads the nearest code. The shift
+       now also carries the common code offset (DR43), and it is not yet
+       judged against pad P on transistors (refdiv-shift).
    * - DR24
      - One fixed code offset leaves ±4.3 %, and in whole codes up to ±10 %.
      - serious

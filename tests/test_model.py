@@ -199,6 +199,28 @@ def test_termination_for_crossing_round_trip():
         assert tutla_model.crossing_code(params, Line(ohm)) == pytest.approx(target, abs=1e-4)
 
 
+def test_balance_code_follows_the_reference_swing():
+    params = synthetic()
+    open_swing = tutla_model.pad_swing(params, 64, Line.open())
+    params.reference_levels = lambda fingers: (VDD / 2 + open_swing / 4, VDD / 2 - open_swing / 4)
+    assert tutla_model.balance_code(params, Line.matched()) == pytest.approx(16.0, abs=1e-9)
+    # a reference as large as the pad's swing at code 20 puts the balance there, four codes up
+    swing = tutla_model.pad_swing(params, int(params.trim_table[20]), Line.matched())
+    params.reference_levels = lambda fingers: (VDD / 2 + swing / 2, VDD / 2 - swing / 2)
+    assert tutla_model.balance_code(params, Line.matched()) == pytest.approx(20.0, abs=1e-9)
+    assert tutla_model.crossing_code(params, Line.matched()) == pytest.approx(16.0, abs=1e-9)
+    for target in (12.4, 20.0, 26.6):
+        ohm = tutla_model.termination_for_crossing(params, target, balance=True)
+        assert tutla_model.balance_code(params, Line(ohm)) == pytest.approx(target, abs=1e-4)
+
+
+def test_balance_outside_the_codes_fails():
+    params = synthetic()
+    params.reference_levels = lambda fingers: (VDD, 0.0)
+    with pytest.raises(ModelError, match="reference swing"):
+        tutla_model.balance_code(params, Line.matched())
+
+
 def test_crossing_outside_the_codes_fails():
     params = synthetic()
     with pytest.raises(ModelError):

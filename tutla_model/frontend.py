@@ -73,8 +73,14 @@ def _code_curve(params, line):
                      for fingers in params.trim_table])
 
 
-def _crossing(params, line):
-    excess = _code_curve(params, line)
+def _balance_curve(params, line):
+    """Pad swing less the reference swing at each 5-bit code, the comparator's input with ideal detectors."""
+    return np.array([pad_swing(params, fingers, line) - reference_swing(params, fingers)
+                     for fingers in params.trim_table])
+
+
+def _crossing(params, line, curve=_code_curve):
+    excess = curve(params, line)
     if excess[0] >= 0:
         return -math.inf
     if excess[-1] < 0:
@@ -93,13 +99,25 @@ def crossing_code(params, line):
     return found
 
 
-def termination_for_crossing(params, target_code):
-    """The far-end termination (ohm a leg) that puts the crossing at target_code."""
+def balance_code(params, line):
+    """The fractional code at which pad P's swing equals the reference swing. refdiv's ratio puts it half a code
+    above the code that calibration should load, because the sequencer rounds the mean of its phase codes down."""
+    found = _crossing(params, line, _balance_curve)
+    if math.isinf(found):
+        raise ModelError(f"the pad swing on a {line.ohm:g} ohm line does not cross the reference swing within codes "
+                         f"0 to {CODES - 1}")
+    return found
+
+
+def termination_for_crossing(params, target_code, balance=False):
+    """The far-end termination (ohm a leg) that puts the crossing, or with balance the balance code, at
+    target_code."""
     if not 0 <= target_code <= CODES - 1:
         raise ModelError(f"target code {target_code} is outside 0 to {CODES - 1}")
+    curve = _balance_curve if balance else _code_curve
 
     def miss(ohm):
-        found = _crossing(params, Line(ohm))
+        found = _crossing(params, Line(ohm), curve)
         return max(min(found, CODES + 1.0), -2.0) - target_code
 
     low, high = SEARCH_OHM

@@ -58,9 +58,23 @@ The frontend bench (`python3 benches/frontend.py --corner C`, schematic against 
 
 The de-emphasis and swing benches (`python3 benches/driver.py deemph|swing --corner ss`) drive the serialiser and the driver into 200 fF and 50 Ω a leg to a decoupled centre tap and read the near pad at each bit centre. The error at every k (−0.27 to −0.31 dB) is the transition bit reaching about 96.5 % of its level at its centre. The energy bench (`python3 benches/energy.py --corner tt`) runs PRBS7 at k = 5 into the near-end load of the matched line with the detectors off, each group on its own supply. All three run at the code that the logic loads after calibrating on the model, as the lane does (26 at ss, 18 at tt), deemph and swing from the calibration-only block set and energy from the whole set, which it needs for the best k; the figures here come from the signoff run of doc/records/signoff_figures.txt. The segment_paths bench (`python3 benches/segment_paths.py --corner C`) crosses one edge through a main and a post segment: post lands within 0.31 ps of main and pad P within 0.92 ps of pad N at tt, ss and ff (the project's rows segment_post_skew_* and segment_leg_skew_*, limit ±3 ps). On transistors at ss (`make best-k-ss`, before the offset table, code 23) the eye is 115.1 mV and 0.857 UI at the model's best k = 5, against 86.4 mV and 0.705 UI at k = 4 and 108.1 mV and 0.822 UI at k = 6 (doc/records/best_k_ss.txt).
 
-### Crossed corners
+### The seven PVT points
 
-`make crossed-corners` runs each block's shortest bench once at ss and 0 °C, at ff, 100 °C and 0.665 V, and at ss and ff with the passives at the other end of their spread (doc/records/crossed_corners.txt, schematic, revision abd153f). The trim step in the band (1.61 and 1.55 Ω), the reference's shift (−0.33 of a code at ff, 100 °C, 0.665 V), the detectors' droop on ff (up to 1.73 mV), the StrongARM's trim step and cover, and the front end's straddle at ff, 100 °C, 0.665 V miss the design's own limits there, and are listed in signoff/pending.
+The specification's ranges (0.7 V ±5 %, 0 to 100 °C, passives ±15 % independent of the transistors) hold four points that the locked corners do not: ss at 0 °C (ss-cold), ff at 100 °C and 0.665 V (ff-hot-low), and ss and ff with the passives at the other end of their spread (ss-rc-low, ff-rc-high), defined in tutla/crossed.py. The trim decode (`make trim-table`) and the code offset (`make offset-table`) are derived over all seven. The impedance after calibration over the 16 seeds at the crossings comes from `make zcal-crossed`, which runs the zcal bench with each crossing's own header (doc/records/zcal_crossed.txt, schematic with mismatch, revision 5e241cf with only documents and signoff/pending changed), and at the locked corners from the signoff run:
+
+| Point | zout min | zout max | Loaded code | Run |
+|---|---|---|---|---|
+| tt | @tt_min | @tt_max | @tt_codes | signoff run, bench zcal |
+| ss | @ss_min | @ss_max | @ss_codes | signoff run, bench zcal |
+| ff | @ff_min | @ff_max | @ff_codes | signoff run, bench zcal |
+| ss-cold | 49.43 Ω | 49.63 Ω | 24 on every seed | make zcal-crossed |
+| ff-hot-low | 49.61 Ω | 50.62 Ω | 7 on 10 seeds, 8 on 6 | make zcal-crossed |
+| ss-rc-low | 49.33 Ω | 49.85 Ω | 10 on every seed | make zcal-crossed |
+| ff-rc-high | 49.49 Ω | 49.87 Ω | 22 on every seed | make zcal-crossed |
+
+Every seed ended with cal_done at every point, and the limit is 45 to 55 Ω. In CI the crossed bench (`python3 benches/crossed.py`, about @crossed_cpu CPU s) holds the four crossings on the nominal model: it measures the calibration-only blocks at each crossing, has the RTL calibrate on them with no residue and with one comparator trim step of residue planted in each sense, and takes dV/dI of the legs at both levels, aligned and at k = 5; the project's rows crossed_*_zout_low and _high hold 47 to 53 Ω, the budget's share for the systematic terms, and it reads @crossed_range. The budget's terms against their figures are in the datasheet (Impedance budget).
+
+`make crossed-corners` runs each block's shortest bench once at the four crossings (doc/records/crossed_corners.txt, schematic, revision abd153f, before the linear legs, so its segment and refdiv rows no longer describe the design). Its detector droop at ff (up to 1.73 mV), the StrongARM's trim step and cover, and the front end's straddle at ff-hot-low miss the design's own limits there and are listed in signoff/pending.
 
 ### Wire loads doubled
 
@@ -126,7 +140,7 @@ A calibration step lasts 2·H·P word clocks for a half period H and P settle pe
 
 The flow bench (`python3 benches/flow.py`, `make flow`) takes tutla_logic through the kit's stock OpenROAD step scripts for ASAP7, from synthesis to detailed route (`flow/run.sh`, `flow/config.mk`, `flow/constraint.sdc`): clk_word at 1 GHz and ck2 at 2 GHz from one source, synthesis on the slow Liberty, repair at the slow and fast corners, and each corner then timed on its own Liberty with the 5 % derate (`flow/timing.tcl`). The steps run on one thread and several share an OpenROAD session (`flow/steps.tcl`), so the Liberty of both corners is read three times instead of sixteen, and the routed design is the one that the stock `make finish` gives, database for database. Nothing after detailed route runs (fill cells, metal fill, final report, GDS), and the routed design's parasitics are extracted with the kit's OpenRCX rules (`flow/extract.tcl`). The ser_* output delays come from the serialiser window at ss (−1 to 489 ps after the ck2 edge, so 11 ps max and 1 ps min), which stands in for the fast corner too until its window is measured. On the routed layout with the extracted parasitics: +52.1 ps setup at the slow corner, +16.4 ps hold at the fast, 0 route violations, and ser_* arriving 188 to 228 ps (slow) and 93 to 109 ps (fast) after ck2, in 436 CPU s, from the signoff run of doc/records/signoff_figures.txt. The 1 GHz paths needed the super-low threshold cells beside the regular ones (244 of 1,873 cells; doc/failures.rst, Logic flow).
 
-The logic bench (`python3 benches/logic.py`) measures the model's blocks at tt (the whole set, since the wake cases need the launch and the far channel) and at ss and ff (the calibration-only set) and runs the RTL in Icarus, with the test bench answering each strobe from the model's decision table: matched lines with the crossing at x.1 and x.9 of a code at each corner (with and without an offset table), an open line, a shorted line and 25 Ω, ±130 mV of comparator offset, idle and wake at both rates, and the reset test. Wake is counted from the write that clears idle to the end of the first 16-bit word at the model's far-end pad after which every compared bit is right (2,048 line bits at each rate), the cable's 9 ns included.
+The logic bench (`python3 benches/logic.py`) measures the model's blocks at tt (the whole set, since the wake cases need the launch and the far channel) and at ss and ff (the calibration-only set) and runs the RTL in Icarus, with the test bench answering each strobe from the model's decision table: matched lines whose target code, the comparator's balance on the model less the half code that refdiv's ratio adds, lies at x.1 and x.9 of a code at each corner (with and without an offset table), an open line, a shorted line and 25 Ω, ±130 mV of comparator offset, idle and wake at both rates, and the reset test. Wake is counted from the write that clears idle to the end of the first 16-bit word at the model's far-end pad after which every compared bit is right (2,048 line bits at each rate), the cable's 9 ns included.
 
 ## Faults
 
