@@ -273,7 +273,7 @@ C {tutla/res.sym} 1440 1180 0 0 {name=Rtrim_p6 value=809}
 C {lab_pin.sym} 1440 1150 0 1 {name=l161 lab=finger_p6}
 C {lab_pin.sym} 1440 1210 0 1 {name=l162 lab=out_p}
 T {809 ohm: weight 64} 1380 1220 0 0 0.2 0.2 {}
-T {power-down devices: en low opens both banks, so rep floats on refdiv and nothing toggles in data mode} 0 1720 0 0 0.3 0.3 {}
+T {power-down devices between the rails and the data switches: en low opens both, so rep floats on refdiv and nothing toggles in data mode} 0 1720 0 0 0.3 0.3 {}
 C {tutla/pfet.sym} 0 1780 0 0 {name=Nenable_up model=pmos_rvt l=20n nfin=768}
 C {lab_pin.sym} 20 1750 0 1 {name=l163 lab=up_supply}
 C {lab_pin.sym} -20 1780 0 0 {name=l164 lab=enb}
@@ -286,7 +286,7 @@ C {lab_pin.sym} 220 1780 0 0 {name=l168 lab=en}
 C {lab_pin.sym} 260 1810 0 1 {name=l169 lab=vss}
 C {lab_pin.sym} 260 1780 0 1 {name=l170 lab=vss}
 T {384 fins: 15 ohm at tt, as the pull-up device} 180 1820 0 0 0.2 0.2 {}
-T {trim inverters for the pull-up bank} 0 2120 0 0 0.3 0.3 {}
+T {trim inverters for the PMOS of the transmission gates} 0 2120 0 0 0.3 0.3 {}
 C {tutla/pfet.sym} 0 2180 0 0 {name=Ntrim_inv0_p model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 20 2150 0 1 {name=l171 lab=trimb0}
 C {lab_pin.sym} -20 2180 0 0 {name=l172 lab=trim0}

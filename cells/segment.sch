@@ -458,7 +458,7 @@ C {tutla/res.sym} 1440 2080 0 0 {name=Rtrim_n6 value=809}
 C {lab_pin.sym} 1440 2050 0 1 {name=l275 lab=finger_n6}
 C {lab_pin.sym} 1440 2110 0 1 {name=l276 lab=out_n}
 T {809 ohm: weight 64} 1380 2120 0 0 0.2 0.2 {}
-T {trim inverters for the pull-up bank} 0 2720 0 0 0.3 0.3 {}
+T {trim inverters for the PMOS of the transmission gates} 0 2720 0 0 0.3 0.3 {}
 C {tutla/pfet.sym} 0 2780 0 0 {name=Ntrim_inv0_p model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 20 2750 0 1 {name=l277 lab=trimb0}
 C {lab_pin.sym} -20 2780 0 0 {name=l278 lab=trim0}

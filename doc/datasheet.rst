@@ -192,20 +192,20 @@ Lane
 
 The lane carries PRBS7 at 16 Gb/s through the transistor serialiser, driver, pads and channel, at the code that the
 RTL loaded after calibrating on the model and at the model's best k, which is 5 at tt, ss and ff. The figures are
-schematic, from the signoff run at revision 45d9383 recorded in ``doc/records/signoff_figures.txt``.
+schematic, from the signoff run at revision 7d76818 recorded in ``doc/records/signoff_figures.txt``.
 
 ===============================  =========  =========  =========  ==============================
 Figure                           tt         ss         ff         Limit
 ===============================  =========  =========  =========  ==============================
 errors at the far-end pad        0          0          0          0
 bits counted                     272        272        272        at least 254
-eye height                       134.5 mV   121.3 mV   137.3 mV   at least 40 mV at ss
-eye width                        0.852 UI   0.857 UI   0.854 UI   at least 0.45 UI at ss
-model against transistor eye     4.5 %      4.2 %      6.3 %      within 20 %
+eye height                       133.8 mV   120.9 mV   141.4 mV   at least 40 mV at ss
+eye width                        0.853 UI   0.859 UI   0.852 UI   at least 0.45 UI at ss
+model against transistor eye     2.3 %      0.9 %      2.6 %      within 20 %
 ===============================  =========  =========  =========  ==============================
 
 The lane drives 288 bits. The first 16 are warm-up, and the stop time carries every driven bit across the line, so
-272 bits are compared. These runs show no error rate. A lane run costs 841 to 886 CPU s a corner
+272 bits are compared. These runs show no error rate. A lane run costs 985 to 1,020 CPU s a corner
 (``doc/records/ci_cost.txt``).
 
 The channel is the project's own model of a 2 m twinax, and no compliance with a standard is claimed. ``make channel``
@@ -231,18 +231,18 @@ Model
 
 These figures come from the model, whose parameters come from block benches at the same corner (bench model,
 ``python3 benches/lane.py model --corner C``), in the signoff run of ``doc/records/signoff_figures.txt``. They are
-taken at the code that the logic loads (18, 26 and 8), which the model's own calibration reproduces and the bench
+taken at the code that the logic loads (16, 25 and 7), which the model's own calibration reproduces and the bench
 checks against the RTL. The error rate is an estimate over the 508-bit PRBS7 period at its best phase, with 1 mV rms noise and
 1 ps rms random jitter, and shows only that the eye is wide against them.
 
 ===============================  ===========  ===========  ===========  ===================
 Figure                           tt           ss           ff           Limit
 ===============================  ===========  ===========  ===========  ===================
-superposition eye height         140.6 mV     126.4 mV     145.9 mV     at least 40 mV
-superposition eye width          0.854 UI     0.844 UI     0.856 UI     at least 0.45 UI
-peak-distortion eye height       72.7 mV      62.2 mV      75.9 mV      printed
-peak-distortion eye width        0.566 UI     0.549 UI     0.564 UI     printed
-estimated error rate (log10)     −386         −342         −359         at most −12 (stretch)
+superposition eye height         136.9 mV     121.9 mV     145.1 mV     at least 40 mV
+superposition eye width          0.857 UI     0.848 UI     0.857 UI     at least 0.45 UI
+peak-distortion eye height       72.4 mV      59.5 mV      77.7 mV      printed
+peak-distortion eye width        0.574 UI     0.557 UI     0.573 UI     printed
+estimated error rate (log10)     −386         −342         −363         at most −12 (stretch)
 ===============================  ===========  ===========  ===========  ===================
 
 Calibration codes
@@ -250,16 +250,17 @@ Calibration codes
 
 These are the codes that the RTL found on the model (logic on the model) in the signoff run of bench lane recorded in
 ``doc/records/signoff_figures.txt``. The leg impedance at the loaded code is the slope dV/dI of the model's DC sweep
-of one segment in the aligned state (schematic). The last column is the code at which the calibration's comparison
-balances on the matched line, the cable's resistance included; it is not the leg's 50 Ω point.
+of one segment in the aligned state (schematic). The last column is the code at which pad P's swing on the matched
+line is half its open-circuit swing. refdiv's ratio sets the reference about half a code plus 1.92 Ω of common offset
+above that swing, so the comparator balances about two codes higher and the loaded code follows it.
 
-======  =====  =====  ========  ===========  ===========  ==========  ========
-Corner  code0  code1  cmp_trim  Loaded code  zout P high  zout N low  Crossing
-======  =====  =====  ========  ===========  ===========  ==========  ========
-tt      13     16     32        18           48.37 Ω      47.71 Ω     13.81
-ss      22     25     32        26           49.42 Ω      47.94 Ω     22.49
-ff      3      6      32        8            49.22 Ω      49.16 Ω     4.41
-======  =====  =====  ========  ===========  ===========  ==========  ========
+======  =====  =====  ========  ===========  ===========  ==========  ===============
+Corner  code0  code1  cmp_trim  Loaded code  zout P high  zout N low  Half-swing code
+======  =====  =====  ========  ===========  ===========  ==========  ===============
+tt      15     18     32        16           49.79 Ω      49.93 Ω     14.15
+ss      24     27     32        25           49.43 Ω      49.05 Ω     22.50
+ff      5      9      32        7            49.77 Ω      50.01 Ω     5.04
+======  =====  =====  ========  ===========  ===========  ==========  ===============
 
 The frontend bench (``python3 benches/frontend.py --corner C``, schematic against the model) shows at tt, ss and ff
 that ±5 mV of pad swing about the reference flips the comparator in both chopper phases, that the chopped mean of the
@@ -269,8 +270,8 @@ upper neighbour straddle the crossing as the model says, and that an open line r
 .. figure:: plots/training_trace.png
 
    Calibration by the RTL under Icarus on the model at tt, one matched-line case of the logic bench with the
-   crossing at code 13.10 and no code offset (``python3 benches/logic.py --plots``, ``make logic``). Logic on the
-   model.
+   target at code 16.10 (the comparator's balance less half a code) and no code offset
+   (``python3 benches/logic.py --plots``, ``make logic``, at revision 7d76818). Logic on the model.
 
 Impedance after calibration
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -283,17 +284,17 @@ aligned state and the de-emphasised state at k = 5. The locked corners come from
 ``doc/records/signoff_figures.txt`` and the four crossings from ``make zcal-crossed``
 (``doc/records/zcal_crossed.txt``), which runs the same bench with each crossing's own header.
 
-============  ========  ========  =====  ============  ==================================
-Point         zout min  zout max  Seeds  cal_done      Loaded code
-============  ========  ========  =====  ============  ==================================
-tt            @tt_min   @tt_max   16     every seed    @tt_codes
-ss            @ss_min   @ss_max   16     every seed    @ss_codes
-ff            @ff_min   @ff_max   16     every seed    @ff_codes
-ss-cold       49.43 Ω   49.63 Ω   16  every seed      24 on every seed
-ff-hot-low    49.61 Ω   50.62 Ω   16  every seed      7 or 8
-ss-rc-low     49.33 Ω   49.85 Ω   16  every seed      10 on every seed
-ff-rc-high    49.49 Ω   49.87 Ω   16  every seed      22 on every seed
-============  ========  ========  =====  ============  ==================================
+==========  ========  ========  =====  ==========  =============================
+Point       zout min  zout max  Seeds  cal_done    Loaded code
+==========  ========  ========  =====  ==========  =============================
+tt          48.82 Ω   49.97 Ω   16     every seed  16 on 15 seeds, 17 on seed 16
+ss          49.01 Ω   49.52 Ω   16     every seed  25 on every seed
+ff          49.75 Ω   50.02 Ω   16     every seed  7 on every seed
+ss-cold     49.43 Ω   49.63 Ω   16     every seed  24 on every seed
+ff-hot-low  49.61 Ω   50.62 Ω   16     every seed  7 on 10 seeds, 8 on 6 seeds
+ss-rc-low   49.33 Ω   49.85 Ω   16     every seed  10 on every seed
+ff-rc-high  49.49 Ω   49.87 Ω   16     every seed  22 on every seed
+==========  ========  ========  =====  ==========  =============================
 
 The specification's limit is 45 to 55 Ω. With linear legs the de-emphasised state reads within 0.3 Ω of the aligned
 one, and the spread at a point is mostly the code that a seed loads.
@@ -302,14 +303,14 @@ On the nominal model the crossed bench (``python3 benches/crossed.py``, signoff 
 no residue and with one comparator trim step of offset-null residue planted in each sense, and holds the legs within
 47 to 53 Ω, the share of the budget left to the systematic terms.
 
-============  ===================  ===================  =================
-Crossing      Codes (none, +, −)   zout min, max        Trim step at pad
-============  ===================  ===================  =================
-ss-cold       @xc_codes            @xc_range            @xc_step
-ff-hot-low    @xh_codes            @xh_range            @xh_step
-ss-rc-low     @xr_codes            @xr_range            @xr_step
-ff-rc-high    @xf_codes            @xf_range            @xf_step
-============  ===================  ===================  =================
+==========  ==================  ==============  ======================
+Crossing    Codes (none, +, −)  zout min, max   Comparator step at pad
+==========  ==================  ==============  ======================
+ss-cold     24, 24, 24          49.46, 49.60 Ω  5.34 mV
+ff-hot-low  8, 8, 7             49.63, 50.61 Ω  6.42 mV
+ss-rc-low   10, 10, 10          49.36, 49.80 Ω  7.58 mV
+ff-rc-high  22, 22, 22          49.51, 49.86 Ω  5.32 mV
+==========  ==================  ==============  ======================
 
 Impedance budget
 ~~~~~~~~~~~~~~~~
@@ -323,10 +324,10 @@ Term                                        Budget      Measured
 quantisation (half the in-band step)        ±0.75 Ω     ±0.59 Ω: the largest in-band step is 1.18 Ω at any of the seven points (``make trim-table``, schematic)
 reference against pad P                     ±0.4 Ω      not yet judged against pad P at the seven points (refdiv-shift)
 offset table's sub-code residue             ±0.4 Ω      at most 0.28 Ω, at ff-hot-low (``make offset-table``, model)
-half the aligned-to-de-emphasised gap       ±0.6 Ω      at most 0.14 Ω: the gap is 0.16 Ω at tt and up to 0.28 Ω at ss-rc-low (model, crossed bench)
+half the aligned-to-de-emphasised gap       ±0.6 Ω      at most 0.16 Ω: the gap is −0.09 to 0.32 Ω at the seven points on transistors with mismatch (zcal) and at most 0.28 Ω on the model (crossed bench)
 detectors' common mode                      ±0.4 Ω      inside the model's calibration and the crossed bench's figures, not taken apart
 pull-up against pull-down                   ±0.4 Ω      at most ±0.24 Ω: the legs are 0.47 Ω apart at ss-rc-low (``make trim-table``, schematic)
-mismatch                                    ±0.8 Ω      @mismatch
+mismatch                                    ±0.8 Ω      at one code the 16 seeds span at most 0.52 Ω with both states and legs (ss-rc-low); a seed that loads the next code moves by one step (zcal)
 front-end residue after chopping            ±0.5 Ω      one trim step of residue moves the loaded code by at most one (crossed bench, model)
 ==========================================  ==========  ===========================================================
 
@@ -351,14 +352,15 @@ devices in a segment               64               74               netlist of 
 fins in a segment                  1,902            1,230            same
 resistors in a segment             6                18               same
 in-band trim step, worst point     1.61 Ω           1.18 Ω           ``make trim-table`` (before: crossed-corner record)
-aligned-to-de-emphasised gap       2.1 to 2.9 Ω     @gap             zcal, signoff runs
-energy at tt                       0.3376 pJ/bit    @energy          bench energy, signoff runs
-de-emphasis error at ss            0.306 dB         @deemph          bench deemph, signoff runs
+aligned-to-de-emphasised gap       2.1 to 2.9 Ω     −0.09 to 0.32 Ω  zcal, signoff runs and ``make zcal-crossed``
+energy at tt                       0.3376 pJ/bit    0.4620 pJ/bit    bench energy, signoff runs
+de-emphasis error at ss            0.306 dB         0.199 dB         bench deemph, signoff runs
 replica in data mode               0.0026 pJ/bit    0.0000 pJ/bit    bench energy, signoff runs
 =================================  ===============  ===============  ===================================================
 
-The energy rises because the transmission gates of the trim fingers sit on the switch node, which swings from rail to
-rail at every transition. Two earlier layouts of the bank failed and are kept in ``doc/failures.rst`` (Driver): a bank
+"Before" is the signoff run of revision 45d9383. The energy rises with the transmission gates of the trim fingers,
+which sit on the switch node and swing from rail to rail at every transition. The first layout below, which had none
+on that node, drew 0.324 pJ/bit in the same bench at tt (schematic). Two earlier layouts of the bank failed and are kept in ``doc/failures.rst`` (Driver): a bank
 shared by both pads at the switches' sources degenerated the switches, and a bank per pad and direction left each
 switch's drain undriven when it opened.
 
@@ -366,46 +368,46 @@ De-emphasis
 ~~~~~~~~~~~
 
 The table comes from the schematic at ss, ``make deemph CORNER=ss`` (``benches/driver.py deemph --corner ss``), at
-trim code 26. The serialiser and driver drive 200 fF and 50 Ω a leg to a decoupled centre tap, and the near pad is
-read at each bit centre.
+trim code 25, in the signoff run of ``doc/records/signoff_figures.txt``. The serialiser and driver drive 200 fF and
+50 Ω a leg to a decoupled centre tap, and the near pad is read at each bit centre.
 
 ===  ========  =======  ========  ===============
 k    Ideal dB  Ones dB  Zeros dB  Worst error dB
 ===  ========  =======  ========  ===============
-0    0.000     −0.262   −0.253    −0.271
-1    1.160     0.882    0.889     −0.286
-2    2.499     2.210    2.215     −0.297
-3    4.082     3.786    3.790     −0.304
-4    6.021     5.722    5.723     −0.306
-5    8.519     8.223    8.222     −0.303
-6    12.041    11.751   11.746    −0.298
-7    18.062    17.784   17.769    −0.294
+0    0.000     −0.191   −0.182    −0.199
+1    1.160     0.979    0.986     −0.189
+2    2.499     2.327    2.333     −0.178
+3    4.082     3.921    3.925     −0.168
+4    6.021     5.869    5.872     −0.158
+5    8.519     8.378    8.378     −0.148
+6    12.041    11.908   11.905    −0.140
+7    18.062    17.933   17.920    −0.144
 ===  ========  =======  ========  ===============
 
-The range is 17.77 dB at k = 7 against the specification's 8.5 dB, and the worst error over all eight values of k is
-0.306 dB (k = 4) against ±0.5 dB; the signoff run of ``doc/records/signoff_figures.txt`` gives the same two figures. The error at every k is the transition bit reaching about 96.5% of its level at its
+The range is 17.92 dB at k = 7 against the specification's 8.5 dB, and the worst error over all eight values of k is
+0.199 dB (k = 0) against ±0.5 dB. The error at every k is the transition bit reaching about 97.8 % of its level at its
 centre.
 
 Swing, energy and segment paths
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 All figures here are schematic, from the signoff run of ``doc/records/signoff_figures.txt``. The energy bench runs
-PRBS7 at k = 5 and trim code 18 into the near-end load of the matched line with the detectors off, each group on its
+PRBS7 at k = 5 and trim code 16 into the near-end load of the matched line with the detectors off, each group on its
 own supply, over 127 bits in 8 windows. The skew limits are
 the project's own rows (segment_post_skew and segment_leg_skew), not the specification's.
 
 ==============================  ===============  ==================  ===================================================
 Figure                          Value            Limit               Run
 ==============================  ===============  ==================  ===================================================
-launch swing at ss, FFE off     0.678 Vppd       at least 0.38 Vppd  bench swing
-energy at tt                    0.3376 pJ/bit    at most 0.6 pJ/bit  bench energy
-of which driver                 0.3198 pJ/bit                        same run
+launch swing at ss, FFE off     0.671 Vppd       at least 0.38 Vppd  bench swing
+energy at tt                    0.4620 pJ/bit    at most 0.6 pJ/bit  bench energy
+of which driver                 0.4468 pJ/bit                        same run
 of which serialiser             0.0122 pJ/bit                        same run
 of which clock buffers          0.0030 pJ/bit                        same run
-of which idle replica           0.0026 pJ/bit                        same run
-power at tt                     5.402 mW                             same run
+of which idle replica           0.0000 pJ/bit                        same run
+power at tt                     7.392 mW                             same run
 post tap less main tap          within 0.31 ps   ±3 ps               ``python3 benches/segment_paths.py --corner C``
-pad P less pad N                within 0.92 ps   ±3 ps               same bench, at tt, ss and ff
+pad P less pad N                within 1.72 ps   ±3 ps               same bench, at tt, ss and ff
 ==============================  ===============  ==================  ===================================================
 
 Wire loads doubled
@@ -414,7 +416,7 @@ Wire loads doubled
 Doubling the wire load stands in for layout. ``make wire-loads`` runs each bench at cwire = 0.15 fF and again at
 0.3 fF, everything else as signed off, and the channel takes no cwire. All figures are schematic, each pair from one
 run (``doc/records/wire_loads_lane.txt`` and ``wire_loads_zcal.txt`` at revision 5ec3db1,
-``wire_loads_energy.txt`` at ee530a1).
+``wire_loads_energy.txt`` at ee530a1). These runs predate the linear legs and have not been repeated on them.
 
 =======================================  ==============  ==============  ====================
 Figure                                   0.15 fF         0.3 fF          Change
@@ -483,7 +485,9 @@ Crossed corners
 ``make crossed-corners`` runs each block's shortest bench once at four crossed corners (schematic,
 ``doc/records/crossed_corners.txt``, revision abd153f). The limits are the design's own,
 not the specification's, and the record ends in a failure because some are missed. The clock buffers and the mux4
-meet theirs at every crossing.
+meet theirs at every crossing. The record was made on the segment and refdiv ratio before the linear legs, so its
+trim-step and reference rows no longer describe the design (the seven-point figures are under Impedance after
+calibration); its detector and comparator rows stand.
 
 ==========  ======================================  ====================================================================
 Crossing    Conditions                              Results
@@ -511,7 +515,7 @@ Figure                               Value                               Limit
 ===================================  ==================================  ===============
 failed checks                        0                                   0
 open line ends in cal_timeout        1                                   at least 1
-unknown outputs after reset          0 in 14,673 samples                 0
+unknown outputs after reset          0 in 17,745 samples                 0
 wake at 16 Gb/s                      14 word clocks                      at most 64
 wake at 8 Gb/s                       14 word clocks                      at most 64
 ===================================  ==================================  ===============
@@ -524,15 +528,15 @@ The logic goes through the kit's stock OpenROAD step scripts for ASAP7 from synt
 repair at the slow and fast corners, extraction of the routed design with the kit's OpenRCX rules, and each corner
 timed on its own Liberty with a 5% derate. The ser_* output delays come from the serialiser window at ss (−1 to
 489 ps after the ck2 edge), which stands in for the fast corner until its window is measured. Figures from the
-signoff run of ``doc/records/signoff_figures.txt`` (436 CPU s).
+signoff run of ``doc/records/signoff_figures.txt`` (521 CPU s).
 
 =================================================  ==================================  ===============
 Row                                                Figure                              Limit
 =================================================  ==================================  ===============
-flow_setup_slack, worst setup slack                +52.1 ps (slow corner)              at least 0 ps
-flow_hold_slack, worst hold slack                  +16.4 ps (fast corner)              at least 0 ps
+flow_setup_slack, worst setup slack                +50.7 ps (slow corner)              at least 0 ps
+flow_hold_slack, worst hold slack                  +17.0 ps (fast corner)              at least 0 ps
 flow_violations, detailed-route violations         0                                   0
-ser_* arrival after ck2                            188 to 228 ps slow, 93 to 109 fast  (window −1 to 489)
+ser_* arrival after ck2                            187 to 224 ps slow, 93 to 107 fast  (window −1 to 489)
 =================================================  ==================================  ===============
 
 What is not met
@@ -544,12 +548,12 @@ project's own limits; every row of the specification is met.
 ====================================  ==========================================================================================
 Row                                   Reason
 ====================================  ==========================================================================================
-trim-step                             The trim decode steps up to 1.38, 1.31 and 1.28 Ω in the 45 to 55 Ω band at tt, ss and ff against 1 Ω, and 1.61 and 1.55 Ω at the crossed corners ss-cold and ff-rc-high (doc/records/crossed_corners.txt); seven binary fingers and 32 codes have not held it (doc/failures.rst).
+trim-step                             The trim decode chosen over the seven PVT points steps up to 1.18 ohm in the 45 to 55 ohm band (1.13 to 1.18 ohm at each point, make trim-table, doc/trim_table.csv) against 1 ohm; the bands of the seven points need about 27.7 codes of 1 ohm where three spare codes at each end leave 25, and three attempts with linear legs are in doc/failures.rst.
 serialiser-window                     No record doc/records/serialiser_window.txt yet: make serialiser-window costs about 84 min a corner at two ngspice processes; the ss window (-1 to 489 ps after the ck2 edge) comes from its command alone (python3 -m tutla.serialiser_check --corner ss --window --jobs 2 --set k=5), and the flow's fast corner uses the ss window until the ff window is measured.
 ser-arrival                           The lane runs with ser_* arriving 250 ps after the ck2 edge only, not at the routed logic's arrival limits (188 to 228 ps at the slow corner, 93 to 109 ps at the fast, from the flow bench).
 cmp-trim-step                         The StrongARM's largest trim step referred to the pad is 7.0, 7.5 and 7.3 mV at tt, ss and ff against two driver codes at the crossing of 7.1, 7.3 and 7.4 mV (doc/records/ppdet.txt, doc/records/strongarm.txt), and 9.88 and 7.69 mV against 5.26 and 5.27 mV at the crossed corners ss-rc-low and ff-hot-low; no attempt yet.
 cmp-cover                             The StrongARM's offset trim covers 151 mV at the crossed corner ff-rc-high against 4 sigma (160 mV); the resistor trim's range falls as rscale rises.
-refdiv-shift                          The reference sits 0.58, 0.59 and 0.26 of a code above the 50 Ω point at tt, ss and ff (doc/records/refdiv.txt), and 0.33 of a code below it at the crossed corner ff-hot-low, against half a code; the replica's own resistance does not scale with rscale.
+refdiv-shift                          The refdiv bench's shift (doc/records/refdiv.txt, doc/records/crossed_corners.txt) was taken on the segment and ratio before the linear legs; refdiv's ratio now carries +1.92 ohm of common offset by design (doc/records/offset_table.txt), and the reference is not yet judged against pad P at the seven points.
 ppdet-droop                           The detectors' held levels droop 1.49 mV over a step at ff, and 1.73 and 1.08 mV at the crossed corners ff-hot-low and ff-rc-high, against 1 mV; the two detectors droop alike (0.21 mV apart at ff-hot-low).
 crossed-straddle                      At the crossed corner ff-hot-low the logic's phase codes on the model are 4 and 8, and the averaged code and its upper neighbour do not straddle the crossing (make crossed-frontend-ff-hot-low); the transistor front end agrees with the model on every decision.
 phase-margin-check                    With ck4[1] 10 ps late at ss the model's eye is 87.62 mV against the transistor lane's 74.96 mV over 272 bits, 16.9 % apart against 10 % (doc/records/phase_margin_ss.txt); the window edges agree within 0.27 ps; three attempts at an edge shift that follows the previous bit's width are in doc/failures.rst (Serialiser).

@@ -15,48 +15,50 @@ The leaf cells are xschem schematics in `cells/`. The analog top `spice/tutla_tx
 
 ## Results
 
-Each row of the specification with the figure that the project has for it. "Schematic" means transistors from the xschem netlists in ngspice (nothing analog is drawn on ASAP7); "model" means the Python model of `tutla_model/`, whose parameters come from block benches run on the same netlists at the same corner; "logic" means the sequencer RTL under Icarus with its loops closed around the model. The lane figures come from `python3 benches/lane.py lane --corner C`, the command that signoff runs as bench `lane`: the model's block benches, the RTL's calibration on the model, then PRBS7 through the transistor lane at the code that the RTL loaded and the model's best k. Only a SIGNOFF PASS from `signoff run signoff/tutla.toml` is signed off; every row that is not met stands in `signoff/pending` with its reason. Every figure in the table comes from one whole signoff run at revision 45d9383 (CI's `.ci/run` on a clean clone, SIGNOFF PASS), recorded with every figure that each bench printed in doc/records/signoff_figures.txt by `make signoff-figures`.
+Each row of the specification with the figure that the project has for it. "Schematic" means transistors from the xschem netlists in ngspice (nothing analog is drawn on ASAP7); "model" means the Python model of `tutla_model/`, whose parameters come from block benches run on the same netlists at the same corner; "logic" means the sequencer RTL under Icarus with its loops closed around the model. The lane figures come from `python3 benches/lane.py lane --corner C`, the command that signoff runs as bench `lane`: the model's block benches, the RTL's calibration on the model, then PRBS7 through the transistor lane at the code that the RTL loaded and the model's best k. Only a SIGNOFF PASS from `signoff run signoff/tutla.toml` is signed off; every row that is not met stands in `signoff/pending` with its reason. Every figure in the table comes from one whole signoff run at revision 7d76818 (CI's `.ci/run` on a clean clone, SIGNOFF PASS), recorded with every figure that each bench printed in doc/records/signoff_figures.txt by `make signoff-figures`.
 
 | Row | Limit | Figure | Status | Source |
 |---|---|---|---|---|
 | prbs_typical, prbs_typical_bits | 0 errors in at least 254 bits at tt | 0 errors in 272 bits | met | schematic |
 | prbs, prbs_bits | 0 errors in at least 254 bits, every corner | 0 in 272 at tt, ss and ff | met | schematic |
-| eye_height | at least 40 mV at ss | 121.32 mV (tt 134.54, ff 137.25) | met | schematic |
-| eye_width | at least 0.45 UI at ss | 0.857 UI (tt 0.852, ff 0.854) | met | schematic |
-| model_agreement | within 20 % | 4.50 % (tt), 4.16 % (ss), 6.33 % (ff) | met | model against schematic |
-| model_eye_height | at least 40 mV | 140.6 mV (tt), 126.4 mV (ss), 145.9 mV (ff), at the logic's codes 18, 26 and 8 | met | model |
-| model_eye_width | at least 0.45 UI | 0.854 UI (tt), 0.844 UI (ss), 0.856 UI (ff) | met | model |
-| peak_distortion_voltage, peak_distortion_timing | printed (stretch) | 72.7 mV, 0.566 UI (tt); 62.2 mV, 0.549 UI (ss); 75.9 mV, 0.564 UI (ff) | printed | model |
-| error_rate_estimate | at most 1e-12 (stretch) | 10^-386 (tt), 10^-342 (ss), 10^-359 (ff), an estimate with 1 mV rms noise and 1 ps rms random jitter | printed | model |
+| eye_height | at least 40 mV at ss | 120.85 mV (tt 133.79, ff 141.42) | met | schematic |
+| eye_width | at least 0.45 UI at ss | 0.859 UI (tt 0.853, ff 0.852) | met | schematic |
+| model_agreement | within 20 % | 2.31 % (tt), 0.85 % (ss), 2.62 % (ff) | met | model against schematic |
+| model_eye_height | at least 40 mV | 136.9 mV (tt), 121.9 mV (ss), 145.1 mV (ff), at the logic's codes 16, 25 and 7 | met | model |
+| model_eye_width | at least 0.45 UI | 0.857 UI (tt), 0.848 UI (ss), 0.857 UI (ff) | met | model |
+| peak_distortion_voltage, peak_distortion_timing | printed (stretch) | 72.4 mV, 0.574 UI (tt); 59.5 mV, 0.557 UI (ss); 77.7 mV, 0.573 UI (ff) | printed | model |
+| error_rate_estimate | at most 1e-12 (stretch) | 10^-386 (tt), 10^-342 (ss), 10^-363 (ff), an estimate with 1 mV rms noise and 1 ps rms random jitter | printed | model |
 | logic_failures | 0 | 0 | met | logic |
 | open_line_timeout | at least 1 | 1 | met | logic |
-| reset_unknowns | 0 | 0 output bits unknown in 14,673 samples | met | logic |
+| reset_unknowns | 0 | 0 output bits unknown in 17,745 samples | met | logic |
 | wake_full_rate, wake_half_rate | at most 64 word clocks | 14 and 14 | met | logic |
-| zout_low, zout_high, zout_seeds | 45 to 55 Ω after calibration, 16 seeds | 47.57 to 51.22 Ω (tt), 47.94 to 51.38 Ω (ss), 48.21 to 51.76 Ω (ff), 16 seeds each | met | schematic, with mismatch |
-| deemphasis_range, deemphasis_error | 8.5 dB, ±0.5 dB at ss | 17.77 dB at k = 7, worst error 0.306 dB (k = 4) | met | schematic |
-| launch_swing | 0.38 Vppd at ss | 0.678 Vppd | met | schematic |
-| energy | at most 0.6 pJ/bit at tt | 0.338 pJ/bit (driver 0.320, serialiser 0.012, clock buffers 0.003, idle replica 0.003) over 127 bits in 8 windows | met | schematic |
-| flow_setup_slack, flow_hold_slack, flow_violations | no negative slack at the slow and fast corners with a 5% derate, no route violation | +52.1 ps setup (slow), +16.4 ps hold (fast), 0 violations | met | routed logic, OpenROAD |
+| zout_low, zout_high, zout_seeds | 45 to 55 Ω after calibration, 16 seeds | 48.82 to 49.97 Ω (tt), 49.01 to 49.52 Ω (ss), 49.75 to 50.02 Ω (ff), 16 seeds each; 49.33 to 50.62 Ω at the four crossings (doc/records/zcal_crossed.txt) | met | schematic, with mismatch |
+| deemphasis_range, deemphasis_error | 8.5 dB, ±0.5 dB at ss | 17.92 dB at k = 7, worst error 0.199 dB (k = 0) | met | schematic |
+| launch_swing | 0.38 Vppd at ss | 0.671 Vppd | met | schematic |
+| energy | at most 0.6 pJ/bit at tt | 0.462 pJ/bit (driver 0.447, serialiser 0.012, clock buffers 0.003, idle replica 0.000) over 127 bits in 8 windows | met | schematic |
+| flow_setup_slack, flow_hold_slack, flow_violations | no negative slack at the slow and fast corners with a 5% derate, no route violation | +50.7 ps setup (slow), +17.0 ps hold (fast), 0 violations | met | routed logic, OpenROAD |
 
-The lane drives 288 bits a run. The first 16 are warm-up and are not counted, and the stop time carries every driven bit across the line, so 272 bits are compared at the far-end pad; the eye at ss is the same 121.32 mV and 0.857 UI as over 304 bits. No transient noise is simulated, so these runs show no error rate. The lane's driver is written as two segment instances of 16 − k and k copies (exact without mismatch; `make lane-pair` compares it with the 16 instances), and a lane bench costs 841 to 886 CPU s a corner, of which the model's block benches take about 170 s (doc/records/ci_cost.txt). The error rate of the model is an estimate over the 508-bit PRBS7 period at its best phase, and shows only that the eye is wide against 1 mV of noise and 1 ps of jitter.
+The lane drives 288 bits a run. The first 16 are warm-up and are not counted, and the stop time carries every driven bit across the line, so 272 bits are compared at the far-end pad; over 304 bits the eye at ss was the same as over 272 on the segment before the linear legs. No transient noise is simulated, so these runs show no error rate. The lane's driver is written as two segment instances of 16 − k and k copies (exact without mismatch; `make lane-pair` compares it with the 16 instances), and a lane bench costs 985 to 1,020 CPU s a corner, of which the model's block benches take about 170 s (doc/records/ci_cost.txt). The error rate of the model is an estimate over the 508-bit PRBS7 period at its best phase, and shows only that the eye is wide against 1 mV of noise and 1 ps of jitter.
 
 ### Calibration at each corner
 
-The sequencer nulls the comparator's offset in the chopper's zero state, steps each chopper phase down from code 31, and loads the mean of the two phase codes rounded down plus the offset of CAL_CONFIG's table for that mean's quarter of the range. Calibration matches the large-signal ratio V/I in the track window, while the data-mode impedance is the slope dV/dI into the line's dc load, the mean of the aligned and the de-emphasised (k = 5) states. `make offset-table` finds that correction on the model at the seven PVT points (doc/records/offset_table.txt, revision 2fda2b8): +1.76 to +2.09 Ω. Its common part, +1.92 Ω or 6.40 mV of pad swing, is carried by refdiv's ratio (ref swings 0.521 of the replica's swing about VDD/2), which acts in ohms at every point, and what is left differs between the points by at most 0.28 Ω, a third of a code, so the table is zero (reset value 0x0000). These are the codes that the RTL found on the model in the lane bench, with the leg impedance at that code from the model's DC sweep of one segment (slope, aligned state, schematic), from the signoff run of doc/records/signoff_figures.txt. The model's own calibration loads the same code, and the model and lane benches fail where the two differ. The last column is the code at which the calibration's own comparison balances on the matched line, the cable's resistance included, not the leg's 50 Ω point.
+The sequencer nulls the comparator's offset in the chopper's zero state, steps each chopper phase down from code 31, and loads the mean of the two phase codes rounded down plus the offset of CAL_CONFIG's table for that mean's quarter of the range. Calibration matches the large-signal ratio V/I in the track window, while the data-mode impedance is the slope dV/dI into the line's dc load, the mean of the aligned and the de-emphasised (k = 5) states. `make offset-table` finds that correction on the model at the seven PVT points (doc/records/offset_table.txt, revision 2fda2b8): +1.76 to +2.09 Ω. Its common part, +1.92 Ω or 6.40 mV of pad swing, is carried by refdiv's ratio (ref swings 0.521 of the replica's swing about VDD/2), which acts in ohms at every point, and what is left differs between the points by at most 0.28 Ω, a third of a code, so the table is zero (reset value 0x0000). These are the codes that the RTL found on the model in the lane bench, with the leg impedance at that code from the model's DC sweep of one segment (slope, aligned state, schematic), from the signoff run of doc/records/signoff_figures.txt. The model's own calibration loads the same code, and the model and lane benches fail where the two differ. The last column is the code at which pad P's swing on the matched line is half its open-circuit swing. refdiv's ratio puts the reference half a code and the common offset above that, so the comparator balances about two codes higher and the loaded code follows it.
 
-| Corner | code0 | code1 | cmp_trim | Loaded code | zout P high | zout N low | Calibration crossing on the matched line |
+| Corner | code0 | code1 | cmp_trim | Loaded code | zout P high | zout N low | Half-swing code on the matched line |
 |---|---|---|---|---|---|---|---|
-| tt | 13 | 16 | 32 | 18 | 48.37 Ω | 47.71 Ω | 13.81 |
-| ss | 22 | 25 | 32 | 26 | 49.42 Ω | 47.94 Ω | 22.49 |
-| ff | 3 | 6 | 32 | 8 | 49.22 Ω | 49.16 Ω | 4.41 |
+| tt | 15 | 18 | 32 | 16 | 49.79 Ω | 49.93 Ω | 14.15 |
+| ss | 24 | 27 | 32 | 25 | 49.43 Ω | 49.05 Ω | 22.50 |
+| ff | 5 | 9 | 32 | 7 | 49.77 Ω | 50.01 Ω | 5.04 |
 
-The impedance rows come from the zcal bench (`python3 benches/zcal.py --corner C`, schematic): 16 fixed seeds (1 to 16) of delvtrand with σ = 15 mV on every device of the 16 segments, the replica, refdiv, chopper, both detectors and the StrongARM; each seed's block benches give its model, the RTL calibrates on it, and dV/dI of both legs at both levels in the aligned and the de-emphasised state at the best k is measured on that seed's transistors at the loaded code. Every seed ended with cal_done at every corner, on code 18 at tt, 26 at ss, and 8 (11 seeds) or 9 (5 seeds) at ff. The spread between the aligned and the de-emphasised state (2.1 to 2.9 Ω) dominates; mismatch spreads a leg by 0.04 Ω σ at tt and 0.36 Ω at ff. A seed simulates its driver only at the codes where its decisions turn, and its operating points are found in a bounded order with a retry only of the points that failed (tutla_model/README.md, Mismatch seeds); the bench costs 1,276 to 1,431 CPU s a corner with three seeds side by side (doc/records/ci_cost.txt).
+The impedance rows come from the zcal bench (`python3 benches/zcal.py --corner C`, schematic): 16 fixed seeds (1 to 16) of delvtrand with σ = 15 mV on every device of the 16 segments, the replica, refdiv, chopper, both detectors and the StrongARM; each seed's block benches give its model, the RTL calibrates on it, and dV/dI of both legs at both levels in the aligned and the de-emphasised state at the best k is measured on that seed's transistors at the loaded code. Every seed ended with cal_done at every corner, on code 16 at tt (seed 16 on 17), 25 at ss and 7 at ff. With linear legs the de-emphasised state reads −0.06 to +0.32 Ω from the aligned one, and at one code the seeds span at most 0.51 Ω with both states and legs; a seed that loads the next code moves by one step. A seed simulates its driver only at the codes where its decisions turn, and its operating points are found in a bounded order with a retry only of the points that failed (tutla_model/README.md, Mismatch seeds); the bench costs 1,437 to 1,720 CPU s a corner with three seeds side by side (doc/records/ci_cost.txt).
 
 The frontend bench (`python3 benches/frontend.py --corner C`, schematic against the model) confirms the decisions on transistors: ±5 mV of pad swing about the reference flips the comparator in both chopper phases, the chopped mean of the bisected thresholds lies within ±1.7 mV of the model's, the decisions at the averaged code and its upper neighbour straddle the crossing as the model says, and an open line reads above at code 0.
 
 ### Driver
 
-The de-emphasis and swing benches (`python3 benches/driver.py deemph|swing --corner ss`) drive the serialiser and the driver into 200 fF and 50 Ω a leg to a decoupled centre tap and read the near pad at each bit centre. The error at every k (−0.27 to −0.31 dB) is the transition bit reaching about 96.5 % of its level at its centre. The energy bench (`python3 benches/energy.py --corner tt`) runs PRBS7 at k = 5 into the near-end load of the matched line with the detectors off, each group on its own supply. All three run at the code that the logic loads after calibrating on the model, as the lane does (26 at ss, 18 at tt), deemph and swing from the calibration-only block set and energy from the whole set, which it needs for the best k; the figures here come from the signoff run of doc/records/signoff_figures.txt. The segment_paths bench (`python3 benches/segment_paths.py --corner C`) crosses one edge through a main and a post segment: post lands within 0.31 ps of main and pad P within 0.92 ps of pad N at tt, ss and ff (the project's rows segment_post_skew_* and segment_leg_skew_*, limit ±3 ps). On transistors at ss (`make best-k-ss`, before the offset table, code 23) the eye is 115.1 mV and 0.857 UI at the model's best k = 5, against 86.4 mV and 0.705 UI at k = 4 and 108.1 mV and 0.822 UI at k = 6 (doc/records/best_k_ss.txt).
+Each pad of a segment has a 128-fin PMOS and a 96-fin NMOS data switch that drive one node from the rails, then a linear trim bank (an 848 Ω base and seven binary fingers of 51.8 kΩ down to 809 Ω, each behind a transmission gate at 5 to 10 % of its finger) and a 200 Ω resistor to the pad, so the trim moves resistance alone and the leg's only nonlinear part is its data switch at its rail. The data segments carry no power-down device, and the replica is a cell of its own with power-down devices at its rails and an input that is grounded while cal_en is low (cells/replica.sch). The segment has 74 devices and 1,230 fins against 64 and 1,902 before; the energy at tt rose from 0.338 to 0.462 pJ/bit with the transmission gates on the switch node, and the de-emphasis error fell from 0.306 to 0.199 dB. Two earlier layouts of the bank failed (doc/failures.rst, Driver), and the datasheet gives the structure and the impedance budget term by term.
+
+The de-emphasis and swing benches (`python3 benches/driver.py deemph|swing --corner ss`) drive the serialiser and the driver into 200 fF and 50 Ω a leg to a decoupled centre tap and read the near pad at each bit centre. The error at every k (−0.14 to −0.20 dB) is the transition bit reaching about 97.8 % of its level at its centre. The energy bench (`python3 benches/energy.py --corner tt`) runs PRBS7 at k = 5 into the near-end load of the matched line with the detectors off, each group on its own supply. All three run at the code that the logic loads after calibrating on the model, as the lane does (25 at ss, 16 at tt), deemph and swing from the calibration-only block set and energy from the whole set, which it needs for the best k; the figures here come from the signoff run of doc/records/signoff_figures.txt. The segment_paths bench (`python3 benches/segment_paths.py --corner C`) crosses one edge through a main and a post segment: post lands within 0.31 ps of main and pad P within 1.72 ps of pad N at tt, ss and ff (the project's rows segment_post_skew_* and segment_leg_skew_*, limit ±3 ps). On transistors at ss (`make best-k-ss`, on the segment before the linear legs and before the offset table, code 23) the eye is 115.1 mV and 0.857 UI at the model's best k = 5, against 86.4 mV and 0.705 UI at k = 4 and 108.1 mV and 0.822 UI at k = 6 (doc/records/best_k_ss.txt).
 
 ### The seven PVT points
 
@@ -64,21 +66,21 @@ The specification's ranges (0.7 V ±5 %, 0 to 100 °C, passives ±15 % independe
 
 | Point | zout min | zout max | Loaded code | Run |
 |---|---|---|---|---|
-| tt | @tt_min | @tt_max | @tt_codes | signoff run, bench zcal |
-| ss | @ss_min | @ss_max | @ss_codes | signoff run, bench zcal |
-| ff | @ff_min | @ff_max | @ff_codes | signoff run, bench zcal |
+| tt | 48.82 Ω | 49.97 Ω | 16 on 15 seeds, 17 on 1 | signoff run, bench zcal |
+| ss | 49.01 Ω | 49.52 Ω | 25 on every seed | signoff run, bench zcal |
+| ff | 49.75 Ω | 50.02 Ω | 7 on every seed | signoff run, bench zcal |
 | ss-cold | 49.43 Ω | 49.63 Ω | 24 on every seed | make zcal-crossed |
 | ff-hot-low | 49.61 Ω | 50.62 Ω | 7 on 10 seeds, 8 on 6 | make zcal-crossed |
 | ss-rc-low | 49.33 Ω | 49.85 Ω | 10 on every seed | make zcal-crossed |
 | ff-rc-high | 49.49 Ω | 49.87 Ω | 22 on every seed | make zcal-crossed |
 
-Every seed ended with cal_done at every point, and the limit is 45 to 55 Ω. In CI the crossed bench (`python3 benches/crossed.py`, about @crossed_cpu CPU s) holds the four crossings on the nominal model: it measures the calibration-only blocks at each crossing, has the RTL calibrate on them with no residue and with one comparator trim step of residue planted in each sense, and takes dV/dI of the legs at both levels, aligned and at k = 5; the project's rows crossed_*_zout_low and _high hold 47 to 53 Ω, the budget's share for the systematic terms, and it reads @crossed_range. The budget's terms against their figures are in the datasheet (Impedance budget).
+Every seed ended with cal_done at every point, and the limit is 45 to 55 Ω. In CI the crossed bench (`python3 benches/crossed.py`, about 415 CPU s) holds the four crossings on the nominal model: it measures the calibration-only blocks at each crossing, has the RTL calibrate on them with no residue and with one comparator trim step of residue planted in each sense, and takes dV/dI of the legs at both levels, aligned and at k = 5. The project's rows crossed_*_zout_low and _high hold 47 to 53 Ω, the budget's share for the systematic terms, and it reads 49.36 to 50.61 Ω. The budget's terms against their figures are in the datasheet (Impedance budget).
 
 `make crossed-corners` runs each block's shortest bench once at the four crossings (doc/records/crossed_corners.txt, schematic, revision abd153f, before the linear legs, so its segment and refdiv rows no longer describe the design). Its detector droop at ff (up to 1.73 mV), the StrongARM's trim step and cover, and the front end's straddle at ff-hot-low miss the design's own limits there and are listed in signoff/pending.
 
 ### Wire loads doubled
 
-On ASAP7 nothing analog is drawn, so doubling the wire load stands in for layout. `make wire-loads` runs the lane at ss, zcal at tt, ss and ff over the same 16 seeds, and the energy bench at tt, each at the corners' own 0.15 fF a local net and again with cwire = 0.3 fF (the benches' `--set cwire=0.3e-15`), everything else as signed off; the channel takes no cwire. All figures are schematic, each pair from one run of the target (doc/records/wire_loads_lane.txt and wire_loads_zcal.txt at revision 5ec3db1, wire_loads_energy.txt at ee530a1, which runs the energy bench at the logic's code).
+On ASAP7 nothing analog is drawn, so doubling the wire load stands in for layout. `make wire-loads` runs the lane at ss, zcal at tt, ss and ff over the same 16 seeds, and the energy bench at tt, each at the corners' own 0.15 fF a local net and again with cwire = 0.3 fF (the benches' `--set cwire=0.3e-15`), everything else as signed off; the channel takes no cwire. All figures are schematic, each pair from one run of the target (doc/records/wire_loads_lane.txt and wire_loads_zcal.txt at revision 5ec3db1, wire_loads_energy.txt at ee530a1, which runs the energy bench at the logic's code). These runs predate the linear legs and have not been repeated on them; neither have `make bathtub-ss` and `make phase-margin-ss` below.
 
 | Figure | 0.15 fF | 0.3 fF | Change | Limit |
 |---|---|---|---|---|
@@ -138,7 +140,7 @@ The training trace (`python3 benches/logic.py --plots`, logic on the model at tt
 
 A calibration step lasts 2·H·P word clocks for a half period H and P settle periods. det_sample and the strobe take the previous step's held swings in its first 14 word clocks, the next code, chopper state and cmp_trim are applied at word clock 16, the detectors are reset from 20 to 28, and they track in the last eighth of every half period (det_track, with det_high in the high half). If the offset null finds cmp_out high at cmp_trim 0 or never high by 63, or the first decision of a phase is not above, the sequencer raises cal_range; a phase that reaches code 0 or the time-out raises cal_timeout; either keeps the previous trim. Electrical idle drives eight segments on each stream with constant data and keeps every code.
 
-The flow bench (`python3 benches/flow.py`, `make flow`) takes tutla_logic through the kit's stock OpenROAD step scripts for ASAP7, from synthesis to detailed route (`flow/run.sh`, `flow/config.mk`, `flow/constraint.sdc`): clk_word at 1 GHz and ck2 at 2 GHz from one source, synthesis on the slow Liberty, repair at the slow and fast corners, and each corner then timed on its own Liberty with the 5 % derate (`flow/timing.tcl`). The steps run on one thread and several share an OpenROAD session (`flow/steps.tcl`), so the Liberty of both corners is read three times instead of sixteen, and the routed design is the one that the stock `make finish` gives, database for database. Nothing after detailed route runs (fill cells, metal fill, final report, GDS), and the routed design's parasitics are extracted with the kit's OpenRCX rules (`flow/extract.tcl`). The ser_* output delays come from the serialiser window at ss (−1 to 489 ps after the ck2 edge, so 11 ps max and 1 ps min), which stands in for the fast corner too until its window is measured. On the routed layout with the extracted parasitics: +52.1 ps setup at the slow corner, +16.4 ps hold at the fast, 0 route violations, and ser_* arriving 188 to 228 ps (slow) and 93 to 109 ps (fast) after ck2, in 436 CPU s, from the signoff run of doc/records/signoff_figures.txt. The 1 GHz paths needed the super-low threshold cells beside the regular ones (244 of 1,873 cells; doc/failures.rst, Logic flow).
+The flow bench (`python3 benches/flow.py`, `make flow`) takes tutla_logic through the kit's stock OpenROAD step scripts for ASAP7, from synthesis to detailed route (`flow/run.sh`, `flow/config.mk`, `flow/constraint.sdc`): clk_word at 1 GHz and ck2 at 2 GHz from one source, synthesis on the slow Liberty, repair at the slow and fast corners, and each corner then timed on its own Liberty with the 5 % derate (`flow/timing.tcl`). The steps run on one thread and several share an OpenROAD session (`flow/steps.tcl`), so the Liberty of both corners is read three times instead of sixteen, and the routed design is the one that the stock `make finish` gives, database for database. Nothing after detailed route runs (fill cells, metal fill, final report, GDS), and the routed design's parasitics are extracted with the kit's OpenRCX rules (`flow/extract.tcl`). The ser_* output delays come from the serialiser window at ss (−1 to 489 ps after the ck2 edge, so 11 ps max and 1 ps min), which stands in for the fast corner too until its window is measured. On the routed layout with the extracted parasitics: +50.7 ps setup at the slow corner, +17.0 ps hold at the fast, 0 route violations, and ser_* arriving 187 to 224 ps (slow) and 93 to 107 ps (fast) after ck2, in 521 CPU s, from the signoff run of doc/records/signoff_figures.txt. The 1 GHz paths needed the super-low threshold cells beside the regular ones (244 of 1,873 cells; doc/failures.rst, Logic flow).
 
 The logic bench (`python3 benches/logic.py`) measures the model's blocks at tt (the whole set, since the wake cases need the launch and the far channel) and at ss and ff (the calibration-only set) and runs the RTL in Icarus, with the test bench answering each strobe from the model's decision table: matched lines whose target code, the comparator's balance on the model less the half code that refdiv's ratio adds, lies at x.1 and x.9 of a code at each corner (with and without an offset table), an open line, a shorted line and 25 Ω, ±130 mV of comparator offset, idle and wake at both rates, and the reset test. Wake is counted from the write that clears idle to the end of the first 16-bit word at the model's far-end pad after which every compared bit is right (2,048 line bits at each rate), the cable's 9 ns included.
 
@@ -148,10 +150,10 @@ Each [[fault]] in signoff/tutla.toml is a patch in tests/faults/ that signoff ap
 
 | Fault | Slip | Row that must fail | Figure on the patched copy |
 |---|---|---|---|
-| post_gate_on_main | the gates of the segment's post tristate wired to main, so the post tap sends main inverted | model_eye_height (model) | model eye −4.86, −9.40 and −4.84 mV at tt, ss and ff (best k 2, 7 and 3), post skew −62.5 ps |
+| post_gate_on_main | the gates of the segment's post tristate wired to main, so the post tap sends main inverted | model_eye_height (model) | model eye −0.94, −9.73 and −2.80 mV at tt, ss and ff (best k 0, 7 and 0), post skew −62.5 ps |
 | post_tristate_one_fin | the post tristate drawn at 1 fin a device instead of 3 | segment_post_skew_rise | post − main 15.4, 20.6 and 12.3 ps rising at tt, ss and ff (26.1 ps falling at ss) |
-| chopper_sense_not_inverted | the sequencer reads the comparator in chopper phase 1 with phase 0's sense | logic_failures | failures = 49: every matched-line case ends with cal_range and the previous code 9, and both wake cases miss their calibration. The logic bench is the shortest that counts it: frontend, deemph, swing and the lane get no code from the logic and stop, which is no catch |
-| output_delay_latest | the ser_* max output delay set to the window's latest arrival (489 ps) instead of the ck2 period less it (11 ps) | flow_setup_slack | setup slack −150.4 ps, hold +15.0 ps, 0 violations |
+| chopper_sense_not_inverted | the sequencer reads the comparator in chopper phase 1 with phase 0's sense | logic_failures | failures = 46: every matched-line case ends with cal_range and the previous code 9, and both wake cases miss their calibration. The logic bench is the shortest that counts it: frontend, deemph, swing and the lane get no code from the logic and stop, which is no catch |
+| output_delay_latest | the ser_* max output delay set to the window's latest arrival (489 ps) instead of the ck2 period less it (11 ps) | flow_setup_slack | setup slack −147.5 ps, hold +15.0 ps, 0 violations |
 
 ## Set-up and use
 
@@ -162,7 +164,7 @@ make lane    # installs the Python packages, netlists the schematics, runs the t
 make test    # installs the Python packages, unit tests, the RTL bit-order and reset tests, synthesis, and signoff run signoff/tutla.toml, whole
 ```
 
-`.ci/run` installs the Python packages, checks that every tool is present and runs `make test`. On 8 cores it took 36 minutes of wall time and 207 CPU minutes on a clean clone of revision 45d9383, of which the signoff run's benches and faults took 203.8 CPU minutes (doc/records/ci_cost.txt, written by `make ci-cost` from that run's folder): zcal 67.8, the lanes 43.3, the front end 15.7, the flow 7.3 and its fault 11.2, the model 8.6 and its fault 9.4. The specification aims at 30 minutes of wall time, which this does not meet; the CI cost budget of at most 240 CPU minutes is met. Each command bench prints its own cpu_seconds (its process and every child it waited for) and wall_seconds as its last lines, which is what the record reads.
+`.ci/run` installs the Python packages, checks that every tool is present and runs `make test`. On 8 cores it took 39 minutes of wall time on a clean clone of revision 7d76818 (the spec stage 1,695 s and the faults 520 s), and the signoff run's benches and faults took 238.2 CPU minutes (doc/records/ci_cost.txt, written by `make ci-cost` from that run's folder): zcal 79.2, the lanes 50.1, the front end 18.9, de-emphasis 12.5, the model 10.0 and its fault 9.4, the flow 8.7 and its fault 8.6, and the crossed bench 6.9. The linear legs made the lane and zcal about 15 % dearer than the 203.8 CPU minutes of revision 45d9383, so the budget of at most 240 CPU minutes is met with 1.8 to spare, and the specification's aim of 30 minutes of wall time is not met. Each command bench prints its own cpu_seconds (its process and every child it waited for) and wall_seconds as its last lines, which is what the record reads.
 
 | Target | What it runs |
 |---|---|
