@@ -89,20 +89,11 @@ def check_curves(params):
         raise BenchError("the model's pad voltages are garbled")
 
 
-def leg_slope(params, fingers, ohm, pulling):
-    """dV/dI of pad P's leg at its settled level into ohm a leg, with pulling of its segments pulling up."""
-    up, down = driver.curves(params, fingers)
-    volts, _ = driver.loop(params, fingers, pulling, SEGMENTS - pulling, ohm)
-    conductance = -(pulling * float(up(volts, 1)) + (SEGMENTS - pulling) * float(down(volts, 1)))
-    if not (math.isfinite(conductance) and conductance > 0):
-        raise BenchError(f"no positive output conductance at finger code {fingers}")
-    return 1 / conductance
-
-
 def impedances(params, fingers, ohm, k=K):
     """Pad P's leg at both levels, aligned and de-emphasised; the model's N leg is its mirror image."""
     check_curves(params)
-    return {f"{state}_{level}": leg_slope(params, fingers, ohm, pulling_up(state, level, k)) for state, level in STATES}
+    return {f"{state}_{level}": driver.leg_slope(params, fingers, pulling_up(state, level, k), ohm)
+            for state, level in STATES}
 
 
 def extremes(values):

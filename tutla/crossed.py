@@ -83,11 +83,11 @@ def header(name, overrides=None):
     return header_text(setting(name), overrides)
 
 
-def prepare(folder, name):
+def prepare(folder, name, netlist_file=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header(name))
-    return spice.prepare(folder, header_file=folder / "header.spice")
+    return spice.prepare(folder, header_file=folder / "header.spice", netlist_file=netlist_file)
 
 
 @dataclasses.dataclass
@@ -388,20 +388,25 @@ def frontend_checks(figures):
             at_least("open_line_above", figures["open_line_above"], 1)]
 
 
-def frontend(case, folder, context):
-    """The signed-off command bench, handed the crossing's header the way signoff hands it a corner's."""
-    folder = prepare(folder, case.crossing)
-    corner = setting(case.crossing)
+def command_bench(crossing, folder, script, jobs, timeout):
+    """A signed-off command bench, handed the crossing's header the way signoff hands it a corner's; its folder and
+    printed output."""
+    folder = prepare(folder, crossing)
+    corner = setting(crossing)
     environment = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_DIR=str(folder),
-                       SIGNOFF_VDD=str(corner["vdd"]), SIGNOFF_TEMP=str(corner["temp"]),
-                       SIGNOFF_CORNER=case.crossing)
+                       SIGNOFF_VDD=str(corner["vdd"]), SIGNOFF_TEMP=str(corner["temp"]), SIGNOFF_CORNER=crossing)
     environment.pop("SIGNOFF_NETLIST", None)
-    done = subprocess.run([sys.executable, str(BENCHES / "frontend.py"), "--corner", corner["base"], "--jobs", "1"],
-                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=4 * 3600)
-    (folder / "frontend.out").write_text(done.stdout + done.stderr)
+    done = subprocess.run([sys.executable, str(BENCHES / script), "--corner", corner["base"], "--jobs", str(jobs)],
+                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=timeout)
+    (folder / f"{Path(script).stem}.out").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
-        raise CrossedError(f"frontend.py exited with {done.returncode}: {done.stderr.strip()[-400:]}")
-    found = need(spice.values(done.stdout), FRONTEND_NAMES, "frontend.py")
+        raise CrossedError(f"{script} exited with {done.returncode}: {done.stderr.strip()[-400:]}")
+    return folder, done.stdout
+
+
+def frontend(case, folder, context):
+    _, output = command_bench(case.crossing, folder, "frontend.py", 1, 4 * 3600)
+    found = need(spice.values(output), FRONTEND_NAMES, "frontend.py")
     case.figures = dict(found)
     case.checks = frontend_checks(case.figures)
 
@@ -435,24 +440,14 @@ def zcal_checks(figures):
 
 def zcal(case, folder, context):
     """The signed-off zcal bench over the 16 seeds at the crossing; only `make zcal-crossed` asks for it."""
-    folder = prepare(folder, case.crossing)
-    corner = setting(case.crossing)
-    environment = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_DIR=str(folder),
-                       SIGNOFF_VDD=str(corner["vdd"]), SIGNOFF_TEMP=str(corner["temp"]),
-                       SIGNOFF_CORNER=case.crossing)
-    environment.pop("SIGNOFF_NETLIST", None)
-    done = subprocess.run([sys.executable, str(BENCHES / "zcal.py"), "--corner", corner["base"], "--jobs", "3"],
-                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=8 * 3600)
-    (folder / "zcal.out").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise CrossedError(f"zcal.py exited with {done.returncode}: {done.stderr.strip()[-400:]}")
+    folder, output = command_bench(case.crossing, folder, "zcal.py", 3, 8 * 3600)
     table = folder / "zcal_seeds.csv"
     if not table.exists():
         raise CrossedError(f"zcal.py wrote no {table}")
     with open(table) as source:
         rows = list(csv.DictReader(line for line in source if not line.startswith("#")))
     case.figures = zcal_summary(rows)
-    printed = need(spice.values(done.stdout), ["zout_min_ohm", "zout_max_ohm", "best_k"], "zcal.py")
+    printed = need(spice.values(output), ["zout_min_ohm", "zout_max_ohm", "best_k"], "zcal.py")
     if abs(printed["zout_min_ohm"] - case.figures["zout_min_ohm"]) > 2e-3 or \
             abs(printed["zout_max_ohm"] - case.figures["zout_max_ohm"]) > 2e-3:
         raise CrossedError("zcal.py's printed extremes differ from its own table")

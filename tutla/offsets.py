@@ -119,17 +119,12 @@ def leg_slopes(params, fingers, ohm, k):
     """dV/dI of pad P's leg at its settled high and low level into ohm a leg, aligned and with k of 16 segments
     against the rest: (high aligned, high de-emphasised, low aligned, low de-emphasised). The model's P and N legs
     are mirror images."""
-    from tutla_model import driver
+    from tutla_model import ModelError, driver
 
-    up, down = driver.curves(params, fingers)
-    found = []
-    for pulling_up in (SEGMENTS, SEGMENTS - k, 0, k):
-        volts, _ = driver.loop(params, fingers, pulling_up, SEGMENTS - pulling_up, ohm)
-        conductance = -(pulling_up * float(up(volts, 1)) + (SEGMENTS - pulling_up) * float(down(volts, 1)))
-        if conductance <= 0:
-            raise OffsetError(f"no positive output conductance at finger code {fingers}")
-        found.append(1 / conductance)
-    return found
+    try:
+        return [driver.leg_slope(params, fingers, pulling_up, ohm) for pulling_up in (SEGMENTS, SEGMENTS - k, 0, k)]
+    except ModelError as error:
+        raise OffsetError(str(error)) from None
 
 
 def mean_slopes(params, k, ohm):

@@ -269,9 +269,7 @@ def simulate(corner, folder, netlist=None, timeout=1800):
 
     folder = Path(folder)
     if corner in crossed.CROSSINGS:
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "crossing.spice").write_text(crossed.header(corner))
-        spice.prepare(folder, header_file=folder / "crossing.spice", netlist_file=netlist)
+        crossed.prepare(folder, corner, netlist)
     else:
         spice.prepare(folder, corner, netlist_file=netlist)
     spice.run(BENCH, folder, timeout=timeout)

@@ -6,6 +6,7 @@ pulling up and pad N pulling down serve both legs.
 """
 
 import functools
+import math
 
 import numpy as np
 from scipy.interpolate import CubicSpline
@@ -148,6 +149,17 @@ def slope_ohm(params, fingers, volts, pulling_up, step=5e-3):
     if change <= 0:
         raise ModelError(f"no positive output impedance at {volts:.3f} V")
     return 2 * step / change / SEGMENTS
+
+
+def leg_slope(params, fingers, pulling_up, ohm):
+    """dV/dI of pad P's leg at its settled level into ohm a leg, with pulling_up of the 16 segments pulling up and
+    the rest pulling down."""
+    up, down = curves(params, fingers)
+    volts, _ = loop(params, fingers, pulling_up, SEGMENTS - pulling_up, ohm)
+    conductance = -(pulling_up * float(up(volts, 1)) + (SEGMENTS - pulling_up) * float(down(volts, 1)))
+    if not (math.isfinite(conductance) and conductance > 0):
+        raise ModelError(f"no positive output conductance at finger code {fingers}")
+    return 1 / conductance
 
 
 def replica(params, fingers):
