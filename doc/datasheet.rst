@@ -192,7 +192,7 @@ Lane
 
 The lane carries PRBS7 at 16 Gb/s through the transistor serialiser, driver, pads and channel, at the code that the
 RTL loaded after calibrating on the model and at the model's best k, which is 5 at tt, ss and ff. The figures are
-schematic, from the signoff run at revision 7d76818 recorded in ``doc/records/signoff_figures.txt``.
+schematic, from the signoff run at revision 8d18cf6 recorded in ``doc/records/signoff_figures.txt``.
 
 ===============================  =========  =========  =========  ==============================
 Figure                           tt         ss         ff         Limit
@@ -557,4 +557,5 @@ refdiv-shift                          The refdiv bench's shift (doc/records/refd
 ppdet-droop                           The detectors' held levels droop 1.49 mV over a step at ff, and 1.73 and 1.08 mV at the crossed corners ff-hot-low and ff-rc-high, against 1 mV; the two detectors droop alike (0.21 mV apart at ff-hot-low).
 crossed-straddle                      At the crossed corner ff-hot-low the logic's phase codes on the model are 4 and 8, and the averaged code and its upper neighbour do not straddle the crossing (make crossed-frontend-ff-hot-low); the transistor front end agrees with the model on every decision.
 phase-margin-check                    With ck4[1] 10 ps late at ss the model's eye is 87.62 mV against the transistor lane's 74.96 mV over 272 bits, 16.9 % apart against 10 % (doc/records/phase_margin_ss.txt); the window edges agree within 0.27 ps; three attempts at an edge shift that follows the previous bit's width are in doc/failures.rst (Serialiser).
+ci-cpu                                The signoff run's benches and faults took 245.2 CPU minutes at revision 8d18cf6 against 240 (doc/records/ci_cost.txt); the same tree took 238.2 at 7d76818, and the linear legs made the lane and zcal about 15 % dearer; zcal (84.2 CPU minutes) has no two-stage decisions yet (DR45).
 ====================================  ==========================================================================================

@@ -15,7 +15,7 @@ The leaf cells are xschem schematics in `cells/`. The analog top `spice/tutla_tx
 
 ## Results
 
-Each row of the specification with the figure that the project has for it. "Schematic" means transistors from the xschem netlists in ngspice (nothing analog is drawn on ASAP7); "model" means the Python model of `tutla_model/`, whose parameters come from block benches run on the same netlists at the same corner; "logic" means the sequencer RTL under Icarus with its loops closed around the model. The lane figures come from `python3 benches/lane.py lane --corner C`, the command that signoff runs as bench `lane`: the model's block benches, the RTL's calibration on the model, then PRBS7 through the transistor lane at the code that the RTL loaded and the model's best k. Only a SIGNOFF PASS from `signoff run signoff/tutla.toml` is signed off; every row that is not met stands in `signoff/pending` with its reason. Every figure in the table comes from one whole signoff run at revision 7d76818 (CI's `.ci/run` on a clean clone, SIGNOFF PASS), recorded with every figure that each bench printed in doc/records/signoff_figures.txt by `make signoff-figures`.
+Each row of the specification with the figure that the project has for it. "Schematic" means transistors from the xschem netlists in ngspice (nothing analog is drawn on ASAP7); "model" means the Python model of `tutla_model/`, whose parameters come from block benches run on the same netlists at the same corner; "logic" means the sequencer RTL under Icarus with its loops closed around the model. The lane figures come from `python3 benches/lane.py lane --corner C`, the command that signoff runs as bench `lane`: the model's block benches, the RTL's calibration on the model, then PRBS7 through the transistor lane at the code that the RTL loaded and the model's best k. Only a SIGNOFF PASS from `signoff run signoff/tutla.toml` is signed off; every row that is not met stands in `signoff/pending` with its reason. Every figure in the table comes from one whole signoff run at revision 8d18cf6 (CI's `.ci/run` on a clean clone, SIGNOFF PASS), recorded with every figure that each bench printed in doc/records/signoff_figures.txt by `make signoff-figures`.
 
 | Row | Limit | Figure | Status | Source |
 |---|---|---|---|---|
@@ -164,7 +164,7 @@ make lane    # installs the Python packages, netlists the schematics, runs the t
 make test    # installs the Python packages, unit tests, the RTL bit-order and reset tests, synthesis, and signoff run signoff/tutla.toml, whole
 ```
 
-`.ci/run` installs the Python packages, checks that every tool is present and runs `make test`. On 8 cores it took 39 minutes of wall time on a clean clone of revision 7d76818 (the spec stage 1,695 s and the faults 520 s), and the signoff run's benches and faults took 238.2 CPU minutes (doc/records/ci_cost.txt, written by `make ci-cost` from that run's folder): zcal 79.2, the lanes 50.1, the front end 18.9, de-emphasis 12.5, the model 10.0 and its fault 9.4, the flow 8.7 and its fault 8.6, and the crossed bench 6.9. The linear legs made the lane and zcal about 15 % dearer than the 203.8 CPU minutes of revision 45d9383, so the budget of at most 240 CPU minutes is met with 1.8 to spare, and the specification's aim of 30 minutes of wall time is not met. Each command bench prints its own cpu_seconds (its process and every child it waited for) and wall_seconds as its last lines, which is what the record reads.
+`.ci/run` installs the Python packages, checks that every tool is present and runs `make test`. On a clean clone of revision 8d18cf6 on 8 cores the spec stage took 1,700 s and the faults 503 s, and the signoff run's benches and faults took 245.2 CPU minutes (doc/records/ci_cost.txt, written by `make ci-cost` from that run's folder): zcal 84.2, the lanes 49.5, the front end 20.3, de-emphasis 12.7, the model 9.1 and its fault 9.7, the flow 9.1 and its fault 8.3, and the crossed bench 8.1. That is over the budget of 240 CPU minutes (ci-cpu in signoff/pending). The same tree at revision 7d76818 took 238.2, with every figure the same, so a run's CPU time varies by about 3 %. The linear legs made the lane and zcal about 15 % dearer than the 203.8 CPU minutes of revision 45d9383, and the specification's aim of 30 minutes of wall time is not met. Each command bench prints its own cpu_seconds (its process and every child it waited for) and wall_seconds as its last lines, which is what the record reads.
 
 | Target | What it runs |
 |---|---|
