@@ -52,7 +52,7 @@ trim-table: netlist
 calibration-checks: netlist
 	$(PYTHON) benches/calibration.py --corner $(CORNER) --open-line
 
-.PHONY: frontend frontend-record ppdet-record refdiv-record
+.PHONY: frontend frontend-record ppdet-record refdiv-record refdiv-pad
 
 frontend: netlist
 	$(PYTHON) benches/frontend.py --corner $(CORNER) --jobs 3
@@ -60,17 +60,29 @@ frontend: netlist
 frontend-record: netlist
 	$(PYTHON) -m tutla.record doc/records/frontend.txt --target $@ $(foreach corner,tt ss ff,--run "$(PYTHON) benches/frontend.py --corner $(corner) --jobs 3")
 
+# the detector pair at the seven PVT points, two runs side by side; at a crossing the common-mode error and the reset
+# are held to a quarter of the driver's code step there, from the crossing's own segment sweep
 ppdet-record: netlist
-	$(PYTHON) -m tutla.record doc/records/ppdet.txt --target $@ $(foreach corner,tt ss ff,--run "$(PYTHON) -m tutla.spice benches/ppdet_tb.sp --corner $(corner) --out build/runs/ppdet_$(corner)")
+	$(PYTHON) -m tutla.record doc/records/ppdet.txt --target $@ --jobs 2 \
+		$(foreach corner,tt ss ff,--run "$(PYTHON) -m tutla.spice benches/ppdet_tb.sp --corner $(corner) --out build/runs/ppdet_$(corner)") \
+		$(foreach crossing,ss-cold ff-hot-low ss-rc-low ff-rc-high,--run "$(PYTHON) -m tutla.crossed ppdet --crossing $(crossing) --out build/runs/ppdet_crossed")
 
+# refdiv at the seven PVT points, two runs side by side: the reference against pad P (its crossing within a quarter
+# of a code of the design's) and the transient bench
 refdiv-record: netlist
-	$(PYTHON) -m tutla.record doc/records/refdiv.txt --target $@ $(foreach corner,tt ss ff,--run "$(PYTHON) -m tutla.spice benches/refdiv_tb.sp --corner $(corner) --out build/runs/ppdet_refdiv_$(corner)")
+	$(PYTHON) -m tutla.record doc/records/refdiv.txt --target $@ --jobs 2 \
+		$(foreach point,tt ss ff ss-cold ff-hot-low ss-rc-low ff-rc-high,--run "$(PYTHON) benches/refdiv_pad.py --point $(point) --transient --out build/runs/refdiv_$(point)")
+
+# the reference against pad P alone at one point (POINT=tt, ss, ff or a crossing)
+POINT ?= $(CORNER)
+refdiv-pad: netlist
+	$(PYTHON) benches/refdiv_pad.py --point $(POINT)
 
 lane-pair: netlist
 	$(PYTHON) -m tutla.record doc/records/lane_pair.txt --target $@ --run "$(PYTHON) -m tutla.lane_pair --corner tt"
 
 strongarm-record: netlist
-	$(PYTHON) -m tutla.record doc/records/strongarm.txt --target $@ $(foreach corner,tt ss ff,--run "$(PYTHON) -m tutla.strongarm_sweep --corner $(corner) --vcm 0.5 --workers 2 --out build/runs/measure_strongarm/$(corner)")
+	$(PYTHON) -m tutla.record doc/records/strongarm.txt --target $@ --jobs 3 $(foreach corner,tt ss ff,--run "$(PYTHON) -m tutla.strongarm_sweep --corner $(corner) --vcm 0.5 --pad --out build/runs/measure_strongarm/$(corner)") $(foreach crossing,ss-cold ff-hot-low ss-rc-low ff-rc-high,--run "$(PYTHON) -m tutla.crossed strongarm --crossing $(crossing) --out build/runs/measure_strongarm/crossed")
 
 # the window at the lane's de-emphasis code, and the line at k = 0, where every segment loads main
 SERIALISER_K ?= 5
@@ -100,6 +112,12 @@ crossed-corners: netlist
 .PHONY: zcal-crossed
 zcal-crossed: requirements netlist
 	$(PYTHON) -m tutla.record doc/records/zcal_crossed.txt --target $@ --run "$(PYTHON) -m tutla.crossed zcal --out build/runs/zcal_crossed"
+
+# the transistor front end at ff-hot-low and ss-rc-low side by side (about 520 CPU s each): its decisions at the
+# logic's averaged code and its upper neighbour must straddle the crossing as the model says
+.PHONY: frontend-crossed
+frontend-crossed: netlist
+	$(PYTHON) -m tutla.record doc/records/frontend_crossed.txt --target $@ --jobs 2 $(foreach crossing,ff-hot-low ss-rc-low,--run "$(PYTHON) -m tutla.crossed frontend --crossing $(crossing) --out build/runs/frontend_crossed")
 
 # the cases that miss a limit or stop at a crossing, each on its own (block-crossing)
 CROSSED_MISSES := segment-ss-cold segment-ff-rc-high refdiv-ff-hot-low refdiv-ff-rc-high ppdet-ff-hot-low \

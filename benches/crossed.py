@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """The crossed command bench: the driver's impedance after calibration at the four crossings of the specification's
-ranges, on the nominal model."""
+ranges, on the nominal model, with the comparator's trim step and cover, the detectors' droop and the trim decode's
+in-band step from the same block runs."""
 
 import argparse
 import math
@@ -15,8 +16,8 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 import tutla_model  # noqa: E402
-from tutla import cost, crossed, logicsim, spice, trimcode  # noqa: E402
-from tutla_model import driver  # noqa: E402
+from tutla import cost, crossed, logicsim, spice, trimcode, trimtable  # noqa: E402
+from tutla_model import blocks, driver  # noqa: E402
 from tutla_model.frontend import ZERO  # noqa: E402
 
 SEGMENTS = driver.SEGMENTS
@@ -129,6 +130,55 @@ def planted(clean, shifted):
     return table
 
 
+# the front end's own rows from the same block runs
+
+def two_codes(params, code, line):
+    """Pad swing (V) gained from code - 1 to code + 1 of the decode, on the line."""
+    table = params.trim_table
+    if not 1 <= code < len(table) - 1:
+        raise BenchError(f"the loaded code {code} has no neighbour on both sides")
+    low, high = (tutla_model.pad_swing(params, int(table[neighbour]), line) for neighbour in (code - 1, code + 1))
+    if not high > low:
+        raise BenchError(f"the pad swing does not rise from code {code - 1} to {code + 1}")
+    return high - low
+
+
+def comparator_rows(params, code, line):
+    """The comparator's largest trim step between neighbouring measured codes, referred to the pad, in driver codes
+    at the loaded code, whether every measured step falls, and the cover."""
+    step, upper = blocks.largest_step(params.trip)
+    monotonic = all(fall > 0 for fall in blocks.measured_steps(params.trip).values())
+    gain = float(params.detector_gain[0])
+    if not (math.isfinite(gain) and gain > 0):
+        raise BenchError(f"detector gain {gain!r}")
+    two = two_codes(params, code, line)
+    return {"cmp_step_max_mv": step * 1e3, "cmp_step_max_code": upper, "cmp_step_pad_mv": step / gain * 1e3,
+            "two_codes_mv": two * 1e3, "cmp_step_pad_codes": 2 * step / gain / two, "cmp_monotonic": int(monotonic),
+            "cover_mv": min(params.trip[0], -params.trip[-1]) * 1e3}
+
+
+def droop(params):
+    """The larger of the two detectors' droops over a step."""
+    found = np.asarray(params.notes.get("droop_mv", ()), float)
+    if found.shape != (2,) or not np.all(np.isfinite(found)):
+        raise BenchError(f"the model's detector droop is missing or garbled ({found.tolist()})")
+    return float(np.max(np.abs(found)))
+
+
+def band_step(params, ohm):
+    """The largest step (ohm) between neighbouring codes of the decode that touches the 45 to 55 ohm band, with
+    each code's leg the mean of its aligned high and low slopes into the line."""
+    check_curves(params)
+    curve = [np.mean([driver.leg_slope(params, int(fingers), pulling, ohm) for pulling in (SEGMENTS, 0)])
+             for fingers in params.trim_table]
+    figures = trimtable.table_figures(curve, range(len(curve)))
+    if not figures["monotonic"]:
+        raise BenchError("the leg impedance does not fall with every code of the decode")
+    if not math.isfinite(figures["step_band"]):
+        raise BenchError(f"no step of the decode touches {trimtable.BAND[0]:g} to {trimtable.BAND[1]:g} ohm")
+    return figures["step_band"]
+
+
 # one crossing
 
 def calibration(folder, table):
@@ -151,7 +201,8 @@ def run_crossing(name, folder, netlist):
     header.write_text(crossed.header(name))
     base = crossed.setting(name)["base"]
 
-    params = tutla_model.measure_blocks(folder / "blocks", str(header), netlist, base, jobs=1, calibration_only=True)
+    params = tutla_model.measure_blocks(folder / "blocks", str(header), netlist, base, jobs=1, calibration_only=True,
+                                        droop=True)
     params.save(folder / "model_parameters.json")
     ohm = measure_line(folder / "line", header, netlist)
     matched = tutla_model.Line.matched()
@@ -179,6 +230,9 @@ def run_crossing(name, folder, netlist):
         if case == "no_residue":
             found |= {f"zout_{key}_ohm": value for key, value in slopes.items()}
     found["zout_min_ohm"], found["zout_max_ohm"] = extremes(every)
+    found |= comparator_rows(params, runs["no_residue"][0], matched)
+    found["droop_mv"] = droop(params)
+    found["trim_step_band_ohm"] = band_step(params, ohm)
     return found
 
 
@@ -186,12 +240,14 @@ def attempt(name, folder, netlist):
     try:
         return run_crossing(name, folder, netlist), None
     except (spice.SpiceError, tutla_model.ModelError, logicsim.LogicSimError, trimcode.TrimCodeError,
-            crossed.CrossedError, BenchError, OSError) as error:
+            trimtable.TrimError, crossed.CrossedError, BenchError, OSError) as error:
         return None, f"{type(error).__name__}: {error}"
 
 
-ORDER = ("zout_min_ohm", "zout_max_ohm", "code_no_residue", "code_residue_up", "code_residue_down", "cmp_step_mv",
-         "zout_aligned_high_ohm", "zout_aligned_low_ohm", "zout_deemph_high_ohm", "zout_deemph_low_ohm")
+ORDER = ("zout_min_ohm", "zout_max_ohm", "cmp_step_pad_codes", "cmp_monotonic", "cover_mv", "droop_mv",
+         "trim_step_band_ohm", "code_no_residue", "code_residue_up", "code_residue_down", "cmp_step_mv",
+         "cmp_step_max_mv", "cmp_step_max_code", "cmp_step_pad_mv", "two_codes_mv", "zout_aligned_high_ohm",
+         "zout_aligned_low_ohm", "zout_deemph_high_ohm", "zout_deemph_low_ohm")
 
 
 def lines(name, found):

@@ -38,7 +38,7 @@ def front_figures(params):
         "crossing_code": tutla_model.crossing_code(params, tutla_model.Line.matched()),
         "detector_gain": params.detector_gain[0],
         "detector_common_mode": params.detector_common_mode,
-        "cmp_trim_step_mv": (params.trip[0] - params.trip[-1]) / 63 * 1e3,
+        "cmp_trim_step_mv": (params.trip[0] - params.trip[-1]) / (len(params.trip) - 1) * 1e3,
     }
     return figures | {name: value for name, value in params.notes["check"].items()}
 

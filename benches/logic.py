@@ -5,7 +5,8 @@ The model's blocks are measured at tt, ss and ff from the cells netlist, and Ica
 decisions for each line from a table. The wake cases send the RTL's own half words through the model's channel to
 the far-end pad, so only tt runs the launch and the far channel; ss and ff run the calibration-only block set. Every
 calibration case runs at the default CAL_CONFIG timing except the wake cases, whose calibration only sets the codes
-that must be kept through idle and runs with a 64 word clock half period and one settle period.
+that must be kept through idle, and the offset-null cases, whose decisions from the table do not depend on the step's
+length. These run with a 64 word clock half period and one settle period.
 """
 
 import argparse
@@ -16,6 +17,8 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -29,6 +32,8 @@ FRACTIONS = (0.1, 0.9)
 OFFSETS = [2, -1, 1, -2]
 PREVIOUS = 9
 COMPARATOR_OFFSET_V = 0.130
+# the trial code that each bit of the offset null decides, one near the middle of the range for each bit weight
+NULL_TRIALS = {64: 63, 32: 95, 16: 47, 8: 71, 4: 59, 2: 65, 1: 62}
 PLACEMENT = 0.02
 # refdiv's ratio puts the comparator's balance half a code above the code to load, since the mean is rounded down
 HALF_CODE = 0.5
@@ -168,6 +173,50 @@ def offset_cases(checks, folder, params, naturals):
                           f"loaded {result.trim}, matched target {naturals[corner]:.2f}")
 
 
+def null_target(trip, null):
+    """Zero-state comparator input midway between the trips at cmp_trim null - 1 and null, so that null is the
+    lowest code that reads 1; null 0 and len(trip) lie one whole step beyond the ends of the range."""
+    trip = np.asarray(trip, dtype=float)
+    if not np.all(np.isfinite(trip)) or not np.all(np.diff(trip) < 0):
+        raise BenchError("the comparator's trip does not fall at every cmp_trim step")
+    if null == 0:
+        return 2 * trip[0] - trip[1]
+    if null == len(trip):
+        return 2 * trip[-1] - trip[-2]
+    if not 0 < null < len(trip):
+        raise BenchError(f"no cmp_trim {null} to place the offset null at")
+    return (trip[null - 1] + trip[null]) / 2
+
+
+def null_cases(checks, folder, params, naturals):
+    """A comparator offset that puts the null one code either side of the trial that each bit decides, and one trim
+    step beyond each end of the range, where the null holds at 0 or 127 and the chopped phases judge the residue."""
+    codes = logicsim.CMP_CODES
+    places = []
+    for index, (weight, trial) in enumerate(NULL_TRIALS.items()):
+        corner = CORNERS[index % len(CORNERS)]
+        places += [(f"null_bit{weight}_{corner}_code{null}", corner, null, True) for null in (trial, trial + 1)]
+    for corner in CORNERS:
+        places += [(f"null_beyond_{end}_{corner}", corner, null, False) for end, null in (("low", 0), ("high", codes))]
+
+    for name, corner, null, inside in places:
+        line = tutla_model.Line.matched()
+        native = tutla_model.frontend.comparator_input(params[corner], params[corner].trim_table[-1], line,
+                                                       tutla_model.frontend.ZERO)
+        offset = null_target(params[corner].trip, null) - native
+        print(f"{name}_offset_mv = {offset * 1e3:.2f}")
+        table = tutla_model.decision_table(params[corner], line, extra_offset_v=offset)
+        result = calibration_case(checks, name, folder, table, **SHORT)
+        checks.expect(f"{name}_null", result.cmp_trim == min(null, codes - 1),
+                      f"cmp_trim {result.cmp_trim}, offset placed for {min(null, codes - 1)}")
+        if inside:
+            checks.expect(f"{name}_done", result.cal_done, f"flags {result.flags}")
+        if result.cal_done:
+            nearest = math.floor(naturals[corner] + 0.5)
+            checks.expect(f"{name}_code", abs(result.trim - nearest) <= 1,
+                          f"loaded {result.trim}, matched target {naturals[corner]:.2f}")
+
+
 def wake_case(checks, folder, params, half_rate):
     rate = "8g" if half_rate else "16g"
     name = f"wake_{rate}"
@@ -255,6 +304,7 @@ def main(argv=None):
         traced = traced or trace
     timeouts = fault_cases(checks, folder, params)
     offset_cases(checks, folder, params, naturals)
+    null_cases(checks, folder, params, naturals)
     for half_rate in (False, True):
         wake_case(checks, folder, params["tt"], half_rate)
 

@@ -37,7 +37,7 @@ xen 0 bench 0 en INVx2_ASAP7_75t_R
 xlow 0 bench bench low INVx1_ASAP7_75t_R
 xhigh_level 0 bench 0 high_level INVx1_ASAP7_75t_R
 
-* one front end: refdiv from the replica's level, chopper, both detectors and the comparator at cmp_trim 32
+* one front end: refdiv from the replica's level, chopper, both detectors and the comparator at cmp_trim 64
 .subckt front pad_src rep_src chop0 chop1 track high reset sample strobe en low high_level vdd bench out_a out_b decision
 rpad pad_src pad 25
 cpad pad 0 200f
@@ -45,7 +45,7 @@ xrefdiv rep_src en ref vcm vdd 0 refdiv
 xchopper pad ref chop0 chop1 track en a b vdd 0 chopper
 xdetector_a a reset track high sample vcm en out_a vdd 0 ppdet
 xdetector_b b reset track high sample vcm en out_b vdd 0 ppdet
-xstrongarm out_a out_b strobe low low low low low high_level decision vdd 0 strongarm
+xstrongarm out_a out_b strobe low low low low low low high_level decision vdd 0 strongarm
 xload 0 bench decision decision_load INVx1_ASAP7_75t_R
 .ends front
 
@@ -65,9 +65,10 @@ venv env 0 pwl(0 1 0.5n 1 0.51n 0 {settle-20p} 0 {settle} 1 {settle+0.4n} 1 {set
 + {half-20p} 0 {half} 1 {half+late+0.4n} 1 {half+late+0.41n} 0
 + {2*half-window-20p} 0 {2*half-window} 1 {2*half-window+0.4n} 1 {2*half-window+0.41n} 0
 + {sample_on-20p} 0 {sample_on} 1 {sample_on+0.4n} 1 {sample_on+0.41n} 0
-+ {sample_off-20p} 0 {sample_off} 1 {sample_off+0.4n} 1 {sample_off+0.41n} 0
-+ {strobe_on-20p} 0 {strobe_on} 1 {stop})
-bguide guide 0 v={v(env)*sin(1e11*time)}
++ {sample_off-20p} 0 {sample_off} 1 {sample_off+0.4n} 1 {sample_off+0.41n} 0)
+* the strobe rings twice as fast: at 1e11 the 7-bit comparator's strobe stopped the run at ff
+venv_strobe env_strobe 0 pwl(0 0 {strobe_on-20p} 0 {strobe_on} 1 {stop} 1)
+bguide guide 0 v={v(env)*sin(1e11*time)+v(env_strobe)*sin(2e11*time)}
 cguide guide 0 1p
 rguide guide 0 1k
 

@@ -52,7 +52,7 @@ xchop 0 bench bench chop INVx2_ASAP7_75t_R
 xtrim_high 0 bench 0 trim_high INVx1_ASAP7_75t_R
 xtrim_low 0 bench bench trim_low INVx1_ASAP7_75t_R
 
-* a front end: chopper in phase 0, both detectors, the comparator at cmp_trim 32, and refdiv for vcm (its replica
+* a front end: chopper in phase 0, both detectors, the comparator at cmp_trim 64, and refdiv for vcm (its replica
 * input held low)
 .subckt pair pad_src ref_src track high reset sample strobe en chop trim_high trim_low vdd bench out_a out_b decision
 rpad pad_src pad 25
@@ -62,7 +62,7 @@ xrefdiv trim_low en ref_spare vcm vdd 0 refdiv
 xchopper pad ref chop chop track en a b vdd 0 chopper
 xdetector_a a reset track high sample vcm en out_a vdd 0 ppdet
 xdetector_b b reset track high sample vcm en out_b vdd 0 ppdet
-xstrongarm out_a out_b strobe trim_low trim_low trim_low trim_low trim_low trim_high decision vdd 0 strongarm
+xstrongarm out_a out_b strobe trim_low trim_low trim_low trim_low trim_low trim_low trim_high decision vdd 0 strongarm
 xload 0 bench decision decision_load INVx1_ASAP7_75t_R
 .ends pair
 xplus plus_src ref_src track high reset sample strobe en chop trim_high trim_low vdd bench plus_a plus_b plus_decision pair
@@ -77,8 +77,7 @@ venv env 0 pwl(0 1 1n 1 1.01n 0 {settle-20p} 0 {settle} 1 {settle+0.7n} 1 {settl
 + {b0-20p} 0 {b0} 1 {b0+0.7n} 1 {b0+0.71n} 0 {b0+late-20p} 0 {b0+late} 1 {b0+late+0.15n} 1 {b0+late+0.16n} 0
 + {b1-32n-20p} 0 {b1-32n} 1 {b1-31.3n} 1 {b1-31.29n} 0 {b1-20p} 0 {b1} 1 {b1+0.7n} 1 {b1+0.71n} 0
 + {b1+late-20p} 0 {b1+late} 1 {b1+late+0.15n} 1 {b1+late+0.16n} 0
-+ {b1+8n-20p} 0 {b1+8n} 1 {b1+8.7n} 1 {b1+8.71n} 0 {b1+10n-20p} 0 {b1+10n} 1 {b1+11n} 1 {b1+11.01n} 0
-+ {b1+14n-20p} 0 {b1+14n} 1 {b1+14.7n} 1 {b1+14.71n} 0
++ {b1+8n-20p} 0 {b1+8n} 1 {b1+8.7n} 1 {b1+8.71n} 0
 + {b1+20n-20p} 0 {b1+20n} 1 {b1+20.7n} 1 {b1+20.71n} 0 {b1+28n-20p} 0 {b1+28n} 1 {b1+28.7n} 1 {b1+28.71n} 0
 + {b2-32n-20p} 0 {b2-32n} 1 {b2-31.3n} 1 {b2-31.29n} 0 {b2-20p} 0 {b2} 1 {b2+0.7n} 1 {b2+0.71n} 0
 + {b2+late-20p} 0 {b2+late} 1 {b2+late+0.15n} 1 {b2+late+0.16n} 0
@@ -88,9 +87,13 @@ venv env 0 pwl(0 1 1n 1 1.01n 0 {settle-20p} 0 {settle} 1 {settle+0.7n} 1 {settl
 + {b4+late-20p} 0 {b4+late} 1 {b4+late+0.15n} 1 {b4+late+0.16n} 0
 + {b5-32n-20p} 0 {b5-32n} 1 {b5-31.3n} 1 {b5-31.29n} 0 {b5-20p} 0 {b5} 1 {b5+0.7n} 1 {b5+0.71n} 0
 + {b5+late-20p} 0 {b5+late} 1 {b5+late+0.15n} 1 {b5+late+0.16n} 0
-+ {b5+8n-20p} 0 {b5+8n} 1 {b5+8.7n} 1 {b5+8.71n} 0 {b5+10n-20p} 0 {b5+10n} 1 {b5+11n} 1 {b5+11.01n} 0
-+ {b5+14n-20p} 0 {b5+14n} 1 {b5+14.7n} 1 {b5+14.71n} 0)
-bguide guide 0 v={v(env)*sin(1e11*time)}
++ {b5+8n-20p} 0 {b5+8n} 1 {b5+8.7n} 1 {b5+8.71n} 0)
+* both strobe edges ring twice as fast: at 1e11 runs with the 7-bit comparator died at a strobe edge at tt, ff and
+* ff-hot-low
+venv_strobe env_strobe 0 pwl(0 0 {b1+10n-20p} 0 {b1+10n} 1 {b1+11n} 1 {b1+11.01n} 0 {b1+14n-20p} 0 {b1+14n} 1
++ {b1+14.7n} 1 {b1+14.71n} 0 {b5+10n-20p} 0 {b5+10n} 1 {b5+11n} 1 {b5+11.01n} 0 {b5+14n-20p} 0 {b5+14n} 1
++ {b5+14.7n} 1 {b5+14.71n} 0)
+bguide guide 0 v={v(env)*sin(1e11*time)+v(env_strobe)*sin(2e11*time)}
 cguide guide 0 1p
 rguide guide 0 1k
 

@@ -4,24 +4,18 @@
 .include parts.spice
 
 .param half_fast=64n half_slow=256n start=10n off=850n
-* trim codes 16, 6 and 24 (fingers 21, 6 and 55) lie nearest 50 ohm at tt, ff and ss
-.param bit0=1 bit1=0 bit2=1 bit3=0 bit4=1 bit5=0 bit6=0
-.param ffbit0=0 ffbit1=1 ffbit2=1 ffbit3=0 ffbit4=0 ffbit5=0 ffbit6=0
-.param ssbit0=1 ssbit1=1 ssbit2=1 ssbit3=0 ssbit4=1 ssbit5=1 ssbit6=0
+* finger word 40, code 17 of the decode, near the reference's crossing at tt
+.param bit0=0 bit1=0 bit2=0 bit3=1 bit4=0 bit5=1 bit6=0
 
 vdd vdd 0 {vdd}
 vdivider_fast vdd_fast 0 {vdd}
 vdivider_slow vdd_slow 0 {vdd}
-vdivider_ff vdd_ff 0 {vdd}
-vdivider_ss vdd_ss 0 {vdd}
 
 * data through kit cells: main is high during the first half period after start
 vsquare_fast square_fast 0 pulse({vdd} 0 {start} 20p 20p {half_fast-20p} {2*half_fast})
 vsquare_slow square_slow 0 pulse({vdd} 0 {start} 20p 20p {half_slow-20p} {2*half_slow})
 xsquare_fast 0 vdd square_fast main_fast INVx2_ASAP7_75t_R
 xsquare_slow 0 vdd square_slow main_slow INVx2_ASAP7_75t_R
-xsquare_ff 0 vdd square_slow main_ff INVx2_ASAP7_75t_R
-xsquare_ss 0 vdd square_slow main_ss INVx2_ASAP7_75t_R
 
 * static controls; en falls at off for the divider current with en=0
 vpost post_source 0 {vdd}
@@ -44,59 +38,23 @@ xtrim3 0 vdd trim_source3 trim3 INVx1_ASAP7_75t_R
 xtrim4 0 vdd trim_source4 trim4 INVx1_ASAP7_75t_R
 xtrim5 0 vdd trim_source5 trim5 INVx1_ASAP7_75t_R
 xtrim6 0 vdd trim_source6 trim6 INVx1_ASAP7_75t_R
-vfftrim0 ff_trim_source0 0 {vdd*(1-ffbit0)}
-vfftrim1 ff_trim_source1 0 {vdd*(1-ffbit1)}
-vfftrim2 ff_trim_source2 0 {vdd*(1-ffbit2)}
-vfftrim3 ff_trim_source3 0 {vdd*(1-ffbit3)}
-vfftrim4 ff_trim_source4 0 {vdd*(1-ffbit4)}
-vfftrim5 ff_trim_source5 0 {vdd*(1-ffbit5)}
-vfftrim6 ff_trim_source6 0 {vdd*(1-ffbit6)}
-xfftrim0 0 vdd ff_trim_source0 ff_trim0 INVx1_ASAP7_75t_R
-xfftrim1 0 vdd ff_trim_source1 ff_trim1 INVx1_ASAP7_75t_R
-xfftrim2 0 vdd ff_trim_source2 ff_trim2 INVx1_ASAP7_75t_R
-xfftrim3 0 vdd ff_trim_source3 ff_trim3 INVx1_ASAP7_75t_R
-xfftrim4 0 vdd ff_trim_source4 ff_trim4 INVx1_ASAP7_75t_R
-xfftrim5 0 vdd ff_trim_source5 ff_trim5 INVx1_ASAP7_75t_R
-xfftrim6 0 vdd ff_trim_source6 ff_trim6 INVx1_ASAP7_75t_R
-vsstrim0 ss_trim_source0 0 {vdd*(1-ssbit0)}
-vsstrim1 ss_trim_source1 0 {vdd*(1-ssbit1)}
-vsstrim2 ss_trim_source2 0 {vdd*(1-ssbit2)}
-vsstrim3 ss_trim_source3 0 {vdd*(1-ssbit3)}
-vsstrim4 ss_trim_source4 0 {vdd*(1-ssbit4)}
-vsstrim5 ss_trim_source5 0 {vdd*(1-ssbit5)}
-vsstrim6 ss_trim_source6 0 {vdd*(1-ssbit6)}
-xsstrim0 0 vdd ss_trim_source0 ss_trim0 INVx1_ASAP7_75t_R
-xsstrim1 0 vdd ss_trim_source1 ss_trim1 INVx1_ASAP7_75t_R
-xsstrim2 0 vdd ss_trim_source2 ss_trim2 INVx1_ASAP7_75t_R
-xsstrim3 0 vdd ss_trim_source3 ss_trim3 INVx1_ASAP7_75t_R
-xsstrim4 0 vdd ss_trim_source4 ss_trim4 INVx1_ASAP7_75t_R
-xsstrim5 0 vdd ss_trim_source5 ss_trim5 INVx1_ASAP7_75t_R
-xsstrim6 0 vdd ss_trim_source6 ss_trim6 INVx1_ASAP7_75t_R
 
-* replica (padn left open) and divider, one pair a half period at code 16, and the slow one at codes 6 and 24
+* replica and divider, one pair a half period
 xreplica_fast main_fast en trim0 trim1 trim2 trim3 trim4 trim5 trim6 rep_fast vdd 0 replica
 xreplica_slow main_slow en trim0 trim1 trim2 trim3 trim4 trim5 trim6 rep_slow vdd 0 replica
 xdivider_fast rep_fast en ref_fast vcm_fast vdd_fast 0 refdiv
 xdivider_slow rep_slow en ref_slow vcm_slow vdd_slow 0 refdiv
-xreplica_ff main_ff en ff_trim0 ff_trim1 ff_trim2 ff_trim3 ff_trim4 ff_trim5 ff_trim6 rep_ff vdd 0 replica
-xreplica_ss main_ss en ss_trim0 ss_trim1 ss_trim2 ss_trim3 ss_trim4 ss_trim5 ss_trim6 rep_ss vdd 0 replica
-xdivider_ff rep_ff en ref_ff vcm_ff vdd_ff 0 refdiv
-xdivider_ss rep_ss en ref_ss vcm_ss vdd_ss 0 refdiv
 
 * stand-ins for the next stages: chopper input on ref, and on vcm the charge of two detector
 * samples (about 14 fC) pushed through 20 fF by a kit inverter at 350 ns and pulled at 600 ns
 cchopper_fast ref_fast 0 50f
 cchopper_slow ref_slow 0 50f
-cchopper_ff ref_ff 0 50f
-cchopper_ss ref_ss 0 50f
 vsample sample_source 0 pulse(0 {vdd} 350n 20p 20p 250n 2u)
 xsample 0 vdd sample_source sample INVx2_ASAP7_75t_R
 csample_fast sample vcm_fast 20f
 csample_slow sample vcm_slow 20f
-csample_ff sample vcm_ff 20f
-csample_ss sample vcm_ss 20f
 
-.save v(ref_ff) v(ref_ss) v(ref_fast) v(ref_slow) v(vcm_fast) v(vcm_slow) v(rep_fast) v(rep_slow) i(vdivider_fast) i(vdivider_slow)
+.save v(ref_fast) v(ref_slow) v(vcm_fast) v(vcm_slow) v(rep_fast) v(rep_slow) i(vdivider_fast) i(vdivider_slow)
 * step guide: a source that rings only near the edges of the square waves, the sample and en holds the time step
 * down there and lets it grow elsewhere (it touches no net of the blocks)
 venv_square env_square 0 pulse(0 1 {start-20p} 1p 1p 0.5n {half_fast})
@@ -105,8 +63,9 @@ venv_other env_other 0 pwl(0 1 0.5n 1 0.51n 0 349.98n 0 350n 1 350.5n 1 350.51n 
 bguide guide 0 v={(v(env_square)+v(env_other))*sin(1e11*time)}
 cguide guide 0 1p
 rguide guide 0 1k
-* 1 Gohm at every node: without it the first edge into the replica's pre-driver stopped the run at tt and ff
-.options method=trap chgtol=1e-16 rshunt=1e9
+* 1 Gohm at every node: without it the first edge into the replica's pre-driver stopped the run at tt and ff;
+* with the linear legs it stopped there again at ff and ff-rc-high until reltol was tightened to 1e-4
+.options method=trap chgtol=1e-16 rshunt=1e9 reltol=1e-4
 .tran 5p 1000n 0 0.5n
 
 * detectors track in the last eighth of each half period: sixth fast period, second slow period; ref_settling
@@ -115,10 +74,6 @@ rguide guide 0 1k
 .meas tran ref_low_fast avg v(ref_fast) from={start+12*half_fast-half_fast/8} to={start+12*half_fast}
 .meas tran ref_high_slow avg v(ref_slow) from={start+3*half_slow-half_slow/8} to={start+3*half_slow}
 .meas tran ref_low_slow avg v(ref_slow) from={start+2*half_slow-half_slow/8} to={start+2*half_slow}
-.meas tran ref_high_ff avg v(ref_ff) from={start+3*half_slow-half_slow/8} to={start+3*half_slow}
-.meas tran ref_low_ff avg v(ref_ff) from={start+2*half_slow-half_slow/8} to={start+2*half_slow}
-.meas tran ref_high_ss avg v(ref_ss) from={start+3*half_slow-half_slow/8} to={start+3*half_slow}
-.meas tran ref_low_ss avg v(ref_ss) from={start+2*half_slow-half_slow/8} to={start+2*half_slow}
 .meas tran ref_end_fast find v(ref_fast) at={start+11*half_fast}
 .meas tran ref_window_start_fast find v(ref_fast) at={start+11*half_fast-half_fast/8}
 .meas tran ref_high_error_mv_fast param='(ref_high_fast-0.75*vdd)*1000'
@@ -127,14 +82,6 @@ rguide guide 0 1k
 .meas tran ref_low_error_mv_slow param='(ref_low_slow-0.25*vdd)*1000'
 .meas tran ref_swing_pct_fast param='100*(ref_high_fast-ref_low_fast)/(vdd/2)'
 .meas tran ref_swing_pct_slow param='100*(ref_high_slow-ref_low_slow)/(vdd/2)'
-* the reference swing above VDD/2, and as the impedance below 50 ohm at which an ideal driver's pad swing
-* VDD 50/(Z+50) equals it, at the code nearest 50 ohm at each corner; half a driver code is about 0.65 ohm
-.meas tran ref_shift_mv_code16 param='(ref_high_slow-ref_low_slow-vdd/2)*1000'
-.meas tran ref_shift_mv_code6 param='(ref_high_ff-ref_low_ff-vdd/2)*1000'
-.meas tran ref_shift_mv_code24 param='(ref_high_ss-ref_low_ss-vdd/2)*1000'
-.meas tran ref_shift_ohm_code16 param='100-50*vdd/(ref_high_slow-ref_low_slow)'
-.meas tran ref_shift_ohm_code6 param='100-50*vdd/(ref_high_ff-ref_low_ff)'
-.meas tran ref_shift_ohm_code24 param='100-50*vdd/(ref_high_ss-ref_low_ss)'
 .meas tran ref_settling_mv_fast param='(ref_end_fast-ref_window_start_fast)*1000'
 .meas tran vcm_mean_fast avg v(vcm_fast) from=250n to=850n
 .meas tran vcm_mean_slow avg v(vcm_slow) from=250n to=850n

@@ -181,7 +181,8 @@ def run_seed(folder, nominal_path, seed, k):
     return dict(seed=seed, cmp_trim=result.cmp_trim, code0=result.code0, code1=result.code1, loaded=result.trim,
                 fingers=fingers, cal_done=result.cal_done, cal_timeout=result.cal_timeout, cal_range=result.cal_range,
                 violations=result.violation_count, window=params.notes["window"], zout=zout,
-                detector_offset_mv=(params.detector_offset * 1e3).tolist(), trip32_mv=float(params.trip[32] * 1e3),
+                detector_offset_mv=(params.detector_offset * 1e3).tolist(),
+                trip_mid_mv=float(params.trip[blocks.MID_TRIM] * 1e3),
                 cpu_s=cpu_now() - started)
 
 

@@ -14,20 +14,15 @@ C {ipin.sym} -400 -160 0 0 {name=p7 lab=en}
 C {opin.sym} -400 -120 0 0 {name=p8 lab=out}
 C {iopin.sym} -400 -80 0 1 {name=p9 lab=vdd}
 C {iopin.sym} -400 -40 0 1 {name=p10 lab=vss}
-C {tutla/cap.sym} 0 0 0 0 {name=Chigh value=25f}
+C {tutla/cap.sym} 0 0 0 0 {name=Chigh value=50f}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=out}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=bottom}
-T {high level; the pair sits in series at the transfer, so gain is near one} 40 45 0 0 0.2 0.2 {}
-C {tutla/cap.sym} 320 0 0 0 {name=Clow value=25f}
+T {high level; 50 fF, and 33 fF in series with Clow once held, for the droop at 100 C} 40 45 0 0 0.2 0.2 {}
+C {tutla/cap.sym} 320 0 0 0 {name=Clow value=100f}
 C {lab_pin.sym} 320 -30 0 1 {name=l3 lab=low}
 C {lab_pin.sym} 320 30 0 1 {name=l4 lab=bottom}
-T {same as Chigh} 360 45 0 0 0.2 0.2 {}
-C {tutla/nfet.sym} 640 0 0 0 {name=Nhigh_switch_n model=nmos_sram l=20n nfin=1}
-C {lab_pin.sym} 660 -30 0 1 {name=l5 lab=in}
-C {lab_pin.sym} 620 0 0 0 {name=l6 lab=on_high}
-C {lab_pin.sym} 660 30 0 1 {name=l7 lab=out}
-C {lab_pin.sym} 660 0 0 1 {name=l8 lab=vss}
-T {one fin sram: 23 kohm into 25 fF at ss, 2 pA off at 100 C} 680 45 0 0 0.2 0.2 {}
+T {twice Chigh, so the series pair holds more and the gain stays near one} 360 45 0 0 0.2 0.2 {}
+T {pmos only: the high level lies above VDD/2, and an nmos drain on out leaks about 3 pA at 100 C} 680 45 0 0 0.2 0.2 {}
 C {tutla/pfet.sym} 960 0 0 0 {name=Nhigh_switch_p model=pmos_sram l=20n nfin=1}
 C {lab_pin.sym} 980 -30 0 1 {name=l9 lab=in}
 C {lab_pin.sym} 940 0 0 0 {name=l10 lab=on_high_b}
@@ -43,39 +38,24 @@ C {lab_pin.sym} 1620 -30 0 1 {name=l17 lab=in}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=on_low_b}
 C {lab_pin.sym} 1620 30 0 1 {name=l19 lab=low}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=vdd}
-C {tutla/nfet.sym} 1920 0 0 0 {name=Nbottom_switch_n model=nmos_sram l=20n nfin=1}
+C {tutla/nfet.sym} 1920 0 0 0 {name=Nbottom_switch_n model=nmos_sram l=20n nfin=4}
 C {lab_pin.sym} 1940 -30 0 1 {name=l21 lab=bottom}
 C {lab_pin.sym} 1900 0 0 0 {name=l22 lab=hold_b}
 C {lab_pin.sym} 1940 30 0 1 {name=l23 lab=vcm}
 C {lab_pin.sym} 1940 0 0 1 {name=l24 lab=vss}
-T {bottom plates at vcm until the transfer} 1960 45 0 0 0.2 0.2 {}
-C {tutla/pfet.sym} 2240 0 0 0 {name=Nbottom_switch_p model=pmos_sram l=20n nfin=1}
-C {lab_pin.sym} 2260 -30 0 1 {name=l25 lab=bottom}
-C {lab_pin.sym} 2220 0 0 0 {name=l26 lab=hold}
-C {lab_pin.sym} 2260 30 0 1 {name=l27 lab=vcm}
-C {lab_pin.sym} 2260 0 0 1 {name=l28 lab=vdd}
-C {tutla/nfet.sym} 0 220 0 0 {name=Nrefer_switch_n model=nmos_sram l=20n nfin=1}
+T {bottom plates at vcm until the transfer; nmos only, 4 fins, since both plates clear through it} 1960 45 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 0 220 0 0 {name=Nrefer_switch_n model=nmos_sram l=20n nfin=4}
 C {lab_pin.sym} 20 190 0 1 {name=l29 lab=low}
 C {lab_pin.sym} -20 220 0 0 {name=l30 lab=on_refer}
 C {lab_pin.sym} 20 250 0 1 {name=l31 lab=vcm}
 C {lab_pin.sym} 20 220 0 1 {name=l32 lab=vss}
-T {low plate to vcm: out = vcm + high - low} 40 265 0 0 0.2 0.2 {}
-C {tutla/pfet.sym} 320 220 0 0 {name=Nrefer_switch_p model=pmos_sram l=20n nfin=1}
-C {lab_pin.sym} 340 190 0 1 {name=l33 lab=low}
-C {lab_pin.sym} 300 220 0 0 {name=l34 lab=on_refer_b}
-C {lab_pin.sym} 340 250 0 1 {name=l35 lab=vcm}
-C {lab_pin.sym} 340 220 0 1 {name=l36 lab=vdd}
-C {tutla/nfet.sym} 640 220 0 0 {name=Nclear_switch_n model=nmos_sram l=20n nfin=1}
+T {low plate to vcm: out = vcm + high - low; nmos only near VDD/4, 4 fins so Clow clears in the reset} 40 265 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 640 220 0 0 {name=Nclear_switch_n model=nmos_sram l=20n nfin=2}
 C {lab_pin.sym} 660 190 0 1 {name=l37 lab=out}
 C {lab_pin.sym} 620 220 0 0 {name=l38 lab=clear}
 C {lab_pin.sym} 660 250 0 1 {name=l39 lab=vcm}
 C {lab_pin.sym} 660 220 0 1 {name=l40 lab=vss}
-T {reset or en low: all three plates to vcm} 680 265 0 0 0.2 0.2 {}
-C {tutla/pfet.sym} 960 220 0 0 {name=Nclear_switch_p model=pmos_sram l=20n nfin=1}
-C {lab_pin.sym} 980 190 0 1 {name=l41 lab=out}
-C {lab_pin.sym} 940 220 0 0 {name=l42 lab=clear_b}
-C {lab_pin.sym} 980 250 0 1 {name=l43 lab=vcm}
-C {lab_pin.sym} 980 220 0 1 {name=l44 lab=vdd}
+T {reset or en low: all three plates to vcm; nmos only, since vcm is VDD/4, 2 fins for the reset} 680 265 0 0 0.2 0.2 {}
 C {tutla/pfet.sym} 1280 220 0 0 {name=Nenable_p model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 1300 190 0 1 {name=l45 lab=en_b}
 C {lab_pin.sym} 1260 220 0 0 {name=l46 lab=en}
@@ -206,16 +186,6 @@ C {lab_pin.sym} 1620 850 0 1 {name=l141 lab=on_high_nand_stack1}
 C {lab_pin.sym} 1580 880 0 0 {name=l142 lab=high_late}
 C {lab_pin.sym} 1620 910 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 1620 880 0 1 {name=l144 lab=vss}
-C {tutla/pfet.sym} 1920 880 0 0 {name=Non_high_p model=pmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 1940 850 0 1 {name=l145 lab=on_high}
-C {lab_pin.sym} 1900 880 0 0 {name=l146 lab=on_high_b}
-C {lab_pin.sym} 1940 910 0 1 {name=l147 lab=vdd}
-C {lab_pin.sym} 1940 880 0 1 {name=l148 lab=vdd}
-C {tutla/nfet.sym} 2240 880 0 0 {name=Non_high_n model=nmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 2260 850 0 1 {name=l149 lab=on_high}
-C {lab_pin.sym} 2220 880 0 0 {name=l150 lab=on_high_b}
-C {lab_pin.sym} 2260 910 0 1 {name=l151 lab=vss}
-C {lab_pin.sym} 2260 880 0 1 {name=l152 lab=vss}
 C {tutla/pfet.sym} 0 1100 0 0 {name=Non_low_nor_p0 model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 20 1070 0 1 {name=l153 lab=on_low_nor_stack0}
 C {lab_pin.sym} -20 1100 0 0 {name=l154 lab=track_on_b}

@@ -36,7 +36,7 @@ T {rail branch less the switch} 360 -130 0 0 0.2 0.2 {}
 C {tutla/res.sym} 700 -170 0 0 {name=Rref_replica value=23030}
 C {lab_pin.sym} 700 -200 0 1 {name=l21 lab=rep}
 C {lab_pin.sym} 700 -140 0 1 {name=l22 lab=ref}
-T {29 times the segment; 1 / (1 + 2 x 23030 / 50000) = 0.521 against the rail branches with their switches} 640 -130 0 0 0.2 0.2 {}
+T {29 times the segment: the replica's loading error (1.6 % at tt) is carried in the ratio, and with the rail branches this sets ref's Thevenin resistance (12.4 kohm), which the chopper's pad-side resistor matches, so a larger divider needs a larger resistor there too; the off devices' leakage lowers pad P alike and sets nothing here. 1 / (1 + 2 x 23030 / 50000) = 0.521 against the rail branches with their switches} 640 -130 0 0 0.2 0.2 {}
 C {tutla/res.sym} 420 60 0 0 {name=Rref_bottom value=49750}
 C {lab_pin.sym} 420 30 0 1 {name=l23 lab=ref}
 C {lab_pin.sym} 420 90 0 1 {name=l24 lab=ref_bottom}

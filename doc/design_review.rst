@@ -355,15 +355,23 @@ locked corners do not hold. The seven PVT points are tt, ss and ff with ss at 0 
        cover is 151 mV at ff-rc-high against 160 mV.
      - serious
      - Trim currents as binary fractions of the comparator's own tail, with thermometer-coded top bits.
-     - Not yet covered. ``make crossed-corners`` (``doc/records/crossed_corners.txt``, revision abd153f) records
-       the misses, listed as cmp-trim-step and cmp-cover.
+     - Not yet covered. The tail-fraction trim (``cells/strongarm_tail.sch``: a one-fin clocked copy of the tail
+       shared by 127 sram select fins, the top three bits thermometer-coded) reads 3.02 to 4.48 mV at the pad
+       against two driver codes of 5.50 to 8.21 mV and covers 175 to 254 mV at the seven points in short sweeps of
+       ``benches/strongarm_tb.sp`` (not a record), but the trapezoidal benches that hold it stop at the strobe, so
+       the cell in use is still a resistor trim, now of seven bits (doc/failures.rst, Comparator). The crossed
+       bench's rows crossed_*_cmp_step and crossed_*_cover hold the cell in use on the model at the crossings;
+       cmp-trim-step and cmp-cover stay open.
    * - DR30
      - The reference's shift moves with temperature, not with rscale: 1.6 mV between ss-cold and ss at code 6. It
        is behind the missed straddle at ff-hot-low.
      - moderate
      - Measure the replica's off-device currents at 100 °C; judge the reference against pad P (see DR47).
-     - Not yet covered. ``make crossed-corners`` records a shift of −0.333 of a code at ff-hot-low and the missed
-       straddle (refdiv-shift, crossed-straddle).
+     - ``make refdiv-record`` (``doc/records/refdiv.txt``, schematic) judges the reference against pad P and
+       prints the off currents at 100 °C: 0.70 to 3.98 µA a device, the replica's within 1 % of the segments', and
+       they move pad and reference alike. The reference's crossing still lies −0.30 and +0.30 of a code from the
+       design's at ff-hot-low and ff-rc-high, from the replica's loading error, which follows rscale
+       (refdiv-shift). The straddle at the crossings is ``make frontend-crossed`` (crossed-straddle).
    * - DR31
      - Every data segment carries the replica's power-down devices, 61 % of its fins, an rvt device in series with
        every leg and the reason for the 96 wire loads on main and post.
@@ -473,7 +481,9 @@ locked corners do not hold. The seven PVT points are tt, ss and ff with ss at 0 
        5.0 mV against two driver codes of 5.26 mV.
      - serious
      - A 7-bit cmp_trim of about 2.5 mV a step and an offset null by successive approximation.
-     - Not yet covered.
+     - The null takes seven decisions from the most significant bit (rtl/tutla_sequencer.sv), and the logic bench
+       places the null one code either side of each decision's trial code. The 7-bit trim in use is resistor-fed
+       (see DR29).
    * - DR45
      - The measures of DR40 alone give back about 60 of the 174 CPU minutes needed.
      - serious
@@ -485,11 +495,13 @@ locked corners do not hold. The seven PVT points are tt, ss and ff with ss at 0 
      - moderate
      - Rows at each crossing for those figures, and the calibration repeated with one trim step of residue in each
        sense.
-     - Not yet covered.
+     - The crossed bench's rows crossed_*_cmp_step, _cmp_monotonic, _cover, _droop and _trim_step, from the same
+       calibration-only block runs and a droop deck beside the detector bench (benches/model_droop.sp).
    * - DR47
      - Raising the divider current cannot remove the replica's leakage at 100 °C, which the 16 data segments leak
        alike into pad P.
      - moderate
      - Judge the reference against pad P at the loaded code with the 16 segments and the line's settled load at
        the seven points; set the divider current by its loading error.
-     - Not yet covered.
+     - ``make refdiv-record`` (``benches/refdiv_pad.py``, schematic) at the seven points: the leakage cancels, and
+       what is left is the loading error (see DR30).

@@ -238,6 +238,34 @@ Reset fought the sampling switch
    55 mV high when the window closed. Fix: reset and en low also hold the
    track window off inside the detector.
 
+Droop above 1 mV on hot ff devices
+   The held levels drooped 1.49 mV over a 2,048 ns step at ff, 1.73 mV at
+   ff-hot-low and 1.08 mV at ff-rc-high (doc/records/ppdet.txt,
+   doc/records/crossed_corners.txt). A dc probe of one detector at
+   ff-hot-low with out held at 0.53 V drew 7.5 pA from out. Cause: on a
+   one-fin sram nmos whose drain sits at 0.53 V the drain junction leaks
+   about 2.8 pA at 100 °C whatever its gate, and out carried two such
+   drains (the high and clear switches), and the pmos of the clear switch
+   leaked another 2.4 pA through its channel. The nmos of the high switch
+   and the pmos of the clear, bottom and refer switches pass nothing,
+   because the high level lies above VDD/2 and vcm at VDD/4. First fix:
+   pmos-only high switch, nmos-only clear (2 fins), bottom (2 fins) and
+   refer (1 fin) switches, Chigh 50 fF and Clow 100 fF. The droop fell to
+   0.40 mV at ff-hot-low and 0.09 mV at ss, but at ss the low plate still
+   stood 4.5 mV from vcm at the end of the 8 ns reset (limit a quarter of a
+   code, about 1 mV), because Clow, four times larger, settled through one
+   nmos fin and the bottom switch in series (probe runs of
+   benches/ppdet_tb.sp at ss and ff-hot-low, schematic). Fix: 4 fins in
+   the refer and bottom switches, which leak only at the 0.17 V of their
+   nodes.
+
+Detector bench stopped at a strobe
+   With the 7-bit comparator, ``benches/ppdet_tb.sp`` stopped with
+   "Timestep too small" at the first strobe at tt (596 ns) and at the last
+   at ff (1.62 µs), with the old detector and the new alike. Fix: the step
+   guide rings at 2e11 rad/s over the strobes, as in the front-end decks,
+   and at 1e11 elsewhere.
+
 Reference
 ---------
 
@@ -254,6 +282,54 @@ Half-code shift moves with the corner
    the 3.6 mV code at the crossing, ``make refdiv-record``, schematic). The
    spread over the corners remains, inside the 0.1 to 0.9 of a code that
    keeps the loaded code the nearest.
+
+Reference crossing more than a quarter code from the design's
+   Judged against pad P at the loaded code with the 16 segments into the
+   channel's dc load (``make refdiv-pad POINT=P``, schematic), the divider of
+   23.03 kΩ and two 50 kΩ rail branches puts the reference's crossing
+   −0.30 of a code from the design's at ff-hot-low and +0.30 at ff-rc-high,
+   against a quarter of a code. The other points read −0.10 (ff) to +0.19
+   (ss). Cause: calibration holds the replica near 800 Ω at every point
+   while the divider follows rscale, so the replica's loading error (1.63 %
+   at tt) reads 1.92 % at rscale 0.85 and 1.41 % at 1.15, about a quarter of
+   a code either way. The errors are already centred, so the ratio cannot
+   help. The off devices' leakage is not the cause. It reaches 4.0 µA a
+   device at ff-hot-low, but it flows from the data switches' inner node,
+   moves the replica's and the pad's levels alike by about 0.2 mV, and the
+   figure reads both.
+
+   With the ratio kept near 0.51, a smaller loading error needs a larger
+   Thevenin resistance at ref, and the chopper's pad-side resistor
+   (12.5 kΩ) is matched to today's. First attempt: six times the resistances
+   (142.16 kΩ and 300 kΩ, ratio set to keep the reference at tt). The pad-P
+   figure read −0.14 to +0.18 of a code over the seven points, but the
+   detector reading ref through 73 kΩ (``benches/ppdet_tb.sp`` with that
+   source, ff-rc-high) read the reference 17 mV low against the pad side,
+   because the charge on the chopper's 40 fF output, left at the other
+   level by the previous window, settled through six times the pad side's
+   resistance, and the minus pair decided wrongly. Second attempt: three
+   times (70.68 kΩ and 150 kΩ). The figure read −0.17 (ff-hot-low) to +0.19
+   (ff-rc-high) at the five points run (not ff or ss-rc-low), but the same run with a 36.6 kΩ source left a 2.1 mV
+   offset at ff-rc-high, more than half a code. Third attempt, run on a
+   copy of the netlist only: three times the resistances with the chopper's
+   pad-side resistor at 36.6 kΩ, and the bench's reference source at
+   36.6 kΩ times rscale. At ss-cold the pair then read −0.02 mV of offset,
+   settled 95.8 % in a window and decided both pairs rightly, but the run at
+   ff-rc-high stopped with "Timestep too small" and ff and ss-rc-low were
+   not run on the pad-P bench. The chopper is another block, so the tree
+   keeps 23.03 kΩ and 49.75 kΩ, and the limit stays open at −0.30 and
+   +0.30 of a code (refdiv-shift).
+
+Pad-P bench stalled at ff-rc-high
+   The first operating point of the pad-P bench at ff-rc-high had not
+   converged after 5 CPU minutes with source stepping alone. Fix: rshunt of
+   1 GΩ, which moves the crossing at tt by 0.003 of a code.
+
+Transient refdiv bench stopped at ff
+   ``benches/refdiv_tb.sp`` stopped with "Timestep too small" at the first
+   edge into the replica (10.01 ns, node main_fast) at ff and ff-rc-high,
+   in the committed deck as well, although it carries rshunt. Fix: reltol
+   1e-4, with which ff, ff-hot-low and ff-rc-high run in about 40 CPU s.
 
 Serialiser
 ----------
@@ -387,6 +463,79 @@ Trip point moved with the integration method
    The trapezoidal rule at 0.5 ps moved the trip point by 2.7 mV. Fix: the
    comparator bench uses gear, which agrees within 0.1 mV between 2 ps and
    0.5 ps.
+
+MOS ladder tied integp to integn
+   The first seven-bit current trim split a clocked copy of the tail device
+   into eight equal branches (seven thermometer units and an M-2M ladder for
+   the four low bits), steered into integp or integn. Every output of such a
+   divider shares the divider's nodes, so the triode switches joined the two
+   integration nodes and the code moved charge between them: the carry into
+   the fourth unit jumped 47 mV (code 63 at +23.4 mV, code 64 at −23.7 mV)
+   and code 0 reached only +85 mV at tt (transistor netlists of the candidate
+   cell on the comparator bench at 7f049c6, run folders under
+   ``build/runs/strongarm_design``). Fix: one clocked foot shared by saturated
+   select devices whose fin counts set the fractions, one device of each pair
+   on at a time, so no path through the divider joins the two nodes.
+
+Trim current late at the strobe
+   With the shared foot, trimfoot sits at its precharge level (0.62 V) while
+   clk is low and reached its operating point (about 0.34 V) only 40 to 60 ps
+   after the edge, so the trim acted for half of the integration at tt and a
+   quarter at ff-hot-low: code 0 tripped at +153 mV at tt and +100 mV at
+   ff-hot-low (same runs). A capacitor from the inverted clock onto trimfoot
+   brought the foot down in time, but the cover then followed that capacitor
+   (+272 and +195 mV at ff-hot-low with 3 and 5 fF), a charge trim rather than
+   a current trim. Fix: a clocked sram diode on trimfoot that pulls hard while
+   the foot is high and carries little at the operating point.
+
+Half-fin bit stepped the wrong way
+   Halving the fins per unit (8) lowers trimfoot and widens the headroom, but
+   needs half a fin for bit 0, made of two fins in series. At ff-hot-low that
+   pair ran out of headroom near the ends and bit 0 stepped the wrong way
+   (code 0 to 1 by −0.66 mV, code 2 to 3 by −0.52 mV), while bit 1 stepped
+   8.6 mV. Fix: 16 fins per unit, so every bit is whole fins and the least
+   significant is a single fin.
+
+Select lines of the units drooped
+   With every select line driven by a 1-fin gate, the carries into the
+   thermometer units stepped the wrong way: code 31 to 32 by −5.30 mV at tt,
+   −7.99 mV at ff and −5.88 mV at ff-hot-low, and code 63 to 64 by −1.33,
+   −3.25 and −2.38 mV (short sweep of the candidate cell on the comparator
+   bench, run folders under ``build/runs/strongarm_design``), although the DC
+   split was exact. The integration nodes' swing couples through each switch's
+   gate-drain capacitance into its select line, so a 16-fin unit's line droops
+   sixteen times as far as a 1-fin bit's behind the same driver, and a few
+   millivolts of gate move a subthreshold switch's current by tens of percent.
+   Fix: each select line driven by fins in proportion to the switch it drives
+   (16 for a unit, 8, 4, 2 and 1 for the bits), both polarities from
+   inverters. Code 31 to 32 then steps 2.98 mV and code 63 to 64 2.86 mV at
+   ff-hot-low.
+
+Wide select drivers leak while clk is low
+   With those drivers in lvt, the cell draws 1,084 nA at ff-hot-low and 568 nA
+   at ss-rc-low while clk is low, against 94 nA for the six-bit cell at ss
+   (100 °C, doc/records/strongarm.txt). The select lines are static, and the
+   22 select inverters, 14 of them of 16 fins, are where the added leakage
+   lies as far as can be told. Open: drivers in rvt or sram; not yet run.
+
+Tail-fraction trim stops the trapezoidal benches
+   The seven-bit trim that shares a clocked foot among 127 sram select fins
+   runs on the comparator bench, which integrates with gear at 2 ps, but the
+   benches that hold the comparator and integrate with the trapezoidal rule
+   stop with "Timestep too small": ppdet_tb.sp at 596 ns of its tt run
+   (``python3 -m tutla.spice benches/ppdet_tb.sp --corner tt``), and the model
+   detector deck 122 ps after its strobe under both ``python3 benches/lane.py
+   model --corner tt --jobs 1`` and ``signoff sim signoff/tutla.toml frontend
+   --corner tt``. With the comparator bench switched to the trapezoidal rule,
+   5 of 6 decisions near the trip stop about 100 ps after the edge, against
+   none of 10 with the stop-gap cell, and the bare comparator without any trim
+   stops too once its integration capacitors are 12 fF (2 of 6), so the rule
+   rather than a device of the trim is at fault. The model detector deck run
+   with gear and otherwise unchanged goes through, and its five front ends
+   decide as with the stop-gap cell. These runs used 1-fin select drivers
+   (previous entries). Open: the cell stays the resistor trim with its
+   stop-gap seventh bit until those benches integrate with gear; the trim's
+   schematic is kept, not netlisted, as ``cells/strongarm_tail.sch``.
 
 Logic
 -----

@@ -18,7 +18,7 @@ module tutla_logic (
   output logic        det_reset,
   output logic        det_sample,
   output logic        cmp_clk,
-  output logic [5:0]  cmp_trim
+  output logic [6:0]  cmp_trim
 );
 
   logic        reset_word;

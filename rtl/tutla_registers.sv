@@ -23,7 +23,7 @@ module tutla_registers (
   input  logic [4:0]  code0,
   input  logic [4:0]  code1,
   input  logic [4:0]  trim,
-  input  logic [5:0]  cmp_trim
+  input  logic [6:0]  cmp_trim
 );
 
   localparam logic [2:0] CTRL        = 3'd0;
@@ -82,7 +82,7 @@ module tutla_registers (
       TRIM:        read_next = {27'd0, trim_code};
       CAL_CONFIG:  read_next = {offset_table, settle_periods, half_period};
       CAL_TIMEOUT: read_next = {12'd0, timeout};
-      STATUS:      read_next = {6'd0, cmp_trim, trim, code1, code0, idle_state, cal_range, cal_timeout, cal_done, cal_busy};
+      STATUS:      read_next = {5'd0, cmp_trim, trim, code1, code0, idle_state, cal_range, cal_timeout, cal_done, cal_busy};
       default:     read_next = 32'd0;
     endcase
 

@@ -18,7 +18,7 @@ module tutla_sequencer (
   output logic        det_reset,
   output logic        det_sample,
   output logic        cmp_clk,
-  output logic [5:0]  cmp_trim,
+  output logic [6:0]  cmp_trim,
   output logic [15:0] post_sel,
   output logic        data_run,
   output logic [4:0]  code_next,
@@ -44,7 +44,8 @@ module tutla_sequencer (
 
   localparam logic [4:0]  TOP_CODE    = 5'd31;
   localparam logic [4:0]  RESET_CODE  = 5'd16;
-  localparam logic [5:0]  TOP_TRIM    = 6'd63;
+  localparam logic [6:0]  NULL_START  = 7'd63;
+  localparam logic [6:0]  NULL_MSB    = 7'd64;
   localparam logic [15:0] IDLE_SELECT = 16'h00ff;
 
   logic [2:0]  state, state_next;
@@ -53,7 +54,8 @@ module tutla_sequencer (
   logic [19:0] elapsed, elapsed_next;
   logic [4:0]  search, search_next;
   logic [1:0]  chop_next;
-  logic [5:0]  cmp_trim_next;
+  logic [6:0]  cmp_trim_next;
+  logic [6:0]  weight, weight_next;
   logic [4:0]  trim_next, code0_next, code1_next;
   logic        done_next, timeout_next, range_next;
   logic [1:0]  cmp_sync;
@@ -112,6 +114,7 @@ module tutla_sequencer (
     state_next    = state;
     elapsed_next  = elapsed;
     search_next   = search;
+    weight_next   = weight;
     chop_next     = chop;
     cmp_trim_next = cmp_trim;
     trim_next     = trim;
@@ -138,22 +141,23 @@ module tutla_sequencer (
         if (read_point) begin
           state_next    = NULL_OFFSET;
           chop_next     = CHOP_ZERO;
-          cmp_trim_next = 6'd0;
+          cmp_trim_next = NULL_START;
+          weight_next   = NULL_MSB;
           search_next   = TOP_CODE;
         end
 
+      // each trial lies one code below the bit being decided, so a 1 leaves the bit clear and a 0 sets it, and the
+      // result is the lowest code that reads 1; it holds at 0 or 127 when the offset lies beyond the trim range
       NULL_OFFSET:
         if (read_point) begin
-          if (decided && cmp_trim == 6'd0 || !decided && cmp_trim == TOP_TRIM) begin
-            // offset beyond the trim range
-            state_next = DATA;
-            range_next = 1'b1;
-          end else if (decided) begin
-            state_next  = PHASE0;
-            chop_next   = CHOP_PHASE0;
-            search_next = TOP_CODE;
+          if (weight == 7'd1) begin
+            state_next    = PHASE0;
+            chop_next     = CHOP_PHASE0;
+            search_next   = TOP_CODE;
+            cmp_trim_next = decided ? cmp_trim : cmp_trim + 7'd1;
           end else
-            cmp_trim_next = cmp_trim + 6'd1;
+            cmp_trim_next = decided ? cmp_trim - (weight >> 1) : cmp_trim + (weight >> 1);
+          weight_next = weight >> 1;
         end
 
       PHASE0:
@@ -227,8 +231,9 @@ module tutla_sequencer (
       half        <= 5'd0;
       elapsed     <= 20'd0;
       search      <= TOP_CODE;
+      weight      <= NULL_MSB;
       chop        <= CHOP_ZERO;
-      cmp_trim    <= 6'd0;
+      cmp_trim    <= 7'd0;
       trim        <= RESET_CODE;
       code0       <= TOP_CODE;
       code1       <= TOP_CODE;
@@ -250,6 +255,7 @@ module tutla_sequencer (
       half        <= half_next;
       elapsed     <= elapsed_next;
       search      <= search_next;
+      weight      <= weight_next;
       chop        <= chop_next;
       cmp_trim    <= cmp_trim_next;
       trim        <= trim_next;

@@ -8,7 +8,7 @@
 + post_sel8 post_sel9 post_sel10 post_sel11 post_sel12 post_sel13 post_sel14 post_sel15
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6
 + cal_en chop0 chop1 det_track det_high det_reset det_sample cmp_clk
-+ cmp_trim0 cmp_trim1 cmp_trim2 cmp_trim3 cmp_trim4 cmp_trim5
++ cmp_trim0 cmp_trim1 cmp_trim2 cmp_trim3 cmp_trim4 cmp_trim5 cmp_trim6
 + padp padn cmp_out vdd vss
 
 * clock buffers, one per phase, each driving both paths
@@ -59,7 +59,7 @@ xrefdiv rep cal_en ref vcm vdd vss refdiv
 xchopper padp ref chop0 chop1 det_track cal_en det_a det_b vdd vss chopper
 xppdet_a det_a det_reset det_track det_high det_sample vcm cal_en swing_a vdd vss ppdet
 xppdet_b det_b det_reset det_track det_high det_sample vcm cal_en swing_b vdd vss ppdet
-xstrongarm swing_a swing_b cmp_clk cmp_trim0 cmp_trim1 cmp_trim2 cmp_trim3 cmp_trim4 cmp_trim5 cmp_out vdd vss strongarm
+xstrongarm swing_a swing_b cmp_clk cmp_trim0 cmp_trim1 cmp_trim2 cmp_trim3 cmp_trim4 cmp_trim5 cmp_trim6 cmp_out vdd vss strongarm
 
 * wire load on the nets of this level
 cwire_ck2 ck2_buf 0 {cwire*cscale}

@@ -206,27 +206,6 @@ def test_ppdet_quarter_code_follows_the_code_step():
     assert all(check.ok for check in crossed.ppdet_checks(figures))
 
 
-def refdiv_found():
-    return {"ref_swing_pct_slow": 100.2, "ref_high_error_mv_slow": 0.4, "ref_low_error_mv_slow": -0.4,
-            "vcm_ripple_mv_slow": 5.6, "divider_current_ua_slow": 13.3, "ref_shift_mv_code16": 2.0,
-            "ref_shift_mv_code6": 0.9, "ref_shift_mv_code24": 3.0}
-
-
-@pytest.mark.parametrize("crossing, shift", [(22.5, 2.8125), (11.0, 1.45), (6.0, 0.9), (3.0, 0.9), (28.0, 3.0)])
-def test_refdiv_shift_is_interpolated_to_the_crossing(crossing, shift):
-    figures = crossed.refdiv_figures(refdiv_found(), 4.0, crossing)
-    assert figures["shift_mv"] == pytest.approx(shift)
-    assert figures["shift_codes"] == pytest.approx(shift / 4.0)
-    assert (figures["shift_mv_code6"], figures["shift_mv_code16"], figures["shift_mv_code24"]) == (0.9, 2.0, 3.0)
-
-
-def test_refdiv_missing_code_fails():
-    found = refdiv_found()
-    del found["ref_shift_mv_code24"]
-    with pytest.raises(KeyError):
-        crossed.refdiv_figures(found, 4.0, 20.0)
-
-
 def trips(**changes):
     values = {0: 0.180, 31: 0.0035, 32: -0.0035, 33: -0.0090, 63: -0.185}
     return values | {int(key.removeprefix("code")): value for key, value in changes.items()}

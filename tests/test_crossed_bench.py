@@ -8,7 +8,7 @@ from scipy.optimize import brentq
 
 from tutla import logicsim, trimcode
 from tutla.offset_table import OFFSETS
-from tutla_model import ModelError
+from tutla_model import ModelError, blocks
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("crossed_bench", ROOT / "benches/crossed.py")
@@ -90,23 +90,23 @@ def test_no_or_garbled_impedances_fail(values):
 # residue of the offset null
 
 def trips():
-    """5 mV a step from +160 mV down to code 32, 4 mV a step after it."""
-    codes = np.arange(64)
-    return np.where(codes <= 32, 0.16 - 5e-3 * codes, -4e-3 * (codes - 32))
+    """2.5 mV a step from +160 mV down to code 64, 2 mV a step after it."""
+    codes = np.arange(128)
+    return np.where(codes <= 64, 0.16 - 2.5e-3 * codes, -2e-3 * (codes - 64))
 
 
 def test_the_step_is_the_one_below_the_null_code():
-    assert bench.trim_step(trips(), 32) == pytest.approx(5e-3, rel=1e-9)
-    assert bench.trim_step(trips(), 33) == pytest.approx(4e-3, rel=1e-9)
-    assert bench.trim_step(trips(), 1) == pytest.approx(5e-3, rel=1e-9)
+    assert bench.trim_step(trips(), 64) == pytest.approx(2.5e-3, rel=1e-9)
+    assert bench.trim_step(trips(), 65) == pytest.approx(2e-3, rel=1e-9)
+    assert bench.trim_step(trips(), 1) == pytest.approx(2.5e-3, rel=1e-9)
 
 
 @pytest.mark.parametrize("trip, code", [
-    (trips()[::-1], 32),
+    (trips()[::-1], 64),
     (trips(), 0),
-    (trips(), 64),
-    (trips()[:63], 32),
-    (np.where(np.arange(64) == 31, np.nan, trips()), 32),
+    (trips(), 128),
+    (trips()[:127], 64),
+    (np.where(np.arange(128) == 63, np.nan, trips()), 64),
 ])
 def test_a_rising_garbled_or_short_trip_table_fails(trip, code):
     with pytest.raises(bench.BenchError):
@@ -156,6 +156,122 @@ def test_the_rtl_must_end_where_the_protocol_does(monkeypatch, tmp_path):
         bench.calibration(tmp_path, protocol_table())
 
 
+# the front end's own rows
+
+def table_model(up_ohm=UP_OHM, down_ohm=DOWN_OHM, table=None, points=41):
+    """Linear legs whose conductance grows 2 % a finger code, read through a decode."""
+    volts = np.linspace(0, VDD, points)
+    grow = 1 + 0.02 * np.arange(128)[:, None]
+    return SimpleNamespace(pad_volts=volts, pull_up=grow * (VDD - volts) / up_ohm, pull_down=-grow * volts / down_ohm,
+                           trim_table=np.arange(0, 64, 2) if table is None else np.asarray(table))
+
+
+def test_the_in_band_step_is_the_largest_that_touches_the_band():
+    params = table_model(1.3 * UP_OHM, 1.3 * DOWN_OHM)
+    legs = 1.3 * (UP_OHM + DOWN_OHM) / 2 / 16 / (1 + 0.02 * params.trim_table)
+    steps = legs[:-1] - legs[1:]
+    touches = (legs[:-1] >= 45) & (legs[1:] <= 55)
+    assert 0 < touches.sum() < len(steps) and steps.max() > steps[touches].max()
+    assert bench.band_step(params, LOAD_OHM) == pytest.approx(steps[touches].max(), rel=1e-6)
+    uneven = np.arange(0, 64, 2)
+    uneven[12] = 23
+    params = table_model(1.3 * UP_OHM, 1.3 * DOWN_OHM, uneven)
+    legs = 1.3 * (UP_OHM + DOWN_OHM) / 2 / 16 / (1 + 0.02 * uneven)
+    assert bench.band_step(params, LOAD_OHM) == pytest.approx(legs[12] - legs[13], rel=1e-6)
+    assert legs[12] - legs[13] > legs[11] - legs[12]
+
+
+@pytest.mark.parametrize("params", [
+    table_model(table=np.r_[np.arange(0, 40, 2), 38, np.arange(40, 62, 2)]),
+    table_model(up_ohm=4 * UP_OHM, down_ohm=4 * DOWN_OHM),
+])
+def test_a_decode_that_does_not_fall_or_misses_the_band_fails(params):
+    with pytest.raises(bench.BenchError):
+        bench.band_step(params, LOAD_OHM)
+
+
+def swing_model(trip, gain=0.9):
+    """Pad swing 4 mV a code of the decode (fingers 2 a code), and the comparator's trip table."""
+    return SimpleNamespace(trip=np.asarray(trip, float), detector_gain=np.array([gain, gain]),
+                           trim_table=np.arange(0, 64, 2))
+
+
+@pytest.fixture
+def swings(monkeypatch):
+    monkeypatch.setattr(bench.tutla_model, "pad_swing", lambda params, fingers, line: 0.3 + 2e-3 * fingers)
+
+
+def stepped(first, second, top=0.2, bottom=-0.17):
+    """A trip table falling from top to bottom with first and second volts more across the first and last carries
+    that the model measures."""
+    codes = np.arange(128)
+    carries = [code for code in blocks.COMPARATOR_CODES if code - 1 in blocks.COMPARATOR_CODES]
+    extra = first * ((codes >= carries[0]) - codes / 127) + second * ((codes >= carries[-1]) - codes / 127)
+    return top + (bottom - top) * codes / 127 - extra, carries
+
+
+def test_comparator_rows_refer_the_largest_step_to_the_pad(swings):
+    trip, carries = stepped(6e-3, 0.0)
+    mean = (trip[0] - trip[-1] - 6e-3) / 127
+    found = bench.comparator_rows(swing_model(trip), 16, None)
+    assert found["cmp_step_max_code"] == carries[0]
+    assert found["cmp_step_max_mv"] == pytest.approx(6 + mean * 1e3, rel=1e-6)
+    assert found["cmp_step_pad_mv"] == pytest.approx(found["cmp_step_max_mv"] / 0.9, rel=1e-9)
+    assert found["two_codes_mv"] == pytest.approx(8.0, rel=1e-9)
+    assert found["cmp_step_pad_codes"] == pytest.approx(2 * found["cmp_step_pad_mv"] / 8.0, rel=1e-9)
+    assert found["cover_mv"] == pytest.approx(170.0, rel=1e-9)
+    assert found["cmp_monotonic"] == 1
+
+
+def test_a_step_the_wrong_way_counts_by_its_size_and_is_not_monotonic(swings):
+    trip, carries = stepped(-8e-3, 0.0)
+    mean = (trip[0] - trip[-1] + 8e-3) / 127
+    found = bench.comparator_rows(swing_model(trip), 16, None)
+    assert found["cmp_monotonic"] == 0
+    assert found["cmp_step_max_code"] == carries[0]
+    assert found["cmp_step_max_mv"] == pytest.approx(8 - mean * 1e3, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(6e-3, 2e-3), (2e-3, 6e-3)])
+def test_the_largest_step_and_the_cover_in_either_order(swings, first, second):
+    trip, carries = stepped(first, second)
+    if len(carries) < 2:
+        trip, carries = stepped(first + second, 0.0)
+    found = bench.comparator_rows(swing_model(trip), 16, None)
+    assert found["cmp_step_max_code"] == (carries[0] if first > second else carries[-1])
+    mirrored = bench.comparator_rows(swing_model(-trip[::-1]), 16, None)
+    assert found["cover_mv"] == mirrored["cover_mv"] == pytest.approx(170.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("trip, gain, code", [
+    (stepped(6e-3, 0.0)[0], 0.9, 0),
+    (stepped(6e-3, 0.0)[0], 0.9, 31),
+    (stepped(6e-3, 0.0)[0], float("nan"), 16),
+    (stepped(6e-3, 0.0)[0], 0.0, 16),
+    (stepped(6e-3, 0.0)[0][:127], 0.9, 16),
+])
+def test_garbled_comparator_rows_fail(swings, trip, gain, code):
+    with pytest.raises((bench.BenchError, ModelError)):
+        bench.comparator_rows(swing_model(trip, gain), code, None)
+
+
+def test_a_pad_swing_that_does_not_rise_fails(monkeypatch):
+    monkeypatch.setattr(bench.tutla_model, "pad_swing", lambda params, fingers, line: 0.3 - 2e-3 * fingers)
+    with pytest.raises(bench.BenchError):
+        bench.two_codes(swing_model(stepped(6e-3, 0.0)[0]), 16, None)
+
+
+@pytest.mark.parametrize("droop", [[-0.62, 0.41], [0.41, -0.62]])
+def test_the_larger_droop_in_either_order(droop):
+    assert bench.droop(SimpleNamespace(notes={"droop_mv": droop})) == pytest.approx(0.62)
+
+
+@pytest.mark.parametrize("notes", [{}, {"droop_mv": [0.4]}, {"droop_mv": [0.4, float("nan")]}])
+def test_a_missing_or_garbled_droop_fails(notes):
+    with pytest.raises(bench.BenchError):
+        bench.droop(SimpleNamespace(notes=notes))
+
+
 # the line at dc
 
 def test_line_resistance_from_the_near_end_voltage():
@@ -173,13 +289,18 @@ def test_a_missing_or_garbled_line_result_fails(log):
 
 FOUND = {"zout_min_ohm": 48.1234, "zout_max_ohm": 52.7, "code_no_residue": 23, "code_residue_up": 24,
          "code_residue_down": 23, "cmp_step_mv": 5.1, "zout_aligned_high_ohm": 48.1234, "zout_aligned_low_ohm": 48.5,
-         "zout_deemph_high_ohm": 52.7, "zout_deemph_low_ohm": 51.0, "cmp_trim": 32}
+         "zout_deemph_high_ohm": 52.7, "zout_deemph_low_ohm": 51.0, "cmp_step_pad_codes": 1.312, "cover_mv": 171.25,
+         "droop_mv": 0.62, "trim_step_band_ohm": 1.153, "cmp_step_max_mv": 3.1, "cmp_step_max_code": 64,
+         "cmp_step_pad_mv": 3.18, "two_codes_mv": 4.85, "cmp_monotonic": 1, "cmp_trim": 32}
 
 
 def test_figures_are_named_by_crossing():
     shown = bench.lines("ss-cold", FOUND)
     assert shown[0] == "ss_cold_zout_min_ohm = 48.123"
     assert "ss_cold_code_residue_up = 24" in shown
+    assert shown[2:7] == ["ss_cold_cmp_step_pad_codes = 1.312", "ss_cold_cmp_monotonic = 1",
+                          "ss_cold_cover_mv = 171.250", "ss_cold_droop_mv = 0.620", "ss_cold_trim_step_band_ohm = 1.153"]
+    assert "ss_cold_cmp_step_max_code = 64" in shown
     assert shown[-1] == "ss_cold_cmp_trim = 32"
 
 

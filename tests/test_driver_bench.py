@@ -60,7 +60,7 @@ def test_code_comes_from_the_calibration_only_blocks(tmp_path, monkeypatch):
 
     def measure_blocks(folder, header, netlist, corner, jobs, **options):
         asked.update(options, jobs=jobs, corner=corner)
-        return synthetic(has_launch=False, trip=[0.0105 - 0.021 * code / 63 for code in range(64)])
+        return synthetic(has_launch=False, trip=[0.0105 - 0.021 * code / 127 for code in range(128)])
 
     def data_code(folder, table):
         asked["table"] = table.shape
@@ -69,4 +69,4 @@ def test_code_comes_from_the_calibration_only_blocks(tmp_path, monkeypatch):
     monkeypatch.setattr(bench.tutla_model, "measure_blocks", measure_blocks)
     monkeypatch.setattr(bench.logicsim, "data_code", data_code)
     assert bench.model_code(tmp_path, "ss") == (13, 52)
-    assert asked == {"calibration_only": True, "jobs": 1, "corner": "ss", "table": (128, 3, 64)}
+    assert asked == {"calibration_only": True, "jobs": 1, "corner": "ss", "table": (128, 3, 128)}

@@ -21,7 +21,7 @@ def crossing_table(phase0, phase1, null):
     for code, fingers in enumerate(DECODE):
         table[fingers, 0, :] = code > phase0
         table[fingers, 1, :] = not code > phase1
-    table[:, 2, :] = np.arange(64) >= null
+    table[:, 2, :] = np.arange(logicsim.CMP_CODES) >= null
     return table
 
 
@@ -48,17 +48,18 @@ def test_default_timing_finds_both_crossings(tmp_path):
     assert result.flags == {"cal_done": True, "cal_timeout": False, "cal_range": False}
     assert result.violation_count == 0 and result.violations == []
 
-    # 21 null steps, 31 down to 12, 31 down to 18, each 2 * 256 * 4 word clocks after the discarded first
+    # seven null steps, 31 down to 12, 31 down to 18, each 2 * 256 * 4 word clocks after the discarded first
     steps = result.steps
-    assert [step.cmp_trim for step in steps if step.phase == "null"] == list(range(21))
+    assert [step.cmp_trim for step in steps if step.phase == "null"] == [63, 31, 15, 23, 19, 21, 20]
+    assert [step.cmp_out for step in steps if step.phase == "null"] == [1, 1, 0, 1, 0, 1, 1]
     assert [step.code for step in steps if step.phase == 0] == list(range(31, 11, -1))
     assert [step.code for step in steps if step.phase == 1] == list(range(31, 17, -1))
     assert all(step.cmp_trim == 20 for step in steps if step.phase != "null")
-    assert [step.phase for step in steps] == ["null"] * 21 + [0] * 20 + [1] * 14
+    assert [step.phase for step in steps] == ["null"] * 7 + [0] * 20 + [1] * 14
     assert {b.word_clock - a.word_clock for a, b in zip(steps, steps[1:])} == {2048}
-    assert result.strobes == len(steps) == 55
-    # the last decision is read at offset 16 of step 55
-    assert 55 * 2048 + 16 <= result.word_clocks <= 55 * 2048 + 20
+    assert result.strobes == len(steps) == 41
+    # the last decision is read at offset 16 of step 41
+    assert 41 * 2048 + 16 <= result.word_clocks <= 41 * 2048 + 20
 
 
 def test_crossings_in_the_other_order(tmp_path):
@@ -91,18 +92,36 @@ def test_offset_table_by_region(tmp_path, crossing, offsets, loaded):
     assert result.cal_done
 
 
-def test_null_finds_a_large_offset(tmp_path):
-    result = logicsim.calibrate(tmp_path, crossing_table(9.5, 9.5, 61), offset_table=None, trace=True, **SHORT)
-    assert result.cmp_trim == 61 and result.trim == 9 and result.cal_done
-    assert [step.cmp_trim for step in result.steps if step.phase == "null"] == list(range(62))
+# each null lies one code either side of a trial that one of the seven bits decides; 0 and 128 lie beyond the range
+@pytest.mark.parametrize("null, trials, found", [
+    (0, [63, 31, 15, 7, 3, 1, 0], 0),
+    (1, [63, 31, 15, 7, 3, 1, 0], 1),
+    (4, [63, 31, 15, 7, 3, 5, 4], 4),
+    (31, [63, 31, 15, 23, 27, 29, 30], 31),
+    (61, [63, 31, 47, 55, 59, 61, 60], 61),
+    (64, [63, 95, 79, 71, 67, 65, 64], 64),
+    (72, [63, 95, 79, 71, 75, 73, 72], 72),
+    (80, [63, 95, 79, 87, 83, 81, 80], 80),
+    (127, [63, 95, 111, 119, 123, 125, 126], 127),
+    (128, [63, 95, 111, 119, 123, 125, 126], 127),
+])
+def test_null_by_successive_approximation(tmp_path, null, trials, found):
+    result = logicsim.calibrate(tmp_path, crossing_table(9.5, 9.5, null), offset_table=None, previous_trim=11,
+                                trace=True, **SHORT)
+    assert [step.cmp_trim for step in result.steps if step.phase == "null"] == trials
+    assert result.cmp_trim == found == logicsim.protocol(crossing_table(9.5, 9.5, null), None).cmp_trim
+    # beyond the range the null holds at the end and the chopped phases still load the code
+    assert result.flags == {"cal_done": True, "cal_timeout": False, "cal_range": False}
+    assert result.trim == 9 and result.violation_count == 0
 
 
-@pytest.mark.parametrize("null", [0, 64])
-def test_null_outside_the_trim_range_is_flagged(tmp_path, null):
-    result = logicsim.calibrate(tmp_path, crossing_table(9.5, 9.5, null), previous_trim=11, **SHORT)
-    assert result.flags == {"cal_done": False, "cal_timeout": False, "cal_range": True}
-    assert result.trim == 11 and result.fingers == DECODE[11]
-    assert result.strobes == (1 if null == 0 else 64)
+def test_offset_null_reference_over_every_code():
+    for null in range(logicsim.CMP_CODES + 1):
+        asked = []
+        found = logicsim.offset_null(lambda trim: asked.append(trim) or trim >= null)
+        assert found == min(null, logicsim.CMP_CODES - 1) and len(asked) == 7
+    # a decision that is not monotonic is followed along the trials, not searched for its first 1
+    assert logicsim.offset_null(lambda trim: trim in (63, 20)) == 63
 
 
 def test_never_above_ends_in_range_with_previous_trim(tmp_path):
@@ -188,7 +207,7 @@ def test_wake_restarts_prbs_with_codes_kept(tmp_path, half_rate):
 
 def test_table_shape_and_values_are_checked(tmp_path):
     with pytest.raises(LogicSimError):
-        logicsim.calibrate(tmp_path, np.zeros((128, 3, 63), dtype=np.uint8))
+        logicsim.calibrate(tmp_path, np.zeros((128, 3, 64), dtype=np.uint8))
     table = crossing_table(15.5, 15.5, 3)
     table[5, 1, 7] = 2
     with pytest.raises(LogicSimError):
@@ -200,8 +219,8 @@ def test_table_file_order(tmp_path):
     table[3, 1, 5] = 1
     logicsim.write_table(tmp_path / "table.txt", table)
     lines = (tmp_path / "table.txt").read_text().splitlines()
-    assert len(lines) == 24576
-    assert [index for index, line in enumerate(lines) if line == "1"] == [3 * 192 + 64 + 5]
+    assert len(lines) == 49152
+    assert [index for index, line in enumerate(lines) if line == "1"] == [3 * 384 + 128 + 5]
 
 
 @pytest.mark.parametrize("settings", [
@@ -221,6 +240,9 @@ def test_good_result_reads():
     result = logicsim.result_from(found, DECODE)
     assert (result.code0, result.code1, result.trim, result.cmp_trim, result.word_clocks) == (15, 16, 15, 20, 9000)
     assert result.cal_done and result.idle and not result.cal_busy
+    # cmp_trim's top bit is STATUS bit 26
+    found = logicsim.parse_text(GOOD.replace("0147c1f2", "0647c1f2").replace("cmp_trim 20", "cmp_trim 100"))
+    assert logicsim.result_from(found, DECODE).cmp_trim == 100
 
 
 @pytest.mark.parametrize("text", [
@@ -280,8 +302,9 @@ def test_short_table_file_fails(tmp_path, monkeypatch):
     (14.5, 40, 7, None, "cal_range"),
     (-1, 15.5, 7, None, "cal_timeout"),
     (14.5, -1, 7, None, "cal_timeout"),
-    (9.5, 9.5, 0, None, "cal_range"),
-    (9.5, 9.5, 64, None, "cal_range"),
+    (9.5, 9.5, 0, None, "cal_done"),
+    (9.5, 9.5, 64, None, "cal_done"),
+    (9.5, 9.5, 128, None, "cal_done"),
 ])
 def test_protocol_reference_agrees_with_rtl(tmp_path, phase0, phase1, null, offsets, flag):
     table = crossing_table(phase0, phase1, null)
@@ -395,7 +418,7 @@ def test_data_code_is_the_offset_loaded_mean(tmp_path):
 def test_model_calibration_loads_the_rtl_code(tmp_path, ohm, offsets, mean):
     # the synthetic model's decisions put the averaged code in each quarter of the range, and past both ends with the
     # offset added
-    params = synthetic(trip=np.linspace(0.0105, -0.0105, 64), trim_table=np.array(DECODE))
+    params = synthetic(trip=np.linspace(0.0105, -0.0105, logicsim.CMP_CODES), trim_table=np.array(DECODE))
     table = offsets or OFFSETS
     model = tutla_model.calibrate(params, Line(ohm), table)
     code, fingers, result = logicsim.data_code(tmp_path, tutla_model.decision_table(params, Line(ohm)),
@@ -407,7 +430,7 @@ def test_model_calibration_loads_the_rtl_code(tmp_path, ohm, offsets, mean):
 
 
 def test_model_calibration_follows_the_table_it_is_given(tmp_path):
-    params = synthetic(trip=np.linspace(0.0105, -0.0105, 64), trim_table=np.array(DECODE))
+    params = synthetic(trip=np.linspace(0.0105, -0.0105, logicsim.CMP_CODES), trim_table=np.array(DECODE))
     table = tutla_model.decision_table(params, Line(56.0))
     code, _, _ = logicsim.data_code(tmp_path, table, **SHORT)
     shifted = [value - 1 for value in OFFSETS]

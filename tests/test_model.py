@@ -8,6 +8,7 @@ from scipy.special import log_ndtr, ndtr
 import tutla_model
 from tutla.offset_table import OFFSETS
 from tutla_model import Line, ModelError, Parameters, driver, frontend, line, link
+from tutla_model.parameters import CMP_CODES
 
 VDD = 0.7
 POINTS = 41
@@ -56,7 +57,7 @@ def synthetic(transfer=None, trip=None, offsets=(0.0, 0.0, 0.0), gains=(1.0, 1.0
         far_frequencies=frequencies, far_transfer=transfer(frequencies), far_dc=float(np.real(transfer(0.0))),
         terminations=terminations, window_ohm=terminations.copy(), half_period=256e-9,
         detector_gain=np.array(gains), detector_common_mode=common, detector_offset=np.array(offsets),
-        detector_level=0.5, trip=np.interp(np.arange(64), [0, 63], [0.2, -0.2]) if trip is None else np.asarray(trip),
+        detector_level=0.5, trip=np.interp(np.arange(128), [0, 127], [0.2, -0.2]) if trip is None else np.asarray(trip),
         trim_table=np.arange(32) * 4, data_fingers=64)
     values.update(changes)
     return Parameters(**values)
@@ -232,7 +233,7 @@ def test_crossing_outside_the_codes_fails():
 # decisions
 
 def flat_trip(volts):
-    return np.full(64, volts)
+    return np.full(CMP_CODES, volts)
 
 
 def test_decision_flips_at_the_reference_with_its_sign():
@@ -250,17 +251,17 @@ def test_decision_flips_at_the_reference_with_its_sign():
 
 
 def test_trip_and_extra_offset_move_the_decision_each_way():
-    trip = np.linspace(0.05, -0.05, 64)
+    trip = np.linspace(0.05, -0.05, CMP_CODES)
     params = synthetic(trip=trip)
     matched = Line.matched()
-    assert tutla_model.decision(params, matched, 64, 2, 40) == 1
-    assert tutla_model.decision(params, matched, 64, 2, 20) == 0
-    assert tutla_model.decision(params, matched, 64, 2, 20, extra_offset_v=0.03) == 1
-    assert tutla_model.decision(params, matched, 64, 2, 40, extra_offset_v=-0.03) == 0
+    assert tutla_model.decision(params, matched, 64, 2, 80) == 1
+    assert tutla_model.decision(params, matched, 64, 2, 40) == 0
+    assert tutla_model.decision(params, matched, 64, 2, 40, extra_offset_v=0.03) == 1
+    assert tutla_model.decision(params, matched, 64, 2, 80, extra_offset_v=-0.03) == 0
 
 
 def test_threshold_in_each_phase():
-    params = synthetic(trip=np.linspace(0.02, -0.02, 64), gains=(2.0, 4.0), offsets=(0.004, -0.002, 0.0))
+    params = synthetic(trip=np.linspace(0.02, -0.02, CMP_CODES), gains=(2.0, 4.0), offsets=(0.004, -0.002, 0.0))
     trip = params.trip[5]
     assert tutla_model.threshold(params, 64, 0, 5) == pytest.approx((trip - 0.004) / 2.0)
     assert tutla_model.threshold(params, 64, 1, 5) == pytest.approx((-0.002 - trip) / 4.0)
@@ -269,7 +270,7 @@ def test_threshold_in_each_phase():
 
 
 def test_threshold_is_where_the_decision_flips():
-    params = synthetic(trip=np.linspace(0.02, -0.02, 64), offsets=(0.001, -0.001, 0.0), common=0.05)
+    params = synthetic(trip=np.linspace(0.02, -0.02, CMP_CODES), offsets=(0.001, -0.001, 0.0), common=0.05)
     for state in (0, 1):
         edge = tutla_model.threshold(params, 64, state, 20)
         difference = frontend.comparator_input(params, 64, Line.matched(), state)
@@ -291,10 +292,10 @@ def test_common_mode_enters_with_opposite_signs_in_the_phases():
 
 
 def test_decision_table_matches_single_decisions():
-    params = synthetic(trip=np.linspace(0.03, -0.03, 64))
+    params = synthetic(trip=np.linspace(0.03, -0.03, CMP_CODES))
     table = tutla_model.decision_table(params, Line.matched(), extra_offset_v=0.002)
-    assert table.shape == (128, 3, 64) and table.dtype == np.uint8
-    for fingers, state, trim in ((0, 0, 0), (64, 1, 31), (127, 2, 63), (50, 0, 33), (52, 1, 12)):
+    assert table.shape == (128, 3, 128) and table.dtype == np.uint8
+    for fingers, state, trim in ((0, 0, 0), (64, 1, 31), (127, 2, 127), (50, 0, 96), (52, 1, 12)):
         assert table[fingers, state, trim] == tutla_model.decision(params, Line.matched(), fingers, state, trim, 0.002)
 
 
@@ -303,7 +304,7 @@ def test_decision_refuses_bad_inputs():
     with pytest.raises(ModelError):
         tutla_model.decision(params, Line.matched(), 64, 3, 0)
     with pytest.raises(ModelError):
-        tutla_model.decision(params, Line.matched(), 64, 0, 64)
+        tutla_model.decision(params, Line.matched(), 64, 0, 128)
     with pytest.raises(ModelError):
         tutla_model.decision(params, Line.matched(), 128, 0, 0)
     with pytest.raises(ModelError):
@@ -313,9 +314,9 @@ def test_decision_refuses_bad_inputs():
 
 
 def test_calibration_lands_on_the_crossing_and_flags_bad_lines():
-    params = synthetic(trip=np.linspace(0.0105, -0.0105, 64))
+    params = synthetic(trip=np.linspace(0.0105, -0.0105, CMP_CODES))
     result = tutla_model.calibrate(params, Line.matched())
-    assert result.done and result.cmp_trim == 32
+    assert result.done and result.cmp_trim == 64
     # pad less reference swing is -0.99 mV at code 13 (51.95 ohm) and +1.23 mV at code 14 (51.28 ohm): phase 0 keeps
     # the first code not above, phase 1 the last code above
     assert (result.code0, result.code1) == (13, 14)
@@ -326,6 +327,20 @@ def test_calibration_lands_on_the_crossing_and_flags_bad_lines():
     assert tutla_model.calibrate(params, Line.short()).range_flag
     assert tutla_model.calibrate(params, Line(25.0)).range_flag
     assert tutla_model.calibrate(params, Line.open()).timeout
+
+
+@pytest.mark.parametrize("extra_v, cmp_trim, flag", [
+    (0.0, 64, "done"), (0.1, 24, "done"), (-0.1, 104, "done"), (0.158, 1, "done"),
+    (0.165, 0, "done"), (-0.165, 127, "done"), (0.2, 0, "timeout"), (-0.2, 127, "range_flag"),
+])
+def test_null_holds_at_the_ends_and_the_phases_judge_the_residue(extra_v, cmp_trim, flag):
+    # 2.52 mV a step from +160 mV; 5 mV beyond either end the chopped phases still agree on the code
+    params = synthetic(trip=np.linspace(0.16, -0.16, CMP_CODES))
+    result = tutla_model.calibrate(params, Line.matched(), extra_offset_v=extra_v)
+    assert result.cmp_trim == cmp_trim
+    assert [name for name in ("done", "timeout", "range_flag") if getattr(result, name)] == [flag]
+    if flag == "done":
+        assert result.trim == tutla_model.calibrate(params, Line.matched()).trim
 
 
 @pytest.mark.parametrize("code0, code1, offsets, loaded", [
@@ -627,7 +642,7 @@ def test_parameters_that_are_not_json_fail(tmp_path):
 
 
 def test_a_failed_launch_stops_the_eye_but_not_the_decisions():
-    params = synthetic(trip=np.linspace(0.01, -0.01, 64))
+    params = synthetic(trip=np.linspace(0.01, -0.01, CMP_CODES))
     params.centre_s = DELAY
     params.notes["launch_failure"] = "the launched pad waveform does not follow the sent bits"
     with pytest.raises(ModelError, match="launch"):

@@ -16,7 +16,7 @@ DECODE = trimcode.table()
 
 def calibrated():
     """Synthetic parameters on the product's decode, through the model's own calibration, best k and eye centre."""
-    params = synthetic(trip=np.linspace(0.0105, -0.0105, 64), trim_table=np.array(DECODE))
+    params = synthetic(trip=np.linspace(0.0105, -0.0105, 128), trim_table=np.array(DECODE))
     params.notes["check"] = {"check_deemphasis_error_mv": 0.02}
     return blocks.finish(params)
 

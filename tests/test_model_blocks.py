@@ -1,5 +1,6 @@
 import dataclasses
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -229,30 +230,188 @@ def test_front_end_strobes_against_the_trip():
         blocks.check_strobes({"plus": (0.010, 0.35)}, -0.003, VDD)
 
 
-def fake_comparator(trips, vdd=VDD):
+DECK = (blocks.BENCHES / "model_comparator.sp").read_text()
+
+
+def cell_code(text):
+    """The trim code that a one-instance comparator deck ties its instance to."""
+    line = next(line for line in text.splitlines() if line.startswith("xcmp0 "))
+    return sum(1 << bit for bit, net in enumerate(line.split()[4:11]) if net == "one")
+
+
+def fake_comparator(trip, vdd=VDD):
+    """Runs of the comparator deck on a cell whose trip point at each code is trip(code); the codes run in order."""
+    codes = []
+
     def run(folder, deck, text=None):
+        assert "xcmp1" not in text and "decision1" not in text
         params = (Path(folder) / "model_comparator_params.spice").read_text().split()
         diffs = {word.split("=")[0]: float(word.split("=")[1]) for word in params if "=" in word}
-        return "\n".join(f"decision{index} = {vdd if diffs[f'diff{index}'] > trip else 0.0}"
-                         for index, trip in enumerate(trips))
-    return run
+        codes.append(cell_code(text))
+        return f"decision0 = {vdd if diffs['diff0'] > trip(codes[-1]) else 0.0}\n"
+    return run, codes
 
 
-def test_comparator_trips_by_bisection(tmp_path, monkeypatch):
-    monkeypatch.setattr(blocks, "run", fake_comparator([0.191, -0.0021, -0.187]))
-    trips = blocks.comparator_trips(tmp_path, 0.5, VDD)
-    resolution = 0.32 / 2 ** blocks.COMPARATOR_RUNS
-    assert trips[0] == pytest.approx(0.191, abs=resolution)
-    assert trips[32] == pytest.approx(-0.0021, abs=0.08 / 2 ** blocks.COMPARATOR_RUNS)
-    assert trips[63] == pytest.approx(-0.187, abs=resolution)
-    assert trips[16] == pytest.approx((trips[0] + trips[32]) / 2)
-    assert np.all(np.diff(trips) < 0)
+def linear(code):
+    return 0.1913 - 2.9e-3 * code
 
 
-def test_comparator_trip_outside_its_search_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(blocks, "run", fake_comparator([0.5, 0.0, -0.2]))
+def test_carry_codes_follow_the_split():
+    assert blocks.carry_codes(4) == (0, 15, 16, 31, 32, 47, 48, 63, 64, 79, 80, 95, 96, 111, 112, 127)
+    assert blocks.carry_codes(5) == (0, 31, 32, 63, 64, 95, 96, 127)
+    assert blocks.carry_codes(6) == blocks.carry_codes(7) == (0, 63, 64, 127)
+    assert blocks.MID_TRIM in blocks.COMPARATOR_CODES
+    for bits, codes in ((0, 128), (4, 100)):
+        with pytest.raises(ModelError):
+            blocks.carry_codes(bits, codes)
+
+
+def test_the_carry_codes_follow_the_strongarm_cell():
+    text = (Path(__file__).resolve().parent.parent / "cells/strongarm.sch").read_text()
+    units = len({int(unit) for unit in re.findall(r"lab=therm(\d+)\}", text)})
+    assert (units + 1) & units == 0
+    assert blocks.COMPARATOR_CODES == blocks.carry_codes(7 - units.bit_length())
+
+
+def test_one_instance_tied_to_the_code():
+    text = blocks.single_comparator(DECK, 77)
+    assert cell_code(text) == 77 and format(77, "07b")[::-1] == "1011001"
+    for name in ("xheld1", "xcmp2", "xload1", "decision2", "xcmp1.hold"):
+        assert name not in text
+    for name in ("xheld0", "xload0", "v(xcmp0.hold)=0", "decision0 find v(out0)"):
+        assert name in text
+    assert cell_code(blocks.single_comparator(DECK, 0)) == 0 and cell_code(blocks.single_comparator(DECK, 127)) == 127
+    seed = DECK.replace("out0 vdd 0 strongarm", "out0 vdd 0 strongarm_s3")
+    assert blocks.single_comparator(seed, 5).count("strongarm_s3") == 1
+
+
+@pytest.mark.parametrize("change", [
+    ("strobe zero zero zero zero zero zero zero out0", "strobe zero zero zero zero zero zero out0"),
+    ("strobe zero zero zero zero zero zero zero out0", "strobe zero zero zero zero zero zero trim out0"),
+    ("xcmp0 inp0", "xcomp0 inp0"),
+    (".ic v(xcmp0.hold)=0 v(xcmp0.holdb)={vdd}\n.ic v(xcmp1.hold)=0",
+     ".ic v(xcmp0.hold)=0 v(xcmp0.holdb)={vdd} v(xcmp1.hold)=0"),
+])
+def test_a_garbled_comparator_deck_fails(change):
+    assert change[0] in DECK
+    with pytest.raises(ModelError):
+        blocks.single_comparator(DECK.replace(*change), 64)
+
+
+def test_trips_at_every_carry_to_the_resolution(tmp_path, monkeypatch):
+    # 2.9 mV a step, 4.4 mV across the carry into code 32 and 1.3 mV into 96
+    def trip(code):
+        return linear(code) - 1.5e-3 * (code >= 32) + 1.6e-3 * (code >= 96)
+
+    run, codes = fake_comparator(trip)
+    monkeypatch.setattr(blocks, "run", run)
+    found = blocks.comparator_trips(tmp_path, 0.5, VDD, codes=blocks.carry_codes(4))
+    measured = blocks.carry_codes(4)
+    middle = 0.08 / 2 ** blocks.COMPARATOR_RUNS
+    for code in measured:
+        assert found[code] == pytest.approx(trip(code), abs=0.32 / 2 ** blocks.COMPARATOR_RUNS / 2
+                                            if code in (0, 127) else middle / 2)
+    assert 2 * blocks.CARRY_ROOM / 2 ** blocks.CARRY_RUNS == pytest.approx(middle)
+    assert 2 * blocks.NEIGHBOUR_ROOM / 2 ** blocks.NEIGHBOUR_RUNS == pytest.approx(middle)
+    assert found[8] == pytest.approx((found[0] + found[15]) / 2 + (found[15] - found[0]) * (8 - 7.5) / 15)
+    # codes 0, 64 and 127 in 7 runs, 16, 32, 48, 80, 96 and 112 in 4, and the seven beside them in 3
+    assert len(codes) == 3 * blocks.COMPARATOR_RUNS + 6 * blocks.CARRY_RUNS + 7 * blocks.NEIGHBOUR_RUNS
+    assert codes[:blocks.COMPARATOR_RUNS] == [0] * blocks.COMPARATOR_RUNS
+    assert blocks.largest_step(found, measured) == (pytest.approx(4.4e-3, abs=middle), 32)
+    assert blocks.largest_step(found, measured)[0] > trip(95) - trip(96) + middle
+
+
+def test_a_bowed_trim_moves_the_search(tmp_path, monkeypatch):
+    # 8 mV off the line through 0 and 64 at code 32, beyond the room either side of the guess
+    def bowed(code):
+        return linear(code) + 32e-3 * (code / 64) * (1 - code / 64) * (code <= 64)
+
+    run, codes = fake_comparator(bowed)
+    monkeypatch.setattr(blocks, "run", run)
+    found = blocks.comparator_trips(tmp_path, 0.5, VDD, codes=blocks.carry_codes(5))
+    for code in (31, 32, 63, 95, 96):
+        assert found[code] == pytest.approx(bowed(code), abs=0.08 / 2 ** blocks.COMPARATOR_RUNS / 2)
+    assert len(codes) > 3 * blocks.COMPARATOR_RUNS + 5 * blocks.CARRY_RUNS
+
+
+@pytest.mark.parametrize("off", [2.4e-3, -2.4e-3, 6e-3, -6e-3, 0.1, -0.1])
+def test_a_trip_at_or_beyond_the_edge_of_its_room_is_found(tmp_path, monkeypatch, off):
+    def trip(code):
+        return linear(code) + off * (code == 63)
+
+    run, codes = fake_comparator(trip)
+    monkeypatch.setattr(blocks, "run", run)
+    found = blocks.comparator_trips(tmp_path, 0.5, VDD, codes=(0, 63, 64, 127))
+    assert found[63] == pytest.approx(trip(63), abs=0.08 / 2 ** blocks.COMPARATOR_RUNS / 2)
+    assert len(codes) > 3 * blocks.COMPARATOR_RUNS + blocks.NEIGHBOUR_RUNS
+
+
+def test_a_trip_far_off_the_line_fails(tmp_path, monkeypatch):
+    run, _ = fake_comparator(lambda code: linear(code) + 0.35 * (code == 32))
+    monkeypatch.setattr(blocks, "run", run)
+    with pytest.raises(ModelError):
+        blocks.comparator_trips(tmp_path, 0.5, VDD, codes=blocks.carry_codes(5))
+
+
+def test_given_searches_hold_each_code(tmp_path, monkeypatch):
+    run, codes = fake_comparator(linear)
+    monkeypatch.setattr(blocks, "run", run)
+    codes_measured = (0, 64, 127)
+    searches = [(linear(code) - 0.12, linear(code) + 0.12) for code in codes_measured]
+    found = blocks.comparator_trips(tmp_path, 0.5, VDD, searches=searches, runs=6, codes=codes_measured)
+    assert found[64] == pytest.approx(linear(64), abs=0.24 / 2 ** 6 / 2)
+    assert len(found) == 128 and np.all(np.diff(found) < 0)
+    assert len(codes) == 18
+    with pytest.raises(ModelError):
+        blocks.comparator_trips(tmp_path, 0.5, VDD, searches=searches[:2], codes=codes_measured)
+    with pytest.raises(ModelError):
+        blocks.comparator_trips(tmp_path, 0.5, VDD, searches=[(0.3, 0.4)] * 3, codes=codes_measured)
+
+
+def test_an_end_code_beyond_its_window_moves_once(tmp_path, monkeypatch):
+    run, codes = fake_comparator(lambda code: {0: 0.4011, 127: -0.2011}.get(code, linear(code) - 0.19))
+    monkeypatch.setattr(blocks, "run", run)
+    found = blocks.comparator_trips(tmp_path, 0.5, VDD, codes=(0, 64, 127))
+    assert found[0] == pytest.approx(0.4011, abs=0.32 / 2 ** blocks.COMPARATOR_RUNS / 2)
+    assert codes.count(0) == 2 * blocks.COMPARATOR_RUNS + 1
+
+
+def test_comparator_trip_beyond_every_move_fails(tmp_path, monkeypatch):
+    run, _ = fake_comparator(lambda code: {0: 50.0, 127: -0.2}.get(code, 0.0))
+    monkeypatch.setattr(blocks, "run", run)
     with pytest.raises(ModelError):
         blocks.comparator_trips(tmp_path, 0.5, VDD)
+
+
+@pytest.mark.parametrize("codes", [(0, 64), (5, 64, 127), (0, 64, 64, 127), (0, 100, 64, 127)])
+def test_comparator_codes_must_span_the_trim(tmp_path, codes):
+    with pytest.raises(ModelError):
+        blocks.comparator_trips(tmp_path, 0.5, VDD, codes=codes)
+
+
+def test_largest_step_between_measured_neighbours():
+    trip = np.interp(np.arange(128), [0, 31, 32, 95, 96, 127], [0.2, 0.12, 0.114, -0.06, -0.064, -0.15])
+    codes = (0, 31, 32, 95, 96, 127)
+    assert blocks.measured_steps(trip, codes) == {32: pytest.approx(6e-3), 96: pytest.approx(4e-3)}
+    assert blocks.largest_step(trip, codes) == (pytest.approx(6e-3), 32)
+    assert blocks.largest_step(-trip[::-1], codes) == (pytest.approx(6e-3), 96)
+    # a step the wrong way counts by its size
+    wrong = np.interp(np.arange(128), [0, 31, 32, 95, 96, 127], [0.2, 0.12, 0.127, -0.06, -0.064, -0.15])
+    assert blocks.measured_steps(wrong, codes)[32] == pytest.approx(-7e-3)
+    assert blocks.largest_step(wrong, codes) == (pytest.approx(7e-3), 32)
+    for garbled in (trip[:127], np.where(np.arange(128) == 32, np.nan, trip)):
+        with pytest.raises(ModelError):
+            blocks.largest_step(garbled, codes)
+    # an interpolated step between codes not measured is never taken
+    with pytest.raises(ModelError):
+        blocks.largest_step(trip, (0, 32, 64, 127))
+
+
+def test_droop_from_the_log():
+    assert blocks.read_droop("droop_a_mv = -0.62\ndroop_b_mv = 0.41\n").tolist() == [-0.62, 0.41]
+    for log in ("droop_a_mv = -0.62\n", "droop_a_mv = nan\ndroop_b_mv = 0.41\n", ""):
+        with pytest.raises(ModelError):
+            blocks.read_droop(log)
 
 
 # the direct check of the driver
@@ -323,7 +482,7 @@ def test_bench_prints_the_model_rows_and_the_leg_impedance():
     for name in ("eye_height_mv", "eye_width_ui", "pd_eye_height_mv", "pd_eye_width_ui", "ber_log10", "best_k"):
         assert name in figures
     assert figures["eye_height_mv"] == pytest.approx(VDD * 1e3, rel=0.02)
-    assert figures["cmp_trim_step_mv"] == pytest.approx(400 / 63)
+    assert figures["cmp_trim_step_mv"] == pytest.approx(400 / 127)
     assert figures["post_skew_ps"] == 0.0
     impedance = bench.leg_impedance(params, 64)
     assert impedance == {"zout_padp_high_ohm": pytest.approx(50.0), "zout_padn_low_ohm": pytest.approx(50.0)}
@@ -352,8 +511,9 @@ def fake_blocks(monkeypatch, params):
                     detector_common_mode=params.detector_common_mode, detector_level=params.detector_level,
                     window_ref=(placed["ref_hi"], placed["ref_lo"]), strobes={})
 
-    def comparator(folder, level, vdd):
+    def comparator(folder, level, vdd, codes):
         ran.append(("model_comparator", Path(folder)))
+        assert tuple(codes) == blocks.COMPARATOR_CODES
         return params.trip
 
     launch = {item.name: getattr(params, item.name) for item in dataclasses.fields(params)
@@ -380,16 +540,33 @@ def fake_blocks(monkeypatch, params):
 
 
 def known():
-    return synthetic(trip=np.linspace(0.0105, -0.0105, 64))
+    return synthetic(trip=np.linspace(0.0105, -0.0105, 128))
 
 
 def test_calibration_only_set_runs_no_launch_far_channel_or_check(tmp_path, monkeypatch):
     ran = fake_blocks(monkeypatch, known())
     params = blocks.measure_blocks(tmp_path, corner="tt", calibration_only=True)
     assert [deck for deck, _ in ran] == ["model_dc", "model_channel_near", "model_detector", "model_comparator"]
+    assert "droop_mv" not in params.notes
     assert params.has_launch is False and params.launch_fingers == -1
     assert math.isnan(params.latency_s) and math.isnan(params.centre_s) and "best_k" not in params.notes
     assert params.notes["calibration"]["code0"] == 13 and params.notes["calibration"]["code1"] == 14
+
+
+def test_the_droop_runs_after_the_detector_bench_only_when_asked(tmp_path, monkeypatch):
+    ran = fake_blocks(monkeypatch, known())
+    logs = {"model_droop": "droop_a_mv = -0.62\ndroop_b_mv = 0.41\n"}
+    monkeypatch.setattr(blocks, "run", lambda folder, deck, text=None, timeout=3600:
+                        ran.append((deck, Path(folder))) or logs.get(deck, ""))
+    for calibration_only in (True, False):
+        ran.clear()
+        params = blocks.measure_blocks(tmp_path, corner="tt", calibration_only=calibration_only, droop=True)
+        decks = [deck for deck, _ in ran]
+        assert decks.index("model_droop") == decks.index("model_detector") + 1
+        assert params.notes["droop_mv"] == [-0.62, 0.41]
+    logs["model_droop"] = "droop_a_mv = -0.62\n"
+    with pytest.raises(ModelError):
+        blocks.measure_blocks(tmp_path, corner="tt", calibration_only=True, droop=True)
 
 
 def test_whole_set_runs_every_bench(tmp_path, monkeypatch):

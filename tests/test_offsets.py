@@ -32,7 +32,7 @@ def params_of(up_conductance, down_conductance, detector_offset=(0.0, 0.0, 0.0),
         launch_fingers=64, far_frequencies=np.array([1e6, 2e6]), far_transfer=np.array([0.5, 0.5], complex),
         far_dc=far_dc, terminations=terminations, window_ohm=terminations.copy(), half_period=256e-9,
         detector_gain=np.array([1.0, 1.0]), detector_common_mode=0.0, detector_offset=np.array(detector_offset),
-        detector_level=0.5, trip=np.zeros(64), trim_table=np.arange(32) * 4, data_fingers=64)
+        detector_level=0.5, trip=np.zeros(128), trim_table=np.arange(32) * 4, data_fingers=64)
     params.notes["calibration"] = {"cmp_trim": 32, "code0": code0, "code1": code1, "trim": 15}
     return params
 

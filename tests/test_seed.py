@@ -135,7 +135,7 @@ def test_driver_points_keep_their_numbers():
 def table_turning_at(cmp_trim, code0, code1):
     """A decision table whose offset null ends at cmp_trim, phase 0 turns 0 at code0 and phase 1 turns 0 at code1."""
     decode = trimcode.table()
-    table = np.zeros((128, 3, 64), np.uint8)
+    table = np.zeros((128, 3, 128), np.uint8)
     table[decode[31], 2, cmp_trim:] = 1
     for code, fingers in enumerate(decode):
         table[fingers, 0, :] = code > code0

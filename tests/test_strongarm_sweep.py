@@ -3,8 +3,9 @@ import threading
 import pytest
 
 from tutla import spice
-from tutla.strongarm_sweep import (Bench, SweepError, bracket, find_trip, null_code, step_summary, strobes,
-                                   supply_between)
+from tutla.strongarm_sweep import (PAIRS, TOP, Bench, SweepError, bracket, find_trip, guess_between, largest_step,
+                                   null_code, resolution_figures, step_summary, strobes, supply_between, sweep_pairs,
+                                   trim_figures)
 
 VDD = 0.7
 STEP = 1e-12
@@ -101,6 +102,90 @@ def test_null_code_is_the_smallest_offset():
     assert null_code({31: -2.0e-3, 32: 3.3e-3}) == 31
 
 
+# cover, steps and null over the seven-bit range
+
+def linear_trips(step=2.5e-3, codes=(0, 1, 31, 32, 63, 64, 126, 127)):
+    return {code: (63.5 - code) * step for code in codes}
+
+
+def test_trim_figures_of_an_even_trim():
+    figures = trim_figures(linear_trips())
+    assert figures["cover_mv"] == pytest.approx(158.75)
+    assert figures["step_max_mv"] == pytest.approx(2.5) and figures["step_min_mv"] == pytest.approx(2.5)
+    assert figures["monotonic"] == 1
+    assert figures["null_code"] == 63 and figures["null_offset_mv"] == pytest.approx(1.25)
+
+
+def test_cover_is_the_nearer_end_in_either_order():
+    trips = linear_trips()
+    assert trim_figures(trips | {0: 0.150})["cover_mv"] == pytest.approx(150.0)
+    assert trim_figures(trips | {TOP: -0.150})["cover_mv"] == pytest.approx(150.0)
+
+
+@pytest.mark.parametrize("changes, where", [({1: 0.1521}, 1), ({126: -0.1521}, 125), ({32: -0.0040}, 31),
+                                            ({0: 0.1645}, 0)])
+def test_the_largest_step_is_found_wherever_it_is(changes, where):
+    trips = linear_trips() | changes
+    code, step = largest_step(trips)
+    assert step == pytest.approx(max(trips[a] - trips[a + 1] for a in trips if a + 1 in trips))
+    assert trim_figures(trips)["step_max_code"] == code
+    assert code in (where, where + 1) or code == 0
+
+
+def test_a_step_the_wrong_way_or_a_crossed_order_is_not_monotonic():
+    assert trim_figures(linear_trips() | {1: 0.160})["monotonic"] == 0
+    assert trim_figures(linear_trips() | {31: -0.010})["monotonic"] == 0
+
+
+def test_trim_figures_need_both_ends():
+    with pytest.raises(SweepError):
+        trim_figures({code: trip for code, trip in linear_trips().items() if code != TOP})
+    with pytest.raises(SweepError):
+        trim_figures({code: trip for code, trip in linear_trips().items() if code != 0})
+
+
+def test_guess_between_the_nearest_codes():
+    assert guess_between({0: 0.2, 64: 0.0, 127: -0.2}, 32) == pytest.approx(0.1)
+    assert guess_between({0: 0.2, 64: 0.0, 127: -0.2}, 96) == pytest.approx(-0.2 * 32 / 63)
+    with pytest.raises(SweepError):
+        guess_between({0: 0.2, 64: 0.0}, 100)
+
+
+class LineBench:
+    """Decides against a trip that falls 2.7 mV a code from +171 mV, with larger steps at both ends."""
+
+    def __init__(self):
+        self.runs = 0
+
+    def true_trip(self, code):
+        end = 1.3e-3 if code == 0 else -1.3e-3 if code == TOP else 0.0
+        return (63.5 - code) * 2.7e-3 + end
+
+    def trip(self, code, guess, width):
+        def decide(diff):
+            self.runs += 1
+            return diff > self.true_trip(code)
+
+        return find_trip(decide, *bracket(decide, guess, width))
+
+
+def test_sweep_pairs_finds_every_code_of_every_pair():
+    bench = LineBench()
+    trips = sweep_pairs(bench, PAIRS["short"])
+    assert sorted(trips) == sorted({code for pair in PAIRS["short"] for code in pair})
+    for code, trip in trips.items():
+        assert trip == pytest.approx(bench.true_trip(code), abs=50e-6)
+    assert trim_figures(trips)["step_max_code"] in (0, TOP - 1)
+    assert bench.runs < 12 * len(trips)
+
+
+def test_the_short_set_holds_both_ends_and_the_middle():
+    pairs = PAIRS["short"]
+    assert (0, 1) in pairs and (TOP - 1, TOP) in pairs and (63, 64) in pairs
+    assert all(b == a + 1 for a, b in pairs)
+    assert {(15, 16), (111, 112)} <= set(PAIRS["carries"])
+
+
 # waveform measurements
 
 def test_strobes_give_decision_delay_and_kick():
@@ -118,6 +203,23 @@ def test_an_output_that_moved_before_the_edge_has_no_delay():
     first, _ = strobes(two_strobes(out_first=0.3e-9), VDD)
     assert first["delay"] is None
     assert first["decision"] == 1
+
+
+def test_resolution_figures_from_two_runs():
+    table = two_strobes()
+    result = strobes(table, VDD)
+    found = resolution_figures([([0.1, -0.001], result, table)], 0.0)
+    assert found["resolution_decisions"] == 1 and found["resolution_right"] == 1
+    assert resolution_figures([([0.1, 0.001], result, table)], 0.0)["resolution_right"] == 0
+    assert found["decision_time_1mv_ps"] == pytest.approx(300, abs=3)
+    assert found["decision_time_100mv_ps"] == pytest.approx(150, abs=3)
+    assert found["supply_clk_low_na"] == pytest.approx(2.0)
+
+
+def test_resolution_without_a_decision_time_fails():
+    table = two_strobes(out_first=0.3e-9, out_second=16e-9)
+    with pytest.raises(SweepError):
+        resolution_figures([([0.1, -0.001], strobes(table, VDD), table)], 0.0)
 
 
 def test_a_garbled_table_fails():

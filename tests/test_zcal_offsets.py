@@ -23,7 +23,7 @@ module read_reset;
     .reg_read_data(data), .cal_start(cal_start), .idle(idle), .half_rate(half_rate), .trim_override(trim_override),
     .ffe_k(ffe_k), .trim_code(trim_code), .half_period(half_period), .settle_periods(settle_periods),
     .offset_table(offset_table), .timeout(timeout), .cal_busy(1'b0), .cal_done(1'b0), .cal_timeout(1'b0),
-    .cal_range(1'b0), .idle_state(1'b0), .code0(5'd0), .code1(5'd0), .trim(5'd0), .cmp_trim(6'd0));
+    .cal_range(1'b0), .idle_state(1'b0), .code0(5'd0), .code1(5'd0), .trim(5'd0), .cmp_trim(7'd0));
   always #500 clk_word = ~clk_word;
   initial begin
     repeat (3) @(posedge clk_word);

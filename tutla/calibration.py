@@ -17,7 +17,7 @@ import numpy as np
 
 from tutla_model.netlist import scaled
 
-from . import measure, spice, stimulus, trimcode, trimtable
+from . import logicsim, measure, spice, stimulus, trimcode, trimtable
 
 HALF_PERIOD = 256e-9
 CLOCK_START = 0.2e-9
@@ -30,7 +30,8 @@ STROBE_PERIOD = 8e-9
 ZERO, PHASE0, PHASE1 = "zero", "phase0", "phase1"
 CHOP = {ZERO: (0, 1), PHASE0: (0, 0), PHASE1: (1, 0)}
 CODES = 32
-CMP_CODES = 64
+CMP_BITS = 7
+CMP_CODES = 2 ** CMP_BITS
 
 
 class CalibrationError(Exception):
@@ -82,11 +83,11 @@ def deck(vdd, fingers, chop, cmp_codes, line="channel", half=HALF_PERIOD):
         lines += stimulus.static(f"post_sel{segment}", 0, vdd)
     lines += stimulus.bus("trim", 7, fingers, vdd)
 
-    trim_changes = [[] for _ in range(6)]
+    trim_changes = [[] for _ in range(CMP_BITS)]
     for strobe, code in zip(strobes, cmp_codes):
-        for bit in range(6):
+        for bit in range(CMP_BITS):
             trim_changes[bit].append((strobe - STROBE_PERIOD / 2, (code >> bit) & 1))
-    for bit in range(6):
+    for bit in range(CMP_BITS):
         lines += stimulus.driven(f"cmp_trim{bit}", trim_changes[bit], vdd, start_level=(cmp_codes[0] >> bit) & 1)
 
     lines += stimulus.static("cal_en", 1, vdd)
@@ -166,13 +167,10 @@ class Calibrator:
         return decisions(folder, self.vdd, strobes)
 
     def offset_null(self):
-        """Zero state: the first cmp_trim code, stepping up, at which cmp_out reads 1."""
+        """Zero state: the sequencer's successive approximation, followed through the decisions of one step that
+        strobes every cmp_trim code in turn (one run instead of seven)."""
         found = self.run("offset_null", CODES - 1, ZERO, list(range(CMP_CODES)))
-        if 1 not in found:
-            raise CalibrationError("cmp_out never reads 1 over the whole cmp_trim range in the zero state")
-        if found[0] == 1:
-            raise CalibrationError("cmp_out reads 1 at cmp_trim 0 in the zero state; the offset is out of range")
-        return found.index(1)
+        return logicsim.offset_null(lambda trim: found[trim], CMP_CODES)
 
     def above(self, phase, code, cmp_trim):
         out = self.run(f"{phase}_code{code}", code, phase, [cmp_trim])[0]
@@ -335,7 +333,7 @@ def front_end_deck(vdd, fingers, chop_state, cmp_trim, load_ohm, top, half=HALF_
     lines += stimulus.static("post", 0, vdd)
     lines += stimulus.static("post_sel0", 0, vdd)
     lines += stimulus.bus("trim", 7, fingers, vdd)
-    lines += stimulus.bus("cmp_trim", 6, cmp_trim, vdd)
+    lines += stimulus.bus("cmp_trim", CMP_BITS, cmp_trim, vdd)
     lines += stimulus.static("cal_en", 1, vdd)
     lines += stimulus.static("chop0", chop[0], vdd)
     lines += stimulus.static("chop1", chop[1], vdd)

@@ -36,7 +36,6 @@ PATH_MATCH_PS = 3.0
 SETTLING_PCT = 90.0
 DROOP_MV = 1.0
 QUARTER_CODE = 0.25
-SHIFT_CODES = (0.1, 0.9)
 TRIM_CODES = 2.0
 OFFSET_COVER_MV = 160.0
 FRONTEND_AGREEMENT_MV = 1.7
@@ -46,12 +45,20 @@ BUDGET_STEP_OHM = 1.4
 ZOUT_OHM = (45.0, 55.0)
 ZCAL_SEEDS = 16
 
-# the StrongARM's largest trim step is the MSB change between codes 31 and 32 at every locked corner
-COMPARATOR_CODES = [0, 31, 32, 33, 63]
+# the StrongARM's steps at both ends, the middle and one thermometer carry; the cover codes are the ends
+COMPARATOR_CODES = strongarm_sweep.PAIRS["short"]
 COMPARATOR_VCM = 0.5
-COVER_TOLERANCE = 1e-3
-# refdiv's bench holds its replica at codes 16, 6 and 24, the codes nearest 50 ohm at tt, ff and ss
-REFDIV_CODES = (16, 6, 24)
+# refdiv's ratio puts the reference's crossing half a driver code above the code at which pad P's swing exceeds half
+# its open-line swing by the code offset common to the seven PVT points (make offset-table, model)
+REFDIV_COMMON_MV = 6.40
+REFDIV_HALF_CODE = 0.5
+REFDIV_DECK = "refdiv_pad_tb.sp"
+REFDIV_TABLE = "refdiv_pad.txt"
+REFDIV_COLUMNS = ("code", "finger_word", "pad_high", "pad_low", "open_high", "open_low", "rep_high", "rep_low",
+                  "ref_high", "ref_low", "supply", "divider_high", "divider_low", "segments_off_high",
+                  "segments_off_low", "replica_off_high", "replica_off_low")
+REFDIV_SHOWN = ("loaded_code", "crossing_code", "design_code", "error_codes", "code_step_mv", "ratio",
+                "divider_current_ua")
 
 
 class CrossedError(Exception):
@@ -258,26 +265,93 @@ def code_step(context, crossing, folder):
     return context[key]
 
 
-def refdiv_figures(found, step, crossing):
-    """The shift at the crossing, interpolated in code between the bench's replica codes."""
-    codes = sorted(REFDIV_CODES)
-    shifts = [found[f"ref_shift_mv_code{code}"] for code in codes]
-    figures = {"swing_pct": found["ref_swing_pct_slow"], "high_error_mv": found["ref_high_error_mv_slow"],
-               "low_error_mv": found["ref_low_error_mv_slow"], "vcm_ripple_mv": found["vcm_ripple_mv_slow"],
-               "divider_current_ua": found["divider_current_ua_slow"]}
-    figures |= {f"shift_mv_code{code}": shift for code, shift in zip(codes, shifts)}
-    figures |= {"crossing_code": crossing, "shift_mv": float(np.interp(crossing, codes, shifts)), "code_step_mv": step}
-    figures["shift_codes"] = figures["shift_mv"] / step
-    return figures
+def refdiv_table(path, fingers):
+    """The pad-P bench's table, one row a trim code in code order, each row at the decode's finger word."""
+    path = Path(path)
+    if not path.exists():
+        raise CrossedError(f"the pad-P bench wrote no {path}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise CrossedError(f"{path.name} holds no row")
+    head, rows = lines[0], lines[1:]
+    if missing := [name for name in REFDIV_COLUMNS if name not in head]:
+        raise CrossedError(f"{path.name} has no {', '.join(missing)} column")
+    try:
+        values = np.array([[float(word) for word in row] for row in rows])
+    except ValueError:
+        raise CrossedError(f"{path.name} holds a row that is not numbers") from None
+    if values.ndim != 2 or values.shape[1] != len(head) or not np.all(np.isfinite(values)):
+        raise CrossedError(f"{path.name} is garbled")
+    table = {name: values[:, head.index(name)] for name in REFDIV_COLUMNS}
+    if list(table["code"]) != list(range(len(fingers))):
+        raise CrossedError(f"{path.name} holds codes {[int(code) for code in table['code']]}, not 0 to "
+                           f"{len(fingers) - 1} once each")
+    if [int(word) for word in table["finger_word"]] != list(fingers):
+        raise CrossedError(f"{path.name} was taken at finger words other than the logic's decode")
+    return table
+
+
+def rising_crossing(values, name):
+    """The fractional code at which values rise through zero, on a straight line between neighbouring codes."""
+    values = np.asarray(values, float)
+    if not np.all(np.isfinite(values)):
+        raise CrossedError(f"{name} is not a number at every code")
+    above = values >= 0
+    turns = np.nonzero(above[1:] != above[:-1])[0]
+    if above[0] or len(turns) != 1:
+        raise CrossedError(f"{name} does not rise through zero exactly once over the codes")
+    lower = int(turns[0])
+    return lower + float(-values[lower] / (values[lower + 1] - values[lower]))
+
+
+def refdiv_figures(table, common_mv=REFDIV_COMMON_MV):
+    """Where the reference's swing meets pad P's, against where the design puts it, in codes of the driver there.
+
+    The design's crossing lies half a code above the code at which pad P's swing into the line exceeds half its
+    open-line swing by common_mv. Both crossings are read off pad P's own swing, so the off devices' leakage, which
+    lowers the pad's levels and the replica's alike, moves them together."""
+    pad = table["pad_high"] - table["pad_low"]
+    open_line = table["open_high"] - table["open_low"]
+    reference = table["ref_high"] - table["ref_low"]
+    replica = table["rep_high"] - table["rep_low"]
+    crossing = rising_crossing(pad - reference, "pad P's swing less the reference's")
+    design = rising_crossing(pad - open_line / 2 - common_mv * 1e-3,
+                             "pad P's swing less half its open-line swing and the common offset") + REFDIV_HALF_CODE
+    loaded = min(int(math.floor(crossing)), len(pad) - 2)
+    step = float(pad[loaded + 1] - pad[loaded]) * 1e3
+    if not step > 0:
+        raise CrossedError(f"pad P's swing does not rise from code {loaded} to {loaded + 1}")
+    error = crossing - design
+    return {"loaded_code": loaded, "crossing_code": crossing, "design_code": design, "error_codes": error,
+            "error_mv": error * step, "code_step_mv": step, "ratio": float(reference[loaded] / replica[loaded]),
+            "replica_loading_pct": float(100 * (1 - replica[loaded] / table["supply"][loaded])),
+            "divider_current_ua": float(table["divider_high"][loaded] * 1e6),
+            "segment_off_high_na": float(abs(table["segments_off_high"][loaded]) * 1e9),
+            "segment_off_low_na": float(abs(table["segments_off_low"][loaded]) * 1e9),
+            "replica_off_high_na": float(abs(table["replica_off_high"][loaded]) * 1e9),
+            "replica_off_low_na": float(abs(table["replica_off_low"][loaded]) * 1e9)}
+
+
+def refdiv_checks(figures):
+    return [within("error_codes", figures["error_codes"], -QUARTER_CODE, QUARTER_CODE, " codes")]
+
+
+def refdiv_pad(folder):
+    """The pad-P bench in a prepared run folder, and its figures."""
+    from tutla_model.netlist import scaled
+
+    folder = Path(folder)
+    (folder / "segments.spice").write_text(scaled((folder / "cells.spice").read_text(), "segment", 16, "segment_x16"))
+    # the deck appends a row a code, so a table left by an earlier run must go first
+    (folder / REFDIV_TABLE).unlink(missing_ok=True)
+    spice.run(BENCHES / REFDIV_DECK, folder)
+    return refdiv_figures(refdiv_table(folder / REFDIV_TABLE, trimcode.table()))
 
 
 def refdiv(case, folder, context):
-    driver = code_step(context, case.crossing, folder)
-    names = ["ref_swing_pct_slow", "ref_high_error_mv_slow", "ref_low_error_mv_slow", "vcm_ripple_mv_slow",
-             "divider_current_ua_slow"] + [f"ref_shift_mv_code{code}" for code in REFDIV_CODES]
-    found = need(run_deck("refdiv_tb.sp", case.crossing, folder), names, "refdiv_tb.sp")
-    case.figures = refdiv_figures(found, driver["code_step_mv"], driver["crossing_code_ratio"])
-    case.checks = [within("shift_codes", case.figures["shift_codes"], *SHIFT_CODES)]
+    case.bench, case.shown = REFDIV_DECK, REFDIV_SHOWN
+    case.figures = refdiv_pad(prepare(folder, case.crossing))
+    case.checks = refdiv_checks(case.figures)
 
 
 def ppdet_figures(found, step, vdd):
@@ -320,34 +394,18 @@ class Comparator(strongarm_sweep.Bench):
         self.runs = 0
         self.retries = 0
 
-    def trip(self, code, guess, width):
-        """The sweep's own search, with the cover codes 0 and 63 found to 1 mV only."""
-        known = {}
-
-        def decide(diff):
-            if diff not in known:
-                known[diff] = self.decide(code, diff)
-            return known[diff]
-
-        low, high = strongarm_sweep.bracket(decide, guess, width)
-        tolerance = COVER_TOLERANCE if code in (0, 63) else strongarm_sweep.TOLERANCE
-        return strongarm_sweep.find_trip(decide, low, high, tolerance)
-
     def simulate(self, folder, params):
         (folder / "header.spice").write_text(header(self.crossing, {"vcm": self.vcm, **params}))
         return spice.run(strongarm_sweep.DECK, folder)
 
 
 def comparator_figures(trips, resolution_right, resolution_decisions, gain, step):
-    centre = {code: trips[code] for code in trips if 31 <= code <= 33}
-    step_min, step_max, monotonic = strongarm_sweep.step_summary(centre)
-    null = strongarm_sweep.null_code(centre)
-    return {"offset_code31_mv": trips[31] * 1e3, "offset_code32_mv": trips[32] * 1e3,
-            "offset_code33_mv": trips[33] * 1e3, "null_code": null, "null_offset_mv": trips[null] * 1e3,
-            "step_max_mv": step_max * 1e3, "step_min_mv": step_min * 1e3, "monotonic": int(monotonic),
-            "cover_mv": min(trips[0], -trips[63]) * 1e3, "resolution_right": resolution_right,
-            "resolution_decisions": resolution_decisions, "detector_gain": gain,
-            "step_at_pad_mv": step_max * 1e3 / gain, "two_codes_mv": TRIM_CODES * step}
+    """Cover, steps and null from the trips (the lowest and highest codes are the ends), referred to the pad."""
+    figures = strongarm_sweep.trim_figures(trips, top=max(trips))
+    figures |= {"resolution_right": resolution_right, "resolution_decisions": resolution_decisions,
+                "detector_gain": gain, "code_step_mv": step, "two_codes_mv": TRIM_CODES * step,
+                "step_at_pad_mv": figures["step_max_mv"] / gain}
+    return figures
 
 
 def comparator_checks(figures):
@@ -363,13 +421,13 @@ def strongarm(case, folder, context):
         ppdet(Case("ppdet", "ppdet_tb.sp", case.crossing), Path(folder).parent / f"ppdet_{case.crossing}", context)
     gain = context[("ppdet", case.crossing)]["gain"]
     bench = Comparator(case.crossing, folder)
-    trips = strongarm_sweep.sweep_codes(bench, COMPARATOR_CODES, 1)
+    trips = strongarm_sweep.sweep_pairs(bench, COMPARATOR_CODES)
     null = strongarm_sweep.null_code(trips)
-    runs = strongarm_sweep.resolution(bench, null, trips[null])
-    small = [(diff, strobe) for diffs, result, _ in runs for diff, strobe in zip(diffs, result)
-             if abs(diff - trips[null]) < 0.01]
-    right = sum(strobe["decision"] == int(diff > trips[null]) for diff, strobe in small)
-    case.figures = comparator_figures(trips, right, len(small), gain, driver["code_step_mv"])
+    found = strongarm_sweep.resolution_figures(strongarm_sweep.resolution(bench, null, trips[null]), trips[null])
+    case.figures = {f"offset_code{code}_mv": trips[code] * 1e3 for code in sorted(trips)}
+    case.figures |= comparator_figures(trips, found["resolution_right"], found["resolution_decisions"], gain,
+                                       driver["code_step_mv"])
+    case.figures |= {name: value for name, value in found.items() if name not in case.figures}
     case.figures["runs"] = bench.runs
     case.checks = comparator_checks(case.figures)
 

@@ -106,7 +106,7 @@ def lane_deck(streams, vdd, fingers, k, stop, arrival, behavioural=False, line="
         for segment in range(16):
             lines += stimulus.static(f"post_sel{segment}", int(segment < k), vdd, copies.get(segment, 1) or 1)
         lines += stimulus.bus("trim", 7, fingers, vdd)
-        lines += stimulus.bus("cmp_trim", 6, 32, vdd)
+        lines += stimulus.bus("cmp_trim", 7, 64, vdd)
         for name in stimulus.CONTROLS:
             lines += stimulus.static(name, 0, vdd)
         lines.append(stimulus.instance() + "_paired" * paired)

@@ -21,7 +21,8 @@ from .offset_table import OFFSETS
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["rtl/tutla_prbs7.sv", "rtl/tutla_serialiser.sv", "rtl/tutla_trim_decode.sv", "rtl/tutla_registers.sv",
            "rtl/tutla_sequencer.sv", "rtl/tutla_logic.sv"]
-TABLE_SHAPE = (128, 3, 64)
+TABLE_SHAPE = (128, 3, 128)
+CMP_CODES = TABLE_SHAPE[2]
 TABLE_FILE = "decisions.txt"
 RESULT_FILE = "harness.txt"
 LONGEST_TIMEOUT = 2**20 - 1
@@ -61,9 +62,9 @@ module logic_harness;
   logic        det_reset;
   logic        det_sample;
   logic        cmp_clk;
-  logic [5:0]  cmp_trim;
+  logic [6:0]  cmp_trim;
 
-  logic        decisions [0:24575];
+  logic        decisions [0:49151];
   string       table_file;
   int          half_period, settle_periods, timeout, previous, limit, trace;
   int          wake, half_rate, ffe_k, data_words, idle_words, wake_words;
@@ -84,7 +85,7 @@ module logic_harness;
   logic        last_en = 1'b0, last_track, last_high, last_reset, last_sample, last_clk;
   logic [6:0]  last_fingers;
   logic [1:0]  last_chop;
-  logic [5:0]  last_trim;
+  logic [6:0]  last_trim;
 
   tutla_logic logic_top (
     .clk_word      (clk_word),
@@ -148,7 +149,7 @@ module logic_harness;
         stage = 4;
       if (cmp_clk && !last_clk) begin
         state = held_chop == 2'b00 ? 0 : held_chop == 2'b01 ? 1 : held_chop == 2'b10 ? 2 : -1;
-        decision = state < 0 ? 1'bx : decisions[held_fingers * 192 + state * 64 + cmp_trim];
+        decision = state < 0 ? 1'bx : decisions[held_fingers * 384 + state * 128 + cmp_trim];
         if (decision !== 1'b0 && decision !== 1'b1) begin
           violation($sformatf("no decision for fingers %0d, chop %b, cmp_trim %0d", held_fingers, held_chop, cmp_trim));
           decision = 1'b0;
@@ -197,7 +198,7 @@ module logic_harness;
     data = reg_read_data;
   endtask
 
-  task automatic watch_codes(input int clocks, input logic [6:0] fingers, input logic [5:0] trim, inout int kept);
+  task automatic watch_codes(input int clocks, input logic [6:0] fingers, input logic [6:0] trim, inout int kept);
     repeat (clocks) begin
       @(negedge clk_word);
       if (trim_fingers !== fingers || cmp_trim !== trim)
@@ -208,7 +209,7 @@ module logic_harness;
   logic [31:0] status;
   logic [31:0] control;
   logic [6:0]  loaded_fingers;
-  logic [5:0]  loaded_trim;
+  logic [6:0]  loaded_trim;
   int          kept;
   longint      release_time;
 
@@ -232,7 +233,7 @@ module logic_harness;
       half_rate = 0;
       ffe_k = 0;
     end
-    for (int index = 0; index < 24576; index++)
+    for (int index = 0; index < 49152; index++)
       decisions[index] = 1'bx;
     $readmemb(table_file, decisions);
     out = $fopen("harness.txt", "w");
@@ -377,7 +378,7 @@ def check_table(table):
 
 
 def write_table(path, table):
-    """One decision a line for $readmemb, at fingers*192 + state*64 + cmp_trim."""
+    """One decision a line for $readmemb, at fingers*384 + state*128 + cmp_trim."""
     flat = check_table(table).reshape(-1)
     Path(path).write_text("".join("1\n" if value else "0\n" for value in flat))
 
@@ -398,6 +399,20 @@ def loaded_code(code0, code1, offset_table=OFFSETS):
     return min(31, max(0, mean + offsets[mean // 8]))
 
 
+def offset_null(decide, codes=CMP_CODES):
+    """The zero-state null by successive approximation: the lowest cmp_trim at which decide reads 1, found in
+    log2(codes) decisions, each trial one code below the bit being decided. An offset beyond the trim range holds
+    the result at 0 or codes - 1; no flag is raised."""
+    weight = codes // 2
+    trial = weight - 1
+    while True:
+        high = bool(decide(trial))
+        if weight == 1:
+            return trial if high else trial + 1
+        weight //= 2
+        trial += -weight if high else weight
+
+
 @dataclass
 class Outcome:
     flag: str
@@ -412,10 +427,7 @@ def protocol(table, offset_table=OFFSETS, decode=None):
     table = check_table(table)
     decode = decode or trimcode.table()
     top = decode[31]
-    reads = [int(table[top, 2, trim]) for trim in range(64)]
-    if reads[0] == 1 or 1 not in reads:
-        return Outcome("cal_range", 0 if reads[0] == 1 else 63, 31, 31)
-    cmp_trim = reads.index(1)
+    cmp_trim = offset_null(lambda trim: table[top, 2, trim])
 
     code0 = 31
     for code in range(31, -1, -1):
@@ -473,7 +485,7 @@ def decode_status(word):
     bits = lambda low, width: (word >> low) & ((1 << width) - 1)
     return {"cal_busy": bool(bits(0, 1)), "cal_done": bool(bits(1, 1)), "cal_timeout": bool(bits(2, 1)),
             "cal_range": bool(bits(3, 1)), "idle": bool(bits(4, 1)), "code0": bits(5, 5), "code1": bits(10, 5),
-            "trim": bits(15, 5), "cmp_trim": bits(20, 6)}
+            "trim": bits(15, 5), "cmp_trim": bits(20, 7)}
 
 
 def result_from(found, decode, trace=False, wake=False):

@@ -12,7 +12,7 @@ CONTROLS = ["cal_en", "chop0", "chop1", "det_track", "det_high", "det_reset", "d
 TX_PORTS = ([f"ser_main{i}" for i in range(8)] + [f"ser_post{i}" for i in range(8)] + ["ck2", "ck2b"]
             + [f"ck4_{j}" for j in range(4)] + [f"post_sel{s}" for s in range(16)] + [f"trim{i}" for i in range(7)]
             + CONTROLS
-            + [f"cmp_trim{i}" for i in range(6)] + ["padp", "padn", "cmp_out", "vdd", "vss"])
+            + [f"cmp_trim{i}" for i in range(7)] + ["padp", "padn", "cmp_out", "vdd", "vss"])
 
 
 def supplies():

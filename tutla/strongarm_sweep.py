@@ -6,15 +6,32 @@ import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from tutla import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/strongarm_tb.sp"
-REPORTED_CODES = [0, 16, 32, 48, 63]
-CENTRE_CODES = list(range(24, 41))
+BENCHES = ROOT / "benches"
+TOP = 127
+UNIT = 16
 TOLERANCE = 50e-6
 LIMIT = 0.4
+
+# neighbouring codes whose step is measured: both ends, and the carries into the thermometer units (63 to 64 is the
+# middle). The short set takes the ends, the middle and one carry of the lower half, whose mirror image is the
+# upper half's, to keep a point near 600 CPU s.
+ENDS = [(0, 1), (TOP - 1, TOP)]
+CARRIES = [(UNIT * unit - 1, UNIT * unit) for unit in range(1, 8)]
+PAIRS = {"short": ENDS + [(31, 32), (63, 64)], "carries": ENDS + CARRIES,
+         "all": [(code, code + 1) for code in range(TOP)]}
+# first guesses: the trip at code 0 and its search window, and a step's window against its guess
+COVER_GUESS = 0.2
+COVER_WIDTH = 0.05
+STEP_WIDTH = 0.6
 COLUMNS = ["time", "clk", "out", "inp", "inn", "supply", "sourcep", "sourcen"]
+# a lone decision strobes at 0.1 ns and is read 0.9 ns later, long after out has settled
+SINGLE = {"start": "0.1n", "decide": "0.9n", "stop": "1.05n"}
 
 
 class SweepError(Exception):
@@ -57,14 +74,37 @@ def bracket(decide, guess, width, limit=LIMIT):
 def step_summary(trips):
     """Steps between neighbouring codes; a higher code must lower the trip point."""
     codes = sorted(trips)
-    steps = [trips[a] - trips[b] for a, b in zip(codes, codes[1:]) if b == a + 1]
+    steps = {a: trips[a] - trips[b] for a, b in zip(codes, codes[1:]) if b == a + 1}
     if not steps:
         raise SweepError("no two neighbouring codes to take a step from")
-    return min(steps), max(steps), all(step > 0 for step in steps)
+    return min(steps.values()), max(steps.values()), all(step > 0 for step in steps.values())
+
+
+def largest_step(trips):
+    """The lower code of the largest step between neighbours, and that step."""
+    steps = {a: trips[a] - trips[a + 1] for a in sorted(trips) if a + 1 in trips}
+    if not steps:
+        raise SweepError("no two neighbouring codes to take a step from")
+    code = max(steps, key=lambda a: (steps[a], -a))
+    return code, steps[code]
 
 
 def null_code(trips):
     return min(trips, key=lambda code: (abs(trips[code]), code))
+
+
+def trim_figures(trips, top=TOP):
+    """Cover, steps and null of a sweep that holds both end codes."""
+    if 0 not in trips or top not in trips:
+        raise SweepError(f"the sweep holds no trip at code 0 and code {top}")
+    step_min, step_max, monotonic = step_summary(trips)
+    where, _ = largest_step(trips)
+    codes = sorted(trips)
+    swept = all(trips[a] > trips[b] for a, b in zip(codes, codes[1:]))
+    null = null_code(trips)
+    return {"cover_mv": min(trips[0], -trips[top]) * 1e3, "step_max_mv": step_max * 1e3,
+            "step_min_mv": step_min * 1e3, "step_max_code": where, "monotonic": int(monotonic and swept),
+            "null_code": null, "null_offset_mv": trips[null] * 1e3}
 
 
 def crossings(time, signal, level):
@@ -178,7 +218,7 @@ class Bench:
         return spice.run(DECK, folder)
 
     def decide(self, code, diff):
-        found, _ = self.run(code=code, diff1=diff, strobes=1)
+        found, _ = self.run(code=code, diff1=diff, strobes=1, **SINGLE)
         if "decision1" not in found:
             raise SweepError("the deck printed no decision1")
         return found["decision1"] > self.vdd / 2
@@ -199,22 +239,40 @@ class Bench:
         return table
 
 
-def sweep_codes(bench, codes, workers):
-    """Codes 32, 0 and 63 first, then the rest from a straight-line guess between them."""
-    trips = {}
-    anchors = {32: (0.0, 0.02), 0: (0.2, 0.05), 63: (-0.2, 0.05)}
+def guess_between(trips, code):
+    """A trip guessed by straight lines between the nearest codes already found."""
+    below = max((known for known in trips if known < code), default=None)
+    above = min((known for known in trips if known > code), default=None)
+    if below is None or above is None:
+        raise SweepError(f"no codes found either side of {code}")
+    share = (code - below) / (above - below)
+    return trips[below] + share * (trips[above] - trips[below])
+
+
+def sweep_pairs(bench, pairs, workers=1):
+    """Trip points of both codes of each pair: code 0 first, code 127 from its mirror image, then the rest of each
+    pair from its neighbour, and the other pairs from lines between the codes found."""
+    trips = {0: bench.trip(0, COVER_GUESS, COVER_WIDTH)}
+    trips[TOP] = bench.trip(TOP, -trips[0], max(abs(trips[0]) * 0.02, 2e-3))
+    mean = (trips[0] - trips[TOP]) / TOP
+
+    anchors = dict(trips)
+
+    def pair(codes):
+        first, second = codes
+        found = {}
+        if first not in anchors and second not in anchors:
+            found[first] = bench.trip(first, guess_between(anchors, first), max(mean, 1e-3))
+        if first not in anchors and first not in found:
+            found[first] = bench.trip(first, anchors[second] + mean, STEP_WIDTH * mean)
+        if second not in anchors:
+            base = anchors[first] if first in anchors else found[first]
+            found[second] = bench.trip(second, base - mean, STEP_WIDTH * mean)
+        return found
+
     with ThreadPoolExecutor(workers) as pool:
-        for group in ([32], [0, 63]):
-            group = [code for code in group if code in codes]
-            for code, trip in zip(group, pool.map(lambda code: bench.trip(code, *anchors[code]), group)):
-                trips[code] = trip
-        slope = (trips[0] - trips[63]) / 63 if 0 in trips and 63 in trips else 5e-3
-        centre = trips.get(32, 0.0)
-        rest = [code for code in codes if code not in trips]
-        guesses = {code: centre - slope * (code - 32) for code in rest}
-        width = max(abs(slope) * 3, 2e-3)
-        for code, trip in zip(rest, pool.map(lambda code: bench.trip(code, guesses[code], width), rest)):
-            trips[code] = trip
+        for found in pool.map(pair, pairs):
+            trips.update(found)
     return trips
 
 
@@ -229,69 +287,92 @@ def resolution(bench, code, trip, overdrive=1e-3, swing=0.1):
     return runs
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="StrongARM offset against trim code at one corner")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--vcm", type=float, default=0.5)
-    parser.add_argument("--codes", default="reported", help="reported, all, or a comma list")
-    parser.add_argument("--workers", type=int, default=2)
-    parser.add_argument("--out")
-    args = parser.parse_args(argv)
-    if args.codes == "reported":
-        codes = sorted(set(REPORTED_CODES + CENTRE_CODES))
-    elif args.codes == "all":
-        codes = list(range(64))
-    else:
-        codes = sorted({int(code) for code in args.codes.split(",")})
-    folder = Path(args.out or ROOT / f"build/runs/strongarm/sweep_{args.corner}_{args.vcm:g}")
-    try:
-        bench = Bench(args.corner, folder, args.vcm, args.workers)
-        trips = sweep_codes(bench, codes, args.workers)
-        centre = {code: trips[code] for code in trips if code in CENTRE_CODES} or trips
-        step_min, step_max, monotonic = step_summary(centre)
-    except (SweepError, spice.SpiceError) as error:
-        print(f"strongarm sweep: {error}", file=sys.stderr)
-        return 1
-
-    for code in codes:
-        print(f"offset_code{code}_mv = {trips[code] * 1e3:.3f}")
-    print(f"step_min_mv = {step_min * 1e3:.3f}")
-    print(f"step_max_mv = {step_max * 1e3:.3f}")
-    print(f"monotonic = {int(monotonic)}")
-    if 0 in trips and 63 in trips:
-        print(f"cover_mv = {min(trips[0], -trips[63]) * 1e3:.3f}")
-        print(f"monotonic_swept = {int(step_summary(trips)[2])}")
-    null = null_code(trips)
-    print(f"null_code = {null}")
-    print(f"null_offset_mv = {trips[null] * 1e3:.3f}", flush=True)
-
-    try:
-        runs = resolution(bench, null, trips[null])
-    except (SweepError, spice.SpiceError) as error:
-        print(f"strongarm sweep: {error}", file=sys.stderr)
-        return 1
-    small = [(diff, strobe) for diffs, result, _ in runs for diff, strobe in zip(diffs, result)
-             if abs(diff - trips[null]) < 0.01]
-    large = [(diff, strobe) for diffs, result, _ in runs for diff, strobe in zip(diffs, result)
-             if abs(diff - trips[null]) >= 0.01]
-    right = sum(strobe["decision"] == int(diff > trips[null]) for diff, strobe in small)
-    print(f"resolution_right = {right}")
-    print(f"resolution_decisions = {len(small)}")
+def resolution_figures(runs, trip):
+    """Right decisions at +-1 mV, decision times, kick-back and the supply current while clk is low."""
+    decisions = [(diff, strobe) for diffs, result, _ in runs for diff, strobe in zip(diffs, result)]
+    small = [(diff, strobe) for diff, strobe in decisions if abs(diff - trip) < 0.01]
+    large = [(diff, strobe) for diff, strobe in decisions if abs(diff - trip) >= 0.01]
     delays = [strobe["delay"] for _, strobe in small if strobe["delay"] is not None]
     if not delays:
-        print("strongarm sweep: out never changed at +-1 mV, so no decision time", file=sys.stderr)
-        return 1
-    print(f"decision_time_1mv_ps = {max(delays) * 1e12:.1f}")
-    print(f"decision_time_100mv_ps = {max(strobe['delay'] or 0 for _, strobe in large) * 1e12:.1f}")
+        raise SweepError("out never changed at +-1 mV, so no decision time")
     every = [strobe for _, result, _ in runs for strobe in result]
-    print(f"kick_peak_mv = {max(s['kick'] for s in every) * 1e3:.3f}")
-    print(f"kick_differential_mv = {max(s['kick_differential'] for s in every) * 1e3:.3f}")
-    print(f"kick_residue_mv = {max(s['residue'] for s in every if s['residue'] is not None) * 1e3:.4f}")
-    first = runs[0][1]
-    table = runs[0][2]
-    print(f"supply_clk_low_na = {supply_between(table, first[0]['edge'] + 5e-9, first[1]['edge'] - 0.5e-9) * 1e9:.2f}")
-    print(f"runs = {bench.runs}")
-    print(f"retries_at_1ps = {bench.retries}")
+    first, table = runs[0][1], runs[0][2]
+    return {"resolution_right": sum(strobe["decision"] == int(diff > trip) for diff, strobe in small),
+            "resolution_decisions": len(small), "decision_time_1mv_ps": max(delays) * 1e12,
+            "decision_time_100mv_ps": max(strobe["delay"] or 0 for _, strobe in large) * 1e12,
+            "kick_peak_mv": max(s["kick"] for s in every) * 1e3,
+            "kick_differential_mv": max(s["kick_differential"] for s in every) * 1e3,
+            "kick_residue_mv": max(s["residue"] for s in every if s["residue"] is not None) * 1e3,
+            "supply_clk_low_na": supply_between(table, first[0]["edge"] + 5e-9, first[1]["edge"] - 0.5e-9) * 1e9}
+
+
+def pad_figures(corner, folder):
+    """Detector gain and the driver's code step at a locked corner, from the benches the crossed runner uses."""
+    from tutla import crossed, trimcode, trimtable
+
+    segment = spice.prepare(Path(folder) / "segment", corner)
+    spice.run(trimtable.BENCH, segment, timeout=3600)
+    sweep = trimtable.read_sweep(segment / "segment_dc.txt")
+    vdd = float(np.mean(sweep["supply"]))
+    step = crossed.segment_figures(sweep, trimcode.table(), vdd)["code_step_mv"]
+    detector = spice.prepare(Path(folder) / "ppdet", corner)
+    found = crossed.need(spice.values(spice.run(BENCHES / "ppdet_tb.sp", detector)), ["gain"], "ppdet_tb.sp")
+    return found["gain"], step
+
+
+def number(value):
+    return f"{value}" if isinstance(value, (int, np.integer)) else f"{value:.4g}"
+
+
+def main(argv=None):
+    # the crossed runner holds the limits and imports this module, so it is imported here
+    from tutla import crossed, trimcode, trimtable
+
+    parser = argparse.ArgumentParser(description="StrongARM offset against trim code at one corner; with --pad, exits "
+                                     "2 when a limit is missed")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--vcm", type=float, default=0.5)
+    parser.add_argument("--pairs", default="short", choices=sorted(PAIRS))
+    parser.add_argument("--workers", type=int, default=1)
+    parser.add_argument("--pad", action="store_true", help="refer the largest step to the pad and check the limits")
+    parser.add_argument("--out")
+    args = parser.parse_args(argv)
+    folder = Path(args.out or ROOT / f"build/runs/strongarm/sweep_{args.corner}_{args.vcm:g}")
+    failures = (SweepError, spice.SpiceError, crossed.CrossedError, trimtable.TrimError, trimcode.TrimCodeError,
+                OSError, ValueError, KeyError)
+    try:
+        bench = Bench(args.corner, folder, args.vcm, args.workers)
+        trips = sweep_pairs(bench, PAIRS[args.pairs], args.workers)
+        figures = trim_figures(trips)
+        for code in sorted(trips):
+            print(f"offset_code{code}_mv = {trips[code] * 1e3:.3f}")
+        for code in sorted(trips):
+            if code + 1 in trips:
+                print(f"step_code{code}_mv = {(trips[code] - trips[code + 1]) * 1e3:.3f}")
+        for name, value in figures.items():
+            print(f"{name} = {number(value)}", flush=True)
+        null = figures["null_code"]
+        found = resolution_figures(resolution(bench, null, trips[null]), trips[null])
+        for name, value in found.items():
+            print(f"{name} = {number(value)}")
+        print(f"runs = {bench.runs}")
+        print(f"retries_at_1ps = {bench.retries}", flush=True)
+        if not args.pad:
+            return 0
+        gain, step = pad_figures(args.corner, folder)
+    except failures as error:
+        print(f"strongarm sweep: {error}", file=sys.stderr)
+        return 1
+
+    figures = crossed.comparator_figures(trips, found["resolution_right"], found["resolution_decisions"], gain, step)
+    for name in ("detector_gain", "code_step_mv", "two_codes_mv", "step_at_pad_mv"):
+        print(f"{name} = {figures[name]:.4g}")
+    checks = crossed.comparator_checks(figures)
+    missed = [check for check in checks if not check.ok]
+    if missed:
+        print("verdict = misses " + ", ".join(f"{check.name} {check.value:.4g} ({check.limit})" for check in missed))
+        return 2
+    print("verdict = meets " + ", ".join(check.name for check in checks))
     return 0
 
 

@@ -15,7 +15,7 @@ from tutla import spice, stimulus, trimcode
 
 from . import driver, frontend, line, link
 from . import netlist as netlists
-from .parameters import FINGER_CODES, WINDOWS, ModelError, Parameters
+from .parameters import CMP_CODES, FINGER_CODES, WINDOWS, ModelError, Parameters
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -45,9 +45,21 @@ CHECK_LIMIT_V = 1e-3
 DETECTOR_DELTA = 10e-3
 DETECTOR_SHIFT = 10e-3
 STROBE_MARGIN_V = 2e-3
-COMPARATOR_CODES = (0, 32, 63)
-COMPARATOR_BRACKETS = ((0.06, 0.38), (-0.04, 0.04), (-0.38, -0.06))
+# cmp_trim's low bits are binary and the top ones thermometer units of 2**CMP_BINARY_BITS codes each, as in the
+# StrongARM cell, whose units carry the labels therm1, therm2 and so on; 6 is an all-binary trim
+CMP_BINARY_BITS = 6
+MID_TRIM = 64
+COMPARATOR_BRACKETS = {0: (0.06, 0.38), MID_TRIM: (-0.04, 0.04), CMP_CODES - 1: (-0.38, -0.06)}
 COMPARATOR_RUNS = 7
+# the other codes search either side of the line through the codes found before them, to the mid code's resolution:
+# a code next to one found needs less room, since only the step between them is unknown. Any search of the nominal
+# set that ends at an edge starts again about that edge with twice the room and one run more, at most CARRY_MOVES
+# times; a seed's searches keep their windows.
+CARRY_ROOM = 5e-3
+CARRY_RUNS = 4
+NEIGHBOUR_ROOM = 2.5e-3
+NEIGHBOUR_RUNS = 3
+CARRY_MOVES = 5
 SOURCE_STEPPING = ".options noopiter gminsteps=0"
 # the dc sweeps start by source stepping where it converges at every finger code and gives gmin stepping's codes and
 # eye in about half the time; at ss it finds no operating point at finger code 12
@@ -439,8 +451,17 @@ def read_detector(log, strobes=True):
     return found | dict(strobes={case: (difference[case], decisions[f"{case}_out"]) for case in cases})
 
 
+def read_droop(log):
+    """The two detectors' held outputs' change over a calibration step (mV, as the ppdet bench signs it)."""
+    found = logged(log, ["droop_a_mv", "droop_b_mv"])
+    droop = np.array([found["droop_a_mv"], found["droop_b_mv"]])
+    if not np.all(np.isfinite(droop)):
+        raise ModelError(f"the droop bench printed {droop.tolist()} mV")
+    return droop
+
+
 def check_strobes(strobes, trip, vdd, margin=STROBE_MARGIN_V):
-    """The front ends' own strobes at cmp_trim 32 against the comparator's trip there, wherever the input clears it
+    """The front ends' own strobes at cmp_trim 64 against the comparator's trip there, wherever the input clears it
     by the margin; the number of strobes checked."""
     checked = 0
     for case, (difference, out) in strobes.items():
@@ -455,26 +476,131 @@ def check_strobes(strobes, trip, vdd, margin=STROBE_MARGIN_V):
     return checked
 
 
-def comparator_trips(folder, level, vdd, text=None, searches=COMPARATOR_BRACKETS, runs=COMPARATOR_RUNS):
-    """Trip point (inp - inn at which the decision turns 1) at the bench's trim codes, by bisection run by run.
-    text replaces the bench's deck (a seed's copy of the comparator)."""
-    brackets = [list(bracket) for bracket in searches]
+def carry_codes(binary_bits=CMP_BINARY_BITS, codes=CMP_CODES):
+    """Code 0, the top code, and both codes about each carry into a thermometer unit (into the top bit of a binary
+    trim), where the largest steps are."""
+    if binary_bits < 1 or codes < 2 or codes & (codes - 1):
+        raise ModelError(f"no trim of {codes} codes with {binary_bits} binary bits")
+    unit = 2 ** min(binary_bits, codes.bit_length() - 2)
+    found = {0, codes - 1}
+    for carry in range(unit, codes, unit):
+        found |= {carry - 1, carry}
+    return tuple(sorted(found))
+
+
+COMPARATOR_CODES = carry_codes()
+
+
+def single_comparator(text, code, instance=0):
+    """The comparator deck with one of its instances only, its trim nets tied to the code's bits, so that each code
+    takes the runs of its own search."""
+    lines, kept = [], 0
+    for line in text.splitlines():
+        others = [index for index in map(int, re.findall(r"\b(?:xheld|xcmp|xload|decision)(\d+)\b", line))
+                  if index != instance]
+        if others:
+            if re.match(r"\.ic\b", line, re.I) and re.findall(rf"\bxcmp{instance}\b", line):
+                raise ModelError("the comparator bench sets the latches of several instances on one .ic line")
+            continue
+        words = line.split()
+        if words and words[0] == f"xcmp{instance}":
+            if len(words) != 15 or any(net not in ("zero", "one") for net in words[4:11]):
+                raise ModelError(f"xcmp{instance} does not tie seven trim inputs to zero or one: {line}")
+            words[4:11] = ["one" if (code >> bit) & 1 else "zero" for bit in range(7)]
+            line = " ".join(words)
+            kept += 1
+        lines.append(line)
+    if kept != 1:
+        raise ModelError(f"the comparator bench holds {kept} instances xcmp{instance}")
+    return "\n".join(lines) + "\n"
+
+
+def bisect(decide, low, high, runs):
     for _ in range(runs):
-        middles = [(low + high) / 2 for low, high in brackets]
+        middle = (low + high) / 2
+        if decide(middle):
+            high = middle
+        else:
+            low = middle
+    return low, high
+
+
+def comparator_trips(folder, level, vdd, text=None, searches=None, runs=COMPARATOR_RUNS, codes=COMPARATOR_CODES):
+    """Trip point (inp - inn at which the decision turns 1) at every cmp_trim code, interpolated between the codes
+    measured, each by bisection with one run of the bench a decision. text replaces the bench's deck (a seed's copy
+    of the comparator). searches gives each code's window, every one searched in `runs` runs; without it codes 0, 64
+    and 127 start from COMPARATOR_BRACKETS and the others about the line through those found before them."""
+    text = text if text is not None else (BENCHES / "model_comparator.sp").read_text()
+    codes = [int(code) for code in codes]
+    if codes != sorted(set(codes)) or codes[0] != 0 or codes[-1] != CMP_CODES - 1:
+        raise ModelError(f"comparator codes {codes} must rise from 0 to {CMP_CODES - 1}")
+    if searches is not None and len(searches) != len(codes):
+        raise ModelError(f"{len(searches)} comparator searches for {len(codes)} codes")
+
+    def decide(code, difference):
         (Path(folder) / "model_comparator_params.spice").write_text(
-            f".param level={level:.6f} "
-            + " ".join(f"diff{index}={value:.6e}" for index, value in enumerate(middles)) + "\n")
-        found = logged(run(folder, "model_comparator", text), [f"decision{index}" for index in range(len(middles))])
-        for index, middle in enumerate(middles):
-            if found[f"decision{index}"] > vdd / 2:
-                brackets[index][1] = middle
-            else:
-                brackets[index][0] = middle
-    trips = [(low + high) / 2 for low, high in brackets]
-    for (low, high), (first, last) in zip(brackets, searches):
+            f".param level={level:.6f} diff0={difference:.6e}\n")
+        found = logged(run(folder, "model_comparator", single_comparator(text, code)), ["decision0"])
+        return found["decision0"] > vdd / 2
+
+    def fixed(code, first, last, count):
+        low, high = bisect(lambda difference: decide(code, difference), first, last, count)
         if min(low - first, last - high) <= 0:
-            raise ModelError(f"a comparator trip point lies outside its search from {first} to {last} V")
-    return np.interp(np.arange(64), COMPARATOR_CODES, trips)
+            raise ModelError(f"the comparator's trip point at cmp_trim {code} lies outside its search from {first} "
+                             f"to {last} V")
+        return (low + high) / 2
+
+    found = {}
+    if searches is not None:
+        for code, (first, last) in zip(codes, searches):
+            found[code] = fixed(code, first, last, runs)
+        return np.interp(np.arange(CMP_CODES), codes, [found[code] for code in codes])
+
+    def moving(code, first, last, count):
+        start = (first + last) / 2
+        for move in range(CARRY_MOVES + 1):
+            low, high = bisect(lambda difference: decide(code, difference), first, last, count)
+            if low > first and high < last:
+                return (low + high) / 2
+            if move == CARRY_MOVES:
+                raise ModelError(f"the comparator's trip point at cmp_trim {code} lies beyond {first * 1e3:.1f} to "
+                                 f"{last * 1e3:.1f} mV, {CARRY_MOVES} moves from {start * 1e3:.2f} mV")
+            edge, room = (last if high >= last else first), last - first
+            first, last, count = edge - room, edge + room, count + 1
+
+    for code in [code for code in codes if code in COMPARATOR_BRACKETS]:
+        found[code] = moving(code, *COMPARATOR_BRACKETS[code], runs)
+    if not found:
+        raise ModelError("no comparator code has a search of its own to start from")
+    waiting = [code for code in codes if code not in found]
+    while waiting:
+        # the code farthest from those found, so that each guess rests on the nearest measured neighbours
+        code = max(waiting, key=lambda code: (min(abs(code - known) for known in found), -code))
+        waiting.remove(code)
+        known = sorted(found)
+        guess = float(np.interp(code, known, [found[key] for key in known]))
+        room, count = (NEIGHBOUR_ROOM, NEIGHBOUR_RUNS) if {code - 1, code + 1} & set(found) else (CARRY_ROOM, CARRY_RUNS)
+        found[code] = moving(code, guess - room, guess + room, count)
+    return np.interp(np.arange(CMP_CODES), codes, [found[code] for code in codes])
+
+
+def measured_steps(trip, codes=COMPARATOR_CODES):
+    """The fall of the trip point from code - 1 to code wherever both were measured, by the upper code."""
+    trip = np.asarray(trip, float)
+    if trip.shape != (CMP_CODES,) or not np.all(np.isfinite(trip)):
+        raise ModelError(f"the comparator's trip table is garbled (shape {trip.shape})")
+    steps = {code: float(trip[code - 1] - trip[code]) for code in codes if code - 1 in codes and 1 <= code < CMP_CODES}
+    if not steps:
+        raise ModelError(f"no two neighbouring codes among {tuple(codes)}")
+    return steps
+
+
+def largest_step(trip, codes=COMPARATOR_CODES):
+    """The largest step of the trip point between neighbouring measured codes, whichever way it goes, and its upper
+    code; a step the wrong way moves the null's residue as much as one the right way."""
+    steps = measured_steps(trip, codes)
+    upper = max(steps, key=lambda code: (abs(steps[code]), -code))
+    return abs(steps[upper]), upper
 
 
 # the check of a de-emphasised state and of the other data state
@@ -500,14 +626,16 @@ def check_driver(folder, cells, params, fingers, k=CHECK_K):
 
 # all blocks
 
-def measure_blocks(folder, header=None, netlist=None, corner=None, jobs=1, calibration_only=False):
+def measure_blocks(folder, header=None, netlist=None, corner=None, jobs=1, calibration_only=False, droop=False,
+                   comparator_codes=COMPARATOR_CODES):
     """Run the block benches in folder, at most `jobs` (1 or 2) ngspice runs at once, and read the parameters of one
     corner. header and netlist are files ($SIGNOFF_HEADER, $SIGNOFF_NETLIST); without them the corner's header and
     the leaf netlists of build/netlist are used.
 
     calibration_only runs only what the calibration reads: the segment's dc sweep and refdiv, the near channel, the
     detector pair and the comparator. The parameters then have no launch (has_launch false), and the eye, best k and
-    latency refuse to run on them."""
+    latency refuse to run on them. droop adds the detectors' droop over a step (notes["droop_mv"]), and
+    comparator_codes are the codes whose trip points the comparator bench measures."""
     folder = Path(folder)
     if header is None and corner is None:
         raise ModelError("neither a corner header nor a corner name")
@@ -543,7 +671,7 @@ def measure_blocks(folder, header=None, netlist=None, corner=None, jobs=1, calib
                     far_frequencies=far_frequencies, far_transfer=far_transfer, far_dc=far_dc,
                     terminations=terminations, window_ohm=window_ohm, half_period=half_period,
                     detector_gain=np.ones(2), detector_common_mode=0.0, detector_offset=np.zeros(3),
-                    detector_level=vcm, trip=np.zeros(64), trim_table=table)
+                    detector_level=vcm, trip=np.zeros(CMP_CODES), trim_table=table)
         rough = Parameters(**base)
         crossing = frontend.crossing_code(rough, line.Line.matched())
         fingers = int(table[min(max(int(math.floor(crossing + 0.5)), 0), len(table) - 1)])
@@ -558,17 +686,20 @@ def measure_blocks(folder, header=None, netlist=None, corner=None, jobs=1, calib
             f".param rep_hi={rep_high:.6f} rep_lo={rep_low:.6f} ref_hi={ref_high:.6f} ref_lo={ref_low:.6f} "
             f"delta={DETECTOR_DELTA:g} shift={DETECTOR_SHIFT:g}\n")
         detector = read_detector(pool.submit(run, folder, "model_detector").result())
+        held = pool.submit(run, folder, "model_droop").result() if droop else None
         window_high, window_low = detector.pop("window_ref")
         strobes = detector.pop("strobes")
         detector["reference_shift"] = np.array([window_high - ref_high, window_low - ref_low])
-        trip = pool.submit(comparator_trips, folder, detector["detector_level"], vdd).result()
+        trip = pool.submit(comparator_trips, folder, detector["detector_level"], vdd, codes=comparator_codes).result()
         if launch_job is not None:
             launch_job.result()
 
     if calibration_only:
         params = Parameters(**(base | detector | dict(trip=trip, launch_fingers=-1, has_launch=False)))
-        params.notes["check"] = {"check_strobes": check_strobes(strobes, trip[32], vdd)}
+        params.notes["check"] = {"check_strobes": check_strobes(strobes, trip[MID_TRIM], vdd)}
         params.notes["launch_crossing"] = crossing
+        if held is not None:
+            params.notes["droop_mv"] = read_droop(held).tolist()
         return finish(params)
 
     # the pads' pole: 200 fF across a leg and its 50 ohm load, whatever share of the segments drives them
@@ -582,8 +713,10 @@ def measure_blocks(folder, header=None, netlist=None, corner=None, jobs=1, calib
     if failure:
         params.notes["launch_failure"] = failure
     params.notes["check"] = check_driver(folder, cells, params, fingers)
-    params.notes["check"]["check_strobes"] = check_strobes(strobes, trip[32], vdd)
+    params.notes["check"]["check_strobes"] = check_strobes(strobes, trip[MID_TRIM], vdd)
     params.notes["launch_crossing"] = crossing
+    if held is not None:
+        params.notes["droop_mv"] = read_droop(held).tolist()
     return finish(params)
 
 

@@ -11,6 +11,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq
 
+from tutla.logicsim import offset_null
 from tutla.offset_table import OFFSETS
 
 from . import driver
@@ -166,7 +167,7 @@ def decision(params, line, fingers, chop_state, cmp_trim, extra_offset_v=0.0):
 
 
 def decision_table(params, line, extra_offset_v=0.0):
-    """cmp_out for every finger code, chopper state and cmp_trim, as uint8 [128][3][64]."""
+    """cmp_out for every finger code, chopper state and cmp_trim, as uint8 [128][3][128]."""
     if not math.isfinite(extra_offset_v):
         raise ModelError(f"extra offset {extra_offset_v!r} is not finite")
     _line(line)
@@ -221,15 +222,13 @@ def loaded_code(code0, code1, offsets=OFFSETS):
 
 
 def calibrate(params, line, offsets=OFFSETS, extra_offset_v=0.0):
-    """The calibration protocol read straight off the decisions: offset null, both chopper phases from code 31 down,
-    and the code that the sequencer loads from the two (loaded_code, with the product's offset table unless another
-    is given). The logic's own run is the reference; the model's figures are taken at this code."""
+    """The calibration protocol read straight off the decisions: the offset null by successive approximation
+    (held at 0 or 127 beyond the trim range), both chopper phases from code 31 down, and the code that the sequencer
+    loads from the two (loaded_code, with the product's offset table unless another is given). The logic's own run
+    is the reference; the model's figures are taken at this code."""
     table = decision_table(params, line, extra_offset_v)
     codes = params.trim_table
-    nulls = [trim for trim in range(CMP_CODES) if table[codes[-1], ZERO, trim]]
-    if not nulls or nulls[0] == 0:
-        return Calibration(-1, -1, -1, -1, False, False, True)
-    cmp_trim = nulls[0]
+    cmp_trim = offset_null(lambda trim: table[codes[-1], ZERO, trim], CMP_CODES)
 
     def above(state, code):
         out = table[codes[code], state, cmp_trim]

@@ -11,7 +11,7 @@ FINGER_CODES = 128
 CODES = 32
 WINDOWS = 4
 UI = 62.5e-12
-CMP_CODES = 64
+CMP_CODES = 128
 NO_LAUNCH = "the calibration-only block set runs no launch bench and no far channel"
 
 

@@ -3,7 +3,7 @@
 module tb_reset;
 
   localparam int RESET_CLOCKS = 8;
-  localparam int OUTPUT_BITS = 85;
+  localparam int OUTPUT_BITS = 86;
 
   logic        ck2 = 1'b0;
   logic        clk_word = 1'b0;
@@ -24,7 +24,7 @@ module tb_reset;
   logic        det_reset;
   logic        det_sample;
   logic        cmp_clk;
-  logic [5:0]  cmp_trim;
+  logic [6:0]  cmp_trim;
 
   logic [OUTPUT_BITS-1:0] outputs;
   logic [OUTPUT_BITS-1:0] unknown = '0;
@@ -73,7 +73,7 @@ module tb_reset;
 
   // a comparator that finds trim 20 in the zero state and a crossing between codes 15 and 16
   always @(posedge cmp_clk)
-    #100 cmp_out = chop == 2'b10 ? cmp_trim >= 6'd20 : (trim_fingers > 7'd19) ^ chop[0];
+    #100 cmp_out = chop == 2'b10 ? cmp_trim >= 7'd20 : (trim_fingers > 7'd19) ^ chop[0];
 
   task automatic write_register(input logic [2:0] address, input logic [31:0] data);
     @(negedge clk_word);
