@@ -29,7 +29,7 @@ Features
 - Source-series-terminated driver of 16 segments, 50 Ω a leg, with post-cursor de-emphasis for k = 0 to 7. Each
   leg's trim moves resistance only, so the leg is linear and its code steps follow the resistors.
 - Impedance calibration against the attached line, with a replica reference, chopped matched detectors, a StrongARM
-  with a 6-bit offset trim, a 5-bit trim code decoded into seven binary fingers, a code offset table and time-outs.
+  with a 7-bit offset trim found by successive approximation, a 5-bit trim code decoded into seven binary fingers, a code offset table and time-outs.
 - Electrical idle with the common mode held and the codes kept, and wake to error-free data in 14 word clocks.
 - PRBS7 generator, register port, and a pulse-response model fed by block simulations at the same corner.
 
@@ -201,7 +201,7 @@ Lane
 
 The lane carries PRBS7 at 16 Gb/s through the transistor serialiser, driver, pads and channel, at the code that the
 RTL loaded after calibrating on the model and at the model's best k, which is 5 at tt, ss and ff. The figures are
-schematic, from the signoff run at revision 8d18cf6 recorded in ``doc/records/signoff_figures.txt``.
+schematic, from the signoff run at revision e0512ed recorded in ``doc/records/signoff_figures.txt``.
 
 ===============================  =========  =========  =========  ==============================
 Figure                           tt         ss         ff         Limit
@@ -296,7 +296,7 @@ aligned state and the de-emphasised state at k = 5. The locked corners come from
 ==========  ========  ========  =====  ==========  =============================
 Point       zout min  zout max  Seeds  cal_done    Loaded code
 ==========  ========  ========  =====  ==========  =============================
-tt          48.82 Ω   49.97 Ω   16     every seed  16 on 15 seeds, 17 on seed 16
+tt          49.76 Ω   49.97 Ω   16     every seed  16 on every seed
 ss          49.01 Ω   49.52 Ω   16     every seed  25 on every seed
 ff          49.75 Ω   50.02 Ω   16     every seed  7 on every seed
 ss-cold     49.43 Ω   49.63 Ω   16     every seed  24 on every seed
@@ -331,7 +331,7 @@ to 47 to 53 Ω on the nominal model and the random ones share the 2 Ω left to 4
 Term                                        Budget      Measured
 ==========================================  ==========  ===========================================================
 quantisation (half the in-band step)        ±0.75 Ω     ±0.59 Ω: the largest in-band step is 1.18 Ω at any of the seven points (``make trim-table``, schematic)
-reference against pad P                     ±0.4 Ω      not yet judged against pad P at the seven points (refdiv-shift)
+reference against pad P                     ±0.4 Ω      −0.30 to +0.30 of a code at the seven points (``make refdiv-record``, schematic), against a quarter of a code (refdiv-shift)
 offset table's sub-code residue             ±0.4 Ω      at most 0.28 Ω, at ff-hot-low (``make offset-table``, model)
 half the aligned-to-de-emphasised gap       ±0.6 Ω      at most 0.16 Ω: the gap is −0.09 to 0.32 Ω at the seven points on transistors with mismatch (zcal) and at most 0.28 Ω on the model (crossed bench)
 detectors' common mode                      ±0.4 Ω      inside the model's calibration and the crossed bench's figures, not taken apart
@@ -488,6 +488,51 @@ as phase-margin-check.
    Model eye height and width at ss against the skew of ck4[1] and the duty error of all four 4 GHz phases, from
    ``make phase-margin-ss`` at revision 45d9383. Model.
 
+Calibration front end at the seven PVT points
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The detectors and the reference are recorded at the seven points on transistors: ``make ppdet-record``
+(``doc/records/ppdet.txt``) and ``make refdiv-record`` (``doc/records/refdiv.txt``), both at revision 7f049c6 with
+the changes of e0512ed uncommitted, schematic. The ppdet record ran with the comparator's seventh bit above the old
+six rather than below them, which moves no figure in this table. Droop is the larger of the two detectors' held
+levels over one 2,048 ns step. The reference's error is its crossing against pad P, at the loaded code with the 16
+segments into the line's dc load, less the design's (half a code and the 6.40 mV of common offset above pad P's
+half swing), in codes of the driver at that point.
+
+==========  ============  ============  ==============  ================
+Point       Droop (mV)    Settling (%)  CM error (mV)   Reference (code)
+==========  ============  ============  ==============  ================
+tt          0.14          98.2          0.017           +0.12
+ss          0.11          97.7          0.010           +0.19
+ff          0.37          98.6          0.020           −0.10
+ss-cold     0.03          97.8          0.010           +0.15
+ff-hot-low  0.41          98.6          0.020           −0.30
+ss-rc-low   0.20          98.5          0.019           +0.03
+ff-rc-high  0.24          98.0          0.016           +0.30
+limit       at most 1     at least 90   quarter code    ±0.25
+==========  ============  ============  ==============  ================
+
+At 100 °C the off devices leak 0.70 to 3.98 µA each at the loaded code (ss and ff-hot-low), the replica's within 1 %
+of the segments', and pad and reference move alike. What is left of the reference's error at ff-hot-low and
+ff-rc-high is the replica's loading error, 1.4 to 1.9 % of its swing as rscale moves while calibration holds the
+replica near 800 Ω (refdiv-shift; three attempts in ``doc/failures.rst``, Reference).
+
+The StrongARM's trim in use is a 7-bit resistor trim whose old six bits sit above a half-weight bit 0. On the model
+at the four crossings (crossed bench, rows crossed_*_cmp_step and crossed_*_cover) its largest step referred to the
+pad is 1.20 to 2.32 driver codes, over two at ff-hot-low and ss-rc-low, and it covers at least 163.75 mV. The
+tail-fraction trim of the architecture (``cells/strongarm_tail.sch``: a one-fin clocked copy of the tail shared by
+127 sram select fins, the top three bits thermometer-coded) reads 3.02 to 4.48 mV at the pad against two driver
+codes of 5.50 to 8.21 mV and covers 175 to 254 mV in short sweeps of ``benches/strongarm_tb.sp`` at the seven points
+(not a record), but every trapezoidal bench that holds it stops at the strobe, so it is not in use
+(``doc/failures.rst``, Comparator).
+
+``make frontend-crossed`` (``doc/records/frontend_crossed.txt``, schematic against the model, on the earlier order
+of the comparator's bits) runs the front end at ff-hot-low and ss-rc-low. The transistors agree with the model on
+all eight decisions and their thresholds lie within 0.09 mV of the model's, but the averaged code and its upper
+neighbour do not straddle the crossing at either point (crossed-straddle): about one trim step of null residue puts
+the phase codes at 6 and 10, and 8 and 12, so the rounded-down mean is the balance point's upper neighbour, though
+still the code nearest to it.
+
 Crossed corners
 ~~~~~~~~~~~~~~~
 
@@ -537,34 +582,38 @@ The logic goes through the kit's stock OpenROAD step scripts for ASAP7 from synt
 repair at the slow and fast corners, extraction of the routed design with the kit's OpenRCX rules, and each corner
 timed on its own Liberty with a 5% derate. The ser_* output delays come from the serialiser window at ss (−1 to
 489 ps after the ck2 edge), which stands in for the fast corner until its window is measured. Figures from the
-signoff run of ``doc/records/signoff_figures.txt`` (521 CPU s).
+signoff run of ``doc/records/signoff_figures.txt`` (1,289 CPU s).
 
 =================================================  ==================================  ===============
 Row                                                Figure                              Limit
 =================================================  ==================================  ===============
-flow_setup_slack, worst setup slack                +50.7 ps (slow corner)              at least 0 ps
-flow_hold_slack, worst hold slack                  +17.0 ps (fast corner)              at least 0 ps
+flow_setup_slack, worst setup slack                +38.0 ps (slow corner)              at least 0 ps
+flow_hold_slack, worst hold slack                  +15.6 ps (fast corner)              at least 0 ps
 flow_violations, detailed-route violations         0                                   0
-ser_* arrival after ck2                            187 to 224 ps slow, 93 to 107 fast  (window −1 to 489)
+ser_* arrival after ck2                            188 to 228 ps slow, 93 to 109 fast  (window −1 to 489)
 =================================================  ==================================  ===============
 
 What is not met
 ---------------
 
 Every row below stands in ``signoff/pending``, and no release is cut while one does. Each is one of the
-project's own limits; every row of the specification is met.
+project's own limits, the crossed_* rows among them; every locked row of the specification is met.
 
-====================================  ==========================================================================================
-Row                                   Reason
-====================================  ==========================================================================================
-trim-step                             The trim decode chosen over the seven PVT points steps up to 1.18 ohm in the 45 to 55 ohm band (1.13 to 1.18 ohm at each point, make trim-table, doc/trim_table.csv) against 1 ohm; the bands of the seven points need about 27.7 codes of 1 ohm where three spare codes at each end leave 25, and three attempts with linear legs are in doc/failures.rst.
-serialiser-window                     No record doc/records/serialiser_window.txt yet: make serialiser-window costs about 84 min a corner at two ngspice processes; the ss window (-1 to 489 ps after the ck2 edge) comes from its command alone (python3 -m tutla.serialiser_check --corner ss --window --jobs 2 --set k=5), and the flow's fast corner uses the ss window until the ff window is measured.
-ser-arrival                           The lane runs with ser_* arriving 250 ps after the ck2 edge only, not at the routed logic's arrival limits (188 to 228 ps at the slow corner, 93 to 109 ps at the fast, from the flow bench).
-cmp-trim-step                         The StrongARM's largest trim step referred to the pad is 7.0, 7.5 and 7.3 mV at tt, ss and ff against two driver codes at the crossing of 7.1, 7.3 and 7.4 mV (doc/records/ppdet.txt, doc/records/strongarm.txt), and 9.88 and 7.69 mV against 5.26 and 5.27 mV at the crossed corners ss-rc-low and ff-hot-low; no attempt yet.
-cmp-cover                             The StrongARM's offset trim covers 151 mV at the crossed corner ff-rc-high against 4 sigma (160 mV); the resistor trim's range falls as rscale rises.
-refdiv-shift                          The refdiv bench's shift (doc/records/refdiv.txt, doc/records/crossed_corners.txt) was taken on the segment and ratio before the linear legs; refdiv's ratio now carries +1.92 ohm of common offset by design (doc/records/offset_table.txt), and the reference is not yet judged against pad P at the seven points.
-ppdet-droop                           The detectors' held levels droop 1.49 mV over a step at ff, and 1.73 and 1.08 mV at the crossed corners ff-hot-low and ff-rc-high, against 1 mV; the two detectors droop alike (0.21 mV apart at ff-hot-low).
-crossed-straddle                      At the crossed corner ff-hot-low the logic's phase codes on the model are 4 and 8, and the averaged code and its upper neighbour do not straddle the crossing (make crossed-frontend-ff-hot-low); the transistor front end agrees with the model on every decision.
-phase-margin-check                    With ck4[1] 10 ps late at ss the model's eye is 87.62 mV against the transistor lane's 74.96 mV over 272 bits, 16.9 % apart against 10 % (doc/records/phase_margin_ss.txt); the window edges agree within 0.27 ps; three attempts at an edge shift that follows the previous bit's width are in doc/failures.rst (Serialiser).
-ci-cpu                                The signoff run's benches and faults took 245.2 CPU minutes at revision 8d18cf6 against 240 (doc/records/ci_cost.txt); the same tree took 238.2 at 7d76818, and the linear legs made the lane and zcal about 15 % dearer; zcal (84.2 CPU minutes) has no two-stage decisions yet (DR45).
-====================================  ==========================================================================================
+========================================  ==========================================================================================
+Row                                       Reason
+========================================  ==========================================================================================
+tutla:spec:crossed_*_trim_step            The trim decode's largest step in the 45 to 55 ohm band is 1.13 to 1.17 ohm at the four crossings on the model (crossed bench) against 1 ohm; the open item trim-step.
+tutla:spec:crossed_*_droop                The droop deck of the crossed bench reads 1.06 to 1.84 mV over a step at the four crossings on the model against 1 mV; the open item ppdet-droop.
+tutla:spec:crossed_ff_hot_low_cmp_step    The resistor trim's largest step referred to the pad is 2.10 driver codes at ff-hot-low on the model against 2; the open item cmp-trim-step.
+tutla:spec:crossed_ss_rc_low_cmp_step     The same, 2.32 driver codes at ss-rc-low; the open item cmp-trim-step.
+trim-step                                 The trim decode chosen over the seven PVT points steps up to 1.18 ohm in the 45 to 55 ohm band (1.13 to 1.18 ohm at each point, make trim-table, doc/trim_table.csv) against 1 ohm; the bands of the seven points need about 27.7 codes of 1 ohm where three spare codes at each end leave 25, and three attempts with linear legs are in doc/failures.rst.
+serialiser-window                         No record doc/records/serialiser_window.txt yet: make serialiser-window costs about 84 min a corner at two ngspice processes; the ss window (-1 to 489 ps after the ck2 edge) comes from its command alone (python3 -m tutla.serialiser_check --corner ss --window --jobs 2 --set k=5), and the flow's fast corner uses the ss window until the ff window is measured.
+ser-arrival                               The lane runs with ser_* arriving 250 ps after the ck2 edge only, not at the routed logic's arrival limits (188 to 228 ps at the slow corner, 93 to 109 ps at the fast, from the flow bench).
+cmp-trim-step                             The 7-bit trim in use is the resistor trim, its old six bits above a half-weight bit 0; on the model its largest step referred to the pad is 2.10 and 2.32 driver codes at ff-hot-low and ss-rc-low (5.96 and 7.14 mV at cmp_trim 63 to 64) against two (crossed bench, rows crossed_ff_hot_low_cmp_step and crossed_ss_rc_low_cmp_step), and it is not swept at the seven points on transistors (doc/records/strongarm.txt is the six-bit cell's); the tail-fraction trim (cells/strongarm_tail.sch, not netlisted) reads 3.02 to 4.48 mV at the pad against two codes of 5.50 to 8.21 mV in short sweeps, but every trapezoidal bench that holds it stops at the strobe (doc/failures.rst, Comparator).
+cmp-cover                                 The resistor trim in use covers 163.75 mV at ss-cold and ff-rc-high on the model (crossed bench, 2.5 mV bisection), against 160 mV, with no transistor sweep at the seven points since its old six bits covered 151 mV at ff-rc-high (doc/records/crossed_corners.txt); the tail-fraction trim covers 175 to 254 mV in short sweeps and is not installed (cmp-trim-step).
+refdiv-shift                              Judged against pad P at the loaded code with the 16 segments into the channel's dc load (make refdiv-record, doc/records/refdiv.txt, schematic), the reference's crossing lies -0.30 of a code from the design's at ff-hot-low and +0.30 at ff-rc-high against a quarter of a code (-0.10 to +0.19 at the other points); the replica's loading error (1.4 to 1.9 %) follows rscale while calibration holds the replica near 800 ohm, and a smaller error needs a divider whose Thevenin resistance the chopper's 12.5 kohm pad-side resistor no longer matches; three attempts are in doc/failures.rst (Reference).
+ppdet-droop                               The detector bench reads 0.03 to 0.41 mV of droop over a step at the seven points (make ppdet-record, doc/records/ppdet.txt, schematic), but the crossed bench's droop deck (benches/model_droop.sp, the same cells from a cold start 400 ns before the hold) reads 1.06 to 1.84 mV at the four crossings (rows crossed_*_droop); the cause of the difference is not found.
+crossed-straddle                          The record of make frontend-crossed (doc/records/frontend_crossed.txt, schematic against the model, on the trim with the larger seventh bit in use before the present one) fails at ff-hot-low and ss-rc-low: the transistors agree with the model on all eight decisions, but the null's residue of about one trim step puts the phase codes at 6 and 10, and 8 and 12, so the rounded-down mean is the balance point's upper neighbour and both codes read above; the averaged code is still the nearest to balance (0.19 and 0.09 of a code above it).
+phase-margin-check                        With ck4[1] 10 ps late at ss the model's eye is 87.62 mV against the transistor lane's 74.96 mV over 272 bits, 16.9 % apart against 10 % (doc/records/phase_margin_ss.txt); the window edges agree within 0.27 ps; three attempts at an edge shift that follows the previous bit's width are in doc/failures.rst (Serialiser).
+ci-cpu                                    The spec stage of the signoff run at revision e0512ed took 354.7 CPU minutes before its faults, against 240 for the whole run (245.2 at 8d18cf6 with faults); segment_paths, whose deck and cells did not change, took 136 to 139 CPU s a corner against 75 to 82 there, so this machine is about 1.7 times slower, and against that yardstick the crossed bench (1,254 CPU s) and the model (366 to 390) grew with their single-instance comparator runs while zcal (2,195 to 2,690) fell; zcal has no two-stage decisions yet (DR45).
+========================================  ==========================================================================================

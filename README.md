@@ -15,7 +15,7 @@ The leaf cells are xschem schematics in `cells/`. The analog top `spice/tutla_tx
 
 ## Results
 
-Each row of the specification with the figure that the project has for it. "Schematic" means transistors from the xschem netlists in ngspice (nothing analog is drawn on ASAP7); "model" means the Python model of `tutla_model/`, whose parameters come from block benches run on the same netlists at the same corner; "logic" means the sequencer RTL under Icarus with its loops closed around the model. The lane figures come from `python3 benches/lane.py lane --corner C`, the command that signoff runs as bench `lane`: the model's block benches, the RTL's calibration on the model, then PRBS7 through the transistor lane at the code that the RTL loaded and the model's best k. Only a SIGNOFF PASS from `signoff run signoff/tutla.toml` is signed off; every row that is not met stands in `signoff/pending` with its reason. Every figure in the table comes from one whole signoff run at revision 8d18cf6 (CI's `.ci/run` on a clean clone, SIGNOFF PASS), recorded with every figure that each bench printed in doc/records/signoff_figures.txt by `make signoff-figures`.
+Each row of the specification with the figure that the project has for it. "Schematic" means transistors from the xschem netlists in ngspice (nothing analog is drawn on ASAP7); "model" means the Python model of `tutla_model/`, whose parameters come from block benches run on the same netlists at the same corner; "logic" means the sequencer RTL under Icarus with its loops closed around the model. The lane figures come from `python3 benches/lane.py lane --corner C`, the command that signoff runs as bench `lane`: the model's block benches, the RTL's calibration on the model, then PRBS7 through the transistor lane at the code that the RTL loaded and the model's best k. Only a SIGNOFF PASS from `signoff run signoff/tutla.toml` is signed off; every row that is not met stands in `signoff/pending` with its reason. Every figure in the table comes from one whole signoff run at revision e0512ed (CI's `.ci/run` on a clean clone, SIGNOFF OPEN: only rows of signoff/pending fail), recorded with every figure that each bench printed in doc/records/signoff_figures.txt by `make signoff-figures`.
 
 | Row | Limit | Figure | Status | Source |
 |---|---|---|---|---|
@@ -32,11 +32,11 @@ Each row of the specification with the figure that the project has for it. "Sche
 | open_line_timeout | at least 1 | 1 | met | logic |
 | reset_unknowns | 0 | 0 output bits unknown in 17,745 samples | met | logic |
 | wake_full_rate, wake_half_rate | at most 64 word clocks | 14 and 14 | met | logic |
-| zout_low, zout_high, zout_seeds | 45 to 55 Ω after calibration, 16 seeds | 48.82 to 49.97 Ω (tt), 49.01 to 49.52 Ω (ss), 49.75 to 50.02 Ω (ff), 16 seeds each; 49.33 to 50.62 Ω at the four crossings (doc/records/zcal_crossed.txt) | met | schematic, with mismatch |
+| zout_low, zout_high, zout_seeds | 45 to 55 Ω after calibration, 16 seeds | 49.76 to 49.97 Ω (tt), 49.01 to 49.52 Ω (ss), 49.75 to 50.02 Ω (ff), 16 seeds each; 49.33 to 50.62 Ω at the four crossings (doc/records/zcal_crossed.txt) | met | schematic, with mismatch |
 | deemphasis_range, deemphasis_error | 8.5 dB, ±0.5 dB at ss | 17.92 dB at k = 7, worst error 0.199 dB (k = 0) | met | schematic |
 | launch_swing | 0.38 Vppd at ss | 0.671 Vppd | met | schematic |
 | energy | at most 0.6 pJ/bit at tt | 0.462 pJ/bit (driver 0.447, serialiser 0.012, clock buffers 0.003, idle replica 0.000) over 127 bits in 8 windows | met | schematic |
-| flow_setup_slack, flow_hold_slack, flow_violations | no negative slack at the slow and fast corners with a 5% derate, no route violation | +50.7 ps setup (slow), +17.0 ps hold (fast), 0 violations | met | routed logic, OpenROAD |
+| flow_setup_slack, flow_hold_slack, flow_violations | no negative slack at the slow and fast corners with a 5% derate, no route violation | +38.0 ps setup (slow), +15.6 ps hold (fast), 0 violations | met | routed logic, OpenROAD |
 
 The lane drives 288 bits a run. The first 16 are warm-up and are not counted, and the stop time carries every driven bit across the line, so 272 bits are compared at the far-end pad; over 304 bits the eye at ss was the same as over 272 on the segment before the linear legs. No transient noise is simulated, so these runs show no error rate. The lane's driver is written as two segment instances of 16 − k and k copies (exact without mismatch; `make lane-pair` compares it with the 16 instances), and a lane bench costs 985 to 1,020 CPU s a corner, of which the model's block benches take about 170 s (doc/records/ci_cost.txt). The error rate of the model is an estimate over the 508-bit PRBS7 period at its best phase, and shows only that the eye is wide against 1 mV of noise and 1 ps of jitter.
 
@@ -54,6 +54,8 @@ The impedance rows come from the zcal bench (`python3 benches/zcal.py --corner C
 
 The frontend bench (`python3 benches/frontend.py --corner C`, schematic against the model) confirms the decisions on transistors: ±5 mV of pad swing about the reference flips the comparator in both chopper phases, the chopped mean of the bisected thresholds lies within ±1.7 mV of the model's, the decisions at the averaged code and its upper neighbour straddle the crossing as the model says, and an open line reads above at code 0.
 
+The front end's own limits at the seven PVT points are in the datasheet (Calibration front end at the seven PVT points). The detectors droop 0.03 to 0.41 mV over a step and settle 97.7 to 98.6 % in a track window (`make ppdet-record`, doc/records/ppdet.txt, schematic). Judged against pad P at the loaded code with the 16 segments into the line's dc load (`make refdiv-record`, doc/records/refdiv.txt, schematic), the reference lies −0.30 to +0.30 of a code from the design's, outside a quarter code at ff-hot-low and ff-rc-high. The StrongARM's 7-bit trim in use is resistor-fed, and its step at the pad exceeds two driver codes at ff-hot-low and ss-rc-low on the model; the tail-fraction trim that meets both the step and the 160 mV cover in short sweeps is kept as cells/strongarm_tail.sch because the trapezoidal benches stop at its strobe. The crossed bench holds the comparator's step and cover, the droop and the in-band trim step at each crossing on the model, and `make frontend-crossed` runs the straddle check on transistors at ff-hot-low and ss-rc-low (doc/records/frontend_crossed.txt). What is missed stands in signoff/pending.
+
 ### Driver
 
 Each pad of a segment has a 128-fin PMOS and a 96-fin NMOS data switch that drive one node from the rails, then a linear trim bank (an 848 Ω base and seven binary fingers of 51.8 kΩ down to 809 Ω, each behind a transmission gate at 5 to 10 % of its finger) and a 200 Ω resistor to the pad, so the trim moves resistance alone and the leg's only nonlinear part is its data switch at its rail. The data segments carry no power-down device, and the replica is a cell of its own with power-down devices at its rails and an input that is grounded while cal_en is low (cells/replica.sch). The segment has 74 devices and 1,230 fins against 64 and 1,902 before; the energy at tt rose from 0.338 to 0.462 pJ/bit with the transmission gates on the switch node, and the de-emphasis error fell from 0.306 to 0.199 dB. Two earlier layouts of the bank failed (doc/failures.rst, Driver), and the datasheet gives the structure and the impedance budget term by term.
@@ -66,7 +68,7 @@ The specification's ranges (0.7 V ±5 %, 0 to 100 °C, passives ±15 % independe
 
 | Point | zout min | zout max | Loaded code | Run |
 |---|---|---|---|---|
-| tt | 48.82 Ω | 49.97 Ω | 16 on 15 seeds, 17 on 1 | signoff run, bench zcal |
+| tt | 49.76 Ω | 49.97 Ω | 16 on every seed | signoff run, bench zcal |
 | ss | 49.01 Ω | 49.52 Ω | 25 on every seed | signoff run, bench zcal |
 | ff | 49.75 Ω | 50.02 Ω | 7 on every seed | signoff run, bench zcal |
 | ss-cold | 49.43 Ω | 49.63 Ω | 24 on every seed | make zcal-crossed |
@@ -140,7 +142,7 @@ The training trace (`python3 benches/logic.py --plots`, logic on the model at tt
 
 A calibration step lasts 2·H·P word clocks for a half period H and P settle periods. det_sample and the strobe take the previous step's held swings in its first 14 word clocks, the next code, chopper state and cmp_trim are applied at word clock 16, the detectors are reset from 20 to 28, and they track in the last eighth of every half period (det_track, with det_high in the high half). The offset null takes seven decisions in the zero state, from the most significant bit of cmp_trim, and ends on the lowest code at which cmp_out reads 1; an offset beyond the trim range leaves it at 0 or 127 without a flag, and its residue then shows in the chopper phases. If the first decision of a phase is not above, the sequencer raises cal_range; a phase that reaches code 0 or the time-out raises cal_timeout; either keeps the previous trim. Electrical idle drives eight segments on each stream with constant data and keeps every code.
 
-The flow bench (`python3 benches/flow.py`, `make flow`) takes tutla_logic through the kit's stock OpenROAD step scripts for ASAP7, from synthesis to detailed route (`flow/run.sh`, `flow/config.mk`, `flow/constraint.sdc`): clk_word at 1 GHz and ck2 at 2 GHz from one source, synthesis on the slow Liberty, repair at the slow and fast corners, and each corner then timed on its own Liberty with the 5 % derate (`flow/timing.tcl`). The steps run on one thread and several share an OpenROAD session (`flow/steps.tcl`), so the Liberty of both corners is read three times instead of sixteen, and the routed design is the one that the stock `make finish` gives, database for database. Nothing after detailed route runs (fill cells, metal fill, final report, GDS), and the routed design's parasitics are extracted with the kit's OpenRCX rules (`flow/extract.tcl`). The ser_* output delays come from the serialiser window at ss (−1 to 489 ps after the ck2 edge, so 11 ps max and 1 ps min), which stands in for the fast corner too until its window is measured. On the routed layout with the extracted parasitics: +50.7 ps setup at the slow corner, +17.0 ps hold at the fast, 0 route violations, and ser_* arriving 187 to 224 ps (slow) and 93 to 107 ps (fast) after ck2, in 521 CPU s, from the signoff run of doc/records/signoff_figures.txt. The 1 GHz paths needed the super-low threshold cells beside the regular ones (244 of 1,873 cells; doc/failures.rst, Logic flow).
+The flow bench (`python3 benches/flow.py`, `make flow`) takes tutla_logic through the kit's stock OpenROAD step scripts for ASAP7, from synthesis to detailed route (`flow/run.sh`, `flow/config.mk`, `flow/constraint.sdc`): clk_word at 1 GHz and ck2 at 2 GHz from one source, synthesis on the slow Liberty, repair at the slow and fast corners, and each corner then timed on its own Liberty with the 5 % derate (`flow/timing.tcl`). The steps run on one thread and several share an OpenROAD session (`flow/steps.tcl`), so the Liberty of both corners is read three times instead of sixteen, and the routed design is the one that the stock `make finish` gives, database for database. Nothing after detailed route runs (fill cells, metal fill, final report, GDS), and the routed design's parasitics are extracted with the kit's OpenRCX rules (`flow/extract.tcl`). The ser_* output delays come from the serialiser window at ss (−1 to 489 ps after the ck2 edge, so 11 ps max and 1 ps min), which stands in for the fast corner too until its window is measured. On the routed layout with the extracted parasitics: +38.0 ps setup at the slow corner, +15.6 ps hold at the fast, 0 route violations, and ser_* arriving 188 to 228 ps (slow) and 93 to 109 ps (fast) after ck2, in 1,289 CPU s, from the signoff run of doc/records/signoff_figures.txt. The 1 GHz paths needed the super-low threshold cells beside the regular ones (244 of 1,873 cells at revision 8d18cf6, before the seven-step null; doc/failures.rst, Logic flow).
 
 The logic bench (`python3 benches/logic.py`) measures the model's blocks at tt (the whole set, since the wake cases need the launch and the far channel) and at ss and ff (the calibration-only set) and runs the RTL in Icarus, with the test bench answering each strobe from the model's decision table: matched lines whose target code, the comparator's balance on the model less the half code that refdiv's ratio adds, lies at x.1 and x.9 of a code at each corner (with and without an offset table), an open line, a shorted line and 25 Ω, ±130 mV of comparator offset, idle and wake at both rates, and the reset test. Wake is counted from the write that clears idle to the end of the first 16-bit word at the model's far-end pad after which every compared bit is right (2,048 line bits at each rate), the cable's 9 ns included.
 
@@ -164,7 +166,7 @@ make lane    # installs the Python packages, netlists the schematics, runs the t
 make test    # installs the Python packages, unit tests, the RTL bit-order and reset tests, synthesis, and signoff run signoff/tutla.toml, whole
 ```
 
-`.ci/run` installs the Python packages, checks that every tool is present and runs `make test`. On a clean clone of revision 8d18cf6 on 8 cores the spec stage took 1,700 s and the faults 503 s, and the signoff run's benches and faults took 245.2 CPU minutes (doc/records/ci_cost.txt, written by `make ci-cost` from that run's folder): zcal 84.2, the lanes 49.5, the front end 20.3, de-emphasis 12.7, the model 9.1 and its fault 9.7, the flow 9.1 and its fault 8.3, and the crossed bench 8.1. That is over the budget of 240 CPU minutes (ci-cpu in signoff/pending). The same tree at revision 7d76818 took 238.2, with every figure the same, so a run's CPU time varies by about 3 %. The linear legs made the lane and zcal about 15 % dearer than the 203.8 CPU minutes of revision 45d9383, and the specification's aim of 30 minutes of wall time is not met. Each command bench prints its own cpu_seconds (its process and every child it waited for) and wall_seconds as its last lines, which is what the record reads.
+`.ci/run` installs the Python packages, checks that every tool is present and runs `make test`. On a clean clone of revision e0512ed on 8 cores the spec stage took 3,505 s of wall time and its benches 354.7 CPU minutes before the faults (zcal 121.1, the lanes 79.4, the front end 35.6, the crossed bench 20.9, the flow 21.5, de-emphasis 19.6, the logic 14.5, the model 18.8), against a budget of 240 CPU minutes for the whole run (ci-cpu in signoff/pending). The machine sets most of that: segment_paths, whose deck and cells did not change, took 136 to 139 CPU s a corner against 75 to 82 at revision 8d18cf6, where the whole run took 245.2 CPU minutes (doc/records/ci_cost.txt is that run's record). Against that yardstick the crossed bench and the model grew with their single-instance comparator runs and zcal fell. The specification's aim of 30 minutes of wall time is not met. Each command bench prints its own cpu_seconds (its process and every child it waited for) and wall_seconds as its last lines, which is what `make ci-cost` reads.
 
 | Target | What it runs |
 |---|---|
@@ -188,7 +190,7 @@ make test    # installs the Python packages, unit tests, the RTL bit-order and r
 | `make ci-cost`, `make signoff-figures` | doc/records/ci_cost.txt and doc/records/signoff_figures.txt from the folder of a whole signoff run (SIGNOFF_RUN, default build/signoff/tutla), with nothing rerun |
 | `make phase-margin-ss` | the model's eye at ss against the skew of one 4 GHz phase and the duty error of all four, and the transistor lane with ck4[1] 10 ps late |
 
-Figures that come from longer runs are kept in `doc/records/`, each written by its make target with the commands that made it: `make strongarm-record`, `make serialiser-window`, `make k-scan`, `make ppdet-record`, `make refdiv-record`, `make frontend-record`, `make lane-pair`, `make best-k-ss`, `make offset-table`, `make crossed-corners`, `make zcal-crossed`, `make lane-ss`, `make wire-loads` (`wire-loads-lane`, `wire-loads-zcal`, `wire-loads-energy` and `bathtub-ss`), `make phase-margin-ss`. `make serialiser-window` has not been run to a record yet.
+Figures that come from longer runs are kept in `doc/records/`, each written by its make target with the commands that made it: `make strongarm-record`, `make serialiser-window`, `make k-scan`, `make ppdet-record`, `make refdiv-record`, `make frontend-record`, `make frontend-crossed`, `make lane-pair`, `make best-k-ss`, `make offset-table`, `make crossed-corners`, `make zcal-crossed`, `make lane-ss`, `make wire-loads` (`wire-loads-lane`, `wire-loads-zcal`, `wire-loads-energy` and `bathtub-ss`), `make phase-margin-ss`. `make serialiser-window` has not been run to a record yet.
 
 ## Documents
 

@@ -66,7 +66,8 @@ detector bench measures that shift.
 | zero | offset_zero |
 
 cmp_out is 1 when out_A − out_B plus any extra offset lies above the comparator's trip point at cmp_trim. The trip
-point is measured at cmp_trim 0, 32 and 63 and taken on straight lines between them.
+point is measured at cmp_trim 0, 127 and the two codes on either side of the trim's carries (0, 63, 64 and 127
+for the binary trim in use), one run of the comparator bench a decision, and taken on straight lines between them.
 
 The model's own calibration reads the protocol off these decisions (offset null, then both chopper phases from code
 31 down) and loads the code that the sequencer loads. That code is the mean of the two phase codes rounded down, plus
@@ -84,7 +85,8 @@ codes differ.
 | benches/model_channel_near.sp | channel with 12 far-end terminations, ac at the square wave's odd harmonics | line resistance in the track window |
 | launch, generated | the serialiser's clock buffers, 2:1 and 4:1 of both paths from the analog top, 11 segments on main and 5 on post as in the lane at k = 5, each group into its share of 50 Ω and 200 fF a leg | edge, each window's opening and closing, the shift of each transition class, delay from the ck2 edge; the mux4 output must follow the bits without a dip |
 | benches/model_detector.sp | five front ends (refdiv, chopper, two ppdet, StrongARM) through one compressed calibration step | g, c, offsets, reference shift; strobes checked against the trip |
-| benches/model_comparator.sp | StrongARM at three trim codes, seven bisection runs | trip point against cmp_trim |
+| benches/model_comparator.sp | StrongARM at one trim code a run: codes 0, 64 and 127 in seven bisection runs each, the codes beside the carries about the line through those | trip point against cmp_trim |
+| benches/model_droop.sp | one front end from a cold start, held over a 2,048 ns step (crossed bench only) | droop of both held levels |
 | benches/model_check.sp | 16 − k and k segments fighting, and all 16 pulling pad P down, into 50 Ω a leg | the model's levels within 1 mV, or the run fails |
 
 The DC sweep finds its operating points by source stepping (`.options noopiter gminsteps=0`) at tt and ff, which
@@ -108,7 +110,7 @@ changes (the line in the track window, the trim decode, the best k) comes from t
 |---|---|---|
 | seed_driver, generated | the 16 segment copies in both data states with every pad held at its nominal level on the matched line, and the replica copy into the refdiv copy, one operating point per code | each leg's current at its level, the replica, reference and vcm |
 | benches/model_detector.sp | the seed's refdiv, chopper, detectors and StrongARM in place of the cells, stopped 50 ps after the read | g, c, offsets, reference shift |
-| benches/model_comparator.sp | the seed's StrongARM, six bisection runs from the nominal trip ±120 mV | trip point against cmp_trim |
+| benches/model_comparator.sp | the seed's StrongARM at the nominal set's codes, six bisection runs each from the nominal trip ±120 mV | trip point against cmp_trim |
 
 The driver is simulated first at the nominal crossing's code, which also places the detector bench, and then only at
 the codes where the seed's protocol turns: code0 and the code above it, code1 and the code below it. A turn that
