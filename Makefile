@@ -203,11 +203,12 @@ flow:
 	$(PYTHON) benches/flow.py
 
 # records of a whole signoff run, read from its folder without rerunning anything: the CPU and wall time of every
-# bench and fault run, and every figure with the revision
+# bench and fault run, and every figure with the revision; CI_LOG is the same .ci/run's console output, whose last
+# lines give its whole wall and CPU time
 SIGNOFF_RUN ?= build/signoff/tutla
 .PHONY: ci-cost signoff-figures
 ci-cost:
-	$(PYTHON) -m tutla.cost $(SIGNOFF_RUN) --out doc/records/ci_cost.txt
+	$(PYTHON) -m tutla.cost $(SIGNOFF_RUN) --out doc/records/ci_cost.txt $(if $(CI_LOG),--ci-log $(CI_LOG))
 
 signoff-figures:
 	$(PYTHON) -m tutla.figures $(SIGNOFF_RUN) --out doc/records/signoff_figures.txt

@@ -89,3 +89,31 @@ def test_show_prints_both_figures_in_the_read_format(tmp_path, capsys):
     (tmp_path / "command.log").write_text(capsys.readouterr().out)
     cpu, wall = cost.read_log(tmp_path / "command.log")
     assert cpu >= 0 and wall >= 0
+
+
+def test_whole_run_figures_are_read_and_shown(tmp_path):
+    log = tmp_path / "ci.log"
+    log.write_text("SIGNOFF OPEN\nci_wall_seconds = 5400\nci_cpu_seconds = 18000\n")
+    whole = cost.read_ci_log(log)
+    assert whole == (5400.0, 18000.0)
+    text = cost.table(cost.runs(whole_run(tmp_path)), "abc1234", "here", 240, whole)
+    assert "whole .ci/run: 90.0 minutes of wall time and 300.0 CPU minutes, within CI's limit" in text
+
+
+def test_whole_run_over_the_wall_limit_says_so(tmp_path):
+    rows = cost.runs(whole_run(tmp_path))
+    text = cost.table(rows, "abc1234", "here", 240, (7260.0, 100.0))
+    assert "121.0 minutes of wall time" in text and "OVER CI's limit" in text
+    assert "not given" in cost.table(rows, "abc1234", "here", 240)
+
+
+@pytest.mark.parametrize("text", ["ci_wall_seconds = 10\n", "ci_cpu_seconds = 10\n",
+                                  "ci_wall_seconds = ten\nci_cpu_seconds = 1\n",
+                                  "ci_wall_seconds = 1\nci_wall_seconds = 2\nci_cpu_seconds = 3\n", ""])
+def test_whole_run_missing_twice_or_garbled_fails(tmp_path, text):
+    log = tmp_path / "ci.log"
+    log.write_text(text)
+    with pytest.raises(cost.CostError):
+        cost.read_ci_log(log)
+    with pytest.raises(cost.CostError, match="missing"):
+        cost.read_ci_log(tmp_path / "absent.log")
