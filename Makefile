@@ -120,8 +120,8 @@ frontend-crossed: netlist
 	$(PYTHON) -m tutla.record doc/records/frontend_crossed.txt --target $@ --jobs 2 $(foreach crossing,ff-hot-low ss-rc-low,--run "$(PYTHON) -m tutla.crossed frontend --crossing $(crossing) --out build/runs/frontend_crossed")
 
 # the cases that miss a limit or stop at a crossing, each on its own (block-crossing)
-CROSSED_MISSES := segment-ss-cold segment-ff-rc-high refdiv-ff-hot-low refdiv-ff-rc-high ppdet-ff-hot-low \
-	ppdet-ff-rc-high strongarm-ff-hot-low strongarm-ss-rc-low strongarm-ff-rc-high frontend-ff-hot-low
+CROSSED_MISSES := segment-ss-cold segment-ff-rc-high refdiv-ff-hot-low refdiv-ff-rc-high strongarm-ff-hot-low \
+	strongarm-ss-rc-low strongarm-ff-rc-high frontend-ff-hot-low
 .PHONY: $(CROSSED_MISSES:%=crossed-%)
 $(CROSSED_MISSES:%=crossed-%): crossed-%: netlist
 	$(PYTHON) -m tutla.crossed $(firstword $(subst -, ,$*)) --crossing $(patsubst $(firstword $(subst -, ,$*))-%,%,$*)

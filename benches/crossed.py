@@ -158,11 +158,13 @@ def comparator_rows(params, code, line):
 
 
 def droop(params):
-    """The larger of the two detectors' droops over a step."""
+    """The larger of the two detectors' droops over a step, each detector's own, and vcm's move over the step."""
     found = np.asarray(params.notes.get("droop_mv", ()), float)
-    if found.shape != (2,) or not np.all(np.isfinite(found)):
-        raise BenchError(f"the model's detector droop is missing or garbled ({found.tolist()})")
-    return float(np.max(np.abs(found)))
+    vcm = params.notes.get("droop_vcm_mv")
+    if found.shape != (2,) or not np.all(np.isfinite(found)) or not isinstance(vcm, float) or not math.isfinite(vcm):
+        raise BenchError(f"the model's detector droop is missing or garbled ({found.tolist()}, vcm {vcm!r})")
+    return {"droop_mv": float(np.max(np.abs(found))), "droop_a_mv": float(found[0]), "droop_b_mv": float(found[1]),
+            "droop_vcm_mv": vcm}
 
 
 def band_step(params, ohm):
@@ -231,7 +233,7 @@ def run_crossing(name, folder, netlist):
             found |= {f"zout_{key}_ohm": value for key, value in slopes.items()}
     found["zout_min_ohm"], found["zout_max_ohm"] = extremes(every)
     found |= comparator_rows(params, runs["no_residue"][0], matched)
-    found["droop_mv"] = droop(params)
+    found |= droop(params)
     found["trim_step_band_ohm"] = band_step(params, ohm)
     return found
 

@@ -65,11 +65,12 @@ rguide guide 0 1k
 .options method=trap chgtol=1e-16
 .tran 10p {stop} 0 10n uic
 
-* held levels from 2 ns after the strobe ends, over one step, as the ppdet bench takes them
+* held levels and vcm from 2 ns after the strobe ends, over one step; the droop is read on out - vcm, because
+* vcm is still recovering from the track windows when the hold starts and both outputs follow it
 .meas tran held_a_start find v(out_a) at={held}
 .meas tran held_a_end find v(out_a) at={held+step}
 .meas tran held_b_start find v(out_b) at={held}
 .meas tran held_b_end find v(out_b) at={held+step}
-.meas tran droop_a_mv param='1000*(held_a_end-held_a_start)'
-.meas tran droop_b_mv param='1000*(held_b_end-held_b_start)'
+.meas tran vcm_start find v(vcm) at={held}
+.meas tran vcm_end find v(vcm) at={held+step}
 .end

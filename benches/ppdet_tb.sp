@@ -100,7 +100,8 @@ rguide guide 0 1k
 .options method=trap chgtol=1e-16
 .tran 10p {b5+2100n} 0 2n uic
 
-* levels just before the last strobe, the reset level at the end of the reset, and the hold after the last strobe
+* levels just before the last strobe, the reset level at the end of the reset, and the hold after the last strobe;
+* a hold is read on out - vcm, since vcm recovers from each track window for tens of ns and the outputs follow it
 .meas tran plus_a find v(plus_a) at={b5+9n}
 .meas tran plus_b find v(plus_b) at={b5+9n}
 .meas tran minus_a find v(minus_a) at={b5+9n}
@@ -123,13 +124,17 @@ rguide guide 0 1k
 .meas tran reset_swing_mv param='1000*(reset_out-reset_low)'
 .meas tran held_high_start find v(plus_a) at={b4+1n}
 .meas tran held_high_end find v(plus_a) at={b5-1n}
-.meas tran high_droop_mv param='1000*(held_high_end-held_high_start)'
+.meas tran vcm_high_start find v(xplus.vcm) at={b4+1n}
+.meas tran vcm_high_end find v(xplus.vcm) at={b5-1n}
+.meas tran high_droop_mv param='1000*((held_high_end-vcm_high_end)-(held_high_start-vcm_high_start))'
 .meas tran held_a_start find v(plus_a) at={b5+16n}
 .meas tran held_a_end find v(plus_a) at={b5+2064n}
 .meas tran held_b_start find v(plus_b) at={b5+16n}
 .meas tran held_b_end find v(plus_b) at={b5+2064n}
-.meas tran droop_a_mv param='1000*(held_a_end-held_a_start)'
-.meas tran droop_b_mv param='1000*(held_b_end-held_b_start)'
+.meas tran vcm_start find v(xplus.vcm) at={b5+16n}
+.meas tran vcm_end find v(xplus.vcm) at={b5+2064n}
+.meas tran droop_a_mv param='1000*((held_a_end-vcm_end)-(held_a_start-vcm_start))'
+.meas tran droop_b_mv param='1000*((held_b_end-vcm_end)-(held_b_start-vcm_start))'
 .meas tran plus_decision find v(plus_decision) at={b5+16n}
 .meas tran minus_decision find v(minus_decision) at={b5+16n}
 .end

@@ -175,18 +175,50 @@ def test_mux_meets_its_checks_and_misses_a_bit_that_stops_short_of_the_rail():
 
 # detectors, reference and comparator
 
+def held(droop_a=-0.76, droop_b=-0.72, vcm=0.0):
+    """Held levels and vcm whose swings droop by the given mV while vcm moves by its own."""
+    return {"held_a_start": 0.5344, "held_a_end": 0.5344 + (droop_a + vcm) * 1e-3,
+            "held_b_start": 0.5244, "held_b_end": 0.5244 + (droop_b + vcm) * 1e-3,
+            "vcm_start": 0.1749, "vcm_end": 0.1749 + vcm * 1e-3}
+
+
 def ppdet_found(**changes):
     found = {"gain": 0.986, "settling_pct": 99.4, "cm_error_mv": 0.07, "reset_high_mv": 0.004, "reset_low_mv": 0.004,
-             "droop_a_mv": -0.76, "droop_b_mv": -0.72, "plus_decision": 0.7, "minus_decision": 1e-6}
+             "plus_decision": 0.7, "minus_decision": 1e-6} | held()
     return found | changes
 
 
 @pytest.mark.parametrize("droops", [(-1.4, -0.2), (-0.2, -1.4)])
 def test_ppdet_takes_the_worse_droop_in_either_order(droops):
-    figures = crossed.ppdet_figures(ppdet_found(droop_a_mv=droops[0], droop_b_mv=droops[1]), 3.6, 0.7)
+    figures = crossed.ppdet_figures(ppdet_found(**held(*droops, vcm=-3.5)), 3.6, 0.7)
     assert figures["droop_mv"] == pytest.approx(1.4)
     assert figures["droop_difference_mv"] == pytest.approx(1.2)
+    assert figures["droop_vcm_mv"] == pytest.approx(-3.5)
     assert {check.name for check in crossed.ppdet_checks(figures) if not check.ok} == {"droop_mv"}
+
+
+def test_ppdet_outputs_that_follow_vcm_do_not_droop():
+    figures = crossed.ppdet_figures(ppdet_found(**held(0.0, 0.0, vcm=-3.5)), 3.6, 0.7)
+    assert figures["droop_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert all(check.ok for check in crossed.ppdet_checks(figures))
+
+
+def test_ppdet_reads_a_real_droop_of_1_mv_with_its_sign():
+    figures = crossed.ppdet_figures(ppdet_found(**held(-1.0, -0.3, vcm=2.0)), 3.6, 0.7)
+    assert figures["droop_mv"] == pytest.approx(1.0)
+    assert figures["droop_difference_mv"] == pytest.approx(0.7)
+    figures = crossed.ppdet_figures(ppdet_found(**held(-1.1, -0.3, vcm=2.0)), 3.6, 0.7)
+    assert {check.name for check in crossed.ppdet_checks(figures) if not check.ok} == {"droop_mv"}
+
+
+@pytest.mark.parametrize("name", ["vcm_start", "held_b_end"])
+def test_ppdet_without_a_held_level_fails(name):
+    found = ppdet_found()
+    del found[name]
+    with pytest.raises(CrossedError):
+        crossed.ppdet_figures(found, 3.6, 0.7)
+    with pytest.raises(CrossedError):
+        crossed.ppdet_figures(found | {name: math.nan}, 3.6, 0.7)
 
 
 @pytest.mark.parametrize("changes, missed", [

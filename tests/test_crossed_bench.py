@@ -263,10 +263,29 @@ def test_a_pad_swing_that_does_not_rise_fails(monkeypatch):
 
 @pytest.mark.parametrize("droop", [[-0.62, 0.41], [0.41, -0.62]])
 def test_the_larger_droop_in_either_order(droop):
-    assert bench.droop(SimpleNamespace(notes={"droop_mv": droop})) == pytest.approx(0.62)
+    found = bench.droop(SimpleNamespace(notes={"droop_mv": droop, "droop_vcm_mv": -1.5}))
+    assert found == {"droop_mv": pytest.approx(0.62), "droop_a_mv": droop[0], "droop_b_mv": droop[1],
+                     "droop_vcm_mv": -1.5}
 
 
-@pytest.mark.parametrize("notes", [{}, {"droop_mv": [0.4]}, {"droop_mv": [0.4, float("nan")]}])
+def droop_log(droop_a, droop_b, vcm):
+    levels = {"held_a_start": 0.5344, "held_a_end": 0.5344 + (droop_a + vcm) * 1e-3,
+              "held_b_start": 0.5244, "held_b_end": 0.5244 + (droop_b + vcm) * 1e-3,
+              "vcm_start": 0.1749, "vcm_end": 0.1749 + vcm * 1e-3}
+    return "".join(f"{name} = {value:.9e}\n" for name, value in levels.items())
+
+
+@pytest.mark.parametrize("droops, want", [((0.0, 0.0), 0.0), ((-1.0, -0.4), 1.0), ((-0.4, -1.0), 1.0),
+                                          ((0.3, -1.0), 1.0)])
+def test_the_droop_row_reads_the_held_swing_not_vcm(droops, want):
+    found = bench.droop(SimpleNamespace(notes=blocks.read_droop(droop_log(*droops, vcm=-3.5))))
+    assert found["droop_mv"] == pytest.approx(want, abs=1e-6)
+    assert [found["droop_a_mv"], found["droop_b_mv"]] == pytest.approx(droops, abs=1e-6)
+    assert found["droop_vcm_mv"] == pytest.approx(-3.5)
+
+
+@pytest.mark.parametrize("notes", [{}, {"droop_mv": [0.4]}, {"droop_mv": [0.4, float("nan")], "droop_vcm_mv": -1.5},
+                                   {"droop_mv": [0.4, 0.3]}, {"droop_mv": [0.4, 0.3], "droop_vcm_mv": float("nan")}])
 def test_a_missing_or_garbled_droop_fails(notes):
     with pytest.raises(bench.BenchError):
         bench.droop(SimpleNamespace(notes=notes))

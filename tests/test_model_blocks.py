@@ -407,11 +407,53 @@ def test_largest_step_between_measured_neighbours():
         blocks.largest_step(trip, (0, 32, 64, 127))
 
 
-def test_droop_from_the_log():
-    assert blocks.read_droop("droop_a_mv = -0.62\ndroop_b_mv = 0.41\n").tolist() == [-0.62, 0.41]
-    for log in ("droop_a_mv = -0.62\n", "droop_a_mv = nan\ndroop_b_mv = 0.41\n", ""):
-        with pytest.raises(ModelError):
-            blocks.read_droop(log)
+def held_log(a=(0.5344, 0.5344), b=(0.5244, 0.5244), vcm=(0.1749, 0.1749)):
+    levels = {"held_a_start": a[0], "held_a_end": a[1], "held_b_start": b[0], "held_b_end": b[1],
+              "vcm_start": vcm[0], "vcm_end": vcm[1]}
+    return "".join(f"{name} = {value:.9e}\n" for name, value in levels.items())
+
+
+def test_outputs_that_follow_vcm_do_not_droop():
+    found = blocks.read_droop(held_log(a=(0.5344, 0.5309), b=(0.5244, 0.5209), vcm=(0.1749, 0.1714)))
+    assert found["droop_mv"] == pytest.approx([0.0, 0.0], abs=1e-9)
+    assert found["droop_vcm_mv"] == pytest.approx(-3.5)
+
+
+@pytest.mark.parametrize("a, b, want", [
+    ((0.5344, 0.5299), (0.5244, 0.5206), [-1.0, -0.3]),
+    ((0.5344, 0.5302), (0.5244, 0.5199), [-0.7, -1.0]),
+    ((0.5344, 0.5314), (0.5244, 0.5202), [+0.5, -0.7]),
+])
+def test_a_real_droop_reads_against_vcm_with_its_sign(a, b, want):
+    found = blocks.read_droop(held_log(a=a, b=b, vcm=(0.1749, 0.1714)))
+    assert found["droop_mv"] == pytest.approx(want, abs=1e-6)
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    held_log().replace("vcm_end", "vcm_stop"),
+    held_log().replace("held_b_start", "held_b"),
+    held_log().replace("5.344000000e-01", "nan", 1),
+    "droop_a_mv = -0.62\ndroop_b_mv = 0.41\n",
+])
+def test_a_missing_or_garbled_held_level_fails(log):
+    with pytest.raises(ModelError):
+        blocks.read_droop(log)
+
+
+@pytest.mark.parametrize("deck, vcm", [("model_droop.sp", "vcm"), ("ppdet_tb.sp", "xplus.vcm")])
+def test_each_held_level_and_vcm_are_read_at_the_same_instant(deck, vcm):
+    found = dict(re.findall(r"^\.meas tran (\w+) find (v\([\w.]+\) at=\S+)$", (blocks.BENCHES / deck).read_text(), re.M))
+    for end in ("start", "end"):
+        instant = found[f"vcm_{end}"].removeprefix(f"v({vcm}) ")
+        assert found[f"held_a_{end}"].endswith(f" {instant}") and found[f"held_b_{end}"].endswith(f" {instant}")
+    assert found["vcm_start"] != found["vcm_end"]
+
+
+def test_droop_from_levels_refuses_a_level_that_is_not_finite():
+    levels = dict.fromkeys(blocks.HELD, 0.5) | {"vcm_start": math.nan}
+    with pytest.raises(ModelError):
+        blocks.swing_droop(levels)
 
 
 # the direct check of the driver
@@ -555,7 +597,7 @@ def test_calibration_only_set_runs_no_launch_far_channel_or_check(tmp_path, monk
 
 def test_the_droop_runs_after_the_detector_bench_only_when_asked(tmp_path, monkeypatch):
     ran = fake_blocks(monkeypatch, known())
-    logs = {"model_droop": "droop_a_mv = -0.62\ndroop_b_mv = 0.41\n"}
+    logs = {"model_droop": held_log(a=(0.5344, 0.5302), b=(0.5244, 0.5217), vcm=(0.1749, 0.1714))}
     monkeypatch.setattr(blocks, "run", lambda folder, deck, text=None, timeout=3600:
                         ran.append((deck, Path(folder))) or logs.get(deck, ""))
     for calibration_only in (True, False):
@@ -563,8 +605,9 @@ def test_the_droop_runs_after_the_detector_bench_only_when_asked(tmp_path, monke
         params = blocks.measure_blocks(tmp_path, corner="tt", calibration_only=calibration_only, droop=True)
         decks = [deck for deck, _ in ran]
         assert decks.index("model_droop") == decks.index("model_detector") + 1
-        assert params.notes["droop_mv"] == [-0.62, 0.41]
-    logs["model_droop"] = "droop_a_mv = -0.62\n"
+        assert params.notes["droop_mv"] == pytest.approx([-0.7, 0.8], abs=1e-6)
+        assert params.notes["droop_vcm_mv"] == pytest.approx(-3.5)
+    logs["model_droop"] = held_log().replace("vcm_end", "vcm_stop")
     with pytest.raises(ModelError):
         blocks.measure_blocks(tmp_path, corner="tt", calibration_only=True, droop=True)
 

@@ -355,10 +355,18 @@ def refdiv(case, folder, context):
 
 
 def ppdet_figures(found, step, vdd):
+    from tutla_model.blocks import swing_droop
+    from tutla_model.parameters import ModelError
+
+    try:
+        held = swing_droop(found)
+    except ModelError as error:
+        raise CrossedError(str(error)) from None
+    droop_a, droop_b = held["droop_mv"]
     return {"gain": found["gain"], "settling_pct": found["settling_pct"], "cm_error_mv": found["cm_error_mv"],
             "reset_residue_mv": max(abs(found["reset_high_mv"]), abs(found["reset_low_mv"])),
-            "droop_mv": max(abs(found["droop_a_mv"]), abs(found["droop_b_mv"])),
-            "droop_difference_mv": abs(found["droop_a_mv"] - found["droop_b_mv"]),
+            "droop_mv": max(abs(droop_a), abs(droop_b)), "droop_difference_mv": abs(droop_a - droop_b),
+            "droop_vcm_mv": held["droop_vcm_mv"],
             "decisions_right": int(found["plus_decision"] > vdd / 2 > found["minus_decision"]),
             "code_step_mv": step}
 
@@ -374,8 +382,8 @@ def ppdet_checks(figures):
 
 def ppdet(case, folder, context):
     driver = code_step(context, case.crossing, folder)
-    names = ["gain", "settling_pct", "cm_error_mv", "reset_high_mv", "reset_low_mv", "droop_a_mv", "droop_b_mv",
-             "plus_decision", "minus_decision"]
+    names = ["gain", "settling_pct", "cm_error_mv", "reset_high_mv", "reset_low_mv", "held_a_start", "held_a_end",
+             "held_b_start", "held_b_end", "vcm_start", "vcm_end", "plus_decision", "minus_decision"]
     found = need(run_deck("ppdet_tb.sp", case.crossing, folder), names, "ppdet_tb.sp")
     case.figures = ppdet_figures(found, driver["code_step_mv"], setting(case.crossing)["vdd"])
     case.checks = ppdet_checks(case.figures)

@@ -451,13 +451,26 @@ def read_detector(log, strobes=True):
     return found | dict(strobes={case: (difference[case], decisions[f"{case}_out"]) for case in cases})
 
 
+HELD = ("held_a_start", "held_a_end", "held_b_start", "held_b_end", "vcm_start", "vcm_end")
+
+
+def swing_droop(values):
+    """The change of each detector's held swing (out - vcm) over a calibration step, A then B, and vcm's own move
+    over it, in mV from levels in V; a fall is negative.
+
+    Each output is vcm plus the held swing, and vcm recovers behind refdiv's 15 kohm and 4 pF for tens of ns after
+    the track windows, so a level read against ground would count that recovery as droop."""
+    if missing := [name for name in HELD if name not in values]:
+        raise ModelError(f"no {', '.join(missing)} for the droop")
+    if not all(math.isfinite(values[name]) for name in HELD):
+        raise ModelError(f"held levels {[values[name] for name in HELD]} for the droop")
+    vcm = values["vcm_end"] - values["vcm_start"]
+    droop = [values[f"held_{side}_end"] - values[f"held_{side}_start"] - vcm for side in "ab"]
+    return {"droop_mv": [1e3 * value for value in droop], "droop_vcm_mv": 1e3 * vcm}
+
+
 def read_droop(log):
-    """The two detectors' held outputs' change over a calibration step (mV, as the ppdet bench signs it)."""
-    found = logged(log, ["droop_a_mv", "droop_b_mv"])
-    droop = np.array([found["droop_a_mv"], found["droop_b_mv"]])
-    if not np.all(np.isfinite(droop)):
-        raise ModelError(f"the droop bench printed {droop.tolist()} mV")
-    return droop
+    return swing_droop(logged(log, HELD))
 
 
 def check_strobes(strobes, trip, vdd, margin=STROBE_MARGIN_V):
@@ -634,8 +647,9 @@ def measure_blocks(folder, header=None, netlist=None, corner=None, jobs=1, calib
 
     calibration_only runs only what the calibration reads: the segment's dc sweep and refdiv, the near channel, the
     detector pair and the comparator. The parameters then have no launch (has_launch false), and the eye, best k and
-    latency refuse to run on them. droop adds the detectors' droop over a step (notes["droop_mv"]), and
-    comparator_codes are the codes whose trip points the comparator bench measures."""
+    latency refuse to run on them. droop adds the detectors' droop over a step and vcm's move over it
+    (notes["droop_mv"] and notes["droop_vcm_mv"]), and comparator_codes are the codes whose trip points the
+    comparator bench measures."""
     folder = Path(folder)
     if header is None and corner is None:
         raise ModelError("neither a corner header nor a corner name")
@@ -699,7 +713,7 @@ def measure_blocks(folder, header=None, netlist=None, corner=None, jobs=1, calib
         params.notes["check"] = {"check_strobes": check_strobes(strobes, trip[MID_TRIM], vdd)}
         params.notes["launch_crossing"] = crossing
         if held is not None:
-            params.notes["droop_mv"] = read_droop(held).tolist()
+            params.notes |= read_droop(held)
         return finish(params)
 
     # the pads' pole: 200 fF across a leg and its 50 ohm load, whatever share of the segments drives them
@@ -716,7 +730,7 @@ def measure_blocks(folder, header=None, netlist=None, corner=None, jobs=1, calib
     params.notes["check"]["check_strobes"] = check_strobes(strobes, trip[MID_TRIM], vdd)
     params.notes["launch_crossing"] = crossing
     if held is not None:
-        params.notes["droop_mv"] = read_droop(held).tolist()
+        params.notes |= read_droop(held)
     return finish(params)
 
 

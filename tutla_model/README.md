@@ -86,7 +86,7 @@ codes differ.
 | launch, generated | the serialiser's clock buffers, 2:1 and 4:1 of both paths from the analog top, 11 segments on main and 5 on post as in the lane at k = 5, each group into its share of 50 Ω and 200 fF a leg | edge, each window's opening and closing, the shift of each transition class, delay from the ck2 edge; the mux4 output must follow the bits without a dip |
 | benches/model_detector.sp | five front ends (refdiv, chopper, two ppdet, StrongARM) through one compressed calibration step | g, c, offsets, reference shift; strobes checked against the trip |
 | benches/model_comparator.sp | StrongARM at one trim code a run: codes 0, 64 and 127 in seven bisection runs each, the codes beside the carries about the line through those | trip point against cmp_trim |
-| benches/model_droop.sp | one front end from a cold start, held over a 2,048 ns step (crossed bench only) | droop of both held levels |
+| benches/model_droop.sp | one front end from a cold start, held over a 2,048 ns step (crossed bench only) | droop of both held swings, each output less vcm, and vcm's own move |
 | benches/model_check.sp | 16 − k and k segments fighting, and all 16 pulling pad P down, into 50 Ω a leg | the model's levels within 1 mV, or the run fails |
 
 The DC sweep finds its operating points by source stepping (`.options noopiter gminsteps=0`) at tt and ff, which
