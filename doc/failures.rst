@@ -266,6 +266,27 @@ Detector bench stopped at a strobe
    guide rings at 2e11 rad/s over the strobes, as in the front-end decks,
    and at 1e11 elsewhere.
 
+Droop deck read vcm's recovery
+   The crossed bench's droop deck (``benches/model_droop.sp``) read 1.06 to
+   1.84 mV over a step at the four crossings (rows crossed_*_droop of the
+   signoff run at e0512ed, model), while the detector bench read 0.03 to
+   0.41 mV on the same cells. Cause: the deck read each held output against
+   ground. Each output is vcm plus the held swing, and vcm sits behind
+   refdiv's 15 kΩ and 4 pF. The deck starts cold and its hold begins 16 ns
+   after its second track window, while vcm is still recovering from the
+   windows, so both outputs followed vcm (at ff-rc-high vcm moved −1.51 mV
+   over the step and out_a −1.84 mV). Fix: the deck prints both held levels
+   and vcm at both ends of the step, and the droop is the change of
+   out − vcm. The crossed bench then reads 0.10 to 0.49 mV, with vcm moving
+   −0.78 to −1.51 mV over the step (``python3 benches/crossed.py`` at
+   revision 4434344, model). The detector bench now reads its holds against
+   vcm as well. Its vcm is in periodic steady state and moves only +0.07 to
+   +0.09 mV over the step, the other way from the droop, so the droop at the
+   seven points reads 0.11 to 0.48 mV where it read 0.03 to 0.41 mV. Its
+   hold over the high half (high_droop_mv) was mostly vcm too: −0.28 mV at
+   tt against ground, −0.02 mV against vcm (``make ppdet-record``,
+   doc/records/ppdet.txt at revision 4434344, schematic).
+
 Reference
 ---------
 
@@ -761,11 +782,14 @@ Reference shift negative at ff-hot-low
    the ratio's raise. The locked ff corner already sits at only 0.26 of a code (refdiv-shift).
 
 Detector droop above 1 mV on ff
-   The held levels droop 1.73 mV (ff-hot-low) and 1.08 mV (ff-rc-high) over a 2,048 ns step, against 1 mV
-   (``make crossed-ppdet-ff-hot-low``, ``make crossed-ppdet-ff-rc-high``). The locked ff corner reads 1.49 mV
-   (doc/records/ppdet.txt). The architecture sets the limit at ss and 100 °C, which reads 0.94 mV even with
-   cscale 0.85, but the leakage of the hold switches is largest on ff devices when hot. The two detectors droop
-   alike (0.21 mV apart at ff-hot-low), so the decision moves far less than the droop.
+   The held levels drooped 1.73 mV (ff-hot-low) and 1.08 mV (ff-rc-high) over a 2,048 ns step, against 1 mV
+   (``python3 -m tutla.crossed ppdet --crossing ff-hot-low``, and ``--crossing ff-rc-high``). The locked ff
+   corner read 1.49 mV then. The architecture sets the limit at ss and 100 °C, which reads
+   0.94 mV even with cscale 0.85, but the leakage of the hold switches is largest on ff devices when hot. The two
+   detectors droop alike (0.21 mV apart at ff-hot-low), so the decision moves far less than the droop. Fixed by
+   the hold switches of Droop above 1 mV on hot ff devices (Detectors). Read against vcm, the same commands give
+   0.48 mV at ff-hot-low and 0.32 mV at ff-rc-high (doc/records/ppdet.txt, revision 4434344), so both cases have
+   left the list of misses.
 
 Comparator trim step above two driver codes
    Referred to the pad, the StrongARM's largest trim step (code 31 to 32) is 9.88 mV at ss-rc-low and 7.69 mV at
