@@ -92,31 +92,55 @@ C {lab_pin.sym} 220 -40 0 0 {name=l46 lab=x}
 C {lab_pin.sym} 260 -10 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 260 -40 0 1 {name=l48 lab=vss}
 T {6 fins: drives both branches below} 180 0 0 0 0.2 0.2 {}
-T {y is the selected stream again, and the drive stages turn pre_p and pre_n onto the switch gates (slvt throughout, so the longer path stays fast at ss)} 0 -100 0 0 0.3 0.3 {}
-C {tutla/pfet.sym} 480 -40 0 0 {name=Ndrive_p_p model=pmos_slvt l=20n nfin=12}
-C {lab_pin.sym} 500 -70 0 1 {name=l49 lab=gate_p}
-C {lab_pin.sym} 460 -40 0 0 {name=l50 lab=pre_p}
-C {lab_pin.sym} 500 -10 0 1 {name=l51 lab=vdd}
-C {lab_pin.sym} 500 -40 0 1 {name=l52 lab=vdd}
-T {12 fins: fan-out about 10 into the pad P switches} 420 0 0 0 0.2 0.2 {}
-C {tutla/nfet.sym} 720 -40 0 0 {name=Ndrive_p_n model=nmos_slvt l=20n nfin=8}
-C {lab_pin.sym} 740 -70 0 1 {name=l53 lab=gate_p}
-C {lab_pin.sym} 700 -40 0 0 {name=l54 lab=pre_p}
-C {lab_pin.sym} 740 -10 0 1 {name=l55 lab=vss}
-C {lab_pin.sym} 740 -40 0 1 {name=l56 lab=vss}
-T {8 fins: the pull-up switch turns on at the pull-down's pace} 660 0 0 0 0.2 0.2 {}
-C {tutla/pfet.sym} 960 -40 0 0 {name=Ndrive_n_p model=pmos_slvt l=20n nfin=12}
-C {lab_pin.sym} 980 -70 0 1 {name=l57 lab=gate_n}
-C {lab_pin.sym} 940 -40 0 0 {name=l58 lab=pre_n}
-C {lab_pin.sym} 980 -10 0 1 {name=l59 lab=vdd}
-C {lab_pin.sym} 980 -40 0 1 {name=l60 lab=vdd}
-T {12 fins: fan-out about 10 into the pad N switches} 900 0 0 0 0.2 0.2 {}
-C {tutla/nfet.sym} 1200 -40 0 0 {name=Ndrive_n_n model=nmos_slvt l=20n nfin=8}
-C {lab_pin.sym} 1220 -70 0 1 {name=l61 lab=gate_n}
-C {lab_pin.sym} 1180 -40 0 0 {name=l62 lab=pre_n}
-C {lab_pin.sym} 1220 -10 0 1 {name=l63 lab=vss}
-C {lab_pin.sym} 1220 -40 0 1 {name=l64 lab=vss}
-T {8 fins: the pull-up switch turns on at the pull-down's pace} 1140 0 0 0 0.2 0.2 {}
+T {y is the selected stream again. Each data switch has a drive stage of its own, skewed so that the switch that turns off is off before the other turns on, because with the switches on the rails the overlap current was about a third of the segment's energy (slvt throughout, so the longer path stays fast at ss)} 0 -100 0 0 0.3 0.3 {}
+C {tutla/pfet.sym} 480 -40 0 0 {name=Ndrive_p_up_p model=pmos_slvt l=20n nfin=10}
+C {lab_pin.sym} 500 -70 0 1 {name=l601 lab=gate_p_up}
+C {lab_pin.sym} 460 -40 0 0 {name=l602 lab=pre_p}
+C {lab_pin.sym} 500 -10 0 1 {name=l603 lab=vdd}
+C {lab_pin.sym} 500 -40 0 1 {name=l604 lab=vdd}
+T {10 fins: the pad P pull-up switch turns off first} 420 0 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 720 -40 0 0 {name=Ndrive_p_up_n model=nmos_slvt l=20n nfin=3}
+C {lab_pin.sym} 740 -70 0 1 {name=l605 lab=gate_p_up}
+C {lab_pin.sym} 700 -40 0 0 {name=l606 lab=pre_p}
+C {lab_pin.sym} 740 -10 0 1 {name=l607 lab=vss}
+C {lab_pin.sym} 740 -40 0 1 {name=l608 lab=vss}
+T {3 fins: slow turn-on of the pull-up, after the pull-down is off} 660 0 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 960 -40 0 0 {name=Ndrive_p_down_p model=pmos_slvt l=20n nfin=3}
+C {lab_pin.sym} 980 -70 0 1 {name=l609 lab=gate_p_down}
+C {lab_pin.sym} 940 -40 0 0 {name=l610 lab=pre_p}
+C {lab_pin.sym} 980 -10 0 1 {name=l611 lab=vdd}
+C {lab_pin.sym} 980 -40 0 1 {name=l612 lab=vdd}
+T {3 fins: slow turn-on of the pull-down, after the pull-up is off} 900 0 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 1200 -40 0 0 {name=Ndrive_p_down_n model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 1220 -70 0 1 {name=l613 lab=gate_p_down}
+C {lab_pin.sym} 1180 -40 0 0 {name=l614 lab=pre_p}
+C {lab_pin.sym} 1220 -10 0 1 {name=l615 lab=vss}
+C {lab_pin.sym} 1220 -40 0 1 {name=l616 lab=vss}
+T {8 fins: the pad P pull-down switch turns off first} 1140 0 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 1440 -40 0 0 {name=Ndrive_n_up_p model=pmos_slvt l=20n nfin=10}
+C {lab_pin.sym} 1460 -70 0 1 {name=l617 lab=gate_n_up}
+C {lab_pin.sym} 1420 -40 0 0 {name=l618 lab=pre_n}
+C {lab_pin.sym} 1460 -10 0 1 {name=l619 lab=vdd}
+C {lab_pin.sym} 1460 -40 0 1 {name=l620 lab=vdd}
+T {10 fins: the pad N pull-up switch turns off first} 1380 0 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 1680 -40 0 0 {name=Ndrive_n_up_n model=nmos_slvt l=20n nfin=3}
+C {lab_pin.sym} 1700 -70 0 1 {name=l621 lab=gate_n_up}
+C {lab_pin.sym} 1660 -40 0 0 {name=l622 lab=pre_n}
+C {lab_pin.sym} 1700 -10 0 1 {name=l623 lab=vss}
+C {lab_pin.sym} 1700 -40 0 1 {name=l624 lab=vss}
+T {3 fins: slow turn-on of the pull-up, after the pull-down is off} 1620 0 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 1920 -40 0 0 {name=Ndrive_n_down_p model=pmos_slvt l=20n nfin=3}
+C {lab_pin.sym} 1940 -70 0 1 {name=l625 lab=gate_n_down}
+C {lab_pin.sym} 1900 -40 0 0 {name=l626 lab=pre_n}
+C {lab_pin.sym} 1940 -10 0 1 {name=l627 lab=vdd}
+C {lab_pin.sym} 1940 -40 0 1 {name=l628 lab=vdd}
+T {3 fins: slow turn-on of the pull-down, after the pull-up is off} 1860 0 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 2160 -40 0 0 {name=Ndrive_n_down_n model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 2180 -70 0 1 {name=l629 lab=gate_n_down}
+C {lab_pin.sym} 2140 -40 0 0 {name=l630 lab=pre_n}
+C {lab_pin.sym} 2180 -10 0 1 {name=l631 lab=vss}
+C {lab_pin.sym} 2180 -40 0 1 {name=l632 lab=vss}
+T {8 fins: the pad N pull-down switch turns off first} 2100 0 0 0 0.2 0.2 {}
 T {sel=0: pad P takes y through the pass gate and pad N takes it inverted; sel=1 swaps the two, which inverts post with no stage of its own} 0 100 0 0 0.3 0.3 {}
 C {tutla/nfet.sym} 0 160 0 0 {name=Npass_p_n model=nmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 20 130 0 1 {name=l65 lab=pre_p}
@@ -193,13 +217,13 @@ T {6 fins: the stacked pull-down keeps pace with the pass gate's rise} 1140 420 
 T {pad P: the data switches drive x_p from the rails, then the trim bank and the pad resistor, all linear, into the pad} 0 620 0 0 0.3 0.3 {}
 C {tutla/pfet.sym} 0 680 0 0 {name=Nup_p model=pmos_slvt l=20n nfin=128}
 C {lab_pin.sym} 20 650 0 1 {name=l113 lab=x_p}
-C {lab_pin.sym} -20 680 0 0 {name=l114 lab=gate_p}
+C {lab_pin.sym} -20 680 0 0 {name=l114 lab=gate_p_up}
 C {lab_pin.sym} 20 710 0 1 {name=l115 lab=vdd}
 C {lab_pin.sym} 20 680 0 1 {name=l116 lab=vdd}
 T {128 fins: 51 ohm at tt and 74 ohm at ss, sized for the edge; the only nonlinear part of the leg} -60 720 0 0 0.2 0.2 {}
 C {tutla/nfet.sym} 240 680 0 0 {name=Ndown_p model=nmos_slvt l=20n nfin=96}
 C {lab_pin.sym} 260 650 0 1 {name=l117 lab=x_p}
-C {lab_pin.sym} 220 680 0 0 {name=l118 lab=gate_p}
+C {lab_pin.sym} 220 680 0 0 {name=l118 lab=gate_p_down}
 C {lab_pin.sym} 260 710 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 260 680 0 1 {name=l120 lab=vss}
 T {96 fins: 51 ohm at tt, as the pull-up} 180 720 0 0 0.2 0.2 {}
@@ -327,13 +351,13 @@ T {809 ohm: weight 64} 1380 1220 0 0 0.2 0.2 {}
 T {pad N: the data switches drive x_n from the rails, then the trim bank and the pad resistor, all linear, into the pad} 0 1520 0 0 0.3 0.3 {}
 C {tutla/pfet.sym} 0 1580 0 0 {name=Nup_n model=pmos_slvt l=20n nfin=128}
 C {lab_pin.sym} 20 1550 0 1 {name=l195 lab=x_n}
-C {lab_pin.sym} -20 1580 0 0 {name=l196 lab=gate_n}
+C {lab_pin.sym} -20 1580 0 0 {name=l196 lab=gate_n_up}
 C {lab_pin.sym} 20 1610 0 1 {name=l197 lab=vdd}
 C {lab_pin.sym} 20 1580 0 1 {name=l198 lab=vdd}
 T {128 fins: 51 ohm at tt and 74 ohm at ss, sized for the edge; the only nonlinear part of the leg} -60 1620 0 0 0.2 0.2 {}
 C {tutla/nfet.sym} 240 1580 0 0 {name=Ndown_n model=nmos_slvt l=20n nfin=96}
 C {lab_pin.sym} 260 1550 0 1 {name=l199 lab=x_n}
-C {lab_pin.sym} 220 1580 0 0 {name=l200 lab=gate_n}
+C {lab_pin.sym} 220 1580 0 0 {name=l200 lab=gate_n_down}
 C {lab_pin.sym} 260 1610 0 1 {name=l201 lab=vss}
 C {lab_pin.sym} 260 1580 0 1 {name=l202 lab=vss}
 T {96 fins: 51 ohm at tt, as the pull-up} 180 1620 0 0 0.2 0.2 {}
@@ -458,88 +482,88 @@ C {tutla/res.sym} 1440 2080 0 0 {name=Rtrim_n6 value=809}
 C {lab_pin.sym} 1440 2050 0 1 {name=l275 lab=finger_n6}
 C {lab_pin.sym} 1440 2110 0 1 {name=l276 lab=out_n}
 T {809 ohm: weight 64} 1380 2120 0 0 0.2 0.2 {}
-T {trim inverters for the PMOS of the transmission gates} 0 2720 0 0 0.3 0.3 {}
+T {trim inverters for the PMOS of the transmission gates, each sized with its finger so that a data edge does not bounce the gate} 0 2720 0 0 0.3 0.3 {}
 C {tutla/pfet.sym} 0 2780 0 0 {name=Ntrim_inv0_p model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 20 2750 0 1 {name=l277 lab=trimb0}
 C {lab_pin.sym} -20 2780 0 0 {name=l278 lab=trim0}
 C {lab_pin.sym} 20 2810 0 1 {name=l279 lab=vdd}
 C {lab_pin.sym} 20 2780 0 1 {name=l280 lab=vdd}
-T {1 fin: static, minimum} -60 2820 0 0 0.2 0.2 {}
+T {1 fin: holds trimb0 high, half the pull-down} -60 2820 0 0 0.2 0.2 {}
 C {tutla/nfet.sym} 240 2780 0 0 {name=Ntrim_inv0_n model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 260 2750 0 1 {name=l281 lab=trimb0}
 C {lab_pin.sym} 220 2780 0 0 {name=l282 lab=trim0}
 C {lab_pin.sym} 260 2810 0 1 {name=l283 lab=vss}
 C {lab_pin.sym} 260 2780 0 1 {name=l284 lab=vss}
-T {1 fin: static, minimum} 180 2820 0 0 0.2 0.2 {}
+T {1 fin: holds trimb0 low under the 4 fins of its on gates} 180 2820 0 0 0.2 0.2 {}
 C {tutla/pfet.sym} 480 2780 0 0 {name=Ntrim_inv1_p model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 500 2750 0 1 {name=l285 lab=trimb1}
 C {lab_pin.sym} 460 2780 0 0 {name=l286 lab=trim1}
 C {lab_pin.sym} 500 2810 0 1 {name=l287 lab=vdd}
 C {lab_pin.sym} 500 2780 0 1 {name=l288 lab=vdd}
-T {1 fin: static, minimum} 420 2820 0 0 0.2 0.2 {}
-C {tutla/nfet.sym} 720 2780 0 0 {name=Ntrim_inv1_n model=nmos_lvt l=20n nfin=1}
+T {1 fin: holds trimb1 high, half the pull-down} 420 2820 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 720 2780 0 0 {name=Ntrim_inv1_n model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 740 2750 0 1 {name=l289 lab=trimb1}
 C {lab_pin.sym} 700 2780 0 0 {name=l290 lab=trim1}
 C {lab_pin.sym} 740 2810 0 1 {name=l291 lab=vss}
 C {lab_pin.sym} 740 2780 0 1 {name=l292 lab=vss}
-T {1 fin: static, minimum} 660 2820 0 0 0.2 0.2 {}
-C {tutla/pfet.sym} 960 2780 0 0 {name=Ntrim_inv2_p model=pmos_lvt l=20n nfin=1}
+T {2 fins: holds trimb1 low under the 6 fins of its on gates} 660 2820 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 960 2780 0 0 {name=Ntrim_inv2_p model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 980 2750 0 1 {name=l293 lab=trimb2}
 C {lab_pin.sym} 940 2780 0 0 {name=l294 lab=trim2}
 C {lab_pin.sym} 980 2810 0 1 {name=l295 lab=vdd}
 C {lab_pin.sym} 980 2780 0 1 {name=l296 lab=vdd}
-T {1 fin: static, minimum} 900 2820 0 0 0.2 0.2 {}
-C {tutla/nfet.sym} 1200 2780 0 0 {name=Ntrim_inv2_n model=nmos_lvt l=20n nfin=1}
+T {2 fins: holds trimb2 high, half the pull-down} 900 2820 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 1200 2780 0 0 {name=Ntrim_inv2_n model=nmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 1220 2750 0 1 {name=l297 lab=trimb2}
 C {lab_pin.sym} 1180 2780 0 0 {name=l298 lab=trim2}
 C {lab_pin.sym} 1220 2810 0 1 {name=l299 lab=vss}
 C {lab_pin.sym} 1220 2780 0 1 {name=l300 lab=vss}
-T {1 fin: static, minimum} 1140 2820 0 0 0.2 0.2 {}
-C {tutla/pfet.sym} 1440 2780 0 0 {name=Ntrim_inv3_p model=pmos_lvt l=20n nfin=1}
+T {3 fins: holds trimb2 low under the 12 fins of its on gates} 1140 2820 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 1440 2780 0 0 {name=Ntrim_inv3_p model=pmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 1460 2750 0 1 {name=l301 lab=trimb3}
 C {lab_pin.sym} 1420 2780 0 0 {name=l302 lab=trim3}
 C {lab_pin.sym} 1460 2810 0 1 {name=l303 lab=vdd}
 C {lab_pin.sym} 1460 2780 0 1 {name=l304 lab=vdd}
-T {1 fin: static, minimum} 1380 2820 0 0 0.2 0.2 {}
-C {tutla/nfet.sym} 1680 2780 0 0 {name=Ntrim_inv3_n model=nmos_lvt l=20n nfin=1}
+T {3 fins: holds trimb3 high, half the pull-down} 1380 2820 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 1680 2780 0 0 {name=Ntrim_inv3_n model=nmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 1700 2750 0 1 {name=l305 lab=trimb3}
 C {lab_pin.sym} 1660 2780 0 0 {name=l306 lab=trim3}
 C {lab_pin.sym} 1700 2810 0 1 {name=l307 lab=vss}
 C {lab_pin.sym} 1700 2780 0 1 {name=l308 lab=vss}
-T {1 fin: static, minimum} 1620 2820 0 0 0.2 0.2 {}
-C {tutla/pfet.sym} 0 2980 0 0 {name=Ntrim_inv4_p model=pmos_lvt l=20n nfin=1}
+T {6 fins: holds trimb3 low under the 24 fins of its on gates} 1620 2820 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 0 2980 0 0 {name=Ntrim_inv4_p model=pmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 20 2950 0 1 {name=l309 lab=trimb4}
 C {lab_pin.sym} -20 2980 0 0 {name=l310 lab=trim4}
 C {lab_pin.sym} 20 3010 0 1 {name=l311 lab=vdd}
 C {lab_pin.sym} 20 2980 0 1 {name=l312 lab=vdd}
-T {1 fin: static, minimum} -60 3020 0 0 0.2 0.2 {}
-C {tutla/nfet.sym} 240 2980 0 0 {name=Ntrim_inv4_n model=nmos_lvt l=20n nfin=1}
+T {6 fins: holds trimb4 high, half the pull-down} -60 3020 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 240 2980 0 0 {name=Ntrim_inv4_n model=nmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 260 2950 0 1 {name=l313 lab=trimb4}
 C {lab_pin.sym} 220 2980 0 0 {name=l314 lab=trim4}
 C {lab_pin.sym} 260 3010 0 1 {name=l315 lab=vss}
 C {lab_pin.sym} 260 2980 0 1 {name=l316 lab=vss}
-T {1 fin: static, minimum} 180 3020 0 0 0.2 0.2 {}
-C {tutla/pfet.sym} 480 2980 0 0 {name=Ntrim_inv5_p model=pmos_lvt l=20n nfin=1}
+T {12 fins: holds trimb4 low under the 46 fins of its on gates} 180 3020 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 480 2980 0 0 {name=Ntrim_inv5_p model=pmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 500 2950 0 1 {name=l317 lab=trimb5}
 C {lab_pin.sym} 460 2980 0 0 {name=l318 lab=trim5}
 C {lab_pin.sym} 500 3010 0 1 {name=l319 lab=vdd}
 C {lab_pin.sym} 500 2980 0 1 {name=l320 lab=vdd}
-T {1 fin: static, minimum} 420 3020 0 0 0.2 0.2 {}
-C {tutla/nfet.sym} 720 2980 0 0 {name=Ntrim_inv5_n model=nmos_lvt l=20n nfin=1}
+T {12 fins: holds trimb5 high, half the pull-down} 420 3020 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 720 2980 0 0 {name=Ntrim_inv5_n model=nmos_lvt l=20n nfin=23}
 C {lab_pin.sym} 740 2950 0 1 {name=l321 lab=trimb5}
 C {lab_pin.sym} 700 2980 0 0 {name=l322 lab=trim5}
 C {lab_pin.sym} 740 3010 0 1 {name=l323 lab=vss}
 C {lab_pin.sym} 740 2980 0 1 {name=l324 lab=vss}
-T {1 fin: static, minimum} 660 3020 0 0 0.2 0.2 {}
-C {tutla/pfet.sym} 960 2980 0 0 {name=Ntrim_inv6_p model=pmos_lvt l=20n nfin=1}
+T {23 fins: holds trimb5 low under the 92 fins of its on gates} 660 3020 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 960 2980 0 0 {name=Ntrim_inv6_p model=pmos_lvt l=20n nfin=23}
 C {lab_pin.sym} 980 2950 0 1 {name=l325 lab=trimb6}
 C {lab_pin.sym} 940 2980 0 0 {name=l326 lab=trim6}
 C {lab_pin.sym} 980 3010 0 1 {name=l327 lab=vdd}
 C {lab_pin.sym} 980 2980 0 1 {name=l328 lab=vdd}
-T {1 fin: static, minimum} 900 3020 0 0 0.2 0.2 {}
-C {tutla/nfet.sym} 1200 2980 0 0 {name=Ntrim_inv6_n model=nmos_lvt l=20n nfin=1}
+T {23 fins: holds trimb6 high, half the pull-down} 900 3020 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 1200 2980 0 0 {name=Ntrim_inv6_n model=nmos_lvt l=20n nfin=46}
 C {lab_pin.sym} 1220 2950 0 1 {name=l329 lab=trimb6}
 C {lab_pin.sym} 1180 2980 0 0 {name=l330 lab=trim6}
 C {lab_pin.sym} 1220 3010 0 1 {name=l331 lab=vss}
 C {lab_pin.sym} 1220 2980 0 1 {name=l332 lab=vss}
-T {1 fin: static, minimum} 1140 3020 0 0 0.2 0.2 {}
+T {46 fins: holds trimb6 low under the 184 fins of its on gates} 1140 3020 0 0 0.2 0.2 {}
