@@ -144,6 +144,11 @@ swing: netlist
 segment-paths: netlist
 	for corner in tt ss ff; do $(PYTHON) benches/segment_paths.py --corner $$corner || exit 1; done
 
+# differential return loss of the pads at tt's loaded code, aligned, beside the ideal 50 ohm and 200 fF a leg
+.PHONY: return-loss
+return-loss: requirements netlist
+	$(PYTHON) -m tutla.record doc/records/return_loss.txt --target $@ --run "$(PYTHON) -m tutla.return_loss --corner tt --out build/runs/return_loss_tt --plot doc/plots/return_loss.png"
+
 bench-%: netlist
 	$(PYTHON) -m tutla.spice benches/$*_tb.sp --corner $(CORNER)
 
