@@ -93,54 +93,54 @@ C {lab_pin.sym} 260 -10 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 260 -40 0 1 {name=l48 lab=vss}
 T {6 fins: drives both branches below} 180 0 0 0 0.2 0.2 {}
 T {y is the selected stream again. Each data switch has a drive stage of its own, skewed so that the switch that turns off is off before the other turns on, because with the switches on the rails the overlap current was about a third of the segment's energy (slvt throughout, so the longer path stays fast at ss)} 0 -100 0 0 0.3 0.3 {}
-C {tutla/pfet.sym} 480 -40 0 0 {name=Ndrive_p_up_p model=pmos_slvt l=20n nfin=10}
+C {tutla/pfet.sym} 480 -40 0 0 {name=Ndrive_p_up_p model=pmos_slvt l=20n nfin=12}
 C {lab_pin.sym} 500 -70 0 1 {name=l601 lab=gate_p_up}
 C {lab_pin.sym} 460 -40 0 0 {name=l602 lab=pre_p}
 C {lab_pin.sym} 500 -10 0 1 {name=l603 lab=vdd}
 C {lab_pin.sym} 500 -40 0 1 {name=l604 lab=vdd}
-T {10 fins: the pad P pull-up switch turns off first} 420 0 0 0 0.2 0.2 {}
-C {tutla/nfet.sym} 720 -40 0 0 {name=Ndrive_p_up_n model=nmos_slvt l=20n nfin=3}
+T {12 fins: the pad P pull-up switch turns off first} 420 0 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 720 -40 0 0 {name=Ndrive_p_up_n model=nmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 740 -70 0 1 {name=l605 lab=gate_p_up}
 C {lab_pin.sym} 700 -40 0 0 {name=l606 lab=pre_p}
 C {lab_pin.sym} 740 -10 0 1 {name=l607 lab=vss}
 C {lab_pin.sym} 740 -40 0 1 {name=l608 lab=vss}
-T {3 fins: slow turn-on of the pull-up, after the pull-down is off} 660 0 0 0 0.2 0.2 {}
-C {tutla/pfet.sym} 960 -40 0 0 {name=Ndrive_p_down_p model=pmos_slvt l=20n nfin=3}
+T {4 fins: slow turn-on of the pull-up, after the pull-down is off; 3 fins cost 4.7 mV of eye at ss} 660 0 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 960 -40 0 0 {name=Ndrive_p_down_p model=pmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 980 -70 0 1 {name=l609 lab=gate_p_down}
 C {lab_pin.sym} 940 -40 0 0 {name=l610 lab=pre_p}
 C {lab_pin.sym} 980 -10 0 1 {name=l611 lab=vdd}
 C {lab_pin.sym} 980 -40 0 1 {name=l612 lab=vdd}
-T {3 fins: slow turn-on of the pull-down, after the pull-up is off} 900 0 0 0 0.2 0.2 {}
-C {tutla/nfet.sym} 1200 -40 0 0 {name=Ndrive_p_down_n model=nmos_slvt l=20n nfin=8}
+T {4 fins: slow turn-on of the pull-down, after the pull-up is off; 3 fins cost 4.7 mV of eye at ss} 900 0 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 1200 -40 0 0 {name=Ndrive_p_down_n model=nmos_slvt l=20n nfin=10}
 C {lab_pin.sym} 1220 -70 0 1 {name=l613 lab=gate_p_down}
 C {lab_pin.sym} 1180 -40 0 0 {name=l614 lab=pre_p}
 C {lab_pin.sym} 1220 -10 0 1 {name=l615 lab=vss}
 C {lab_pin.sym} 1220 -40 0 1 {name=l616 lab=vss}
-T {8 fins: the pad P pull-down switch turns off first} 1140 0 0 0 0.2 0.2 {}
-C {tutla/pfet.sym} 1440 -40 0 0 {name=Ndrive_n_up_p model=pmos_slvt l=20n nfin=10}
+T {10 fins: the pad P pull-down switch turns off first} 1140 0 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 1440 -40 0 0 {name=Ndrive_n_up_p model=pmos_slvt l=20n nfin=12}
 C {lab_pin.sym} 1460 -70 0 1 {name=l617 lab=gate_n_up}
 C {lab_pin.sym} 1420 -40 0 0 {name=l618 lab=pre_n}
 C {lab_pin.sym} 1460 -10 0 1 {name=l619 lab=vdd}
 C {lab_pin.sym} 1460 -40 0 1 {name=l620 lab=vdd}
-T {10 fins: the pad N pull-up switch turns off first} 1380 0 0 0 0.2 0.2 {}
-C {tutla/nfet.sym} 1680 -40 0 0 {name=Ndrive_n_up_n model=nmos_slvt l=20n nfin=3}
+T {12 fins: the pad N pull-up switch turns off first} 1380 0 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 1680 -40 0 0 {name=Ndrive_n_up_n model=nmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 1700 -70 0 1 {name=l621 lab=gate_n_up}
 C {lab_pin.sym} 1660 -40 0 0 {name=l622 lab=pre_n}
 C {lab_pin.sym} 1700 -10 0 1 {name=l623 lab=vss}
 C {lab_pin.sym} 1700 -40 0 1 {name=l624 lab=vss}
-T {3 fins: slow turn-on of the pull-up, after the pull-down is off} 1620 0 0 0 0.2 0.2 {}
-C {tutla/pfet.sym} 1920 -40 0 0 {name=Ndrive_n_down_p model=pmos_slvt l=20n nfin=3}
+T {4 fins: slow turn-on of the pull-up, after the pull-down is off; 3 fins cost 4.7 mV of eye at ss} 1620 0 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 1920 -40 0 0 {name=Ndrive_n_down_p model=pmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 1940 -70 0 1 {name=l625 lab=gate_n_down}
 C {lab_pin.sym} 1900 -40 0 0 {name=l626 lab=pre_n}
 C {lab_pin.sym} 1940 -10 0 1 {name=l627 lab=vdd}
 C {lab_pin.sym} 1940 -40 0 1 {name=l628 lab=vdd}
-T {3 fins: slow turn-on of the pull-down, after the pull-up is off} 1860 0 0 0 0.2 0.2 {}
-C {tutla/nfet.sym} 2160 -40 0 0 {name=Ndrive_n_down_n model=nmos_slvt l=20n nfin=8}
+T {4 fins: slow turn-on of the pull-down, after the pull-up is off; 3 fins cost 4.7 mV of eye at ss} 1860 0 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 2160 -40 0 0 {name=Ndrive_n_down_n model=nmos_slvt l=20n nfin=10}
 C {lab_pin.sym} 2180 -70 0 1 {name=l629 lab=gate_n_down}
 C {lab_pin.sym} 2140 -40 0 0 {name=l630 lab=pre_n}
 C {lab_pin.sym} 2180 -10 0 1 {name=l631 lab=vss}
 C {lab_pin.sym} 2180 -40 0 1 {name=l632 lab=vss}
-T {8 fins: the pad N pull-down switch turns off first} 2100 0 0 0 0.2 0.2 {}
+T {10 fins: the pad N pull-down switch turns off first} 2100 0 0 0 0.2 0.2 {}
 T {sel=0: pad P takes y through the pass gate and pad N takes it inverted; sel=1 swaps the two, which inverts post with no stage of its own} 0 100 0 0 0.3 0.3 {}
 C {tutla/nfet.sym} 0 160 0 0 {name=Npass_p_n model=nmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 20 130 0 1 {name=l65 lab=pre_p}
