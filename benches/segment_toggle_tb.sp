@@ -71,9 +71,9 @@ let padp_rise_ps = (rise_high - rise_low)*1e12
 let padp_fall_ps = (fall_low - fall_high)*1e12
 print delay_rise_ps delay_fall_ps p_minus_n_rise_ps p_minus_n_fall_ps padp_rise_ps padp_fall_ps
 
-* finger 5 is on, so trimb5 holds the 46-fin gates of both pads low
+* finger 5 is on, so trimb5 holds the 46-fin gates of both pads low; read 50 ps after the pad P edge
 meas tran trimb5_pp pp v(xsegment.trimb5) from=1000p to=1450p
-let settle = main_rise + 50p
+let settle = padp_rise + 50p
 meas tran trimb5_after_50ps find v(xsegment.trimb5) at=$&settle
 rusage time
 quit

@@ -188,14 +188,16 @@ Break-before-make drivers slowed the edge
    (pull-up) or 8 fins (pull-down) and on through 3. A segment took 17.9 fJ
    a transition against 28.3 fJ with one shared stage, and the energy at tt
    fell to 0.378 pJ/bit, but the slow turn-on stretched the pad's rise from
-   11.8 to 14.0 ps (``make bench-segment_toggle``, tt). The de-emphasis
-   error at ss rose from 0.199 to 0.340 dB and the lane's eye at ss fell
-   from 120.85 to 116.12 mV (0.860 UI, 0 errors in 272 bits), more than the
-   2 mV that the change was allowed to cost
-   (``python3 benches/driver.py deemph --corner ss``, ``python3
-   benches/lane.py lane --corner ss --jobs 1`` at revision 183eefe,
-   schematic). Fix: 4-fin turn-on and 12- and 10-fin turn-off devices,
-   which keep the dead time and give back most of the edge.
+   11.8 to 14.0 ps (the segment toggle deck on that segment, tt). The
+   de-emphasis error at ss rose from 0.199 to 0.340 dB and the lane's eye at
+   ss fell from 120.85 to 116.12 mV (0.860 UI, 0 errors in 272 bits)
+   (``python3 benches/energy.py --corner tt``, ``python3 benches/driver.py
+   deemph --corner ss`` and ``python3 benches/lane.py lane --corner ss
+   --jobs 1`` at revision 183eefe, schematic). Fix: 4-fin turn-on and 12- and 10-fin turn-off devices. At
+   revision 1e7d86f a segment takes 19.4 fJ a transition with a 13.0 ps
+   rise, the de-emphasis error at ss is 0.271 dB, the eye at ss 120.17 mV
+   and 0.859 UI, and the energy at tt 0.388 pJ/bit (same benches and
+   ``make bench-segment_toggle``, schematic).
 
 Detectors
 ---------
