@@ -171,12 +171,24 @@ C {lab_pin.sym} 2980 -400 0 0 {name=l110 lab=trimfoot}
 C {lab_pin.sym} 3020 -370 0 0 {name=l111 lab=trimhelp}
 C {lab_pin.sym} 3020 -400 0 0 {name=l112 lab=vss}
 T {sram diode, 16 fins: brings trimfoot down from its precharge level at the edge, then carries little} 3070 -425 0 0 0.2 0.2 {}
-C {tutla/nfet.sym} 3000 -240 0 0 {name=N28 model=nmos_lvt l=20n nfin=2}
+C {tutla/nfet.sym} 3000 -240 0 0 {name=N28 model=nmos_sram l=20n nfin=16}
 C {lab_pin.sym} 3020 -270 0 0 {name=l113 lab=trimhelp}
 C {lab_pin.sym} 2980 -240 0 0 {name=l114 lab=clk}
 C {lab_pin.sym} 3020 -210 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 3020 -240 0 0 {name=l116 lab=vss}
-T {2 fins: clocked, so the diode draws nothing while clk is low} 3070 -265 0 0 0.2 0.2 {}
+T {16 sram fins, clocked: pulls trimhelp, and through the diode trimfoot, down from vdd at the edge fast enough to keep the cover above 160 mV at ss-cold, and leaks little while clk is low} 3070 -265 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 2600 -560 0 0 {name=N129 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2620 -590 0 0 {name=l517 lab=trimfoot}
+C {lab_pin.sym} 2580 -560 0 0 {name=l518 lab=clk}
+C {lab_pin.sym} 2620 -530 0 0 {name=l519 lab=vdd}
+C {lab_pin.sym} 2620 -560 0 0 {name=l520 lab=vdd}
+T {1 fin: precharges trimfoot like the integration nodes, so every strobe starts from vdd however long the rest; the foot then settles within a few ns of clk low} 2670 -585 0 0 0.2 0.2 {}
+C {tutla/pfet.sym} 2600 -400 0 0 {name=N130 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2620 -430 0 0 {name=l521 lab=trimhelp}
+C {lab_pin.sym} 2580 -400 0 0 {name=l522 lab=clk}
+C {lab_pin.sym} 2620 -370 0 0 {name=l523 lab=vdd}
+C {lab_pin.sym} 2620 -400 0 0 {name=l524 lab=vdd}
+T {1 fin: holds trimhelp at vdd while clk is low; with trimfoot also at vdd the diode carries nothing} 2670 -425 0 0 0.2 0.2 {}
 C {tutla/nfet.sym} 3000 -80 0 0 {name=N29 model=nmos_sram l=20n nfin=16}
 C {lab_pin.sym} 3020 -110 0 0 {name=l117 lab=integp}
 C {lab_pin.sym} 2980 -80 0 0 {name=l118 lab=therm1}
