@@ -301,83 +301,83 @@ C {lab_pin.sym} 4520 -590 0 0 {name=l201 lab=integn}
 C {lab_pin.sym} 4480 -560 0 0 {name=l202 lab=binb0}
 C {lab_pin.sym} 4520 -530 0 0 {name=l203 lab=trimfoot}
 C {lab_pin.sym} 4520 -560 0 0 {name=l204 lab=vss}
-C {tutla/pfet.sym} 4500 -400 0 0 {name=N51 model=pmos_lvt l=20n nfin=1}
+C {tutla/pfet.sym} 4500 -400 0 0 {name=N51 model=pmos_sram l=20n nfin=1}
 C {lab_pin.sym} 4520 -430 0 0 {name=l205 lab=binb0}
 C {lab_pin.sym} 4480 -400 0 0 {name=l206 lab=trim0}
 C {lab_pin.sym} 4520 -370 0 0 {name=l207 lab=vdd}
 C {lab_pin.sym} 4520 -400 0 0 {name=l208 lab=vdd}
-T {drivers as many fins as the switches they drive: the integration swing couples into each select line alike} 4570 -425 0 0 0.2 0.2 {}
-C {tutla/nfet.sym} 4500 -240 0 0 {name=N52 model=nmos_lvt l=20n nfin=1}
+T {drivers as many fins as the switches they drive: the integration swing couples into each select line alike. sram, because the lines are static and lvt drivers of these sizes leak about 1 uA at ff-hot-low} 4570 -425 0 0 0.2 0.2 {}
+C {tutla/nfet.sym} 4500 -240 0 0 {name=N52 model=nmos_sram l=20n nfin=1}
 C {lab_pin.sym} 4520 -270 0 0 {name=l209 lab=binb0}
 C {lab_pin.sym} 4480 -240 0 0 {name=l210 lab=trim0}
 C {lab_pin.sym} 4520 -210 0 0 {name=l211 lab=vss}
 C {lab_pin.sym} 4520 -240 0 0 {name=l212 lab=vss}
-C {tutla/pfet.sym} 4500 -80 0 0 {name=N53 model=pmos_lvt l=20n nfin=1}
+C {tutla/pfet.sym} 4500 -80 0 0 {name=N53 model=pmos_sram l=20n nfin=1}
 C {lab_pin.sym} 4520 -110 0 0 {name=l213 lab=bin0}
 C {lab_pin.sym} 4480 -80 0 0 {name=l214 lab=binb0}
 C {lab_pin.sym} 4520 -50 0 0 {name=l215 lab=vdd}
 C {lab_pin.sym} 4520 -80 0 0 {name=l216 lab=vdd}
-C {tutla/nfet.sym} 4500 80 0 0 {name=N54 model=nmos_lvt l=20n nfin=1}
+C {tutla/nfet.sym} 4500 80 0 0 {name=N54 model=nmos_sram l=20n nfin=1}
 C {lab_pin.sym} 4520 50 0 0 {name=l217 lab=bin0}
 C {lab_pin.sym} 4480 80 0 0 {name=l218 lab=binb0}
 C {lab_pin.sym} 4520 110 0 0 {name=l219 lab=vss}
 C {lab_pin.sym} 4520 80 0 0 {name=l220 lab=vss}
-C {tutla/pfet.sym} 4500 240 0 0 {name=N55 model=pmos_lvt l=20n nfin=2}
+C {tutla/pfet.sym} 4500 240 0 0 {name=N55 model=pmos_sram l=20n nfin=2}
 C {lab_pin.sym} 4520 210 0 0 {name=l221 lab=binb1}
 C {lab_pin.sym} 4480 240 0 0 {name=l222 lab=trim1}
 C {lab_pin.sym} 4520 270 0 0 {name=l223 lab=vdd}
 C {lab_pin.sym} 4520 240 0 0 {name=l224 lab=vdd}
-C {tutla/nfet.sym} 4500 400 0 0 {name=N56 model=nmos_lvt l=20n nfin=2}
+C {tutla/nfet.sym} 4500 400 0 0 {name=N56 model=nmos_sram l=20n nfin=2}
 C {lab_pin.sym} 4520 370 0 0 {name=l225 lab=binb1}
 C {lab_pin.sym} 4480 400 0 0 {name=l226 lab=trim1}
 C {lab_pin.sym} 4520 430 0 0 {name=l227 lab=vss}
 C {lab_pin.sym} 4520 400 0 0 {name=l228 lab=vss}
-C {tutla/pfet.sym} 4500 560 0 0 {name=N57 model=pmos_lvt l=20n nfin=2}
+C {tutla/pfet.sym} 4500 560 0 0 {name=N57 model=pmos_sram l=20n nfin=2}
 C {lab_pin.sym} 4520 530 0 0 {name=l229 lab=bin1}
 C {lab_pin.sym} 4480 560 0 0 {name=l230 lab=binb1}
 C {lab_pin.sym} 4520 590 0 0 {name=l231 lab=vdd}
 C {lab_pin.sym} 4520 560 0 0 {name=l232 lab=vdd}
-C {tutla/nfet.sym} 5000 -560 0 0 {name=N58 model=nmos_lvt l=20n nfin=2}
+C {tutla/nfet.sym} 5000 -560 0 0 {name=N58 model=nmos_sram l=20n nfin=2}
 C {lab_pin.sym} 5020 -590 0 0 {name=l233 lab=bin1}
 C {lab_pin.sym} 4980 -560 0 0 {name=l234 lab=binb1}
 C {lab_pin.sym} 5020 -530 0 0 {name=l235 lab=vss}
 C {lab_pin.sym} 5020 -560 0 0 {name=l236 lab=vss}
-C {tutla/pfet.sym} 5000 -400 0 0 {name=N59 model=pmos_lvt l=20n nfin=4}
+C {tutla/pfet.sym} 5000 -400 0 0 {name=N59 model=pmos_sram l=20n nfin=4}
 C {lab_pin.sym} 5020 -430 0 0 {name=l237 lab=binb2}
 C {lab_pin.sym} 4980 -400 0 0 {name=l238 lab=trim2}
 C {lab_pin.sym} 5020 -370 0 0 {name=l239 lab=vdd}
 C {lab_pin.sym} 5020 -400 0 0 {name=l240 lab=vdd}
-C {tutla/nfet.sym} 5000 -240 0 0 {name=N60 model=nmos_lvt l=20n nfin=4}
+C {tutla/nfet.sym} 5000 -240 0 0 {name=N60 model=nmos_sram l=20n nfin=4}
 C {lab_pin.sym} 5020 -270 0 0 {name=l241 lab=binb2}
 C {lab_pin.sym} 4980 -240 0 0 {name=l242 lab=trim2}
 C {lab_pin.sym} 5020 -210 0 0 {name=l243 lab=vss}
 C {lab_pin.sym} 5020 -240 0 0 {name=l244 lab=vss}
-C {tutla/pfet.sym} 5000 -80 0 0 {name=N61 model=pmos_lvt l=20n nfin=4}
+C {tutla/pfet.sym} 5000 -80 0 0 {name=N61 model=pmos_sram l=20n nfin=4}
 C {lab_pin.sym} 5020 -110 0 0 {name=l245 lab=bin2}
 C {lab_pin.sym} 4980 -80 0 0 {name=l246 lab=binb2}
 C {lab_pin.sym} 5020 -50 0 0 {name=l247 lab=vdd}
 C {lab_pin.sym} 5020 -80 0 0 {name=l248 lab=vdd}
-C {tutla/nfet.sym} 5000 80 0 0 {name=N62 model=nmos_lvt l=20n nfin=4}
+C {tutla/nfet.sym} 5000 80 0 0 {name=N62 model=nmos_sram l=20n nfin=4}
 C {lab_pin.sym} 5020 50 0 0 {name=l249 lab=bin2}
 C {lab_pin.sym} 4980 80 0 0 {name=l250 lab=binb2}
 C {lab_pin.sym} 5020 110 0 0 {name=l251 lab=vss}
 C {lab_pin.sym} 5020 80 0 0 {name=l252 lab=vss}
-C {tutla/pfet.sym} 5000 240 0 0 {name=N63 model=pmos_lvt l=20n nfin=8}
+C {tutla/pfet.sym} 5000 240 0 0 {name=N63 model=pmos_sram l=20n nfin=8}
 C {lab_pin.sym} 5020 210 0 0 {name=l253 lab=binb3}
 C {lab_pin.sym} 4980 240 0 0 {name=l254 lab=trim3}
 C {lab_pin.sym} 5020 270 0 0 {name=l255 lab=vdd}
 C {lab_pin.sym} 5020 240 0 0 {name=l256 lab=vdd}
-C {tutla/nfet.sym} 5000 400 0 0 {name=N64 model=nmos_lvt l=20n nfin=8}
+C {tutla/nfet.sym} 5000 400 0 0 {name=N64 model=nmos_sram l=20n nfin=8}
 C {lab_pin.sym} 5020 370 0 0 {name=l257 lab=binb3}
 C {lab_pin.sym} 4980 400 0 0 {name=l258 lab=trim3}
 C {lab_pin.sym} 5020 430 0 0 {name=l259 lab=vss}
 C {lab_pin.sym} 5020 400 0 0 {name=l260 lab=vss}
-C {tutla/pfet.sym} 5000 560 0 0 {name=N65 model=pmos_lvt l=20n nfin=8}
+C {tutla/pfet.sym} 5000 560 0 0 {name=N65 model=pmos_sram l=20n nfin=8}
 C {lab_pin.sym} 5020 530 0 0 {name=l261 lab=bin3}
 C {lab_pin.sym} 4980 560 0 0 {name=l262 lab=binb3}
 C {lab_pin.sym} 5020 590 0 0 {name=l263 lab=vdd}
 C {lab_pin.sym} 5020 560 0 0 {name=l264 lab=vdd}
-C {tutla/nfet.sym} 5500 -560 0 0 {name=N66 model=nmos_lvt l=20n nfin=8}
+C {tutla/nfet.sym} 5500 -560 0 0 {name=N66 model=nmos_sram l=20n nfin=8}
 C {lab_pin.sym} 5520 -590 0 0 {name=l265 lab=bin3}
 C {lab_pin.sym} 5480 -560 0 0 {name=l266 lab=binb3}
 C {lab_pin.sym} 5520 -530 0 0 {name=l267 lab=vss}
@@ -553,143 +553,143 @@ C {lab_pin.sym} 7520 -270 0 0 {name=l401 lab=decb7}
 C {lab_pin.sym} 7480 -240 0 0 {name=l402 lab=trim4}
 C {lab_pin.sym} 7520 -210 0 0 {name=l403 lab=decb7_n1}
 C {lab_pin.sym} 7520 -240 0 0 {name=l404 lab=vss}
-C {tutla/pfet.sym} 7500 -80 0 0 {name=N101 model=pmos_lvt l=20n nfin=16}
+C {tutla/pfet.sym} 7500 -80 0 0 {name=N101 model=pmos_sram l=20n nfin=16}
 C {lab_pin.sym} 7520 -110 0 0 {name=l405 lab=therm1}
 C {lab_pin.sym} 7480 -80 0 0 {name=l406 lab=decb1}
 C {lab_pin.sym} 7520 -50 0 0 {name=l407 lab=vdd}
 C {lab_pin.sym} 7520 -80 0 0 {name=l408 lab=vdd}
 T {16 fins, as the unit's switches} 7570 -105 0 0 0.2 0.2 {}
-C {tutla/nfet.sym} 7500 80 0 0 {name=N102 model=nmos_lvt l=20n nfin=16}
+C {tutla/nfet.sym} 7500 80 0 0 {name=N102 model=nmos_sram l=20n nfin=16}
 C {lab_pin.sym} 7520 50 0 0 {name=l409 lab=therm1}
 C {lab_pin.sym} 7480 80 0 0 {name=l410 lab=decb1}
 C {lab_pin.sym} 7520 110 0 0 {name=l411 lab=vss}
 C {lab_pin.sym} 7520 80 0 0 {name=l412 lab=vss}
-C {tutla/pfet.sym} 7500 240 0 0 {name=N103 model=pmos_lvt l=20n nfin=16}
+C {tutla/pfet.sym} 7500 240 0 0 {name=N103 model=pmos_sram l=20n nfin=16}
 C {lab_pin.sym} 7520 210 0 0 {name=l413 lab=thermb1}
 C {lab_pin.sym} 7480 240 0 0 {name=l414 lab=therm1}
 C {lab_pin.sym} 7520 270 0 0 {name=l415 lab=vdd}
 C {lab_pin.sym} 7520 240 0 0 {name=l416 lab=vdd}
-C {tutla/nfet.sym} 7500 400 0 0 {name=N104 model=nmos_lvt l=20n nfin=16}
+C {tutla/nfet.sym} 7500 400 0 0 {name=N104 model=nmos_sram l=20n nfin=16}
 C {lab_pin.sym} 7520 370 0 0 {name=l417 lab=thermb1}
 C {lab_pin.sym} 7480 400 0 0 {name=l418 lab=therm1}
 C {lab_pin.sym} 7520 430 0 0 {name=l419 lab=vss}
 C {lab_pin.sym} 7520 400 0 0 {name=l420 lab=vss}
-C {tutla/pfet.sym} 7500 560 0 0 {name=N105 model=pmos_lvt l=20n nfin=16}
+C {tutla/pfet.sym} 7500 560 0 0 {name=N105 model=pmos_sram l=20n nfin=16}
 C {lab_pin.sym} 7520 530 0 0 {name=l421 lab=therm2}
 C {lab_pin.sym} 7480 560 0 0 {name=l422 lab=decb2}
 C {lab_pin.sym} 7520 590 0 0 {name=l423 lab=vdd}
 C {lab_pin.sym} 7520 560 0 0 {name=l424 lab=vdd}
-C {tutla/nfet.sym} 8000 -560 0 0 {name=N106 model=nmos_lvt l=20n nfin=16}
+C {tutla/nfet.sym} 8000 -560 0 0 {name=N106 model=nmos_sram l=20n nfin=16}
 C {lab_pin.sym} 8020 -590 0 0 {name=l425 lab=therm2}
 C {lab_pin.sym} 7980 -560 0 0 {name=l426 lab=decb2}
 C {lab_pin.sym} 8020 -530 0 0 {name=l427 lab=vss}
 C {lab_pin.sym} 8020 -560 0 0 {name=l428 lab=vss}
-C {tutla/pfet.sym} 8000 -400 0 0 {name=N107 model=pmos_lvt l=20n nfin=16}
+C {tutla/pfet.sym} 8000 -400 0 0 {name=N107 model=pmos_sram l=20n nfin=16}
 C {lab_pin.sym} 8020 -430 0 0 {name=l429 lab=thermb2}
 C {lab_pin.sym} 7980 -400 0 0 {name=l430 lab=therm2}
 C {lab_pin.sym} 8020 -370 0 0 {name=l431 lab=vdd}
 C {lab_pin.sym} 8020 -400 0 0 {name=l432 lab=vdd}
-C {tutla/nfet.sym} 8000 -240 0 0 {name=N108 model=nmos_lvt l=20n nfin=16}
+C {tutla/nfet.sym} 8000 -240 0 0 {name=N108 model=nmos_sram l=20n nfin=16}
 C {lab_pin.sym} 8020 -270 0 0 {name=l433 lab=thermb2}
 C {lab_pin.sym} 7980 -240 0 0 {name=l434 lab=therm2}
 C {lab_pin.sym} 8020 -210 0 0 {name=l435 lab=vss}
 C {lab_pin.sym} 8020 -240 0 0 {name=l436 lab=vss}
-C {tutla/pfet.sym} 8000 -80 0 0 {name=N109 model=pmos_lvt l=20n nfin=16}
+C {tutla/pfet.sym} 8000 -80 0 0 {name=N109 model=pmos_sram l=20n nfin=16}
 C {lab_pin.sym} 8020 -110 0 0 {name=l437 lab=therm3}
 C {lab_pin.sym} 7980 -80 0 0 {name=l438 lab=decb3}
 C {lab_pin.sym} 8020 -50 0 0 {name=l439 lab=vdd}
 C {lab_pin.sym} 8020 -80 0 0 {name=l440 lab=vdd}
-C {tutla/nfet.sym} 8000 80 0 0 {name=N110 model=nmos_lvt l=20n nfin=16}
+C {tutla/nfet.sym} 8000 80 0 0 {name=N110 model=nmos_sram l=20n nfin=16}
 C {lab_pin.sym} 8020 50 0 0 {name=l441 lab=therm3}
 C {lab_pin.sym} 7980 80 0 0 {name=l442 lab=decb3}
 C {lab_pin.sym} 8020 110 0 0 {name=l443 lab=vss}
 C {lab_pin.sym} 8020 80 0 0 {name=l444 lab=vss}
-C {tutla/pfet.sym} 8000 240 0 0 {name=N111 model=pmos_lvt l=20n nfin=16}
+C {tutla/pfet.sym} 8000 240 0 0 {name=N111 model=pmos_sram l=20n nfin=16}
 C {lab_pin.sym} 8020 210 0 0 {name=l445 lab=thermb3}
 C {lab_pin.sym} 7980 240 0 0 {name=l446 lab=therm3}
 C {lab_pin.sym} 8020 270 0 0 {name=l447 lab=vdd}
 C {lab_pin.sym} 8020 240 0 0 {name=l448 lab=vdd}
-C {tutla/nfet.sym} 8000 400 0 0 {name=N112 model=nmos_lvt l=20n nfin=16}
+C {tutla/nfet.sym} 8000 400 0 0 {name=N112 model=nmos_sram l=20n nfin=16}
 C {lab_pin.sym} 8020 370 0 0 {name=l449 lab=thermb3}
 C {lab_pin.sym} 7980 400 0 0 {name=l450 lab=therm3}
 C {lab_pin.sym} 8020 430 0 0 {name=l451 lab=vss}
 C {lab_pin.sym} 8020 400 0 0 {name=l452 lab=vss}
-C {tutla/pfet.sym} 8000 560 0 0 {name=N113 model=pmos_lvt l=20n nfin=16}
+C {tutla/pfet.sym} 8000 560 0 0 {name=N113 model=pmos_sram l=20n nfin=16}
 C {lab_pin.sym} 8020 530 0 0 {name=l453 lab=therm4}
 C {lab_pin.sym} 7980 560 0 0 {name=l454 lab=decb4}
 C {lab_pin.sym} 8020 590 0 0 {name=l455 lab=vdd}
 C {lab_pin.sym} 8020 560 0 0 {name=l456 lab=vdd}
-C {tutla/nfet.sym} 8500 -560 0 0 {name=N114 model=nmos_lvt l=20n nfin=16}
+C {tutla/nfet.sym} 8500 -560 0 0 {name=N114 model=nmos_sram l=20n nfin=16}
 C {lab_pin.sym} 8520 -590 0 0 {name=l457 lab=therm4}
 C {lab_pin.sym} 8480 -560 0 0 {name=l458 lab=decb4}
 C {lab_pin.sym} 8520 -530 0 0 {name=l459 lab=vss}
 C {lab_pin.sym} 8520 -560 0 0 {name=l460 lab=vss}
-C {tutla/pfet.sym} 8500 -400 0 0 {name=N115 model=pmos_lvt l=20n nfin=16}
+C {tutla/pfet.sym} 8500 -400 0 0 {name=N115 model=pmos_sram l=20n nfin=16}
 C {lab_pin.sym} 8520 -430 0 0 {name=l461 lab=thermb4}
 C {lab_pin.sym} 8480 -400 0 0 {name=l462 lab=therm4}
 C {lab_pin.sym} 8520 -370 0 0 {name=l463 lab=vdd}
 C {lab_pin.sym} 8520 -400 0 0 {name=l464 lab=vdd}
-C {tutla/nfet.sym} 8500 -240 0 0 {name=N116 model=nmos_lvt l=20n nfin=16}
+C {tutla/nfet.sym} 8500 -240 0 0 {name=N116 model=nmos_sram l=20n nfin=16}
 C {lab_pin.sym} 8520 -270 0 0 {name=l465 lab=thermb4}
 C {lab_pin.sym} 8480 -240 0 0 {name=l466 lab=therm4}
 C {lab_pin.sym} 8520 -210 0 0 {name=l467 lab=vss}
 C {lab_pin.sym} 8520 -240 0 0 {name=l468 lab=vss}
-C {tutla/pfet.sym} 8500 -80 0 0 {name=N117 model=pmos_lvt l=20n nfin=16}
+C {tutla/pfet.sym} 8500 -80 0 0 {name=N117 model=pmos_sram l=20n nfin=16}
 C {lab_pin.sym} 8520 -110 0 0 {name=l469 lab=therm5}
 C {lab_pin.sym} 8480 -80 0 0 {name=l470 lab=decb5}
 C {lab_pin.sym} 8520 -50 0 0 {name=l471 lab=vdd}
 C {lab_pin.sym} 8520 -80 0 0 {name=l472 lab=vdd}
-C {tutla/nfet.sym} 8500 80 0 0 {name=N118 model=nmos_lvt l=20n nfin=16}
+C {tutla/nfet.sym} 8500 80 0 0 {name=N118 model=nmos_sram l=20n nfin=16}
 C {lab_pin.sym} 8520 50 0 0 {name=l473 lab=therm5}
 C {lab_pin.sym} 8480 80 0 0 {name=l474 lab=decb5}
 C {lab_pin.sym} 8520 110 0 0 {name=l475 lab=vss}
 C {lab_pin.sym} 8520 80 0 0 {name=l476 lab=vss}
-C {tutla/pfet.sym} 8500 240 0 0 {name=N119 model=pmos_lvt l=20n nfin=16}
+C {tutla/pfet.sym} 8500 240 0 0 {name=N119 model=pmos_sram l=20n nfin=16}
 C {lab_pin.sym} 8520 210 0 0 {name=l477 lab=thermb5}
 C {lab_pin.sym} 8480 240 0 0 {name=l478 lab=therm5}
 C {lab_pin.sym} 8520 270 0 0 {name=l479 lab=vdd}
 C {lab_pin.sym} 8520 240 0 0 {name=l480 lab=vdd}
-C {tutla/nfet.sym} 8500 400 0 0 {name=N120 model=nmos_lvt l=20n nfin=16}
+C {tutla/nfet.sym} 8500 400 0 0 {name=N120 model=nmos_sram l=20n nfin=16}
 C {lab_pin.sym} 8520 370 0 0 {name=l481 lab=thermb5}
 C {lab_pin.sym} 8480 400 0 0 {name=l482 lab=therm5}
 C {lab_pin.sym} 8520 430 0 0 {name=l483 lab=vss}
 C {lab_pin.sym} 8520 400 0 0 {name=l484 lab=vss}
-C {tutla/pfet.sym} 8500 560 0 0 {name=N121 model=pmos_lvt l=20n nfin=16}
+C {tutla/pfet.sym} 8500 560 0 0 {name=N121 model=pmos_sram l=20n nfin=16}
 C {lab_pin.sym} 8520 530 0 0 {name=l485 lab=therm6}
 C {lab_pin.sym} 8480 560 0 0 {name=l486 lab=decb6}
 C {lab_pin.sym} 8520 590 0 0 {name=l487 lab=vdd}
 C {lab_pin.sym} 8520 560 0 0 {name=l488 lab=vdd}
-C {tutla/nfet.sym} 9000 -560 0 0 {name=N122 model=nmos_lvt l=20n nfin=16}
+C {tutla/nfet.sym} 9000 -560 0 0 {name=N122 model=nmos_sram l=20n nfin=16}
 C {lab_pin.sym} 9020 -590 0 0 {name=l489 lab=therm6}
 C {lab_pin.sym} 8980 -560 0 0 {name=l490 lab=decb6}
 C {lab_pin.sym} 9020 -530 0 0 {name=l491 lab=vss}
 C {lab_pin.sym} 9020 -560 0 0 {name=l492 lab=vss}
-C {tutla/pfet.sym} 9000 -400 0 0 {name=N123 model=pmos_lvt l=20n nfin=16}
+C {tutla/pfet.sym} 9000 -400 0 0 {name=N123 model=pmos_sram l=20n nfin=16}
 C {lab_pin.sym} 9020 -430 0 0 {name=l493 lab=thermb6}
 C {lab_pin.sym} 8980 -400 0 0 {name=l494 lab=therm6}
 C {lab_pin.sym} 9020 -370 0 0 {name=l495 lab=vdd}
 C {lab_pin.sym} 9020 -400 0 0 {name=l496 lab=vdd}
-C {tutla/nfet.sym} 9000 -240 0 0 {name=N124 model=nmos_lvt l=20n nfin=16}
+C {tutla/nfet.sym} 9000 -240 0 0 {name=N124 model=nmos_sram l=20n nfin=16}
 C {lab_pin.sym} 9020 -270 0 0 {name=l497 lab=thermb6}
 C {lab_pin.sym} 8980 -240 0 0 {name=l498 lab=therm6}
 C {lab_pin.sym} 9020 -210 0 0 {name=l499 lab=vss}
 C {lab_pin.sym} 9020 -240 0 0 {name=l500 lab=vss}
-C {tutla/pfet.sym} 9000 -80 0 0 {name=N125 model=pmos_lvt l=20n nfin=16}
+C {tutla/pfet.sym} 9000 -80 0 0 {name=N125 model=pmos_sram l=20n nfin=16}
 C {lab_pin.sym} 9020 -110 0 0 {name=l501 lab=therm7}
 C {lab_pin.sym} 8980 -80 0 0 {name=l502 lab=decb7}
 C {lab_pin.sym} 9020 -50 0 0 {name=l503 lab=vdd}
 C {lab_pin.sym} 9020 -80 0 0 {name=l504 lab=vdd}
-C {tutla/nfet.sym} 9000 80 0 0 {name=N126 model=nmos_lvt l=20n nfin=16}
+C {tutla/nfet.sym} 9000 80 0 0 {name=N126 model=nmos_sram l=20n nfin=16}
 C {lab_pin.sym} 9020 50 0 0 {name=l505 lab=therm7}
 C {lab_pin.sym} 8980 80 0 0 {name=l506 lab=decb7}
 C {lab_pin.sym} 9020 110 0 0 {name=l507 lab=vss}
 C {lab_pin.sym} 9020 80 0 0 {name=l508 lab=vss}
-C {tutla/pfet.sym} 9000 240 0 0 {name=N127 model=pmos_lvt l=20n nfin=16}
+C {tutla/pfet.sym} 9000 240 0 0 {name=N127 model=pmos_sram l=20n nfin=16}
 C {lab_pin.sym} 9020 210 0 0 {name=l509 lab=thermb7}
 C {lab_pin.sym} 8980 240 0 0 {name=l510 lab=therm7}
 C {lab_pin.sym} 9020 270 0 0 {name=l511 lab=vdd}
 C {lab_pin.sym} 9020 240 0 0 {name=l512 lab=vdd}
-C {tutla/nfet.sym} 9000 400 0 0 {name=N128 model=nmos_lvt l=20n nfin=16}
+C {tutla/nfet.sym} 9000 400 0 0 {name=N128 model=nmos_sram l=20n nfin=16}
 C {lab_pin.sym} 9020 370 0 0 {name=l513 lab=thermb7}
 C {lab_pin.sym} 8980 400 0 0 {name=l514 lab=therm7}
 C {lab_pin.sym} 9020 430 0 0 {name=l515 lab=vss}
