@@ -1,7 +1,7 @@
-* strongarm comparator, two strobes a rest apart on one held input
-.param code=64 vcm=0.5 diff=0 rest=10n
+* strongarm comparator on one held input, strobed after its operating point, after a rest and 10 ns later
+.param code=64 vcm=0.5 diff=0 rest=2048n again=10n
 .param rsource=50k chold=20f
-.param first=0.5n second={first+rest}
+.param first=0.5n second={first+rest} third={second+again}
 .include header.spice
 .include cells.spice
 .include parts.spice
@@ -16,9 +16,10 @@ rsourcen sourcen inn {rsource}
 choldp inp 0 {chold}
 choldn inn 0 {chold}
 
-* strobes at first and second, each high for 1.5 ns
+* strobes at first, second and third, each high for 1.5 ns
 vstrobe strobeb 0 pwl(0 {vdd} {first} {vdd} {first+20p} 0 {first+1.52n} 0 {first+1.54n} {vdd}
-+ {second} {vdd} {second+20p} 0 {second+1.52n} 0 {second+1.54n} {vdd})
++ {second} {vdd} {second+20p} 0 {second+1.52n} 0 {second+1.54n} {vdd}
++ {third} {vdd} {third+20p} 0 {third+1.52n} 0 {third+1.54n} {vdd})
 xstrobe 0 vdd strobeb clk INVx2_ASAP7_75t_R
 
 .func bit(k) {floor(code/2**k)-2*floor(code/2**(k+1))}
@@ -44,15 +45,17 @@ xload 0 vdd out outload INVx1_ASAP7_75t_R
 
 * The rest runs at large steps. A source that rings only around the strobes holds gear's step near the 2 ps of the
 * comparator bench there; it touches no net of the cell.
-venv env 0 pwl(0 1 {first+2n} 1 {first+2.01n} 0 {second-0.3n} 0 {second-0.29n} 1 {second+2n} 1)
-bguide guide 0 v={v(env)*sin(5e11*time)}
+venv env 0 pwl(0 1 {first+2n} 1 {first+2.01n} 0 {second-0.3n} 0 {second-0.29n} 1 {second+2n} 1 {second+2.01n} 0
++ {third-0.3n} 0 {third-0.29n} 1 {third+2n} 1)
+bguide guide 0 v={v(env)*sin(2e11*time)}
 cguide guide 0 1p
 rguide guide 0 1k
 
 .option method=gear
-.tran 2p {second+1.5n} 0 1n
+.tran 2p {third+1.5n} 0 1n
 .meas tran decision1 find v(out) at={first+1.4n}
 .meas tran decision2 find v(out) at={second+1.4n}
+.meas tran decision3 find v(out) at={third+1.4n}
 .meas tran trimfoot_rest find v(xcmp.trimfoot) at={second-0.05n}
 .meas tran trimhelp_rest find v(xcmp.trimhelp) at={second-0.05n}
 .meas tran supply_rest_na avg par('-i(vcmp)*1e9') from={second-0.25n} to={second-0.05n}

@@ -4,8 +4,8 @@ import pytest
 
 from tutla import spice
 from tutla.strongarm_sweep import (PAIRS, TOP, Bench, SweepError, bracket, find_trip, guess_between, largest_step,
-                                   null_code, resolution_figures, step_summary, strobes, supply_between, sweep_pairs,
-                                   trim_figures)
+                                   null_code, resolution_figures, spacing_figures, step_summary, strobes, supply_between,
+                                   sweep_pairs, trim_figures)
 
 VDD = 0.7
 STEP = 1e-12
@@ -306,3 +306,68 @@ def test_other_errors_and_a_second_stall_are_not_hidden(tmp_path):
     stall = spice.SpiceError("ngspice on x: Timestep too small")
     with pytest.raises(spice.SpiceError):
         bench_in(tmp_path, [stall, stall], []).run(code=32)
+
+
+# strobe spacings
+
+class RestBench:
+    """Trips of 10 ns and 2,048 ns spacings set apart from the single strobe's; decisions as the rest deck gives."""
+
+    def __init__(self, shift_short, shift_long, trips=None):
+        self.shifts = {"decision3": shift_short, "decision2": shift_long, "decision1": 0.0}
+        self.trips = trips or {0: 0.0, TOP: -0.35}
+        self.runs = 0
+
+    def rest(self, code, diff):
+        self.runs += 1
+        return {name: diff > self.trips[code] + shift for name, shift in self.shifts.items()} | {"supply_rest_na": 99.0}
+
+
+def test_spacings_within_the_band_agree():
+    trips = {0: 0.0, TOP: -0.35}
+    figures = spacing_figures(RestBench(0.3e-3, -0.2e-3), trips, 2.8e-3)
+    assert figures["spacing_band_mv"] == pytest.approx(0.7)
+    assert figures["spacing_agrees"] == 1 and figures["spacing_apart_max_mv"] == pytest.approx(1.4)
+    assert figures["spacing_code0_10n_within_band"] == figures["spacing_code127_2048n_within_band"] == 1
+    assert figures["supply_rest_code0_na"] == pytest.approx(99.0)
+
+
+@pytest.mark.parametrize("short, long", [(1.1e-3, -0.9e-3), (-0.9e-3, 1.1e-3)])
+def test_spacings_apart_by_more_than_half_a_step_fail_in_either_order(short, long):
+    figures = spacing_figures(RestBench(short, long), {0: 0.0, TOP: -0.35}, 2.8e-3)
+    assert figures["spacing_agrees"] == 0
+    assert figures["spacing_code0_apart_mv"] == pytest.approx(2.0, abs=0.1)
+    assert figures["trip_code0_10n_mv"] == pytest.approx(short * 1e3, abs=0.1)
+
+
+def test_spacings_outside_the_band_but_close_still_agree():
+    figures = spacing_figures(RestBench(0.9e-3, 0.2e-3), {0: 0.0, TOP: -0.35}, 2.8e-3)
+    assert figures["spacing_code0_10n_within_band"] == 0
+    assert figures["spacing_code0_apart_mv"] == pytest.approx(0.7, abs=0.1)
+    assert figures["spacing_agrees"] == 1
+
+
+def test_a_rest_deck_without_its_decisions_fails(tmp_path):
+    bench = Bench.__new__(Bench)
+    bench.vdd, bench.free, bench.lock, bench.runs = VDD, [tmp_path], threading.Lock(), 0
+    bench.simulate = lambda folder, params, deck=None: "decision1 = 0.7\ndecision2 = 0.7\n"
+    with pytest.raises(SweepError):
+        bench.rest(0, 0.1)
+    bench.simulate = lambda folder, params, deck=None: "decision1 = 0.7\ndecision2 = 0.0\ndecision3 = 0.7\n"
+    assert bench.rest(0, 0.1) == {"decision1": True, "decision2": False, "decision3": True, "supply_rest_na": None}
+
+
+def test_the_bounds_set_holds_every_carry_and_both_ends():
+    pairs = PAIRS["bounds"]
+    assert {(0, 1), (TOP - 1, TOP), (7, 8), (TOP - 8, TOP - 7)} <= set(pairs)
+    assert {(16 * unit - 1, 16 * unit) for unit in range(1, 8)} <= set(pairs)
+    assert all(b == a + 1 for a, b in pairs)
+
+
+def test_a_crossing_bench_takes_the_crossing_header(tmp_path):
+    bench = Bench("tt", tmp_path, 0.5, 1, crossing="ff-hot-low")
+    assert bench.vdd == pytest.approx(0.665) and bench.corner == "ff"
+    text = bench.header({"code": 3})
+    assert ".temp 100" in text and ".param vdd=0.665" in text and ".param code=3" in text
+    with pytest.raises(Exception):
+        Bench("tt", tmp_path / "other", 0.5, 1, crossing="nowhere")

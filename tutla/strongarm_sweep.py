@@ -1,6 +1,7 @@
 """Input offset against trim code, resolution, decision time and kick-back of the StrongARM comparator."""
 
 import argparse
+import resource
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -12,6 +13,7 @@ from tutla import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/strongarm_tb.sp"
+REST_DECK = ROOT / "benches/strongarm_rest_tb.sp"
 BENCHES = ROOT / "benches"
 TOP = 127
 UNIT = 16
@@ -23,8 +25,13 @@ LIMIT = 0.4
 # upper half's, to keep a point near 600 CPU s.
 ENDS = [(0, 1), (TOP - 1, TOP)]
 CARRIES = [(UNIT * unit - 1, UNIT * unit) for unit in range(1, 8)]
+# The bounds set holds every step that moves more than one select device per side, beyond the bit-0 steps at both
+# ends: every thermometer carry, and the bit-3 carry (seven fins off, eight on) of the lowest and the top unit. A bit-0
+# step moves the same two 1-fin devices at every even code, and the bit-1 and bit-2 carries move fewer fins than the
+# bit-3 carry on the same lines, so the ends and the carries bound them.
+BIT3_CARRIES = [(7, 8), (TOP - 8, TOP - 7)]
 PAIRS = {"short": ENDS + [(31, 32), (63, 64)], "carries": ENDS + CARRIES,
-         "all": [(code, code + 1) for code in range(TOP)]}
+         "bounds": ENDS + BIT3_CARRIES + CARRIES, "all": [(code, code + 1) for code in range(TOP)]}
 # first guesses: the trip at code 0 and its search window, and a step's window against its guess
 COVER_GUESS = 0.2
 COVER_WIDTH = 0.05
@@ -32,6 +39,9 @@ STEP_WIDTH = 0.6
 COLUMNS = ["time", "clk", "out", "inp", "inn", "supply", "sourcep", "sourcen"]
 # a lone decision strobes at 0.1 ns and is read 0.9 ns later, long after out has settled
 SINGLE = {"start": "0.1n", "decide": "0.9n", "stop": "1.05n"}
+# strobe spacings that must give one trip: the comparator bench's and calibration's step (2,048 ns at the defaults)
+SPACINGS = {"decision3": "10n", "decision2": "2048n"}
+SPACING_CODES = (0, TOP)
 
 
 class SweepError(Exception):
@@ -183,10 +193,15 @@ def supply_between(table, start, stop):
 class Bench:
     """Runs the deck in one folder per worker; only the header changes from run to run."""
 
-    def __init__(self, corner, folder, vcm, workers=2):
-        self.corner, self.vcm = corner, vcm
-        self.vdd = float(spice.corners()[corner]["vdd"])
-        self.folders = [spice.prepare(Path(folder) / f"worker{k}", corner) for k in range(workers)]
+    def __init__(self, corner, folder, vcm, workers=2, crossing=None):
+        self.crossing, self.corner, self.vcm = crossing, corner, vcm
+        if crossing:
+            from tutla import crossed
+            setting = crossed.setting(crossing)
+            self.corner, self.vdd = setting["base"], float(setting["vdd"])
+        else:
+            self.vdd = float(spice.corners()[corner]["vdd"])
+        self.folders = [self.prepare(Path(folder) / f"worker{k}") for k in range(workers)]
         self.free = list(self.folders)
         self.lock = threading.Lock()
         self.runs = 0
@@ -213,9 +228,38 @@ class Bench:
             with self.lock:
                 self.free.append(folder)
 
-    def simulate(self, folder, params):
-        (folder / "header.spice").write_text(spice.header(self.corner, {"vcm": self.vcm, **params}))
-        return spice.run(DECK, folder)
+    def prepare(self, folder):
+        if self.crossing:
+            from tutla import crossed
+            return crossed.prepare(folder, self.crossing)
+        return spice.prepare(folder, self.corner)
+
+    def header(self, params):
+        if self.crossing:
+            from tutla import crossed
+            return crossed.header(self.crossing, params)
+        return spice.header(self.corner, params)
+
+    def simulate(self, folder, params, deck=DECK):
+        (folder / "header.spice").write_text(self.header({"vcm": self.vcm, **params}))
+        return spice.run(deck, folder)
+
+    def rest(self, code, diff):
+        """Decisions on one held input after the operating point, after a rest of 2,048 ns and 10 ns later."""
+        with self.lock:
+            folder = self.free.pop()
+        try:
+            found = spice.values(self.simulate(folder, {"code": code, "diff": diff}, REST_DECK))
+        finally:
+            with self.lock:
+                self.free.append(folder)
+        missing = [name for name in ("decision1", *SPACINGS) if name not in found]
+        if missing:
+            raise SweepError(f"the rest deck printed no {', '.join(missing)}")
+        with self.lock:
+            self.runs += 1
+        return {name: found[name] > self.vdd / 2 for name in ("decision1", *SPACINGS)} | {
+            "supply_rest_na": found.get("supply_rest_na")}
 
     def decide(self, code, diff):
         found, _ = self.run(code=code, diff1=diff, strobes=1, **SINGLE)
@@ -276,6 +320,48 @@ def sweep_pairs(bench, pairs, workers=1):
     return trips
 
 
+def spacing_check(bench, code, trip, band):
+    """The trip at each strobe spacing lies within band of the single strobe's trip when every spacing decides 0 at
+    trip - band and 1 at trip + band; the two spacings then agree within twice the band."""
+    below, above = bench.rest(code, trip - band), bench.rest(code, trip + band)
+    right = {name: int(not below[name] and above[name]) for name in SPACINGS}
+    return right, below["supply_rest_na"]
+
+
+def spacing_trips(bench, code, trip, band):
+    """Each spacing's own trip, by bisection about the single strobe's, where the band check failed."""
+    found = {}
+    for name in SPACINGS:
+        def decide(diff, name=name):
+            return bench.rest(code, diff)[name]
+
+        found[name] = find_trip(decide, *bracket(decide, trip, 2 * band), TOLERANCE)
+    return found
+
+
+def spacing_figures(bench, trips, step):
+    """Half a mean trim step as the band, checked at the end codes, where all the trim current flows to one side."""
+    band = step / 4
+    figures = {"spacing_band_mv": band * 1e3}
+    for code in SPACING_CODES:
+        right, supply = spacing_check(bench, code, trips[code], band)
+        for name, spacing in SPACINGS.items():
+            figures[f"spacing_code{code}_{spacing}_within_band"] = right[name]
+        if not all(right.values()):
+            found = spacing_trips(bench, code, trips[code], band)
+            for name, spacing in SPACINGS.items():
+                figures[f"trip_code{code}_{spacing}_mv"] = found[name] * 1e3
+            figures[f"spacing_code{code}_apart_mv"] = abs(found["decision3"] - found["decision2"]) * 1e3
+        else:
+            figures[f"spacing_code{code}_apart_at_most_mv"] = 2 * band * 1e3
+        if supply is not None:
+            figures[f"supply_rest_code{code}_na"] = supply
+    apart = [value for name, value in figures.items() if name.startswith("spacing_code") and "_apart" in name]
+    figures["spacing_apart_max_mv"] = max(apart)
+    figures["spacing_agrees"] = int(figures["spacing_apart_max_mv"] <= 2 * band * 1e3 + 1e-9)
+    return figures
+
+
 def resolution(bench, code, trip, overdrive=1e-3, swing=0.1):
     """Decisions at the trip point +-1 mV, each run starting after a large input of the other sign."""
     sequences = [[trip + swing, trip - overdrive, trip + overdrive, trip - overdrive],
@@ -306,10 +392,16 @@ def resolution_figures(runs, trip):
             "supply_clk_low_na": supply_between(table, first[0]["edge"] + 5e-9, first[1]["edge"] - 0.5e-9) * 1e9}
 
 
-def pad_figures(corner, folder):
-    """Detector gain and the driver's code step at a locked corner, from the benches the crossed runner uses."""
+def pad_figures(corner, folder, crossing=None):
+    """Detector gain and the driver's code step at a locked corner or a crossing, from the benches the crossed runner
+    uses."""
     from tutla import crossed, trimcode, trimtable
 
+    if crossing:
+        context = {}
+        step = crossed.code_step(context, crossing, Path(folder) / "segment")["code_step_mv"]
+        crossed.ppdet(crossed.Case("ppdet", "ppdet_tb.sp", crossing), Path(folder) / "ppdet", context)
+        return context[("ppdet", crossing)]["gain"], step
     segment = spice.prepare(Path(folder) / "segment", corner)
     spice.run(trimtable.BENCH, segment, timeout=3600)
     sweep = trimtable.read_sweep(segment / "segment_dc.txt")
@@ -324,24 +416,32 @@ def number(value):
     return f"{value}" if isinstance(value, (int, np.integer)) else f"{value:.4g}"
 
 
+def cpu_seconds():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main(argv=None):
     # the crossed runner holds the limits and imports this module, so it is imported here
     from tutla import crossed, trimcode, trimtable
 
-    parser = argparse.ArgumentParser(description="StrongARM offset against trim code at one corner; with --pad, exits "
-                                     "2 when a limit is missed")
+    parser = argparse.ArgumentParser(description="StrongARM offset against trim code at one corner or crossing; with "
+                                     "--pad, exits 2 when a limit is missed")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--crossing", help="a crossing of tutla.crossed in place of the corner")
     parser.add_argument("--vcm", type=float, default=0.5)
     parser.add_argument("--pairs", default="short", choices=sorted(PAIRS))
     parser.add_argument("--workers", type=int, default=1)
+    parser.add_argument("--spacing", action="store_true", help="check the trip at 10 ns and 2,048 ns strobe spacings")
     parser.add_argument("--pad", action="store_true", help="refer the largest step to the pad and check the limits")
     parser.add_argument("--out")
     args = parser.parse_args(argv)
-    folder = Path(args.out or ROOT / f"build/runs/strongarm/sweep_{args.corner}_{args.vcm:g}")
+    name = args.crossing or args.corner
+    folder = Path(args.out or ROOT / f"build/runs/strongarm/sweep_{name}_{args.vcm:g}")
     failures = (SweepError, spice.SpiceError, crossed.CrossedError, trimtable.TrimError, trimcode.TrimCodeError,
                 OSError, ValueError, KeyError)
     try:
-        bench = Bench(args.corner, folder, args.vcm, args.workers)
+        bench = Bench(args.corner, folder, args.vcm, args.workers, crossing=args.crossing)
         trips = sweep_pairs(bench, PAIRS[args.pairs], args.workers)
         figures = trim_figures(trips)
         for code in sorted(trips):
@@ -349,25 +449,35 @@ def main(argv=None):
         for code in sorted(trips):
             if code + 1 in trips:
                 print(f"step_code{code}_mv = {(trips[code] - trips[code + 1]) * 1e3:.3f}")
-        for name, value in figures.items():
-            print(f"{name} = {number(value)}", flush=True)
+        for key, value in figures.items():
+            print(f"{key} = {number(value)}", flush=True)
         null = figures["null_code"]
         found = resolution_figures(resolution(bench, null, trips[null]), trips[null])
-        for name, value in found.items():
-            print(f"{name} = {number(value)}")
+        for key, value in found.items():
+            print(f"{key} = {number(value)}", flush=True)
+        spacing = {}
+        if args.spacing:
+            spacing = spacing_figures(bench, trips, (trips[0] - trips[TOP]) / TOP)
+            for key, value in spacing.items():
+                print(f"{key} = {number(value)}", flush=True)
         print(f"runs = {bench.runs}")
         print(f"retries_at_1ps = {bench.retries}", flush=True)
-        if not args.pad:
-            return 0
-        gain, step = pad_figures(args.corner, folder)
+        if args.pad:
+            gain, step = pad_figures(args.corner, folder, args.crossing)
     except failures as error:
         print(f"strongarm sweep: {error}", file=sys.stderr)
         return 1
+    if not args.pad:
+        print(f"cpu_seconds = {cpu_seconds():.0f}")
+        return 0
 
     figures = crossed.comparator_figures(trips, found["resolution_right"], found["resolution_decisions"], gain, step)
-    for name in ("detector_gain", "code_step_mv", "two_codes_mv", "step_at_pad_mv"):
-        print(f"{name} = {figures[name]:.4g}")
+    for key in ("detector_gain", "code_step_mv", "two_codes_mv", "step_at_pad_mv"):
+        print(f"{key} = {figures[key]:.4g}")
+    print(f"cpu_seconds = {cpu_seconds():.0f}")
     checks = crossed.comparator_checks(figures)
+    if args.spacing:
+        checks.append(crossed.at_least("spacing_agrees", spacing["spacing_agrees"], 1))
     missed = [check for check in checks if not check.ok]
     if missed:
         print("verdict = misses " + ", ".join(f"{check.name} {check.value:.4g} ({check.limit})" for check in missed))
