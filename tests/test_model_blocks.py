@@ -658,3 +658,21 @@ def test_dc_sweeps_fall_back_to_gmin_stepping_once(tmp_path, monkeypatch):
     with pytest.raises(blocks.spice.SpiceError):
         blocks.sweep_dc(tmp_path, "ss")
     assert len(decks) == 1
+
+
+def test_the_model_holds_each_thermometer_carry_at_its_boundary(tmp_path, monkeypatch):
+    # every carry into a unit 2 mV larger than the binary steps, as a droop of the unit's select line would make it
+    def trip(code):
+        return linear(code) - 2e-3 * (code // 16)
+
+    run, _ = fake_comparator(trip)
+    monkeypatch.setattr(blocks, "run", run)
+    assert blocks.COMPARATOR_CODES == blocks.carry_codes(4)
+    found = blocks.comparator_trips(tmp_path, 0.5, VDD)
+    middle = 0.08 / 2 ** blocks.COMPARATOR_RUNS
+    for unit in range(1, 8):
+        carry = 16 * unit
+        assert found[carry - 1] - found[carry] == pytest.approx(4.9e-3, abs=middle)
+        assert found[carry + 7] - found[carry + 8] == pytest.approx(2.9e-3, abs=middle / 15)
+    assert blocks.largest_step(found)[0] == pytest.approx(4.9e-3, abs=middle)
+    assert blocks.largest_step(found)[1] % 16 == 0
