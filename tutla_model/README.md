@@ -66,8 +66,10 @@ detector bench measures that shift.
 | zero | offset_zero |
 
 cmp_out is 1 when out_A − out_B plus any extra offset lies above the comparator's trip point at cmp_trim. The trip
-point is measured at cmp_trim 0, 127 and the two codes on either side of the trim's carries (0, 63, 64 and 127
-for the binary trim in use), one run of the comparator bench a decision, and taken on straight lines between them.
+point is measured at cmp_trim 0, 127 and the two codes on either side of every carry into a thermometer unit (0,
+15, 16, 31, 32 and so on to 111, 112 and 127, since the cell's top three bits drive seven units of 16 codes), one
+run of the comparator bench a decision, and taken on straight lines between them, so each carry's step stays at its
+unit boundary.
 
 The model's own calibration reads the protocol off these decisions (offset null, then both chopper phases from code
 31 down) and loads the code that the sequencer loads. That code is the mean of the two phase codes rounded down, plus
