@@ -51,7 +51,8 @@ bguide guide 0 v={v(env)*sin(2e11*time)}
 cguide guide 0 1p
 rguide guide 0 1k
 
-.option method=gear
+* 1 Gohm shunts: without them the operating point fails at ss-cold (code 127) and ff (code 120)
+.option method=gear rshunt=1e9
 .tran 2p {third+1.5n} 0 1n
 .meas tran decision1 find v(out) at={first+1.4n}
 .meas tran decision2 find v(out) at={second+1.4n}

@@ -49,7 +49,8 @@ xload 0 vdd out outload INVx1_ASAP7_75t_R
 .ic v(xcmp.hold)=0 v(xcmp.holdb)={vdd}
 
 * Gear at 2 ps or less: trapezoidal rings on the tail node, and larger steps stall at the strobe edge.
-.option method=gear
+* 1 Gohm shunts: without them the operating point fails at ss-cold (code 127) and ff (code 120)
+.option method=gear rshunt=1e9
 * a single decision may start at 0.1 ns and stop once out has settled
 .tran {step} {min(stop, 10n*strobes-7.6n)}
 .meas tran decision1 find v(out) at={start+decide}

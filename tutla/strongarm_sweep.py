@@ -276,7 +276,7 @@ class Bench:
             return known[diff]
 
         low, high = bracket(decide, guess, width)
-        return find_trip(decide, low, high)
+        return find_trip(decide, low, high, getattr(self, "tolerance", TOLERANCE))
 
     def sequence(self, code, diffs):
         _, table = self.run(code=code, strobes=len(diffs), **{f"diff{k + 1}": d for k, d in enumerate(diffs)})
@@ -433,6 +433,8 @@ def main(argv=None):
     parser.add_argument("--pairs", default="short", choices=sorted(PAIRS))
     parser.add_argument("--workers", type=int, default=1)
     parser.add_argument("--spacing", action="store_true", help="check the trip at 10 ns and 2,048 ns strobe spacings")
+    parser.add_argument("--tolerance-mv", type=float, default=TOLERANCE * 1e3, help="bisection width of a trip")
+    parser.add_argument("--no-resolution", action="store_true", help="skip the decisions at the trip +-1 mV")
     parser.add_argument("--pad", action="store_true", help="refer the largest step to the pad and check the limits")
     parser.add_argument("--out")
     args = parser.parse_args(argv)
@@ -442,6 +444,7 @@ def main(argv=None):
                 OSError, ValueError, KeyError)
     try:
         bench = Bench(args.corner, folder, args.vcm, args.workers, crossing=args.crossing)
+        bench.tolerance = args.tolerance_mv * 1e-3
         trips = sweep_pairs(bench, PAIRS[args.pairs], args.workers)
         figures = trim_figures(trips)
         for code in sorted(trips):
@@ -452,7 +455,9 @@ def main(argv=None):
         for key, value in figures.items():
             print(f"{key} = {number(value)}", flush=True)
         null = figures["null_code"]
-        found = resolution_figures(resolution(bench, null, trips[null]), trips[null])
+        found = {}
+        if not args.no_resolution:
+            found = resolution_figures(resolution(bench, null, trips[null]), trips[null])
         for key, value in found.items():
             print(f"{key} = {number(value)}", flush=True)
         spacing = {}
@@ -471,11 +476,12 @@ def main(argv=None):
         print(f"cpu_seconds = {cpu_seconds():.0f}")
         return 0
 
-    figures = crossed.comparator_figures(trips, found["resolution_right"], found["resolution_decisions"], gain, step)
+    figures = crossed.comparator_figures(trips, found.get("resolution_right", 0), found.get("resolution_decisions", 0),
+                                         gain, step)
     for key in ("detector_gain", "code_step_mv", "two_codes_mv", "step_at_pad_mv"):
         print(f"{key} = {figures[key]:.4g}")
     print(f"cpu_seconds = {cpu_seconds():.0f}")
-    checks = crossed.comparator_checks(figures)
+    checks = [check for check in crossed.comparator_checks(figures) if found or check.name != "resolution_right"]
     if args.spacing:
         checks.append(crossed.at_least("spacing_agrees", spacing["spacing_agrees"], 1))
     missed = [check for check in checks if not check.ok]
