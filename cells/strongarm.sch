@@ -182,7 +182,7 @@ C {lab_pin.sym} 2620 -590 0 0 {name=l517 lab=trimfoot}
 C {lab_pin.sym} 2580 -560 0 0 {name=l518 lab=clk}
 C {lab_pin.sym} 2620 -530 0 0 {name=l519 lab=vdd}
 C {lab_pin.sym} 2620 -560 0 0 {name=l520 lab=vdd}
-T {1 fin: precharges trimfoot like the integration nodes, so every strobe starts from vdd however long the rest; the foot then settles within a few ns of clk low} 2670 -585 0 0 0.2 0.2 {}
+T {1 fin: precharges trimfoot like the integration nodes, so every strobe starts from vdd however long the rest; the foot is back at vdd well within the 8.5 ns that clk is low on a 10 ns strobe period} 2670 -585 0 0 0.2 0.2 {}
 C {tutla/pfet.sym} 2600 -400 0 0 {name=N130 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 2620 -430 0 0 {name=l521 lab=trimhelp}
 C {lab_pin.sym} 2580 -400 0 0 {name=l522 lab=clk}

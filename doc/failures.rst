@@ -516,26 +516,94 @@ Wide select drivers leak while clk is low
    at ss-rc-low while clk is low, against 94 nA for the six-bit cell at ss
    (100 °C, doc/records/strongarm.txt). The select lines are static, and the
    22 select inverters, 14 of them of 16 fins, are where the added leakage
-   lies as far as can be told. Open: drivers in rvt or sram; not yet run.
+   lies as far as can be told. Fix: every select driver in sram with its fins
+   unchanged. At ff-hot-low, code 64, after a rest of 2,048 ns, the cell then
+   draws 99.9 nA against 1,057 nA with lvt drivers, and 121 nA with an
+   8-fin lvt helper in place of the sram one (rest deck
+   ``benches/strongarm_rest_tb.sp`` on the candidate cell at 9280c6d with
+   the reset of the next entries, schematic). The weaker drivers let the
+   select lines droop a little more, and the carries at ff-hot-low grew
+   from 2.86 to 3.39 mV (code 63 to 64), with 3.49 mV at 31 to 32 and
+   3.62 mV at 15 to 16, every one the right way and near the mean step
+   (single-strobe comparator bench on the same netlists, run folders under
+   ``build/design``). rvt drivers were not measured on a transient.
 
 Tail-fraction trim stops the trapezoidal benches
    The seven-bit trim that shares a clocked foot among 127 sram select fins
-   runs on the comparator bench, which integrates with gear at 2 ps, but the
-   benches that hold the comparator and integrate with the trapezoidal rule
-   stop with "Timestep too small": ppdet_tb.sp at 596 ns of its tt run
-   (``python3 -m tutla.spice benches/ppdet_tb.sp --corner tt``), and the model
-   detector deck 122 ps after its strobe under both ``python3 benches/lane.py
-   model --corner tt --jobs 1`` and ``signoff sim signoff/tutla.toml frontend
-   --corner tt``. With the comparator bench switched to the trapezoidal rule,
-   5 of 6 decisions near the trip stop about 100 ps after the edge, against
-   none of 10 with the stop-gap cell, and the bare comparator without any trim
-   stops too once its integration capacitors are 12 fF (2 of 6), so the rule
-   rather than a device of the trim is at fault. The model detector deck run
-   with gear and otherwise unchanged goes through, and its five front ends
-   decide as with the stop-gap cell. These runs used 1-fin select drivers
-   (previous entries). Open: the cell stays the resistor trim with its
-   stop-gap seventh bit until those benches integrate with gear; the trim's
-   schematic is kept, not netlisted, as ``cells/strongarm_tail.sch``.
+   runs on the comparator bench, which integrates with gear at 2 ps, but with
+   1-fin select drivers the benches that hold the comparator and integrate
+   with the trapezoidal rule stopped with "Timestep too small": ppdet_tb.sp
+   at 596 ns of its tt run (``python3 -m tutla.spice benches/ppdet_tb.sp
+   --corner tt``), and the model detector deck 122 ps after its strobe under
+   both ``python3 benches/lane.py model --corner tt --jobs 1`` and ``signoff
+   sim signoff/tutla.toml frontend --corner tt``. With the comparator bench
+   switched to the trapezoidal rule, 5 of 6 decisions near the trip stopped
+   about 100 ps after the edge, and the bare comparator without any trim
+   stopped too once its integration capacitors were 12 fF (2 of 6). Cause:
+   the 1-fin drivers, as far as can be told, not the rule. With each select
+   line driven by fins in proportion to its switch (Select lines of the
+   units drooped), the cell as installed at 5f28398 runs through its strobe
+   in every trapezoidal bench that holds it: the model detector and
+   comparator decks under ``python3 benches/lane.py model --corner tt --jobs
+   1`` (every block bench ran, three front-end strobes checked against the
+   trip, 343 CPU s), the 20 front-end decisions of ``python3
+   benches/frontend.py --corner tt`` without a retry (513 CPU s), and
+   ppdet_tb.sp at each of the seven PVT points under ``make
+   strongarm-record`` (doc/records/strongarm.txt). The cell is therefore the
+   strongarm leaf.
+
+Trim nodes floated between strobes
+   trimfoot and trimhelp had no device that set them while clk was low, so
+   the trip depended on the time since the last strobe. At tt and code 0,
+   10 ns after a strobe they sat at 0.535 V and 0.371 V and after 2,048 ns
+   at 0.610 V and 0.504 V, and an input of 220 mV decided 0 on the late
+   strobe and 1 on the first strobe after the operating point, which is a
+   long rest (two strobes a rest apart, the first form of
+   ``benches/strongarm_rest_tb.sp``, on the cell of 9280c6d, run folders
+   under ``build/design``). The comparator bench missed it because its sweep took
+   each decision on one strobe after the operating point and its other runs
+   strobed every 10 ns, so no run compared the two, and calibration strobes
+   once in 2 µs. Fix: a 1-fin clk-low precharge of trimfoot to vdd, as on the
+   integration nodes, and a 1-fin clk-low device that holds trimhelp at vdd,
+   so the diode between them carries nothing at rest. Both nodes then sit
+   within 0.1 mV of vdd 10 ns after a strobe, and with the 2-fin lvt helper
+   of that time the trip at code 0, tt, is 178.0 mV on one strobe after the
+   operating point, 178.2 mV 10 ns after a strobe and 178.6 mV 2,048 ns
+   after one (same deck and folders).
+
+Foot reset cost the cover
+   Starting every strobe with trimfoot at vdd delays the trim current, and
+   with the 2-fin lvt helper below trimhelp the trip at code 0 fell to
+   147.5 mV at ss-cold and 158.4 mV at ss-rc-low against the 160 mV cover
+   (single-strobe comparator bench on the candidate cell with the reset,
+   run folders under ``build/design``). Fix: the helper as 16 sram fins,
+   which pull the diode's source and so trimfoot down faster at the edge
+   and leak little while clk is low: 168.9 mV at ss-cold. A 4-fin and an
+   8-fin lvt helper gave 160.9 and 171.4 mV, and an slvt foot 176.9 mV.
+
+Front end does not straddle at tt with the tail-fraction cell
+   With the cell installed, ``python3 benches/frontend.py --corner tt``
+   (5f28398, schematic against the model) fails its straddle. The logic on
+   the model ends with phase codes 16 and 18 and loads 17, where pad P
+   already reads 1.74 mV above the reference (1.58 mV on the model), and in
+   phase 1 at code 17 the transistors decide 0 where the model says 1. The
+   flips, the chopped threshold (0.065 mV from the model's) and the open
+   line pass. With the resistor trim the phase codes were 15 and 18 and the
+   loaded code 16, below the crossing (signoff run of e0512ed). Cause, as far
+   as can be told: the null leaves a residue of about half a driver code at
+   the pad, so both phases sit at a rounding edge and the 0.09 mV that
+   chopping cannot remove tips them the same way, the phase codes end an
+   even two apart, and their mean is no longer rounded down below the
+   crossing. Open: not yet fixed.
+
+Operating point lost at ss-cold
+   The first run of ``make strongarm-record`` with the installed cell (ca81db9)
+   stopped at ss-cold on its first run at code 127, ``Transient op failed,
+   timestep too small`` at 2 ps and again at 1 ps, with ngspice warning of a
+   singular matrix at the latch (xcmp.hold), and the ff sweep ended at code
+   120, the same way as far as can be told. Fix: 1 GΩ shunts
+   (``rshunt=1e9``) in both comparator decks, as in the detector decks. The
+   same ss-cold run then decides, and so do runs at ff and code 120.
 
 Logic
 -----
