@@ -719,3 +719,37 @@ def test_the_model_holds_each_thermometer_carry_at_its_boundary(tmp_path, monkey
         assert found[carry + 7] - found[carry + 8] == pytest.approx(2.9e-3, abs=middle / 15)
     assert blocks.largest_step(found)[0] == pytest.approx(4.9e-3, abs=middle)
     assert blocks.largest_step(found)[1] % 16 == 0
+
+
+def test_a_stalled_decision_runs_again_on_the_finer_step(tmp_path, monkeypatch):
+    run, codes = fake_comparator(linear)
+    decks = []
+
+    def stalling(folder, deck, text=None):
+        decks.append(deck)
+        if deck == "model_comparator" and cell_code(text) == 64:
+            raise blocks.spice.SpiceError("model_comparator.sp: Timestep too small")
+        assert deck == "model_comparator" or blocks.COMPARATOR_STEP[1] in text
+        return run(folder, deck, text)
+
+    monkeypatch.setattr(blocks, "run", stalling)
+    found = blocks.comparator_trips(tmp_path, 0.5, VDD, codes=(0, 64, 127))
+    assert found[64] == pytest.approx(linear(64), abs=0.08 / 2 ** blocks.COMPARATOR_RUNS / 2)
+    assert decks.count("model_comparator_finer") == codes.count(64) == blocks.COMPARATOR_RUNS
+
+
+def test_any_other_failure_of_a_decision_is_not_retried(tmp_path, monkeypatch):
+    def failing(folder, deck, text=None):
+        assert deck == "model_comparator"
+        raise blocks.spice.SpiceError("model_comparator.sp: singular matrix")
+
+    monkeypatch.setattr(blocks, "run", failing)
+    with pytest.raises(blocks.spice.SpiceError, match="singular"):
+        blocks.comparator_trips(tmp_path, 0.5, VDD, codes=(0, 64, 127))
+
+
+def test_the_finer_step_needs_the_bench_step_once():
+    assert blocks.COMPARATOR_STEP[1] in blocks.finer_comparator(DECK)
+    assert blocks.COMPARATOR_STEP[0] not in blocks.finer_comparator(DECK)
+    with pytest.raises(ModelError):
+        blocks.finer_comparator(DECK.replace(blocks.COMPARATOR_STEP[0], ".tran 2p {stop}"))

@@ -51,6 +51,7 @@ CMP_BINARY_BITS = 4
 MID_TRIM = 64
 COMPARATOR_BRACKETS = {0: (0.06, 0.38), MID_TRIM: (-0.04, 0.04), CMP_CODES - 1: (-0.38, -0.06)}
 COMPARATOR_RUNS = 7
+COMPARATOR_STEP = (".tran 2p {stop} 0 0.1n", ".tran 1p {stop} 0 0.02n")
 # the other codes search either side of the line through the codes found before them, to the mid code's resolution:
 # a code next to one found needs less room, since only the step between them is unknown. Any search of the nominal
 # set that ends at an edge starts again about that edge with twice the room and one run more, at most CARRY_MOVES
@@ -528,6 +529,14 @@ def single_comparator(text, code, instance=0):
     return "\n".join(lines) + "\n"
 
 
+def finer_comparator(text):
+    """The comparator deck with a 20 ps maximum step at 1 ps, for a decision whose strobe stopped the trapezoidal
+    rule at the bench's own step (the tail-fraction cell at ff, cmp_trim 31, 111 mV)."""
+    if text.count(COMPARATOR_STEP[0]) != 1:
+        raise ModelError(f"the comparator bench does not hold {COMPARATOR_STEP[0]} once")
+    return text.replace(COMPARATOR_STEP[0], COMPARATOR_STEP[1])
+
+
 def bisect(decide, low, high, runs):
     for _ in range(runs):
         middle = (low + high) / 2
@@ -553,8 +562,14 @@ def comparator_trips(folder, level, vdd, text=None, searches=None, runs=COMPARAT
     def decide(code, difference):
         (Path(folder) / "model_comparator_params.spice").write_text(
             f".param level={level:.6f} diff0={difference:.6e}\n")
-        found = logged(run(folder, "model_comparator", single_comparator(text, code)), ["decision0"])
-        return found["decision0"] > vdd / 2
+        deck = single_comparator(text, code)
+        try:
+            log = run(folder, "model_comparator", deck)
+        except spice.SpiceError as error:
+            if "Timestep too small" not in str(error):
+                raise
+            log = run(folder, "model_comparator_finer", finer_comparator(deck))
+        return logged(log, ["decision0"])["decision0"] > vdd / 2
 
     def fixed(code, first, last, count):
         low, high = bisect(lambda difference: decide(code, difference), first, last, count)
