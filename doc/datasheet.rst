@@ -492,25 +492,28 @@ Calibration front end at the seven PVT points
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The detectors and the reference are recorded at the seven points on transistors: ``make ppdet-record``
-(``doc/records/ppdet.txt``) and ``make refdiv-record`` (``doc/records/refdiv.txt``), both at revision 7f049c6 with
-the changes of e0512ed uncommitted, schematic. The ppdet record ran with the comparator's seventh bit above the old
-six rather than below them, which moves no figure in this table. Droop is the larger of the two detectors' held
-levels over one 2,048 ns step. The reference's error is its crossing against pad P, at the loaded code with the 16
-segments into the line's dc load, less the design's (half a code and the 6.40 mV of common offset above pad P's
-half swing), in codes of the driver at that point.
+(``doc/records/ppdet.txt``, revision 4434344) and ``make refdiv-record`` (``doc/records/refdiv.txt``, revision
+5d44058, on the break-before-make segment), schematic. Droop is the larger change of the two detectors' held swings
+(each output less vcm) over one 2,048 ns step. The reference's error is its crossing against pad P, at the loaded
+code with the 16 segments into the line's dc load, less the design's (half a code and the 6.40 mV of common offset
+above pad P's half swing), in codes of the driver at that point.
 
 ==========  ============  ============  ==============  ================
 Point       Droop (mV)    Settling (%)  CM error (mV)   Reference (code)
 ==========  ============  ============  ==============  ================
-tt          0.14          98.2          0.017           +0.12
-ss          0.11          97.7          0.010           +0.19
-ff          0.37          98.6          0.020           −0.10
-ss-cold     0.03          97.8          0.010           +0.15
-ff-hot-low  0.41          98.6          0.020           −0.30
-ss-rc-low   0.20          98.5          0.019           +0.03
-ff-rc-high  0.24          98.0          0.016           +0.30
+tt          0.23          98.2          0.017           +0.12
+ss          0.20          97.7          0.010           +0.19
+ff          0.43          98.6          0.020           −0.10
+ss-cold     0.11          97.8          0.010           +0.15
+ff-hot-low  0.48          98.6          0.020           −0.30
+ss-rc-low   0.28          98.5          0.019           +0.03
+ff-rc-high  0.32          98.0          0.016           +0.30
 limit       at most 1     at least 90   quarter code    ±0.25
 ==========  ============  ============  ==============  ================
+
+The crossed bench's droop deck, read the same way, gives 0.11, 0.49, 0.28 and 0.32 mV at ss-cold, ff-hot-low,
+ss-rc-low and ff-rc-high on the model, while vcm itself moves 0.78 to 1.51 mV over the step as it recovers from the
+deck's track windows (``python3 benches/crossed.py``, revision 4434344).
 
 At 100 °C the off devices leak 0.70 to 3.98 µA each at the loaded code (ss and ff-hot-low), the replica's within 1 %
 of the segments', and pad and reference move alike. What is left of the reference's error at ff-hot-low and

@@ -626,12 +626,18 @@ Front end does not straddle at tt with the tail-fraction cell
    phase 1 at code 17 the transistors decide 0 where the model says 1. The
    flips, the chopped threshold (0.065 mV from the model's) and the open
    line pass. With the resistor trim the phase codes were 15 and 18 and the
-   loaded code 16, below the crossing (signoff run of e0512ed). Cause, as far
-   as can be told: the null leaves a residue of about half a driver code at
-   the pad, so both phases sit at a rounding edge and the 0.09 mV that
-   chopping cannot remove tips them the same way, the phase codes end an
-   even two apart, and their mean is no longer rounded down below the
-   crossing. Open: not yet fixed.
+   loaded code 16, below the crossing (signoff run of e0512ed). Cause: each
+   phase's code quantises its own threshold, and the null's residue, up to
+   one trim step (0.86 to 1.46 driver codes at the pad in the crossed bench,
+   revision 30369d0), moves the two thresholds apart. The rounded-down mean
+   of the two codes lies below the balance point only when the two roundings
+   fall on opposite sides of it, so with a residue of half a code or more
+   the straddle holds or fails with where the balance falls between two
+   codes. The resistor trim passed at tt by the same chance, and failed at
+   ff-hot-low and ss-rc-low (below). Open (crossed-straddle): a fix needs
+   information on the balance point finer than a driver code, such as a
+   residue well below a driver code or decisions at a shifted cmp_trim. No
+   attempt has been made yet.
 
 Operating point lost at ss-cold
    The first run of ``make strongarm-record`` with the installed cell (ca81db9)

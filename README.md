@@ -58,7 +58,11 @@ The front end's own limits at the seven PVT points are in the datasheet (Calibra
 
 ### Driver
 
-Each pad of a segment has a 128-fin PMOS and a 96-fin NMOS data switch that drive one node from the rails, then a linear trim bank (an 848 Ω base and seven binary fingers of 51.8 kΩ down to 809 Ω, each behind a transmission gate at 5 to 10 % of its finger) and a 200 Ω resistor to the pad, so the trim moves resistance alone and the leg's only nonlinear part is its data switch at its rail. The data segments carry no power-down device, and the replica is a cell of its own with power-down devices at its rails and an input that is grounded while cal_en is low (cells/replica.sch). The segment has 74 devices and 1,230 fins against 64 and 1,902 before; the energy at tt rose from 0.338 to 0.462 pJ/bit with the transmission gates on the switch node, and the de-emphasis error fell from 0.306 to 0.199 dB. Two earlier layouts of the bank failed (doc/failures.rst, Driver), and the datasheet gives the structure and the impedance budget term by term.
+Each pad of a segment has a 128-fin PMOS and a 96-fin NMOS data switch that drive one node from the rails, then a linear trim bank (an 848 Ω base and seven binary fingers of 51.8 kΩ down to 809 Ω, each behind a transmission gate at 5 to 10 % of its finger) and a 200 Ω resistor to the pad, so the trim moves resistance alone and the leg's only nonlinear part is its data switch at its rail. The data segments carry no power-down device, and the replica is a cell of its own with power-down devices at its rails and an input that is grounded while cal_en is low (cells/replica.sch). Each data switch has a drive stage of its own, skewed so that the switch turns off fast (12 fins on the PMOS gate, 10 on the NMOS gate) and on slowly (4 fins), so the pull-up is off before the pull-down turns on and the other way round. The trim inverters are sized with their fingers. The segment has 78 devices and 1,377 fins. One segment toggling at 16 Gb/s takes 19.4 fJ a transition against 28.3 fJ with one shared stage (`make bench-segment_toggle`, schematic, tt), and trimb5 moves 35 mV peak to peak under its 46-fin gate against 131 mV. Two earlier layouts of the bank and a first break-before-make sizing that slowed the edge failed (doc/failures.rst, Driver), and the datasheet gives the structure and the impedance budget term by term.
+
+`make return-loss` runs an AC deck of the 16 segments at tt's loaded code in the aligned state with the pads' 200 fF (doc/records/return_loss.txt, doc/plots/return_loss.png, schematic). The differential return loss is 10.82 dB at 8 GHz against 12.26 dB for an ideal 50 Ω with 200 fF a leg, and 5.99 dB at 16 GHz.
+
+![return loss](doc/plots/return_loss.png)
 
 The de-emphasis and swing benches (`python3 benches/driver.py deemph|swing --corner ss`) drive the serialiser and the driver into 200 fF and 50 Ω a leg to a decoupled centre tap and read the near pad at each bit centre. The error at every k (−0.14 to −0.20 dB) is the transition bit reaching about 97.8 % of its level at its centre. The energy bench (`python3 benches/energy.py --corner tt`) runs PRBS7 at k = 5 into the near-end load of the matched line with the detectors off, each group on its own supply. All three run at the code that the logic loads after calibrating on the model, as the lane does (25 at ss, 16 at tt), deemph and swing from the calibration-only block set and energy from the whole set, which it needs for the best k; the figures here come from the signoff run of doc/records/signoff_figures.txt. The segment_paths bench (`python3 benches/segment_paths.py --corner C`) crosses one edge through a main and a post segment: post lands within 0.31 ps of main and pad P within 1.72 ps of pad N at tt, ss and ff (the project's rows segment_post_skew_* and segment_leg_skew_*, limit ±3 ps). On transistors at ss (`make best-k-ss`, on the segment before the linear legs and before the offset table, code 23) the eye is 115.1 mV and 0.857 UI at the model's best k = 5, against 86.4 mV and 0.705 UI at k = 4 and 108.1 mV and 0.822 UI at k = 6 (doc/records/best_k_ss.txt).
 
@@ -183,6 +187,7 @@ make test    # installs the Python packages, unit tests, the RTL bit-order and r
 | `make deemph CORNER=ss`, `make swing CORNER=ss` | de-emphasis at every k, launch swing |
 | `make energy CORNER=tt` | energy per bit and its split |
 | `make segment-paths` | the segment's main and post paths at tt, ss and ff |
+| `make return-loss` | the pads' differential return loss at tt's loaded code from 100 MHz to 16 GHz, beside an ideal 50 Ω with 200 fF, and doc/plots/return_loss.png |
 | `make offset-table` | the code offset from the model's driver V–I at the seven PVT points, its common part for refdiv's ratio and the CAL_CONFIG table |
 | `make zcal-crossed` | zcal over the 16 seeds at each of the four crossings, recorded in doc/records/zcal_crossed.txt |
 | `make lane-ss` | the transistor lane at ss once, recorded in doc/records/lane_ss.txt |
@@ -190,7 +195,7 @@ make test    # installs the Python packages, unit tests, the RTL bit-order and r
 | `make ci-cost`, `make signoff-figures` | doc/records/ci_cost.txt and doc/records/signoff_figures.txt from the folder of a whole signoff run (SIGNOFF_RUN, default build/signoff/tutla), with nothing rerun |
 | `make phase-margin-ss` | the model's eye at ss against the skew of one 4 GHz phase and the duty error of all four, and the transistor lane with ck4[1] 10 ps late |
 
-Figures that come from longer runs are kept in `doc/records/`, each written by its make target with the commands that made it: `make strongarm-record`, `make serialiser-window`, `make k-scan`, `make ppdet-record`, `make refdiv-record`, `make frontend-record`, `make frontend-crossed`, `make lane-pair`, `make best-k-ss`, `make offset-table`, `make crossed-corners`, `make zcal-crossed`, `make lane-ss`, `make wire-loads` (`wire-loads-lane`, `wire-loads-zcal`, `wire-loads-energy` and `bathtub-ss`), `make phase-margin-ss`. `make serialiser-window` has not been run to a record yet.
+Figures that come from longer runs are kept in `doc/records/`, each written by its make target with the commands that made it: `make strongarm-record`, `make serialiser-window`, `make k-scan`, `make ppdet-record`, `make refdiv-record`, `make frontend-record`, `make frontend-crossed`, `make lane-pair`, `make best-k-ss`, `make offset-table`, `make crossed-corners`, `make zcal-crossed`, `make lane-ss`, `make return-loss`, `make wire-loads` (`wire-loads-lane`, `wire-loads-zcal`, `wire-loads-energy` and `bathtub-ss`), `make phase-margin-ss`. `make serialiser-window` has not been run to a record yet.
 
 ## Documents
 
