@@ -548,9 +548,9 @@ Tail-fraction trim stops the trapezoidal benches
    1`` (every block bench ran, three front-end strobes checked against the
    trip, 343 CPU s), the 20 front-end decisions of ``python3
    benches/frontend.py --corner tt`` without a retry (513 CPU s), and
-   ppdet_tb.sp at each of the seven PVT points under ``make
-   strongarm-record`` (doc/records/strongarm.txt). The cell is therefore the
-   strongarm leaf.
+   ppdet_tb.sp at tt (gain 0.9967, in the pad stage of ``python3 -m
+   tutla.strongarm_sweep --corner tt ... --pad`` at 1f8c0a6). The cell is
+   therefore the strongarm leaf.
 
 Trim nodes floated between strobes
    trimfoot and trimhelp had no device that set them while clk was low, so
@@ -604,6 +604,18 @@ Operating point lost at ss-cold
    120, the same way as far as can be told. Fix: 1 GΩ shunts
    (``rshunt=1e9``) in both comparator decks, as in the detector decks. The
    same ss-cold run then decides, and so do runs at ff and code 120.
+
+Rest deck stopped at the first strobe at ff
+   In the second run of ``make strongarm-record`` (1f8c0a6) the deck of two
+   strobes a rest apart (``benches/strongarm_rest_tb.sp``, gear with a step
+   guide at 2e11 rad/s) ended with "Timestep too small" at 0.514 ns, 14 ps
+   into its first strobe, at ff and code 0, so the ff sweep stopped in its
+   spacing check. At ss the same check did not bracket both spacings within
+   a quarter trim step of the single strobe's trip and fell back to
+   bisecting each spacing in that deck, more than 20 minutes of runs. The
+   run was then stopped, before any record was written. Open: the deck
+   needs the comparator bench's retry and a guide that holds the step at
+   the strobe edge; the guide at 5e11 rad/s ran at tt in the design runs.
 
 Logic
 -----
