@@ -3,6 +3,7 @@ import threading
 import pytest
 
 from tutla import spice
+from tutla import strongarm_sweep as sweep
 from tutla.strongarm_sweep import (PAIRS, TOP, Bench, SweepError, bracket, find_trip, guess_between, largest_step,
                                    null_code, resolution_figures, spacing_figures, step_summary, strobes, supply_between,
                                    sweep_pairs, trim_figures)
@@ -371,3 +372,18 @@ def test_a_crossing_bench_takes_the_crossing_header(tmp_path):
     assert ".temp 100" in text and ".param vdd=0.665" in text and ".param code=3" in text
     with pytest.raises(Exception):
         Bench("tt", tmp_path / "other", 0.5, 1, crossing="nowhere")
+
+
+def test_the_finer_rest_deck_changes_the_guide_and_first_step(tmp_path):
+    deck = sweep.finer_rest(tmp_path)
+    text = deck.read_text()
+    assert deck.parent == tmp_path and "sin(5e11*time)" in text and ".tran 1p {third+1.5n} 0 1n" in text
+    assert "sin(2e11*time)" not in text
+
+
+def test_a_rest_deck_without_its_guide_fails(tmp_path, monkeypatch):
+    garbled = tmp_path / "rest_tb.sp"
+    garbled.write_text(sweep.REST_DECK.read_text().replace("sin(2e11*time)", "sin(1e11*time)"))
+    monkeypatch.setattr(sweep, "REST_DECK", garbled)
+    with pytest.raises(SweepError):
+        sweep.finer_rest(tmp_path)

@@ -42,6 +42,7 @@ SINGLE = {"start": "0.1n", "decide": "0.9n", "stop": "1.05n"}
 # strobe spacings that must give one trip: the comparator bench's and calibration's step (2,048 ns at the defaults)
 SPACINGS = {"decision3": "10n", "decision2": "2048n"}
 SPACING_CODES = (0, TOP)
+REST_FINER = (("sin(2e11*time)", "sin(5e11*time)"), (".tran 2p {third+1.5n} 0 1n", ".tran 1p {third+1.5n} 0 1n"))
 
 
 class SweepError(Exception):
@@ -248,8 +249,17 @@ class Bench:
         """Decisions on one held input after the operating point, after a rest of 2,048 ns and 10 ns later."""
         with self.lock:
             folder = self.free.pop()
+        params = {"code": code, "diff": diff}
         try:
-            found = spice.values(self.simulate(folder, {"code": code, "diff": diff}, REST_DECK))
+            try:
+                log = self.simulate(folder, params, REST_DECK)
+            except spice.SpiceError as error:
+                if "Timestep too small" not in str(error):
+                    raise
+                with self.lock:
+                    self.retries += 1
+                log = self.simulate(folder, params, finer_rest(folder))
+            found = spice.values(log)
         finally:
             with self.lock:
                 self.free.append(folder)
@@ -318,6 +328,19 @@ def sweep_pairs(bench, pairs, workers=1):
         for found in pool.map(pair, pairs):
             trips.update(found)
     return trips
+
+
+def finer_rest(folder):
+    """The rest deck with the guide ringing at 5e11 and a 1 ps first step, written into folder. The deck at 2e11
+    stopped on the first strobe at ff."""
+    text = REST_DECK.read_text()
+    for old, new in REST_FINER:
+        if text.count(old) != 1:
+            raise SweepError(f"the rest deck does not hold {old} once")
+        text = text.replace(old, new)
+    deck = Path(folder) / "strongarm_rest_finer_tb.sp"
+    deck.write_text(text)
+    return deck
 
 
 def spacing_check(bench, code, trip, band):
