@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had only the
 specification, the plan and the limits, working by hand from the ASAP7 model
 cards. Each finding below is a failing case that they could show, with the fix
 now in the design and the run that covers it. A second reading of the plan
-added DR10 to DR12, and later reviews DR13 to DR47. "Not yet covered" means that no test or run of the project
+added DR10 to DR12, and later reviews DR13 to DR58. "Not yet covered" means that no test or run of the project
 exercises the case yet.
 
 .. list-table::
@@ -488,7 +488,12 @@ locked corners do not hold. The seven PVT points are tt, ss and ff with ss at 0 
      - The measures of DR40 alone give back about 60 of the 174 CPU minutes needed.
      - serious
      - The calibration-only block set, smaller seed decks, and a budget per bench from recorded CPU.
-     - ``doc/records/ci_cost.txt`` gives each bench run's CPU and wall seconds.
+     - ``doc/records/ci_cost.txt`` gives each bench run's CPU and wall seconds. A profile of zcal at tt (revision
+       9280c6d, 1,712 CPU s) found that the seeds already decide in two stages: the 16 segments run only in the
+       driver's operating points and the impedance decks, and the detector and comparator benches take the
+       pad levels from sources. The detector bench is 34 % of the bench, the comparator trips 22 %, the driver
+       points 14 %, the impedance decks 10 % and the nominal block set 14 %, so a new first stage could save at
+       most 14 %.
    * - DR46
      - A crossed bench holding only a nominal zout would pass a crossing whose comparator step, cover, droop or
        in-band step fails, or whose zout sits one code of residue from its limit.
@@ -505,3 +510,119 @@ locked corners do not hold. The seven PVT points are tt, ss and ff with ss at 0 
        the seven points; set the divider current by its loading error.
      - ``make refdiv-record`` (``benches/refdiv_pad.py``, schematic) at the seven points: the leakage cancels, and
        what is left is the loading error (see DR30).
+
+Review of the landed driver and front end
+-----------------------------------------
+
+The linear-leg driver and the front end with the seven-bit trim were reviewed on their netlists and records, with
+single-block runs at tt and at the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR48
+     - The energy at tt rose from 0.338 to 0.462 pJ/bit with the linear legs. One segment toggling at 16 Gb/s took
+       28.3 fJ a transition against 12.0 before, and about 9.4 fJ of it was current through both data switches at
+       once, which sit on the rails with nothing in series.
+     - moderate
+     - Each data switch has a drive stage of its own, skewed so that it turns off fast and on slowly (12 and 10
+       fins to turn the PMOS and NMOS off, 4 fins to turn them on).
+     - The energy bench in the signoff run of ``doc/records/signoff_figures.txt``; the one-segment toggle deck
+       (``make bench-segment_toggle``, schematic, tt) reads 19.4 fJ a transition. De-emphasis error,
+       segment_paths skews and the lanes in the same run.
+   * - DR49
+     - The crossed bench's droop deck read each held level against ground and so saw vcm recover from the deck's
+       own track windows (at ff-rc-high the output moved −3.55 mV with vcm −3.50 mV). The detector bench had the
+       same fault with the opposite sign.
+     - serious
+     - Both decks read each held level against vcm at the same instants, and the droop is computed from those
+       levels in one function.
+     - Unit tests of the droop with vcm moving alone and with a 1 mV droop of either sign; the crossed bench's rows
+       crossed_*_droop; ``make ppdet-record`` (``doc/records/ppdet.txt``).
+   * - DR50
+     - The tail-fraction StrongARM trim was held out because trapezoidal benches stopped at its strobe, a failure
+       seen only with 1-fin select drivers.
+     - serious
+     - The tail-fraction cell is the strongarm leaf, with sram select drivers sized with their switches.
+     - ``make strongarm-record`` at the seven PVT points (``doc/records/strongarm.txt``); the crossed bench's
+       cmp_step and cover rows; the frontend bench at tt, ss and ff; ``make frontend-crossed``.
+   * - DR51
+     - trimfoot and trimhelp floated while clk was low, so the trip after a rest of 2 µs differed from the trip
+       10 ns after a strobe by about eleven trim steps at code 0, tt.
+     - serious
+     - A clk-low precharge of trimfoot and a clk-low device holding trimhelp at vdd.
+     - ``make strongarm-record``: the trip at a 10 ns and a 2,048 ns strobe spacing at the seven PVT points
+       (``benches/strongarm_rest_tb.sp``).
+   * - DR52
+     - The 1-fin trim inverters let trimb5 bounce 138 mV under its 46-fin gate, and the trim bank costs return
+       loss at the pad.
+     - minor
+     - Each trim inverter is sized with its finger. The return loss is recorded.
+     - The toggle deck (``make bench-segment_toggle``) reads 35 mV peak to peak on trimb5 and 2.3 mV 50 ps after
+       the pad edge; ``make return-loss`` (``doc/records/return_loss.txt``, schematic, tt) reads 10.82 dB at 8 GHz
+       against 12.26 dB for an ideal 50 Ω with 200 fF a leg.
+
+Review of the plan for the pre-cursor tap and the 3 m cable
+------------------------------------------------------------
+
+The plan as changed for the later work (a pre-cursor tap, a 3 m cable and the 8 Gb/s mode on transistors) was read,
+with the specification and the records of the built design, by one reviewer who had no part in it, working by
+reading and hand arithmetic. These cases belong to work that follows the release, so none of them is covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR53
+     - The 3 m benches were priced at about 2,000 CPU s. One de-emphasis deck for each of the 26 tap pairs, two
+       3 m lanes and the 3 m model at three corners come to about 4,000 CPU s at the speed of the 8d18cf6 run,
+       which takes CI near its 120-minute wall limit on a machine 1.7 times slower.
+     - serious
+     - The zcal seeds' two-stage decisions first, every touched bench costed from a recorded run, the tap pairs
+       as one deck for each p, and the 3 m benches as recorded make targets until ``doc/records/ci_cost.txt``
+       shows room for them.
+     - Not yet covered. ``doc/records/ci_cost.txt`` records each landing's cost.
+   * - DR54
+     - The matched 3 m line reads about 0.9 Ω higher in the track window than the 2 m one at every PVT point,
+       because the channel takes no rscale. With the systematic terms at their limits the top reaches about
+       53.9 Ω.
+     - moderate
+     - A second refdiv ratio, about 3.2 mV of pad swing higher, selected by a CAL_CONFIG bit, unless the crossed
+       bench and zcal at ss on the 3 m line keep every point within 47 to 53 Ω without it.
+     - Not yet covered.
+   * - DR55
+     - A pre word held constant at p = 0 leaves the inverted constant on the pre segments for 18 to 21 line bits
+       after p is written, because pre_sel acts at once and the released word arrives about 1.2 ns later. That is
+       about 21 mV of offset a segment against a half eye of 27 mV at 3 m.
+     - moderate
+     - The pre word always carries data.
+     - Not yet covered (logic bench: p from 0 to 3 while sending).
+   * - DR56
+     - With p of at most 3 and p + k of at most 7 there are 26 pairs, not 30, and a write of 4 into a 2-bit p
+       field wraps to 0 and passes the refusal.
+     - minor
+     - The pair list and the refusal derived from the field widths, with the written value checked before it is
+       truncated.
+     - Not yet covered (unit test and logic bench).
+   * - DR57
+     - The energy estimate left out the pre path's clocked nodes and the clock buffers' added load at p = 0.
+       At the 3 m best pair (p = 1, k = 6) it is about 0.41 pJ/bit.
+     - minor
+     - Estimate corrected.
+     - Not yet covered (energy bench with the pre path).
+   * - DR58
+     - pre_sel was to be forced to zero in idle "as post_sel is", but post_sel is eight segments in idle.
+     - minor
+     - pre_sel is zero in calibration and idle, and post_sel stays at eight segments in idle.
+     - Not yet covered (logic bench's idle cases).

@@ -239,3 +239,42 @@ def test_seed_detector_bench_ends_before_the_strobe():
     assert ".options klu" in text.splitlines()
     assert not re.search(r"^\.meas tran \w+_out ", text, re.M)
     assert re.search(r"^\.meas tran plus1_b find v\(plus1_b\) at=\{read\}", text, re.M)
+
+
+def nominal_with_carries():
+    codes = np.arange(128)
+    return 0.19 - 3.0e-3 * codes - 1.2e-3 * (codes // 16)
+
+
+def test_a_seed_takes_the_nominal_carries_moved_by_its_own_departure():
+    nominal = nominal_with_carries()
+    asked = []
+
+    def measure(searches):
+        asked.append(searches)
+        found = np.full(128, np.nan)
+        for code, (low, high) in zip(seeds.TRIP_CODES, searches):
+            found[code] = (low + high) / 2 + {0: 5e-3, 63: 1e-3, 64: -1e-3, 127: -5e-3}[code]
+        return found
+
+    trip = seeds.seed_trips(nominal, measure)
+    assert [round((low + high) / 2, 9) for low, high in asked[0]] == [round(nominal[code], 9) for code in seeds.TRIP_CODES]
+    assert trip[0] == pytest.approx(nominal[0] + 5e-3) and trip[127] == pytest.approx(nominal[127] - 5e-3)
+    assert trip[63] == pytest.approx(nominal[63] + 1e-3) and trip[64] == pytest.approx(nominal[64] - 1e-3)
+    assert trip[32] == pytest.approx(nominal[32] + 5e-3 - 4e-3 * 32 / 63)
+    # the carry from 47 to 48 keeps the nominal cell's 4.2 mV
+    assert trip[47] - trip[48] == pytest.approx(nominal[47] - nominal[48] + 4e-3 / 63)
+
+
+def test_a_constant_departure_moves_every_code_alike():
+    nominal = nominal_with_carries()
+    trip = seeds.seed_trips(nominal, lambda searches: nominal + 7e-3)
+    assert np.allclose(trip - nominal, 7e-3)
+
+
+@pytest.mark.parametrize("found", [np.full(128, np.nan), np.zeros(64), None])
+def test_missing_or_garbled_seed_trips_fail(found):
+    with pytest.raises(ModelError):
+        seeds.seed_trips(nominal_with_carries(), lambda searches: found)
+    with pytest.raises(ModelError):
+        seeds.seed_trips(nominal_with_carries()[:100], lambda searches: nominal_with_carries())

@@ -29,6 +29,9 @@ FRONT_CELLS = {"xrefdiv": "refdiv", "xchopper": "chopper", "xdetector_a": "ppdet
 # trip point with this much room either side
 TRIP_ROOM = 0.12
 TRIP_RUNS = 6
+# the seed's comparator is measured at the ends and either side of the middle carry, and takes the shape between
+# them (the carries of the thermometer units) from the nominal cell, so a seed costs 24 decisions, not 96
+TRIP_CODES = (0, blocks.MID_TRIM - 1, blocks.MID_TRIM, CMP_CODES - 1)
 # the detector bench's run, and where the seed's copy of it ends: 50 ps after the read, before the strobe
 DETECTOR_STOP = (".tran 10p {stop} 0 0.5n", ".tran 10p {read+50p} 0 0.5n")
 # operating points by count: direct Newton, then source stepping, with neither gmin stepping nor an operating point
@@ -343,6 +346,21 @@ def comparator_text(seed):
     return with_cells(text, {f"xcmp{index}": ("strongarm", cells["strongarm"]) for index in range(3)})
 
 
+def seed_trips(nominal_trip, measure):
+    """The seed's trip at every cmp_trim code: the nominal cell's, carries and all, moved by the seed's own departure
+    from it at TRIP_CODES, straight between them. measure takes one search window a code and returns the trips at
+    every code, of which only TRIP_CODES are read."""
+    nominal_trip = np.asarray(nominal_trip, float)
+    if nominal_trip.shape != (CMP_CODES,) or not np.all(np.isfinite(nominal_trip)):
+        raise ModelError(f"the nominal comparator trips are {nominal_trip.shape} and must be {CMP_CODES} numbers")
+    codes = list(TRIP_CODES)
+    found = np.asarray(measure([(trip - TRIP_ROOM, trip + TRIP_ROOM) for trip in nominal_trip[codes]]), float)
+    if found.shape != (CMP_CODES,) or not np.all(np.isfinite(found[codes])):
+        raise ModelError("the seed's comparator trips are missing or garbled")
+    departure = found[codes] - nominal_trip[codes]
+    return nominal_trip + np.interp(np.arange(CMP_CODES), codes, departure)
+
+
 def measure_seed(folder, nominal, seed, seed_cells):
     """The seed's parameters from its block benches in folder, which holds header.spice, cells.spice and
     parts.spice; seed_cells is the text of the seed's copies (tutla.mismatch.netlist of slice_plan).
@@ -365,10 +383,9 @@ def measure_seed(folder, nominal, seed, seed_cells):
         f".param rep_hi={rep_high:.6f} rep_lo={rep_low:.6f} ref_hi={ref_high:.6f} ref_lo={ref_low:.6f} "
         f"delta={blocks.DETECTOR_DELTA:g} shift={blocks.DETECTOR_SHIFT:g}\n")
     detector = read_detector(run_detector(folder, seed))
-    nominal_trips = nominal.trip[list(blocks.COMPARATOR_CODES)]
-    searches = [(trip - TRIP_ROOM, trip + TRIP_ROOM) for trip in nominal_trips]
-    trip = blocks.comparator_trips(folder, detector["detector_level"], vdd, text=comparator_text(seed),
-                                   searches=searches, runs=TRIP_RUNS)
+    trip = seed_trips(nominal.trip, lambda searches: blocks.comparator_trips(
+        folder, detector["detector_level"], vdd, text=comparator_text(seed), searches=searches, runs=TRIP_RUNS,
+        codes=TRIP_CODES))
     window_high, window_low = detector.pop("window_ref")
     shift = np.array([window_high - ref_high, window_low - ref_low])
 
