@@ -84,7 +84,7 @@ lane-pair: netlist
 # the comparator at the seven PVT points, STRONGARM_JOBS sweeps side by side, each on one ngspice
 STRONGARM_JOBS ?= 3
 strongarm-record: netlist
-	$(PYTHON) -m tutla.record doc/records/strongarm.txt --target $@ --jobs $(STRONGARM_JOBS) $(foreach corner,tt ss ff,--run "$(PYTHON) -m tutla.strongarm_sweep --corner $(corner) --vcm 0.5 --pairs bounds --spacing --tolerance-mv 0.1 --no-resolution --pad --out build/runs/measure_strongarm/$(corner)") $(foreach crossing,ss-cold ff-hot-low ss-rc-low ff-rc-high,--run "$(PYTHON) -m tutla.strongarm_sweep --crossing $(crossing) --vcm 0.5 --pairs bounds --spacing --tolerance-mv 0.1 --no-resolution --pad --out build/runs/measure_strongarm/$(crossing)")
+	$(PYTHON) -m tutla.record doc/records/strongarm.txt --target $@ --jobs $(STRONGARM_JOBS) $(foreach corner,tt ss ff,--run "$(PYTHON) -m tutla.strongarm_sweep --corner $(corner) --vcm 0.5 --pad --out build/runs/measure_strongarm/$(corner)") $(foreach crossing,ss-cold ff-hot-low ss-rc-low ff-rc-high,--run "$(PYTHON) -m tutla.crossed strongarm --crossing $(crossing) --out build/runs/measure_strongarm/crossed")
 
 # the window at the lane's de-emphasis code, and the line at k = 0, where every segment loads main
 SERIALISER_K ?= 5

@@ -586,8 +586,8 @@ Tail-fraction trim stops the trapezoidal benches
    trip, 343 CPU s), the 20 front-end decisions of ``python3
    benches/frontend.py --corner tt`` without a retry (513 CPU s), and
    ppdet_tb.sp at tt (gain 0.9967, in the pad stage of ``python3 -m
-   tutla.strongarm_sweep --corner tt ... --pad`` at 1f8c0a6). The cell is
-   therefore the strongarm leaf.
+   tutla.strongarm_sweep --corner tt ... --pad`` at 1f8c0a6). The stops no
+   longer keep the cell aside; its rounding does (next entries but one).
 
 Trim nodes floated between strobes
    trimfoot and trimhelp had no device that set them while clk was low, so
@@ -618,26 +618,31 @@ Foot reset cost the cover
    and leak little while clk is low: 168.9 mV at ss-cold. A 4-fin and an
    8-fin lvt helper gave 160.9 and 171.4 mV, and an slvt foot 176.9 mV.
 
-Front end does not straddle at tt with the tail-fraction cell
-   With the cell installed, ``python3 benches/frontend.py --corner tt``
-   (5f28398, schematic against the model) fails its straddle. The logic on
-   the model ends with phase codes 16 and 18 and loads 17, where pad P
-   already reads 1.74 mV above the reference (1.58 mV on the model), and in
-   phase 1 at code 17 the transistors decide 0 where the model says 1. The
-   flips, the chopped threshold (0.065 mV from the model's) and the open
-   line pass. With the resistor trim the phase codes were 15 and 18 and the
-   loaded code 16, below the crossing (signoff run of e0512ed). Cause: each
-   phase's code quantises its own threshold, and the null's residue, up to
-   one trim step (0.86 to 1.46 driver codes at the pad in the crossed bench,
-   revision 30369d0), moves the two thresholds apart. The rounded-down mean
-   of the two codes lies below the balance point only when the two roundings
-   fall on opposite sides of it, so with a residue of half a code or more
-   the straddle holds or fails with where the balance falls between two
-   codes. The resistor trim passed at tt by the same chance, and failed at
-   ff-hot-low and ss-rc-low (below). Open (crossed-straddle): a fix needs
-   information on the balance point finer than a driver code, such as a
-   residue well below a driver code or decisions at a shifted cmp_trim. No
-   attempt has been made yet.
+Tail-fraction cell broke the sequencer's rounding
+   With the cell installed as the strongarm leaf (6cd72a6), the logic bench
+   (``python3 benches/logic.py``, model) failed three of its cases: on the
+   matched lines whose target lies at x.1 of a code at tt, ss and ff the
+   logic loaded 17, 25 and 7 where the nearest code is 16, 24 and 6. The
+   phase codes were 16 and 18, 24 and 26, and 6 and 8. The frontend bench at
+   tt (30369d0, schematic against the model) failed its straddle the same
+   way: phase codes 16 and 18, loaded 17, where pad P reads 1.74 mV above
+   the reference (1.58 mV on the model), and ``make frontend-crossed``
+   failed at ff-hot-low and ss-rc-low with phase codes 7 and 9, and 9 and
+   11, the transistors agreeing with the model on every decision. Cause:
+   the cell is symmetric, so codes 63 and 64 trip half a step either side
+   of zero and the null leaves half a trim step of residue even without
+   mismatch, about half a driver code at the pad. Each phase's code
+   quantises its own threshold, moved by that residue with opposite signs,
+   and the rounded-down mean of the two codes lies below the balance point
+   only while the residue is smaller than the distance from the balance to
+   the nearer whole code. The resistor trim passes those cases (signoff run
+   of e0512ed), and its residue at the nominal corners was not measured
+   here. The cell
+   is therefore kept aside as ``cells/strongarm_tail.sch`` with its reset
+   devices and sram drivers, and the resistor trim stays the strongarm
+   leaf. Open (cmp-trim-step, crossed-straddle): the rounding needs
+   information on the balance finer than a driver code, such as a residue
+   well below a driver code or decisions at a shifted cmp_trim.
 
 Operating point lost at ss-cold
    The first run of ``make strongarm-record`` with the installed cell (ca81db9)

@@ -710,15 +710,15 @@ def test_the_model_holds_each_thermometer_carry_at_its_boundary(tmp_path, monkey
 
     run, _ = fake_comparator(trip)
     monkeypatch.setattr(blocks, "run", run)
-    assert blocks.COMPARATOR_CODES == blocks.carry_codes(4)
-    found = blocks.comparator_trips(tmp_path, 0.5, VDD)
+    codes = blocks.carry_codes(4)
+    found = blocks.comparator_trips(tmp_path, 0.5, VDD, codes=codes)
     middle = 0.08 / 2 ** blocks.COMPARATOR_RUNS
     for unit in range(1, 8):
         carry = 16 * unit
         assert found[carry - 1] - found[carry] == pytest.approx(4.9e-3, abs=middle)
         assert found[carry + 7] - found[carry + 8] == pytest.approx(2.9e-3, abs=middle / 15)
-    assert blocks.largest_step(found)[0] == pytest.approx(4.9e-3, abs=middle)
-    assert blocks.largest_step(found)[1] % 16 == 0
+    assert blocks.largest_step(found, codes)[0] == pytest.approx(4.9e-3, abs=middle)
+    assert blocks.largest_step(found, codes)[1] % 16 == 0
 
 
 def test_a_stalled_decision_runs_again_on_the_finer_step(tmp_path, monkeypatch):

@@ -46,8 +46,9 @@ DETECTOR_DELTA = 10e-3
 DETECTOR_SHIFT = 10e-3
 STROBE_MARGIN_V = 2e-3
 # cmp_trim's low bits are binary and the top ones thermometer units of 2**CMP_BINARY_BITS codes each, as in the
-# StrongARM cell, whose units carry the labels therm1, therm2 and so on; 6 is an all-binary trim
-CMP_BINARY_BITS = 4
+# StrongARM cell, whose units carry the labels therm1, therm2 and so on; 6 is an all-binary trim, as the resistor
+# trim in use is, and the tail-fraction cell kept aside (cells/strongarm_tail.sch) would take 4
+CMP_BINARY_BITS = 6
 MID_TRIM = 64
 COMPARATOR_BRACKETS = {0: (0.06, 0.38), MID_TRIM: (-0.04, 0.04), CMP_CODES - 1: (-0.38, -0.06)}
 COMPARATOR_RUNS = 7

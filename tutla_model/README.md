@@ -66,10 +66,12 @@ detector bench measures that shift.
 | zero | offset_zero |
 
 cmp_out is 1 when out_A − out_B plus any extra offset lies above the comparator's trip point at cmp_trim. The trip
-point is measured at cmp_trim 0, 127 and the two codes on either side of every carry into a thermometer unit (0,
-15, 16, 31, 32 and so on to 111, 112 and 127, since the cell's top three bits drive seven units of 16 codes), one
-run of the comparator bench a decision, and taken on straight lines between them, so each carry's step stays at its
-unit boundary.
+point is measured at cmp_trim 0, 127 and the two codes on either side of the trim's carries (0, 63, 64 and 127
+for the binary trim in use), one run of the comparator bench a decision, and taken on straight lines between them.
+For a cell whose top bits drive thermometer units (the tail-fraction cell kept aside drives seven units of 16
+codes), blocks.CMP_BINARY_BITS sets the codes either side of every carry into a unit, so each carry's step stays
+at its unit boundary. A mismatch seed is measured at 0, 63, 64 and 127 and takes the nominal cell's shape between
+them.
 
 The model's own calibration reads the protocol off these decisions (offset null, then both chopper phases from code
 31 down) and loads the code that the sequencer loads. That code is the mean of the two phase codes rounded down, plus
