@@ -344,11 +344,14 @@ Driver segment
 ~~~~~~~~~~~~~~
 
 Each segment selects the main stream or the inverted post stream through like tristate inverters, so main and post
-see the same load whatever the select, buffers it, and drives the gates of each pad's two data switches. For each pad
+see the same load whatever the select, and buffers it. Each of a pad's two data switches has a drive stage of its
+own, skewed so that the switch turns off fast and on slowly: the PMOS gate is pulled up by 12 fins and down by 4, the
+NMOS gate down by 10 and up by 4, so one switch is off before the other turns on. For each pad
 a 128-fin PMOS and a 96-fin NMOS switch (slvt) drive one node from the rails, and a trim bank and a 200 Ω resistor
 take that node to the pad. The bank is an 848 Ω base beside seven binary fingers of 51.8 kΩ down to 809 Ω, each
 behind a transmission gate at the switch node. The gate's PMOS carries the high level and its NMOS the low one, both
-at full gate drive, and each is 5 to 10 % of its finger at tt. The trim therefore moves resistance, which spreads only
+at full gate drive, and each is 5 to 10 % of its finger at tt. The inverters that drive the gates' complements are
+sized with their fingers (pull-downs of 1 to 46 fins, pull-ups of 1 to 23). The trim therefore moves resistance, which spreads only
 with rscale, and the one nonlinear part of a leg is its data switch, whose source sits at its rail. The data segments
 carry no power-down device. The replica (``cells/replica.sch``) is pad P's leg of a segment with the same switches and
 bank, power-down devices of 768 fins (PMOS) and 384 fins (NMOS, both rvt) between the rails and its data switches, and
@@ -367,11 +370,23 @@ de-emphasis error at ss            0.306 dB         0.199 dB         bench deemp
 replica in data mode               0.0026 pJ/bit    0.0000 pJ/bit    bench energy, signoff runs
 =================================  ===============  ===============  ===================================================
 
-"Before" is the signoff run of revision 45d9383. The energy rises with the transmission gates of the trim fingers,
-which sit on the switch node and swing from rail to rail at every transition. The first layout below, which had none
-on that node, drew 0.324 pJ/bit in the same bench at tt (schematic). Two earlier layouts of the bank failed and are kept in ``doc/failures.rst`` (Driver): a bank
-shared by both pads at the switches' sources degenerated the switches, and a bank per pad and direction left each
-switch's drain undriven when it opened.
+"Before" is the signoff run of revision e0512ed, with one drive stage for both switches of a pad and 1-fin trim
+inverters. With one stage both switches conducted during every edge, and the overlap current was about a third of a
+segment's dynamic energy. The one-segment toggle deck (``make bench-segment_toggle``, schematic, tt) reads 19.4 fJ a
+transition against 28.3 fJ with the single stage, the pad's 20 to 80 % rise is 13.0 ps against 11.8 ps, and trimb5
+moves 35 mV peak to peak under its 46-fin gate against 131 mV. A first sizing with 3-fin turn-on stages slowed the
+edge to 14.0 ps and cost 4.7 mV of eye at ss. It and two earlier layouts of the bank are kept in
+``doc/failures.rst`` (Driver).
+
+The pads' differential return loss (``make return-loss``, ``doc/records/return_loss.txt``, schematic) is taken from
+an AC run of the 16 segments at tt's loaded code in the aligned state with the pads' 200 fF, the operating point set
+by the line's load. It is 10.82 dB at 8 GHz and 5.99 dB at 16 GHz, against 12.26 dB at 8 GHz for an ideal 50 Ω with
+200 fF a leg.
+
+.. figure:: plots/return_loss.png
+
+   Differential return loss of the pads at tt's loaded code beside an ideal 50 Ω with 200 fF a leg, from ``make
+   return-loss`` at revision eb93f6f. Schematic.
 
 De-emphasis
 ~~~~~~~~~~~
@@ -522,12 +537,18 @@ replica near 800 Ω (refdiv-shift; three attempts in ``doc/failures.rst``, Refer
 
 The StrongARM's trim in use is a 7-bit resistor trim whose old six bits sit above a half-weight bit 0. On the model
 at the four crossings (crossed bench, rows crossed_*_cmp_step and crossed_*_cover) its largest step referred to the
-pad is 1.20 to 2.32 driver codes, over two at ff-hot-low and ss-rc-low, and it covers at least 163.75 mV. The
-tail-fraction trim of the architecture (``cells/strongarm_tail.sch``: a one-fin clocked copy of the tail shared by
-127 sram select fins, the top three bits thermometer-coded) reads 3.02 to 4.48 mV at the pad against two driver
-codes of 5.50 to 8.21 mV and covers 175 to 254 mV in short sweeps of ``benches/strongarm_tb.sp`` at the seven points
-(not a record), but every trapezoidal bench that holds it stops at the strobe, so it is not in use
-(``doc/failures.rst``, Comparator).
+pad is 1.20 to 2.32 driver codes, over two at ff-hot-low and ss-rc-low, and it covers at least 163.75 mV.
+
+The tail-fraction trim of the architecture is kept aside as ``cells/strongarm_tail.sch``. A one-fin clocked copy of
+the tail is shared by 127 sram select fins, the top three bits are thermometer-coded, a clk-low precharge holds the
+shared foot and a clk-low device the helper node at vdd, and the select drivers are sram devices sized with their
+switches. The cell draws 99.9 nA at ff-hot-low while clk is low, against 1,057 nA with lvt drivers. Installed at
+revision 6cd72a6 it ran through its strobe in every trapezoidal bench, and the crossed bench gave a largest step of
+0.86 to 1.46 driver codes at the pad and a cover of 166 to 254 mV at the four crossings (model). The cell is
+symmetric about codes 63 and 64, however, so the offset null leaves half a trim step of residue even without
+mismatch, about half a driver code at the pad. With that residue the rounded-down mean of the two phase codes was the
+upper neighbour of the nearest code in three cases of the logic bench, and the front end did not straddle at tt,
+ff-hot-low and ss-rc-low (``doc/failures.rst``, Comparator). The resistor trim therefore stays in use.
 
 ``make frontend-crossed`` (``doc/records/frontend_crossed.txt``, schematic against the model, on the earlier order
 of the comparator's bits) runs the front end at ff-hot-low and ss-rc-low. The transistors agree with the model on
@@ -544,7 +565,8 @@ Crossed corners
 not the specification's, and the record ends in a failure because some are missed. The clock buffers and the mux4
 meet theirs at every crossing. The record was made on the segment and refdiv ratio before the linear legs, so its
 trim-step and reference rows no longer describe the design (the seven-point figures are under Impedance after
-calibration); its detector and comparator rows stand.
+calibration). Its detector droop was read on each held level against ground, so it counts vcm's recovery; read
+against vcm the droop is under 0.5 mV at every crossing (above). Its comparator rows stand.
 
 ==========  ======================================  ====================================================================
 Crossing    Conditions                              Results

@@ -549,16 +549,21 @@ single-block runs at tt and at the crossings.
      - The tail-fraction StrongARM trim was held out because trapezoidal benches stopped at its strobe, a failure
        seen only with 1-fin select drivers.
      - serious
-     - The tail-fraction cell is the strongarm leaf, with sram select drivers sized with their switches.
-     - ``make strongarm-record`` at the seven PVT points (``doc/records/strongarm.txt``); the crossed bench's
-       cmp_step and cover rows; the frontend bench at tt, ss and ff; ``make frontend-crossed``.
+     - The tail-fraction cell with sram select drivers sized with their switches runs through its strobe in the
+       trapezoidal benches. Installed, it broke the sequencer's rounding: symmetric about codes 63 and 64, it leaves
+       half a trim step of null residue without mismatch, and three nearest-code cases of the logic bench and the
+       frontend straddle at tt failed. It is kept aside as ``cells/strongarm_tail.sch``.
+     - Not yet covered at the seven PVT points. Runs at revision 6cd72a6 with the cell installed, recorded in
+       ``doc/failures.rst`` (Comparator): the crossed bench met the step (0.86 to 1.46 driver codes) and the cover
+       (166 to 254 mV) at the four crossings on the model; the logic bench and the frontend bench at tt failed.
    * - DR51
      - trimfoot and trimhelp floated while clk was low, so the trip after a rest of 2 µs differed from the trip
        10 ns after a strobe by about eleven trim steps at code 0, tt.
      - serious
-     - A clk-low precharge of trimfoot and a clk-low device holding trimhelp at vdd.
-     - ``make strongarm-record``: the trip at a 10 ns and a 2,048 ns strobe spacing at the seven PVT points
-       (``benches/strongarm_rest_tb.sp``).
+     - A clk-low precharge of trimfoot and a clk-low device holding trimhelp at vdd, in the kept-aside cell.
+     - Design runs at tt, code 0, on ``benches/strongarm_rest_tb.sp`` (178.0, 178.2 and 178.6 mV on one strobe,
+       10 ns and 2,048 ns after a strobe, before the helper and driver changes; ``doc/failures.rst``, Comparator).
+       Not yet covered at the seven PVT points.
    * - DR52
      - The 1-fin trim inverters let trimb5 bounce 138 mV under its 46-fin gate, and the trim bank costs return
        loss at the pad.

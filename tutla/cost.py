@@ -16,8 +16,6 @@ from pathlib import Path
 from tutla import record
 
 ROOT = Path(__file__).resolve().parent.parent
-FIGURE = re.compile(r"^(cpu_seconds|wall_seconds) = ([0-9]+(?:\.[0-9]*)?)\s*$", re.M)
-WHOLE = re.compile(r"^(ci_wall_seconds|ci_cpu_seconds) = (\S*)\s*$", re.M)
 CI_WALL_LIMIT_MINUTES = 120
 STARTED = time.monotonic()
 
@@ -39,37 +37,33 @@ def show(started=None):
     print(f"wall_seconds = {time.monotonic() - (STARTED if started is None else started):.0f}")
 
 
-def read_log(path):
-    """cpu_seconds and wall_seconds of one command.log; each must be printed exactly once."""
+def read_once(path, names):
+    """The figures names of a log, each printed exactly once as `name = number`."""
     path = Path(path)
     if not path.exists():
         raise CostError(f"{path} is missing")
+    pattern = re.compile(rf"^({'|'.join(names)}) = (\S*)\s*$", re.M)
     found = {}
-    for name, value in FIGURE.findall(path.read_text(errors="replace")):
-        if name in found:
-            raise CostError(f"{path} prints {name} twice")
-        found[name] = float(value)
-    if missing := [name for name in ("cpu_seconds", "wall_seconds") if name not in found]:
-        raise CostError(f"{path} does not print {', '.join(missing)}")
-    return found["cpu_seconds"], found["wall_seconds"]
-
-
-def read_ci_log(path):
-    """ci_wall_seconds and ci_cpu_seconds that .ci/run prints as it ends, each exactly once."""
-    path = Path(path)
-    if not path.exists():
-        raise CostError(f"{path} is missing")
-    found = {}
-    for name, value in WHOLE.findall(path.read_text(errors="replace")):
+    for name, value in pattern.findall(path.read_text(errors="replace")):
         if name in found:
             raise CostError(f"{path} prints {name} twice")
         try:
             found[name] = float(value)
         except ValueError:
             raise CostError(f"{path} prints {name} = {value}") from None
-    if missing := [name for name in ("ci_wall_seconds", "ci_cpu_seconds") if name not in found]:
+    if missing := [name for name in names if name not in found]:
         raise CostError(f"{path} does not print {', '.join(missing)}")
-    return found["ci_wall_seconds"], found["ci_cpu_seconds"]
+    return tuple(found[name] for name in names)
+
+
+def read_log(path):
+    """cpu_seconds and wall_seconds of one command.log."""
+    return read_once(path, ("cpu_seconds", "wall_seconds"))
+
+
+def read_ci_log(path):
+    """ci_wall_seconds and ci_cpu_seconds that .ci/run prints as it ends."""
+    return read_once(path, ("ci_wall_seconds", "ci_cpu_seconds"))
 
 
 def runs(folder):
