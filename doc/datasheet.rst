@@ -201,20 +201,20 @@ Lane
 
 The lane carries PRBS7 at 16 Gb/s through the transistor serialiser, driver, pads and channel, at the code that the
 RTL loaded after calibrating on the model and at the model's best k, which is 5 at tt, ss and ff. The figures are
-schematic, from the signoff run at revision e0512ed recorded in ``doc/records/signoff_figures.txt``.
+schematic, from the signoff run at revision 0bc0ee9 recorded in ``doc/records/signoff_figures.txt``.
 
 ===============================  =========  =========  =========  ==============================
 Figure                           tt         ss         ff         Limit
 ===============================  =========  =========  =========  ==============================
 errors at the far-end pad        0          0          0          0
 bits counted                     272        272        272        at least 254
-eye height                       133.8 mV   120.9 mV   141.4 mV   at least 40 mV at ss
-eye width                        0.853 UI   0.859 UI   0.852 UI   at least 0.45 UI at ss
-model against transistor eye     2.3 %      0.9 %      2.6 %      within 20 %
+eye height                       133.7 mV   120.2 mV   141.7 mV   at least 40 mV at ss
+eye width                        0.854 UI   0.859 UI   0.853 UI   at least 0.45 UI at ss
+model against transistor eye     1.9 %      0.3 %      2.4 %      within 20 %
 ===============================  =========  =========  =========  ==============================
 
 The lane drives 288 bits. The first 16 are warm-up, and the stop time carries every driven bit across the line, so
-272 bits are compared. These runs show no error rate. A lane run costs 985 to 1,020 CPU s a corner
+272 bits are compared. These runs show no error rate. A lane run costs 1,167 to 1,243 CPU s a corner
 (``doc/records/ci_cost.txt``).
 
 The channel is the project's own model of a 2 m twinax, and no compliance with a standard is claimed. ``make channel``
@@ -247,11 +247,11 @@ checks against the RTL. The error rate is an estimate over the 508-bit PRBS7 per
 ===============================  ===========  ===========  ===========  ===================
 Figure                           tt           ss           ff           Limit
 ===============================  ===========  ===========  ===========  ===================
-superposition eye height         136.9 mV     121.9 mV     145.1 mV     at least 40 mV
-superposition eye width          0.857 UI     0.848 UI     0.857 UI     at least 0.45 UI
-peak-distortion eye height       72.4 mV      59.5 mV      77.7 mV      printed
-peak-distortion eye width        0.574 UI     0.557 UI     0.573 UI     printed
-estimated error rate (log10)     −386         −342         −363         at most −12 (stretch)
+superposition eye height         136.3 mV     120.5 mV     145.1 mV     at least 40 mV
+superposition eye width          0.860 UI     0.845 UI     0.858 UI     at least 0.45 UI
+peak-distortion eye height       71.3 mV      57.7 mV      77.4 mV      printed
+peak-distortion eye width        0.576 UI     0.549 UI     0.575 UI     printed
+estimated error rate (log10)     −387         −341         −362         at most −12 (stretch)
 ===============================  ===========  ===========  ===========  ===================
 
 Calibration codes
@@ -266,9 +266,9 @@ above that swing, so the comparator balances about two codes higher and the load
 ======  =====  =====  ========  ===========  ===========  ==========  ===============
 Corner  code0  code1  cmp_trim  Loaded code  zout P high  zout N low  Half-swing code
 ======  =====  =====  ========  ===========  ===========  ==========  ===============
-tt      15     18     32        16           49.79 Ω      49.93 Ω     14.15
-ss      24     27     32        25           49.43 Ω      49.05 Ω     22.50
-ff      5      9      32        7            49.77 Ω      50.01 Ω     5.04
+tt      15     18     64        16           49.79 Ω      49.93 Ω     14.15
+ss      24     26     64        25           49.43 Ω      49.05 Ω     22.50
+ff      6      9      64        7            49.77 Ω      50.01 Ω     5.04
 ======  =====  =====  ========  ===========  ===========  ==========  ===============
 
 The frontend bench (``python3 benches/frontend.py --corner C``, schematic against the model) shows at tt, ss and ff
@@ -297,7 +297,7 @@ aligned state and the de-emphasised state at k = 5. The locked corners come from
 Point       zout min  zout max  Seeds  cal_done    Loaded code
 ==========  ========  ========  =====  ==========  =============================
 tt          49.76 Ω   49.97 Ω   16     every seed  16 on every seed
-ss          49.01 Ω   49.52 Ω   16     every seed  25 on every seed
+ss          49.01 Ω   49.55 Ω   16     every seed  25 on every seed
 ff          49.75 Ω   50.02 Ω   16     every seed  7 on every seed
 ss-cold     49.43 Ω   49.63 Ω   16     every seed  24 on every seed
 ff-hot-low  49.61 Ω   50.62 Ω   16     every seed  7 on 10 seeds, 8 on 6 seeds
@@ -315,10 +315,10 @@ no residue and with one comparator trim step of offset-null residue planted in e
 ==========  ==================  ==============  ======================
 Crossing    Codes (none, +, −)  zout min, max   Comparator step at pad
 ==========  ==================  ==============  ======================
-ss-cold     24, 24, 24          49.46, 49.60 Ω  5.34 mV
-ff-hot-low  8, 8, 7             49.63, 50.61 Ω  6.42 mV
-ss-rc-low   10, 10, 10          49.36, 49.80 Ω  7.58 mV
-ff-rc-high  22, 22, 22          49.51, 49.86 Ω  5.32 mV
+ss-cold     24, 24, 24          49.46, 49.60 Ω  4.81 mV
+ff-hot-low  7, 7, 8             49.63, 50.61 Ω  6.00 mV
+ss-rc-low   10, 10, 10          49.36, 49.80 Ω  7.19 mV
+ff-rc-high  22, 22, 22          49.51, 49.86 Ω  4.81 mV
 ==========  ==================  ==============  ======================
 
 Impedance budget
@@ -360,18 +360,22 @@ an input that takes main while cal_en is high and a grounded input otherwise.
 =================================  ===============  ===============  ===================================================
 Figure                             Before           Now              Run
 =================================  ===============  ===============  ===================================================
-devices in a segment               64               74               netlist of ``cells/segment.sch``
-fins in a segment                  1,902            1,230            same
-resistors in a segment             6                18               same
-in-band trim step, worst point     1.61 Ω           1.18 Ω           ``make trim-table`` (before: crossed-corner record)
-aligned-to-de-emphasised gap       2.1 to 2.9 Ω     −0.09 to 0.32 Ω  zcal, signoff runs and ``make zcal-crossed``
-energy at tt                       0.3376 pJ/bit    0.4620 pJ/bit    bench energy, signoff runs
-de-emphasis error at ss            0.306 dB         0.199 dB         bench deemph, signoff runs
-replica in data mode               0.0026 pJ/bit    0.0000 pJ/bit    bench energy, signoff runs
+devices in a segment               74               78               netlist of ``cells/segment.sch``
+fins in a segment                  1,230            1,377            same
+resistors in a segment             18               18               same
+segment energy a transition        28.3 fJ          19.4 fJ          ``make bench-segment_toggle``, tt
+pad P rise, 20 to 80 %             11.8 ps          13.0 ps          same
+trimb5 bounce, peak to peak        131 mV           35 mV            same
+energy at tt                       0.4620 pJ/bit    0.3877 pJ/bit    bench energy, signoff runs
+de-emphasis error at ss            0.199 dB         0.271 dB         bench deemph, signoff runs
+eye height at ss                   120.85 mV        120.17 mV        bench lane, signoff runs
+replica in data mode               0.0000 pJ/bit    0.0000 pJ/bit    bench energy, signoff runs
 =================================  ===============  ===============  ===================================================
 
-"Before" is the signoff run of revision e0512ed, with one drive stage for both switches of a pad and 1-fin trim
-inverters. With one stage both switches conducted during every edge, and the overlap current was about a third of a
+"Before" is the segment of revision e0512ed and its signoff run, with one drive stage for both switches of a pad and
+1-fin trim inverters, and "Now" the signoff run of revision 0bc0ee9. The drive stages leave the segment's DC levels
+as they were (a DC sweep of all 128 finger codes at tt moves no pad current by more than 0.5 nA), so the trim decode
+and its in-band step of up to 1.18 Ω stand. With one stage both switches conducted during every edge, and the overlap current was about a third of a
 segment's dynamic energy. The one-segment toggle deck (``make bench-segment_toggle``, schematic, tt) reads 19.4 fJ a
 transition against 28.3 fJ with the single stage, the pad's 20 to 80 % rise is 13.0 ps against 11.8 ps, and trimb5
 moves 35 mV peak to peak under its 46-fin gate against 131 mV. A first sizing with 3-fin turn-on stages slowed the
@@ -398,18 +402,18 @@ trim code 25, in the signoff run of ``doc/records/signoff_figures.txt``. The ser
 ===  ========  =======  ========  ===============
 k    Ideal dB  Ones dB  Zeros dB  Worst error dB
 ===  ========  =======  ========  ===============
-0    0.000     −0.191   −0.182    −0.199
-1    1.160     0.979    0.986     −0.189
-2    2.499     2.327    2.333     −0.178
-3    4.082     3.921    3.925     −0.168
-4    6.021     5.869    5.872     −0.158
-5    8.519     8.378    8.378     −0.148
-6    12.041    11.908   11.905    −0.140
-7    18.062    17.933   17.920    −0.144
+0    0.000     −0.261   −0.226    −0.271
+1    1.160     0.914    0.945     −0.255
+2    2.499     2.268    2.296     −0.239
+3    4.082     3.867    3.890     −0.223
+4    6.021     5.820    5.839     −0.208
+5    8.519     8.333    8.348     −0.193
+6    12.041    11.869   11.877    −0.178
+7    18.062    17.901   17.895    −0.169
 ===  ========  =======  ========  ===============
 
-The range is 17.92 dB at k = 7 against the specification's 8.5 dB, and the worst error over all eight values of k is
-0.199 dB (k = 0) against ±0.5 dB. The error at every k is the transition bit reaching about 97.8 % of its level at its
+The range is 17.89 dB at k = 7 against the specification's 8.5 dB, and the worst error over all eight values of k is
+0.271 dB (k = 0) against ±0.5 dB. The error at every k is the transition bit reaching about 97 % of its level at its
 centre.
 
 Swing, energy and segment paths
@@ -424,14 +428,14 @@ the project's own rows (segment_post_skew and segment_leg_skew), not the specifi
 Figure                          Value            Limit               Run
 ==============================  ===============  ==================  ===================================================
 launch swing at ss, FFE off     0.671 Vppd       at least 0.38 Vppd  bench swing
-energy at tt                    0.4620 pJ/bit    at most 0.6 pJ/bit  bench energy
-of which driver                 0.4468 pJ/bit                        same run
+energy at tt                    0.3877 pJ/bit    at most 0.6 pJ/bit  bench energy
+of which driver                 0.3725 pJ/bit                        same run
 of which serialiser             0.0122 pJ/bit                        same run
 of which clock buffers          0.0030 pJ/bit                        same run
 of which idle replica           0.0000 pJ/bit                        same run
-power at tt                     7.392 mW                             same run
-post tap less main tap          within 0.31 ps   ±3 ps               ``python3 benches/segment_paths.py --corner C``
-pad P less pad N                within 1.72 ps   ±3 ps               same bench, at tt, ss and ff
+power at tt                     6.203 mW                             same run
+post tap less main tap          within 0.32 ps   ±3 ps               ``python3 benches/segment_paths.py --corner C``
+pad P less pad N                within 2.26 ps   ±3 ps               same bench, at tt, ss and ff
 ==============================  ===============  ==================  ===================================================
 
 Wire loads doubled
@@ -480,28 +484,27 @@ Quarter-rate clock margin
 
 A mux4 window opens on its 4 GHz phase's rising edge and closes on the previous phase's falling edge. The model takes
 each window's opening and closing from the launch bench, and a gap between windows dips a run of ones.
-``make phase-margin-ss`` sweeps the model at ss, trim code 26 and k = 5 (``doc/records/phase_margin_ss.txt``,
-revision 45d9383, model).
+``make phase-margin-ss`` sweeps the model at ss, the logic's code and k = 5 (``doc/records/phase_margin_ss.txt``,
+revision 6cd72a6, model, on the break-before-make segment).
 
 =====================================  =====================  =====================
 Sweep                                  Eye height 40 mV at    Eye width 0.45 UI at
 =====================================  =====================  =====================
-skew of ck4[1], early                  −21.35 ps              −20.98 ps
-skew of ck4[1], late                   +18.45 ps              +16.90 ps
-duty error of all four, short high     −18.01 % (−45.0 ps)    −22.82 % (−57.1 ps)
-duty error of all four, long high      +15.30 % (+38.3 ps)    +19.28 % (+48.2 ps)
+skew of ck4[1], early                  −20.91 ps              −20.89 ps
+skew of ck4[1], late                   +17.60 ps              +16.66 ps
+duty error of all four, short high     −17.54 % (−43.9 ps)    −22.52 % (−56.3 ps)
+duty error of all four, long high      +15.18 % (+38.0 ps)    +19.22 % (+48.0 ps)
 =====================================  =====================  =====================
 
-With ck4[1] 10 ps late the transistor lane at ss (schematic, 272 bits, 0 errors) gives 74.96 mV and 0.624 UI against
-the model's 87.62 mV and 0.635 UI. The window edges at the mux4 output agree within 0.27 ps, but the eye heights are
-16.9 % apart against the check's 10 %, because a transition after a shortened bit comes about 2.4 ps early on
-transistors and the model does not follow it. The margins in the table are therefore optimistic, and the check stands
-as phase-margin-check.
+With ck4[1] 10 ps late the transistor lane at ss (schematic, 272 bits, 0 errors) gives 75.16 mV and 0.633 UI against
+the model's 81.66 mV and 0.633 UI, 8.66 % apart against the check's 10 %, and the window edges at the mux4 output
+agree within 0.27 ps. On the segment before the break-before-make stages the heights were 16.9 % apart (revision
+45d9383), because a transition after a shortened bit came about 2.4 ps early on transistors.
 
 .. figure:: plots/phase_margin_ss.png
 
    Model eye height and width at ss against the skew of ck4[1] and the duty error of all four 4 GHz phases, from
-   ``make phase-margin-ss`` at revision 45d9383. Model.
+   ``make phase-margin-ss`` at revision 6cd72a6. Model.
 
 Calibration front end at the seven PVT points
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -594,7 +597,7 @@ Figure                               Value                               Limit
 ===================================  ==================================  ===============
 failed checks                        0                                   0
 open line ends in cal_timeout        1                                   at least 1
-unknown outputs after reset          0 in 17,745 samples                 0
+unknown outputs after reset          0 in 14,161 samples                 0
 wake at 16 Gb/s                      14 word clocks                      at most 64
 wake at 8 Gb/s                       14 word clocks                      at most 64
 ===================================  ==================================  ===============
@@ -628,17 +631,14 @@ project's own limits, the crossed_* rows among them; every locked row of the spe
 Row                                       Reason
 ========================================  ==========================================================================================
 tutla:spec:crossed_*_trim_step            The trim decode's largest step in the 45 to 55 ohm band is 1.13 to 1.17 ohm at the four crossings on the model (crossed bench) against 1 ohm; the open item trim-step.
-tutla:spec:crossed_*_droop                The droop deck of the crossed bench reads 1.06 to 1.84 mV over a step at the four crossings on the model against 1 mV; the open item ppdet-droop.
 tutla:spec:crossed_ff_hot_low_cmp_step    The resistor trim's largest step referred to the pad is 2.10 driver codes at ff-hot-low on the model against 2; the open item cmp-trim-step.
 tutla:spec:crossed_ss_rc_low_cmp_step     The same, 2.32 driver codes at ss-rc-low; the open item cmp-trim-step.
 trim-step                                 The trim decode chosen over the seven PVT points steps up to 1.18 ohm in the 45 to 55 ohm band (1.13 to 1.18 ohm at each point, make trim-table, doc/trim_table.csv) against 1 ohm; the bands of the seven points need about 27.7 codes of 1 ohm where three spare codes at each end leave 25, and three attempts with linear legs are in doc/failures.rst.
 serialiser-window                         No record doc/records/serialiser_window.txt yet: make serialiser-window costs about 84 min a corner at two ngspice processes; the ss window (-1 to 489 ps after the ck2 edge) comes from its command alone (python3 -m tutla.serialiser_check --corner ss --window --jobs 2 --set k=5), and the flow's fast corner uses the ss window until the ff window is measured.
 ser-arrival                               The lane runs with ser_* arriving 250 ps after the ck2 edge only, not at the routed logic's arrival limits (188 to 228 ps at the slow corner, 93 to 109 ps at the fast, from the flow bench).
-cmp-trim-step                             The 7-bit trim in use is the resistor trim, its old six bits above a half-weight bit 0; on the model its largest step referred to the pad is 2.10 and 2.32 driver codes at ff-hot-low and ss-rc-low (5.96 and 7.14 mV at cmp_trim 63 to 64) against two (crossed bench, rows crossed_ff_hot_low_cmp_step and crossed_ss_rc_low_cmp_step), and it is not swept at the seven points on transistors (doc/records/strongarm.txt is the six-bit cell's); the tail-fraction trim (cells/strongarm_tail.sch, not netlisted) reads 3.02 to 4.48 mV at the pad against two codes of 5.50 to 8.21 mV in short sweeps, but every trapezoidal bench that holds it stops at the strobe (doc/failures.rst, Comparator).
-cmp-cover                                 The resistor trim in use covers 163.75 mV at ss-cold and ff-rc-high on the model (crossed bench, 2.5 mV bisection), against 160 mV, with no transistor sweep at the seven points since its old six bits covered 151 mV at ff-rc-high (doc/records/crossed_corners.txt); the tail-fraction trim covers 175 to 254 mV in short sweeps and is not installed (cmp-trim-step).
-refdiv-shift                              Judged against pad P at the loaded code with the 16 segments into the channel's dc load (make refdiv-record, doc/records/refdiv.txt, schematic), the reference's crossing lies -0.30 of a code from the design's at ff-hot-low and +0.30 at ff-rc-high against a quarter of a code (-0.10 to +0.19 at the other points); the replica's loading error (1.4 to 1.9 %) follows rscale while calibration holds the replica near 800 ohm, and a smaller error needs a divider whose Thevenin resistance the chopper's 12.5 kohm pad-side resistor no longer matches; three attempts are in doc/failures.rst (Reference).
-ppdet-droop                               The detector bench reads 0.03 to 0.41 mV of droop over a step at the seven points (make ppdet-record, doc/records/ppdet.txt, schematic), but the crossed bench's droop deck (benches/model_droop.sp, the same cells from a cold start 400 ns before the hold) reads 1.06 to 1.84 mV at the four crossings (rows crossed_*_droop); the cause of the difference is not found.
-crossed-straddle                          The record of make frontend-crossed (doc/records/frontend_crossed.txt, schematic against the model, on the trim with the larger seventh bit in use before the present one) fails at ff-hot-low and ss-rc-low: the transistors agree with the model on all eight decisions, but the null's residue of about one trim step puts the phase codes at 6 and 10, and 8 and 12, so the rounded-down mean is the balance point's upper neighbour and both codes read above; the averaged code is still the nearest to balance (0.19 and 0.09 of a code above it).
-phase-margin-check                        With ck4[1] 10 ps late at ss the model's eye is 87.62 mV against the transistor lane's 74.96 mV over 272 bits, 16.9 % apart against 10 % (doc/records/phase_margin_ss.txt); the window edges agree within 0.27 ps; three attempts at an edge shift that follows the previous bit's width are in doc/failures.rst (Serialiser).
-ci-cpu                                    The spec stage of the signoff run at revision e0512ed took 354.7 CPU minutes before its faults, against 240 for the whole run (245.2 at 8d18cf6 with faults); segment_paths, whose deck and cells did not change, took 136 to 139 CPU s a corner against 75 to 82 there, so this machine is about 1.7 times slower, and against that yardstick the crossed bench (1,254 CPU s) and the model (366 to 390) grew with their single-instance comparator runs while zcal (2,195 to 2,690) fell; zcal has no two-stage decisions yet (DR45).
+cmp-trim-step                             The 7-bit trim in use is the resistor trim, its old six bits above a half-weight bit 0; on the model its largest step referred to the pad is 2.10 and 2.32 driver codes at ff-hot-low and ss-rc-low (5.96 and 7.14 mV at cmp_trim 63 to 64) against two (crossed bench, rows crossed_ff_hot_low_cmp_step and crossed_ss_rc_low_cmp_step), and it is not swept at the seven points on transistors (doc/records/strongarm.txt is the six-bit cell's); the tail-fraction trim (cells/strongarm_tail.sch, not netlisted), now with clk-low resets of trimfoot and trimhelp and sram select drivers (99.9 nA at ff-hot-low against 1,057 nA with lvt drivers), met the step and the cover at the four crossings in the crossed bench (0.86 to 1.46 driver codes, 166 to 254 mV, revision 30369d0) but, symmetric about codes 63 and 64, leaves half a trim step of null residue without mismatch, and installed it failed three nearest-code cases of the logic bench and the frontend straddle at tt (doc/failures.rst, Comparator), so it is kept aside and has no record at the seven points.
+cmp-cover                                 The resistor trim in use covers 163.75 mV at ss-cold and ff-rc-high on the model (crossed bench, 2.5 mV bisection), against 160 mV, with no transistor sweep at the seven points since its old six bits covered 151 mV at ff-rc-high (doc/records/crossed_corners.txt); the tail-fraction trim covers 166 to 254 mV at the crossings on the model and is kept aside (cmp-trim-step).
+refdiv-shift                              Judged against pad P at the loaded code with the 16 segments into the channel's dc load (make refdiv-record, doc/records/refdiv.txt at revision 5d44058, schematic), the reference's crossing lies -0.30 of a code from the design's at ff-hot-low and +0.30 at ff-rc-high against a quarter of a code (-0.10 to +0.19 at the other points); the replica's loading error (1.4 to 1.9 %) follows rscale while calibration holds the replica near 800 ohm, and a smaller error needs a divider whose Thevenin resistance the chopper's 12.5 kohm pad-side resistor no longer matches; three attempts are in doc/failures.rst (Reference).
+crossed-straddle                          Make frontend-crossed (doc/records/frontend_crossed.txt, schematic against the model, on the trim with the larger seventh bit in use before the present one) fails at ff-hot-low and ss-rc-low: the transistors agree with the model on all eight decisions, but the null's residue of about one trim step puts the phase codes at 6 and 10, and 8 and 12, so the rounded-down mean is the balance point's upper neighbour and both codes read above; the averaged code is still the nearest to balance (0.19 and 0.09 of a code above it); installed, the tail-fraction trim failed at both crossings too (phase codes 7 and 9, and 9 and 11, at revision 6cd72a6, doc/failures.rst, Comparator), and no fix has been recorded.
+ci-cpu                                    The signoff run at revision 0bc0ee9 took 298.9 CPU minutes over its 29 bench runs (258.7 for the spec stage, 40.2 for the faults), and the whole .ci/run 304.8 CPU minutes in 52.9 minutes of wall time on 8 cores with nothing else running (doc/records/ci_cost.txt), against 240; zcal (88.2) and the lanes (60.0) are the largest; a profile of zcal at tt (revision 9280c6d) found that its seeds already decide in two stages, the 16 segments running only in the driver's operating points and the impedance decks, so a new first stage (DR45) could save at most 14 % of zcal, about 12 CPU minutes.
 ========================================  ==========================================================================================

@@ -15,27 +15,27 @@ The leaf cells are xschem schematics in `cells/`. The analog top `spice/tutla_tx
 
 ## Results
 
-Each row of the specification with the figure that the project has for it. "Schematic" means transistors from the xschem netlists in ngspice (nothing analog is drawn on ASAP7); "model" means the Python model of `tutla_model/`, whose parameters come from block benches run on the same netlists at the same corner; "logic" means the sequencer RTL under Icarus with its loops closed around the model. The lane figures come from `python3 benches/lane.py lane --corner C`, the command that signoff runs as bench `lane`: the model's block benches, the RTL's calibration on the model, then PRBS7 through the transistor lane at the code that the RTL loaded and the model's best k. Only a SIGNOFF PASS from `signoff run signoff/tutla.toml` is signed off; every row that is not met stands in `signoff/pending` with its reason. Every figure in the table comes from one whole signoff run at revision e0512ed (CI's `.ci/run` on a clean clone, SIGNOFF OPEN: only rows of signoff/pending fail), recorded with every figure that each bench printed in doc/records/signoff_figures.txt by `make signoff-figures`.
+Each row of the specification with the figure that the project has for it. "Schematic" means transistors from the xschem netlists in ngspice (nothing analog is drawn on ASAP7); "model" means the Python model of `tutla_model/`, whose parameters come from block benches run on the same netlists at the same corner; "logic" means the sequencer RTL under Icarus with its loops closed around the model. The lane figures come from `python3 benches/lane.py lane --corner C`, the command that signoff runs as bench `lane`: the model's block benches, the RTL's calibration on the model, then PRBS7 through the transistor lane at the code that the RTL loaded and the model's best k. Only a SIGNOFF PASS from `signoff run signoff/tutla.toml` is signed off; every row that is not met stands in `signoff/pending` with its reason. Every figure in the table comes from one whole signoff run at revision 0bc0ee9 (CI's `.ci/run` on a clean clone, SIGNOFF OPEN: only rows of signoff/pending fail), recorded with every figure that each bench printed in doc/records/signoff_figures.txt by `make signoff-figures`. The commits after 0bc0ee9 change documents, records and a reader of `make ci-cost` only.
 
 | Row | Limit | Figure | Status | Source |
 |---|---|---|---|---|
 | prbs_typical, prbs_typical_bits | 0 errors in at least 254 bits at tt | 0 errors in 272 bits | met | schematic |
 | prbs, prbs_bits | 0 errors in at least 254 bits, every corner | 0 in 272 at tt, ss and ff | met | schematic |
-| eye_height | at least 40 mV at ss | 120.85 mV (tt 133.79, ff 141.42) | met | schematic |
-| eye_width | at least 0.45 UI at ss | 0.859 UI (tt 0.853, ff 0.852) | met | schematic |
-| model_agreement | within 20 % | 2.31 % (tt), 0.85 % (ss), 2.62 % (ff) | met | model against schematic |
-| model_eye_height | at least 40 mV | 136.9 mV (tt), 121.9 mV (ss), 145.1 mV (ff), at the logic's codes 16, 25 and 7 | met | model |
-| model_eye_width | at least 0.45 UI | 0.857 UI (tt), 0.848 UI (ss), 0.857 UI (ff) | met | model |
-| peak_distortion_voltage, peak_distortion_timing | printed (stretch) | 72.4 mV, 0.574 UI (tt); 59.5 mV, 0.557 UI (ss); 77.7 mV, 0.573 UI (ff) | printed | model |
-| error_rate_estimate | at most 1e-12 (stretch) | 10^-386 (tt), 10^-342 (ss), 10^-363 (ff), an estimate with 1 mV rms noise and 1 ps rms random jitter | printed | model |
+| eye_height | at least 40 mV at ss | 120.17 mV (tt 133.74, ff 141.74) | met | schematic |
+| eye_width | at least 0.45 UI at ss | 0.859 UI (tt 0.854, ff 0.853) | met | schematic |
+| model_agreement | within 20 % | 1.88 % (tt), 0.27 % (ss), 2.38 % (ff) | met | model against schematic |
+| model_eye_height | at least 40 mV | 136.3 mV (tt), 120.5 mV (ss), 145.1 mV (ff), at the logic's codes 16, 25 and 7 | met | model |
+| model_eye_width | at least 0.45 UI | 0.860 UI (tt), 0.845 UI (ss), 0.858 UI (ff) | met | model |
+| peak_distortion_voltage, peak_distortion_timing | printed (stretch) | 71.3 mV, 0.576 UI (tt); 57.7 mV, 0.549 UI (ss); 77.4 mV, 0.575 UI (ff) | printed | model |
+| error_rate_estimate | at most 1e-12 (stretch) | 10^-387 (tt), 10^-341 (ss), 10^-362 (ff), an estimate with 1 mV rms noise and 1 ps rms random jitter | printed | model |
 | logic_failures | 0 | 0 | met | logic |
 | open_line_timeout | at least 1 | 1 | met | logic |
-| reset_unknowns | 0 | 0 output bits unknown in 17,745 samples | met | logic |
+| reset_unknowns | 0 | 0 output bits unknown in 14,161 samples | met | logic |
 | wake_full_rate, wake_half_rate | at most 64 word clocks | 14 and 14 | met | logic |
-| zout_low, zout_high, zout_seeds | 45 to 55 Ω after calibration, 16 seeds | 49.76 to 49.97 Ω (tt), 49.01 to 49.52 Ω (ss), 49.75 to 50.02 Ω (ff), 16 seeds each; 49.33 to 50.62 Ω at the four crossings (doc/records/zcal_crossed.txt) | met | schematic, with mismatch |
-| deemphasis_range, deemphasis_error | 8.5 dB, ±0.5 dB at ss | 17.92 dB at k = 7, worst error 0.199 dB (k = 0) | met | schematic |
+| zout_low, zout_high, zout_seeds | 45 to 55 Ω after calibration, 16 seeds | 49.76 to 49.97 Ω (tt), 49.01 to 49.55 Ω (ss), 49.75 to 50.02 Ω (ff), 16 seeds each; 49.33 to 50.62 Ω at the four crossings (doc/records/zcal_crossed.txt) | met | schematic, with mismatch |
+| deemphasis_range, deemphasis_error | 8.5 dB, ±0.5 dB at ss | 17.89 dB at k = 7, worst error 0.271 dB (k = 0) | met | schematic |
 | launch_swing | 0.38 Vppd at ss | 0.671 Vppd | met | schematic |
-| energy | at most 0.6 pJ/bit at tt | 0.462 pJ/bit (driver 0.447, serialiser 0.012, clock buffers 0.003, idle replica 0.000) over 127 bits in 8 windows | met | schematic |
+| energy | at most 0.6 pJ/bit at tt | 0.388 pJ/bit (driver 0.373, serialiser 0.012, clock buffers 0.003, idle replica 0.000) over 127 bits in 8 windows | met | schematic |
 | flow_setup_slack, flow_hold_slack, flow_violations | no negative slack at the slow and fast corners with a 5% derate, no route violation | +38.0 ps setup (slow), +15.6 ps hold (fast), 0 violations | met | routed logic, OpenROAD |
 
 The lane drives 288 bits a run. The first 16 are warm-up and are not counted, and the stop time carries every driven bit across the line, so 272 bits are compared at the far-end pad; over 304 bits the eye at ss was the same as over 272 on the segment before the linear legs. No transient noise is simulated, so these runs show no error rate. The lane's driver is written as two segment instances of 16 − k and k copies (exact without mismatch; `make lane-pair` compares it with the 16 instances), and a lane bench costs 985 to 1,020 CPU s a corner, of which the model's block benches take about 170 s (doc/records/ci_cost.txt). The error rate of the model is an estimate over the 508-bit PRBS7 period at its best phase, and shows only that the eye is wide against 1 mV of noise and 1 ps of jitter.
@@ -46,11 +46,11 @@ The sequencer nulls the comparator's offset in the chopper's zero state, steps e
 
 | Corner | code0 | code1 | cmp_trim | Loaded code | zout P high | zout N low | Half-swing code on the matched line |
 |---|---|---|---|---|---|---|---|
-| tt | 15 | 18 | 32 | 16 | 49.79 Ω | 49.93 Ω | 14.15 |
-| ss | 24 | 27 | 32 | 25 | 49.43 Ω | 49.05 Ω | 22.50 |
-| ff | 5 | 9 | 32 | 7 | 49.77 Ω | 50.01 Ω | 5.04 |
+| tt | 15 | 18 | 64 | 16 | 49.79 Ω | 49.93 Ω | 14.15 |
+| ss | 24 | 26 | 64 | 25 | 49.43 Ω | 49.05 Ω | 22.50 |
+| ff | 6 | 9 | 64 | 7 | 49.77 Ω | 50.01 Ω | 5.04 |
 
-The impedance rows come from the zcal bench (`python3 benches/zcal.py --corner C`, schematic): 16 fixed seeds (1 to 16) of delvtrand with σ = 15 mV on every device of the 16 segments, the replica, refdiv, chopper, both detectors and the StrongARM; each seed's block benches give its model, the RTL calibrates on it, and dV/dI of both legs at both levels in the aligned and the de-emphasised state at the best k is measured on that seed's transistors at the loaded code. Every seed ended with cal_done at every corner, on code 16 at tt (seed 16 on 17), 25 at ss and 7 at ff. With linear legs the de-emphasised state reads −0.06 to +0.32 Ω from the aligned one, and at one code the seeds span at most 0.51 Ω with both states and legs; a seed that loads the next code moves by one step. A seed simulates its driver only at the codes where its decisions turn, and its operating points are found in a bounded order with a retry only of the points that failed (tutla_model/README.md, Mismatch seeds); the bench costs 1,437 to 1,720 CPU s a corner with three seeds side by side (doc/records/ci_cost.txt).
+The impedance rows come from the zcal bench (`python3 benches/zcal.py --corner C`, schematic): 16 fixed seeds (1 to 16) of delvtrand with σ = 15 mV on every device of the 16 segments, the replica, refdiv, chopper, both detectors and the StrongARM; each seed's block benches give its model, the RTL calibrates on it, and dV/dI of both legs at both levels in the aligned and the de-emphasised state at the best k is measured on that seed's transistors at the loaded code. Every seed ended with cal_done at every corner, on code 16 at tt, 25 at ss and 7 at ff. With linear legs the de-emphasised state reads −0.06 to +0.32 Ω from the aligned one, and at one code the seeds span at most 0.51 Ω with both states and legs; a seed that loads the next code moves by one step. A seed simulates its driver only at the codes where its decisions turn, and its operating points are found in a bounded order with a retry only of the points that failed (tutla_model/README.md, Mismatch seeds); the bench costs 1,575 to 1,955 CPU s a corner with three seeds side by side (doc/records/ci_cost.txt).
 
 The frontend bench (`python3 benches/frontend.py --corner C`, schematic against the model) confirms the decisions on transistors: ±5 mV of pad swing about the reference flips the comparator in both chopper phases, the chopped mean of the bisected thresholds lies within ±1.7 mV of the model's, the decisions at the averaged code and its upper neighbour straddle the crossing as the model says, and an open line reads above at code 0.
 
@@ -64,7 +64,7 @@ Each pad of a segment has a 128-fin PMOS and a 96-fin NMOS data switch that driv
 
 ![return loss](doc/plots/return_loss.png)
 
-The de-emphasis and swing benches (`python3 benches/driver.py deemph|swing --corner ss`) drive the serialiser and the driver into 200 fF and 50 Ω a leg to a decoupled centre tap and read the near pad at each bit centre. The error at every k (−0.14 to −0.20 dB) is the transition bit reaching about 97.8 % of its level at its centre. The energy bench (`python3 benches/energy.py --corner tt`) runs PRBS7 at k = 5 into the near-end load of the matched line with the detectors off, each group on its own supply. All three run at the code that the logic loads after calibrating on the model, as the lane does (25 at ss, 16 at tt), deemph and swing from the calibration-only block set and energy from the whole set, which it needs for the best k; the figures here come from the signoff run of doc/records/signoff_figures.txt. The segment_paths bench (`python3 benches/segment_paths.py --corner C`) crosses one edge through a main and a post segment: post lands within 0.31 ps of main and pad P within 1.72 ps of pad N at tt, ss and ff (the project's rows segment_post_skew_* and segment_leg_skew_*, limit ±3 ps). On transistors at ss (`make best-k-ss`, on the segment before the linear legs and before the offset table, code 23) the eye is 115.1 mV and 0.857 UI at the model's best k = 5, against 86.4 mV and 0.705 UI at k = 4 and 108.1 mV and 0.822 UI at k = 6 (doc/records/best_k_ss.txt).
+The de-emphasis and swing benches (`python3 benches/driver.py deemph|swing --corner ss`) drive the serialiser and the driver into 200 fF and 50 Ω a leg to a decoupled centre tap and read the near pad at each bit centre. The error at every k (−0.17 to −0.27 dB) is the transition bit reaching about 97 % of its level at its centre; the break-before-make drive stages slow the edge a little (0.199 dB at k = 0 before them). The energy bench (`python3 benches/energy.py --corner tt`) runs PRBS7 at k = 5 into the near-end load of the matched line with the detectors off, each group on its own supply. All three run at the code that the logic loads after calibrating on the model, as the lane does (25 at ss, 16 at tt), deemph and swing from the calibration-only block set and energy from the whole set, which it needs for the best k; the figures here come from the signoff run of doc/records/signoff_figures.txt. The segment_paths bench (`python3 benches/segment_paths.py --corner C`) crosses one edge through a main and a post segment: post lands within 0.32 ps of main and pad P within 2.26 ps of pad N at tt, ss and ff (the project's rows segment_post_skew_* and segment_leg_skew_*, limit ±3 ps). On transistors at ss (`make best-k-ss`, on the segment before the linear legs and before the offset table, code 23) the eye is 115.1 mV and 0.857 UI at the model's best k = 5, against 86.4 mV and 0.705 UI at k = 4 and 108.1 mV and 0.822 UI at k = 6 (doc/records/best_k_ss.txt).
 
 ### The seven PVT points
 
@@ -117,9 +117,9 @@ The eye at ss comes from the same run of `make bathtub-ss`, and the eye at tt fr
 
 ### Quarter-rate clock margin
 
-A mux4 window opens on its 4 GHz phase's rising edge and closes on the previous phase's falling edge, so the model takes each window's opening and closing from the launch bench and lets a gap between windows dip a run of ones. `make phase-margin-ss` measures the blocks at ss once and sweeps on the model the skew of ck4[1] and the duty error of all four phases, at the logic's code 26 and k = 5 (doc/records/phase_margin_ss.txt, revision 45d9383, model). The eye keeps 40 mV and 0.45 UI for ck4[1] from −20.98 to +16.90 ps (the width sets both ends) and for a duty error from −18.01 to +15.30 % of the 250 ps period (−45 to +38 ps of high time, the height sets both ends).
+A mux4 window opens on its 4 GHz phase's rising edge and closes on the previous phase's falling edge, so the model takes each window's opening and closing from the launch bench and lets a gap between windows dip a run of ones. `make phase-margin-ss` measures the blocks at ss once and sweeps on the model the skew of ck4[1] and the duty error of all four phases, at the logic's code and k = 5 (doc/records/phase_margin_ss.txt, revision 6cd72a6, model, on the break-before-make segment; the comparator installed at that revision changes no figure of this bench but the code, which is 25 at ss with either trim). The eye keeps 40 mV and 0.45 UI for ck4[1] from −20.89 to +16.66 ps (the width sets both ends) and for a duty error from −17.54 to +15.18 % of the 250 ps period (−44 to +38 ps of high time, the height sets both ends).
 
-The same target runs the transistor lane at ss with ck4[1] 10 ps late. The launch transitions at the mux4 output move within 0.27 ps of the model's window edges, but the eye is 74.96 mV and 0.624 UI over 272 bits without error against the model's 87.62 mV and 0.635 UI, 16.9 % apart against the 10 % that the check allows, so the record ends FAILED and phase-margin-check stands in signoff/pending. At the pads a transition after a bit that the skew shortened comes about 2.4 ps early on transistors, which the model's shifts, measured on bits one UI long, do not follow; three attempts at a width-dependent shift are in doc/failures.rst (Serialiser). The model's margins above are therefore optimistic by roughly that much.
+The same target runs the transistor lane at ss with ck4[1] 10 ps late. The launch transitions at the mux4 output move within 0.27 ps of the model's window edges, and the eye is 75.16 mV and 0.633 UI over 272 bits without error against the model's 81.66 mV and 0.633 UI, 8.66 % apart against the 10 % that the check allows. On the segment before the break-before-make stages the same check read 16.9 % (revision 45d9383), and three attempts at a width-dependent edge shift in the model are in doc/failures.rst (Serialiser).
 
 ![phase margin at ss](doc/plots/phase_margin_ss.png)
 
@@ -170,7 +170,7 @@ make lane    # installs the Python packages, netlists the schematics, runs the t
 make test    # installs the Python packages, unit tests, the RTL bit-order and reset tests, synthesis, and signoff run signoff/tutla.toml, whole
 ```
 
-`.ci/run` installs the Python packages, checks that every tool is present and runs `make test`. On a clean clone of revision e0512ed on 8 cores the spec stage took 3,505 s of wall time and its benches 354.7 CPU minutes before the faults (zcal 121.1, the lanes 79.4, the front end 35.6, the crossed bench 20.9, the flow 21.5, de-emphasis 19.6, the logic 14.5, the model 18.8), against a budget of 240 CPU minutes for the whole run (ci-cpu in signoff/pending). The machine sets most of that: segment_paths, whose deck and cells did not change, took 136 to 139 CPU s a corner against 75 to 82 at revision 8d18cf6, where the whole run took 245.2 CPU minutes (doc/records/ci_cost.txt is that run's record). Against that yardstick the crossed bench and the model grew with their single-instance comparator runs and zcal fell. The specification's aim of 30 minutes of wall time is not met. Each command bench prints its own cpu_seconds (its process and every child it waited for) and wall_seconds as its last lines, which is what `make ci-cost` reads.
+`.ci/run` installs the Python packages, checks that every tool is present and runs `make test`, and prints its own wall and CPU time as it ends. On a clean clone of revision 0bc0ee9 on 8 cores with nothing else running, the whole `.ci/run` took 52.9 minutes of wall time and 304.8 CPU minutes, and the signoff run's 29 bench runs 298.9 CPU minutes (the spec stage 258.7, the faults 40.2; zcal 88.2, the lanes 60.0, the front end 24.7, de-emphasis 14.9, the flow 14.6, the model 14.2, the crossed bench 13.8), against a budget of 240 CPU minutes for the whole run (doc/records/ci_cost.txt, `make ci-cost CI_LOG=...`; ci-cpu in signoff/pending). A profile of zcal at tt found that its seeds already decide in two stages (the 16 segments run only in the driver's operating points and the impedance decks), so a first stage of their own could save at most 14 % of zcal. The specification's aim of 30 minutes of wall time is not met. Each command bench prints its own cpu_seconds (its process and every child it waited for) and wall_seconds as its last lines, which is what `make ci-cost` reads.
 
 | Target | What it runs |
 |---|---|
