@@ -4,7 +4,7 @@ import pytest
 
 from tutla import spice
 from tutla import strongarm_sweep as sweep
-from tutla.strongarm_sweep import (PAIRS, TOP, Bench, SweepError, bracket, find_trip, guess_between, largest_step,
+from tutla.strongarm_sweep import (DECK, PAIRS, TOP, Bench, SweepError, bracket, find_trip, guess_between, largest_step,
                                    null_code, resolution_figures, spacing_figures, step_summary, strobes, supply_between,
                                    sweep_pairs, trim_figures)
 
@@ -281,7 +281,8 @@ def bench_in(folder, outcomes, calls):
     bench.free, bench.lock = [folder], threading.Lock()
     bench.runs = bench.retries = 0
 
-    def simulate(folder, params):
+    def simulate(folder, params, deck=DECK):
+        assert deck == DECK
         calls.append(params)
         outcome = outcomes.pop(0)
         if isinstance(outcome, Exception):

@@ -12,7 +12,6 @@ Exits 1 when a point cannot be derived, and 2, after writing, when a residue exc
 import argparse
 import math
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -20,6 +19,7 @@ from pathlib import Path
 import numpy as np
 
 from tutla import crossed
+from tutla.cost import cpu_seconds
 
 ROOT = Path(__file__).resolve().parent.parent
 GENERATED = ROOT / "tutla/offset_table.py"
@@ -431,12 +431,6 @@ def report(entries, resistor):
                          f"{found['residue_codes']:+.3f} codes carries its crossing over a code boundary")
     lines.append(f"cal_config_offsets = 0x{pack(offsets):04x}")
     return lines, offsets, misses, after
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main(argv=None):

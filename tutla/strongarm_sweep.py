@@ -1,7 +1,7 @@
 """Input offset against trim code, resolution, decision time and kick-back of the StrongARM comparator."""
 
 import argparse
-import resource
+import contextlib
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from tutla import spice
+from tutla.cost import cpu_seconds
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/strongarm_tb.sp"
@@ -194,8 +195,8 @@ def supply_between(table, start, stop):
 class Bench:
     """Runs the deck in one folder per worker; only the header changes from run to run."""
 
-    def __init__(self, corner, folder, vcm, workers=2, crossing=None):
-        self.crossing, self.corner, self.vcm = crossing, corner, vcm
+    def __init__(self, corner, folder, vcm, workers=2, crossing=None, tolerance=TOLERANCE):
+        self.crossing, self.corner, self.vcm, self.tolerance = crossing, corner, vcm, tolerance
         if crossing:
             from tutla import crossed
             setting = crossed.setting(crossing)
@@ -208,26 +209,35 @@ class Bench:
         self.runs = 0
         self.retries = 0
 
-    def run(self, **params):
+    @contextlib.contextmanager
+    def worker(self):
         with self.lock:
             folder = self.free.pop()
         try:
-            try:
-                log = self.simulate(folder, params)
-            except spice.SpiceError as error:
-                # A near-metastable decision now and then stalls ngspice at 2 ps; the same run at 1 ps goes through.
-                if "Timestep too small" not in str(error):
-                    raise
-                with self.lock:
-                    self.retries += 1
-                log = self.simulate(folder, {**params, "step": "1p"})
+            yield folder
+        finally:
+            with self.lock:
+                self.free.append(folder)
+
+    def stepped(self, folder, params, deck, finer):
+        """The deck's log; a run that stops with "Timestep too small" runs once more on the params and deck that finer(folder, params) gives."""
+        try:
+            return self.simulate(folder, params, deck)
+        except spice.SpiceError as error:
+            if "Timestep too small" not in str(error):
+                raise
+            with self.lock:
+                self.retries += 1
+            return self.simulate(folder, *finer(folder, params))
+
+    def run(self, **params):
+        # A near-metastable decision now and then stalls ngspice at 2 ps; the same run at 1 ps goes through.
+        with self.worker() as folder:
+            log = self.stepped(folder, params, DECK, lambda folder, params: ({**params, "step": "1p"}, DECK))
             table = spice.read_table(folder / "strongarm_tb.txt")
             with self.lock:
                 self.runs += 1
             return spice.values(log), table
-        finally:
-            with self.lock:
-                self.free.append(folder)
 
     def prepare(self, folder):
         if self.crossing:
@@ -247,22 +257,10 @@ class Bench:
 
     def rest(self, code, diff):
         """Decisions on one held input after the operating point, after a rest of 2,048 ns and 10 ns later."""
-        with self.lock:
-            folder = self.free.pop()
         params = {"code": code, "diff": diff}
-        try:
-            try:
-                log = self.simulate(folder, params, REST_DECK)
-            except spice.SpiceError as error:
-                if "Timestep too small" not in str(error):
-                    raise
-                with self.lock:
-                    self.retries += 1
-                log = self.simulate(folder, params, finer_rest(folder))
-            found = spice.values(log)
-        finally:
-            with self.lock:
-                self.free.append(folder)
+        with self.worker() as folder:
+            found = spice.values(self.stepped(folder, params, REST_DECK,
+                                              lambda folder, params: (params, finer_rest(folder))))
         missing = [name for name in ("decision1", *SPACINGS) if name not in found]
         if missing:
             raise SweepError(f"the rest deck printed no {', '.join(missing)}")
@@ -286,7 +284,7 @@ class Bench:
             return known[diff]
 
         low, high = bracket(decide, guess, width)
-        return find_trip(decide, low, high, getattr(self, "tolerance", TOLERANCE))
+        return find_trip(decide, low, high, self.tolerance)
 
     def sequence(self, code, diffs):
         _, table = self.run(code=code, strobes=len(diffs), **{f"diff{k + 1}": d for k, d in enumerate(diffs)})
@@ -439,11 +437,6 @@ def number(value):
     return f"{value}" if isinstance(value, (int, np.integer)) else f"{value:.4g}"
 
 
-def cpu_seconds():
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def main(argv=None):
     # the crossed runner holds the limits and imports this module, so it is imported here
     from tutla import crossed, trimcode, trimtable
@@ -466,8 +459,8 @@ def main(argv=None):
     failures = (SweepError, spice.SpiceError, crossed.CrossedError, trimtable.TrimError, trimcode.TrimCodeError,
                 OSError, ValueError, KeyError)
     try:
-        bench = Bench(args.corner, folder, args.vcm, args.workers, crossing=args.crossing)
-        bench.tolerance = args.tolerance_mv * 1e-3
+        bench = Bench(args.corner, folder, args.vcm, args.workers, crossing=args.crossing,
+                      tolerance=args.tolerance_mv * 1e-3)
         trips = sweep_pairs(bench, PAIRS[args.pairs], args.workers)
         figures = trim_figures(trips)
         for code in sorted(trips):
