@@ -553,12 +553,11 @@ mismatch, about half a driver code at the pad. With that residue the rounded-dow
 upper neighbour of the nearest code in three cases of the logic bench, and the front end did not straddle at tt,
 ff-hot-low and ss-rc-low (``doc/failures.rst``, Comparator). The resistor trim therefore stays in use.
 
-``make frontend-crossed`` (``doc/records/frontend_crossed.txt``, schematic against the model, on the earlier order
-of the comparator's bits) runs the front end at ff-hot-low and ss-rc-low. The transistors agree with the model on
-all eight decisions and their thresholds lie within 0.09 mV of the model's, but the averaged code and its upper
-neighbour do not straddle the crossing at either point (crossed-straddle): about one trim step of null residue puts
-the phase codes at 6 and 10, and 8 and 12, so the rounded-down mean is the balance point's upper neighbour, though
-still the code nearest to it.
+``make frontend-crossed`` (``doc/records/frontend_crossed.txt``, revision 8ee0505, schematic against the model) runs
+the front end at ff-hot-low and ss-rc-low. The transistors agree with the model on every decision and their chopped
+thresholds lie within 0.07 mV of the model's. At ff-hot-low the phase codes are 6 and 9 and the averaged code 7 and
+its upper neighbour straddle the crossing. At ss-rc-low they do not (crossed-straddle): the null's residue puts the
+phase codes at 9 and 12, and the averaged code 10 already reads 0.38 mV above the reference (0.20 mV on the model).
 
 Crossed corners
 ~~~~~~~~~~~~~~~
@@ -639,6 +638,6 @@ ser-arrival                               The lane runs with ser_* arriving 250 
 cmp-trim-step                             The 7-bit trim in use is the resistor trim, its old six bits above a half-weight bit 0; on the model its largest step referred to the pad is 2.10 and 2.32 driver codes at ff-hot-low and ss-rc-low (5.96 and 7.14 mV at cmp_trim 63 to 64) against two (crossed bench, rows crossed_ff_hot_low_cmp_step and crossed_ss_rc_low_cmp_step), and it is not swept at the seven points on transistors (doc/records/strongarm.txt is the six-bit cell's); the tail-fraction trim (cells/strongarm_tail.sch, not netlisted), now with clk-low resets of trimfoot and trimhelp and sram select drivers (99.9 nA at ff-hot-low against 1,057 nA with lvt drivers), met the step and the cover at the four crossings in the crossed bench (0.86 to 1.46 driver codes, 166 to 254 mV, revision 30369d0) but, symmetric about codes 63 and 64, leaves half a trim step of null residue without mismatch, and installed it failed three nearest-code cases of the logic bench and the frontend straddle at tt (doc/failures.rst, Comparator), so it is kept aside and has no record at the seven points.
 cmp-cover                                 The resistor trim in use covers 163.75 mV at ss-cold and ff-rc-high on the model (crossed bench, 2.5 mV bisection), against 160 mV, with no transistor sweep at the seven points since its old six bits covered 151 mV at ff-rc-high (doc/records/crossed_corners.txt); the tail-fraction trim covers 166 to 254 mV at the crossings on the model and is kept aside (cmp-trim-step).
 refdiv-shift                              Judged against pad P at the loaded code with the 16 segments into the channel's dc load (make refdiv-record, doc/records/refdiv.txt at revision 5d44058, schematic), the reference's crossing lies -0.30 of a code from the design's at ff-hot-low and +0.30 at ff-rc-high against a quarter of a code (-0.10 to +0.19 at the other points); the replica's loading error (1.4 to 1.9 %) follows rscale while calibration holds the replica near 800 ohm, and a smaller error needs a divider whose Thevenin resistance the chopper's 12.5 kohm pad-side resistor no longer matches; three attempts are in doc/failures.rst (Reference).
-crossed-straddle                          Make frontend-crossed (doc/records/frontend_crossed.txt, schematic against the model, on the trim with the larger seventh bit in use before the present one) fails at ff-hot-low and ss-rc-low: the transistors agree with the model on all eight decisions, but the null's residue of about one trim step puts the phase codes at 6 and 10, and 8 and 12, so the rounded-down mean is the balance point's upper neighbour and both codes read above; the averaged code is still the nearest to balance (0.19 and 0.09 of a code above it); installed, the tail-fraction trim failed at both crossings too (phase codes 7 and 9, and 9 and 11, at revision 6cd72a6, doc/failures.rst, Comparator), and no fix has been recorded.
+crossed-straddle                          Make frontend-crossed (doc/records/frontend_crossed.txt at revision 8ee0505, schematic against the model) fails at ss-rc-low: the transistors agree with the model on every decision, but the null's residue puts the phase codes at 9 and 12, so the averaged code 10 already reads 0.38 mV above the reference (0.20 mV on the model) and both codes read above; ff-hot-low straddles there (phase codes 6 and 9, averaged code 7); the rounded-down mean lies below the balance only while the residue is smaller than the balance's distance to the nearer code (doc/failures.rst, Comparator), and installed, the tail-fraction trim failed at tt, ff-hot-low and ss-rc-low the same way (revision 6cd72a6); no fix has been recorded.
 ci-cpu                                    The signoff run at revision 0bc0ee9 took 298.9 CPU minutes over its 29 bench runs (258.7 for the spec stage, 40.2 for the faults), and the whole .ci/run 304.8 CPU minutes in 52.9 minutes of wall time on 8 cores with nothing else running (doc/records/ci_cost.txt), against 240; zcal (88.2) and the lanes (60.0) are the largest; a profile of zcal at tt (revision 9280c6d) found that its seeds already decide in two stages, the 16 segments running only in the driver's operating points and the impedance decks, so a new first stage (DR45) could save at most 14 % of zcal, about 12 CPU minutes.
 ========================================  ==========================================================================================

@@ -54,7 +54,7 @@ The impedance rows come from the zcal bench (`python3 benches/zcal.py --corner C
 
 The frontend bench (`python3 benches/frontend.py --corner C`, schematic against the model) confirms the decisions on transistors: ±5 mV of pad swing about the reference flips the comparator in both chopper phases, the chopped mean of the bisected thresholds lies within ±1.7 mV of the model's, the decisions at the averaged code and its upper neighbour straddle the crossing as the model says, and an open line reads above at code 0.
 
-The front end's own limits at the seven PVT points are in the datasheet (Calibration front end at the seven PVT points). Read on each held swing against vcm, the detectors droop 0.11 to 0.48 mV over a step and settle 97.7 to 98.6 % in a track window (`make ppdet-record`, doc/records/ppdet.txt, schematic), and the crossed bench's droop deck reads 0.11 to 0.49 mV at the four crossings on the model. Judged against pad P at the loaded code with the 16 segments into the line's dc load (`make refdiv-record`, doc/records/refdiv.txt, schematic), the reference lies −0.30 to +0.30 of a code from the design's, outside a quarter code at ff-hot-low and ff-rc-high. The StrongARM's 7-bit trim in use is resistor-fed, and its step at the pad exceeds two driver codes at ff-hot-low and ss-rc-low on the model. The tail-fraction trim of the architecture, now with clk-low resets of its shared foot and helper node and sram select drivers, runs through its strobe in the trapezoidal benches and met the step and the 160 mV cover at the four crossings in the crossed bench, but it is symmetric about codes 63 and 64, so the null leaves half a trim step of residue even without mismatch, and installed it failed three nearest-code cases of the logic bench and the front end's straddle at tt. It is kept aside as cells/strongarm_tail.sch (doc/failures.rst, Comparator). `make frontend-crossed` runs the straddle check on transistors at ff-hot-low and ss-rc-low (doc/records/frontend_crossed.txt). What is missed stands in signoff/pending.
+The front end's own limits at the seven PVT points are in the datasheet (Calibration front end at the seven PVT points). Read on each held swing against vcm, the detectors droop 0.11 to 0.48 mV over a step and settle 97.7 to 98.6 % in a track window (`make ppdet-record`, doc/records/ppdet.txt, schematic), and the crossed bench's droop deck reads 0.11 to 0.49 mV at the four crossings on the model. Judged against pad P at the loaded code with the 16 segments into the line's dc load (`make refdiv-record`, doc/records/refdiv.txt, schematic), the reference lies −0.30 to +0.30 of a code from the design's, outside a quarter code at ff-hot-low and ff-rc-high. The StrongARM's 7-bit trim in use is resistor-fed, and its step at the pad exceeds two driver codes at ff-hot-low and ss-rc-low on the model. The tail-fraction trim of the architecture, now with clk-low resets of its shared foot and helper node and sram select drivers, runs through its strobe in the trapezoidal benches and met the step and the 160 mV cover at the four crossings in the crossed bench, but it is symmetric about codes 63 and 64, so the null leaves half a trim step of residue even without mismatch, and installed it failed three nearest-code cases of the logic bench and the front end's straddle at tt. It is kept aside as cells/strongarm_tail.sch (doc/failures.rst, Comparator). `make frontend-crossed` runs the straddle check on transistors at ff-hot-low and ss-rc-low (doc/records/frontend_crossed.txt, revision 8ee0505): it holds at ff-hot-low and fails at ss-rc-low, where the averaged code reads 0.38 mV above the reference. What is missed stands in signoff/pending.
 
 ### Driver
 
