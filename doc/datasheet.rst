@@ -48,7 +48,7 @@ Port                Dir     Width  Domain               Meaning
 ser_main[7:0]       in      8      ck2                  Half-word bits of the main stream. mux2 j captures ser_main[j] and ser_main[j+4] at the rising edge of ck2 and sends the first while ck2 is high and the second while it is low.
 ser_post[7:0]       in      8      ck2                  Half-word bits of the post stream, sent in the same way.
 ck2, ck2b           in      2      2 GHz                Complementary clocks of the 2:1 muxes, each through its own clock buffer.
-ck4_0 to ck4_3      in      4      4 GHz                Phases at 0, 62.5, 125 and 187.5 ps. Input qj of the 4:1 is sent while ck4_j is high and ck4_(j+1) is low.
+ck4_0 to ck4_3      in      4      4 GHz                Phases at 0, 62.5, 125 and 187.5 ps after the rising edge of ck2, so that ck4_0 rises with ck2. ck2 rising with ck4_2 instead garbles the data. Input qj of the 4:1 is sent while ck4_j is high and ck4_(j+1) is low.
 post_sel[15:0]      in      16     static               Segment j sends the main stream when post_sel[j] is low and the inverted post stream when it is high.
 trim[6:0]           in      7      static               Trim fingers (binary weights 1 to 64) of the trim bank of every pad of the 16 segments and of the replica. All low is the weakest leg.
 cal_en              in      1      clk_word             Enables the replica, refdiv, chopper and both detectors. Low powers them down, grounds the replica's input and opens the chopper.
@@ -397,7 +397,11 @@ De-emphasis
 
 The table comes from the schematic at ss, ``make deemph CORNER=ss`` (``benches/driver.py deemph --corner ss``), at
 trim code 25, in the signoff run of ``doc/records/signoff_figures.txt``. The serialiser and driver drive 200 fF and
-50 Ω a leg to a decoupled centre tap, and the near pad is read at each bit centre.
+50 Ω a leg to a decoupled centre tap with runs of four and five bits. The bit centres are those of the grid set by the
+edges' halfway crossings. The transition bit is read at its centre and the de-emphasised level at the centre of
+the last bit of each run, where it has settled, so the step is the tap ratio that the segment split sets. Averaged
+over every bit after a transition bit, the first one included, as an oscilloscope reads PRBS7, the step at k = 7
+falls outside ±0.5 dB at ss, because the transition's tail still lifts the first de-emphasised bit.
 
 ===  ========  =======  ========  ===============
 k    Ideal dB  Ones dB  Zeros dB  Worst error dB
